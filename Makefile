@@ -1,0 +1,14 @@
+# sar10 build
+
+IVERILOG ?= iverilog
+
+.PHONY: all clean
+
+all: build/sar_ctrl_cosim.vvp
+
+build/sar_ctrl_cosim.vvp: rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -Wall -s sar_ctrl_cosim -o $@ $^
+
+clean:
+	rm -f build/sar_ctrl_cosim.vvp
