@@ -1,0 +1,59 @@
+sar10 comparator bias start-up
+.include ../circuits/comparator.spice
+
+.param vcm=0.70
+.param on=0 ramp=100u
+
+* Supply ramp from 0, or held at vdd when on = 1
+vdda vdda 0 pwl(0 {on*vdd} 1n {on*vdd} {1n+ramp} {vdd})
+vrefs vrefs 0 {vref}
+rref vrefs vref 100
+
+* Inputs at vcm, clock held low
+* The latch stays in reset. The bias does not see the clock, and a quiet clock keeps the
+* 100 us ramp short.
+vinps inps 0 {vcm}
+vinns inns 0 {vcm}
+rinp inps inp 100
+rinn inns inn 100
+xctopp inp 0 cap_cmim w=49.5u l=49.5u
+xctopn inn 0 cap_cmim w=49.5u l=49.5u
+vclk clks 0 0
+rclk clks clkc 100
+vtrim trims 0 0
+rtrim trims trim 100
+
+xdut vdda 0 vref inp inn clkc trim trim trim trim trim trim cmp comparator
+cwire cmp 0 5f
+
+.options method=gear reltol=1e-4
+* Read the tail current from the tail device itself
+.save @n.xdut.xpreamp.xmtail.nsg13_lv_nmos[ids]
+
+.control
+* Find the operating value with the supply on
+alterparam on = 1
+reset
+tran 10n 2u
+meas tran itail_on find @n.xdut.xpreamp.xmtail.nsg13_lv_nmos[ids] at=2u
+set itail_on = "$&itail_on"
+
+* Ramp slowly over 100 us
+alterparam on = 0
+alterparam ramp = 100u
+reset
+tran 100n 120u
+meas tran itail_slow find @n.xdut.xpreamp.xmtail.nsg13_lv_nmos[ids] at=120u
+let bias_ratio = itail_slow / $itail_on
+print bias_ratio
+
+* Ramp fast over 10 ns
+alterparam ramp = 10n
+reset
+tran 1n 2u
+meas tran itail_fast find @n.xdut.xpreamp.xmtail.nsg13_lv_nmos[ids] at=2u
+let bias_ratio = itail_fast / $itail_on
+print bias_ratio
+.endc
+
+.end

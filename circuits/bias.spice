@@ -1,0 +1,21 @@
+* Constant-gm bias
+
+.subckt bias vdda vssa nbias
+
+* Beta multiplier
+xmref nbias nbias vssa vssa sg13_lv_nmos w=8u l=0.6u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; pair's L and current density, so pair gm tracks 1/R
+xmwide pbias nbias source vssa sg13_lv_nmos w=32u l=0.6u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; K = 4 sets gm = 1/R in strong inversion
+xmdiode pbias pbias vdda vdda sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; long L keeps the current steady against the supply
+xmmirror nbias pbias vdda vdda sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; copy of the diode
+
+* Bias resistor, same unit as the preamplifier loads
+xrb1 source tap1 vssa rppd w=1u l=7.5u ; 2 kOhm unit, three in series for about 9 uA
+xrb2 tap1 tap2 vssa rppd w=1u l=7.5u
+xrb3 tap2 vssa vssa rppd w=1u l=7.5u
+
+* Start-up
+xmpull sense vssa vdda vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak pull-up, well under 1 uA
+xmsense sense nbias vssa vssa sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sinks about 2 uA once biased, so sense sits near ground
+xmkick pbias sense vssa vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pulls pbias down while the loop is off
+
+.ends bias
