@@ -1,0 +1,1 @@
+# sar10 package

@@ -1,0 +1,92 @@
+"""Voltage stress of every MOS over a full-scale conversion and the return to tracking."""
+
+import subprocess
+import sys
+
+import numpy as np
+
+from . import converter, netlist, rawfile
+from .session import SimulationError
+
+TCLK = converter.TCLK
+STOP = 15.2 * TCLK
+SUPPLY = "vdda"
+PLATES = [f"xsar.{side}{bit}" for side in ("pp", "pn") for bit in (*range(10), "t")]
+
+# Steps the input from -1 V to +1 V differential 80 ns into tracking, with every plate
+# tracked down to its input, then converts the full-scale input, presets and tracks again.
+STIMULUS = {"vdiff": 1.0, "vstep": 2.0, "tstep": 1.0 * TCLK + 80e-9}
+
+
+def peaks(devices, vectors, supply):
+    """(largest terminal ratio, its device and pair, largest gate-bulk ratio) over the run."""
+    def volts(net):
+        if net == "0":
+            return 0.0
+        if net not in vectors:
+            raise SimulationError(f"net {net} was not saved")
+        return vectors[net]
+
+    worst, where, gate_bulk = 0.0, "", 0.0
+    for device in devices:
+        drain, gate, source, bulk = (volts(net) for net in (device.drain, device.gate, device.source, device.bulk))
+        for pair, difference in (("gs", gate - source), ("gd", gate - drain), ("ds", drain - source)):
+            ratio = float(np.max(np.abs(difference / supply)))
+            if ratio > worst:
+                worst, where = ratio, f"{device.path} {pair}"
+        gate_bulk = max(gate_bulk, float(np.max(np.abs((gate - bulk) / supply))))
+    return worst, where, gate_bulk
+
+
+def plate_excursion(vectors, vref):
+    """Largest excursion of any bottom plate below 0 V or above vref, in volts."""
+    return max(max(float(np.max(vectors[plate] - vref)), float(np.max(-vectors[plate]))) for plate in PLATES)
+
+
+def normalise(vectors):
+    named = {}
+    for name, values in vectors.items():
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        named[name] = values
+    return named
+
+
+def measure(setup):
+    control = [f"alterparam {name}={value:.6g}" for name, value in STIMULUS.items()]
+    control += ["reset", f"tran 1n {STOP:.6g}", "set filetype=binary", "write stress.raw"]
+
+    # find every MOS under the macro, then save exactly their nets
+    deck = converter.write_deck(setup, converter.FIXTURE, "stress", saves=[], control=control)
+    devices = netlist.mos_devices([deck])
+    if not devices:
+        raise SimulationError("no MOS device found under the macro")
+    nets = {net for device in devices for net in (device.drain, device.gate, device.source, device.bulk)}
+    nets = sorted((nets | set(PLATES) | {SUPPLY, "vref"}) - {"0"})
+    deck = converter.write_deck(setup, converter.FIXTURE, "stress", saves=nets, control=control)
+    converter.progress(f"stress: {len(devices)} MOS devices, {len(nets)} nets saved")
+
+    # simulate
+    converter.progress(f"stress: simulating {deck.name}")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, env=setup.env, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (setup.folder / "stress.log").write_text(log)
+    if done.returncode != 0 or "simulation(s) aborted" in log or "Timestep too small" in log:
+        raise SimulationError(f"ngspice failed on {deck}, see stress.log")
+
+    # judge every device
+    vectors = normalise(rawfile.read(setup.folder / "stress.raw"))
+    ratio, where, gate_bulk = peaks(devices, vectors, vectors[SUPPLY])
+    excursion = plate_excursion(vectors, vectors["vref"])
+    converter.progress(f"stress: largest ratio at {where}")
+    print(f"peak_ratio = {ratio:.5f}")
+    print(f"gate_bulk_ratio = {gate_bulk:.5f}")
+    print(f"plate_excursion_mv = {excursion * 1e3:.3f}")
+
+
+def main(argv=None):
+    return converter.command("stress", measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

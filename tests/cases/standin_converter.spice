@@ -1,0 +1,27 @@
+* Stand-in converter for the measurement tests
+
+* Ideal comparator and quantizer with a known threshold: 4.3 mV at 1.2 V and
+* 27 C, moved 0.9 mV per trim step (scaled with vdd), drifting 10 uV/C. The
+* quantizer has a gain error of 0.2 %, so the outer codes land one off.
+.param vdiff=0 trimword=0 tclk=83.333n
+.param trimsign={2*floor(trimword/32)-4*floor(trimword/64)-1}
+.param trimsize={trimword-32*floor(trimword/32)}
+
+bthreshold threshold 0 v=4.3m+trimsign*trimsize*0.9m*vdd/1.2+10u*(temper-27)
+rthreshold threshold 0 1meg
+bcmp cmp 0 v=(vdiff > v(threshold)) ? vdd : 0
+rcmp cmp 0 1meg
+bcode codev 0 v=min(max(floor((vdiff*1.002-v(threshold))/1.953125m)+512,0),1023)
+rcode codev 0 1meg
+
+bcode9 code9 0 v=vddd*(floor(v(codev)/512)-2*floor(v(codev)/1024))
+bcode8 code8 0 v=vddd*(floor(v(codev)/256)-2*floor(v(codev)/512))
+bcode7 code7 0 v=vddd*(floor(v(codev)/128)-2*floor(v(codev)/256))
+bcode6 code6 0 v=vddd*(floor(v(codev)/64)-2*floor(v(codev)/128))
+bcode5 code5 0 v=vddd*(floor(v(codev)/32)-2*floor(v(codev)/64))
+bcode4 code4 0 v=vddd*(floor(v(codev)/16)-2*floor(v(codev)/32))
+bcode3 code3 0 v=vddd*(floor(v(codev)/8)-2*floor(v(codev)/16))
+bcode2 code2 0 v=vddd*(floor(v(codev)/4)-2*floor(v(codev)/8))
+bcode1 code1 0 v=vddd*(floor(v(codev)/2)-2*floor(v(codev)/4))
+bcode0 code0 0 v=vddd*(floor(v(codev))-2*floor(v(codev)/2))
+vvalid valid 0 0

@@ -1,0 +1,170 @@
+# Production trim procedure
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sar10.converter import Converter
+from sar10.session import Session, SimulationError
+from sar10.trim import TrimError, trim
+
+CASES = Path(__file__).resolve().parent / "cases"
+FAKE = [sys.executable, "-u", str(CASES / "fake_ngspice.py")]
+
+
+class ComparatorStub:
+    """First decision at zero input for a comparator with a known offset.
+
+    offset_mv is the input-referred threshold: the decision is 1 where the
+    input lies above it. The sign bit moves it up by step_mv per magnitude
+    step, the cleared sign bit down.
+    """
+
+    def __init__(self, offset_mv, step_mv, noise_mv=0.0, seed=None):
+        self.offset_mv = offset_mv
+        self.step_mv = step_mv
+        self.noise_mv = noise_mv
+        self.rng = np.random.default_rng(seed)
+        self.calls = 0
+
+    def threshold(self, word):
+        sign = 1 if word & 32 else -1
+        return self.offset_mv + sign * (word & 31) * self.step_mv
+
+    def __call__(self, word):
+        self.calls += 1
+        noise = self.rng.normal(0.0, self.noise_mv) if self.noise_mv else 0.0
+        return int(noise > self.threshold(word))
+
+
+def quiet(text):
+    pass
+
+
+# Known answers, worked by hand: sign = untrimmed decision (1 for a negative
+# offset), magnitude = the largest m whose threshold keeps the offset's sign
+CASES_BY_HAND = [
+    # offset, step, word, residual
+    (6.3, 1.0, 6, 0.3),
+    (-6.3, 1.0, 38, -0.3),
+    (0.4, 1.0, 0, 0.4),
+    (-0.4, 1.0, 32, -0.4),
+    (23.6, 1.1, 21, 0.5),
+    (-17.3, 0.95, 50, -0.2),
+    (30.5, 1.0, 30, 0.5),
+]
+
+
+@pytest.mark.parametrize("offset, step, word, residual", CASES_BY_HAND)
+def test_known_offsets(offset, step, word, residual):
+    print(f"offset {offset} mV, step {step} mV: expecting word {word}")
+    stub = ComparatorStub(offset, step)
+    result = trim(stub, report=quiet)
+    assert result.word == word
+    assert not result.out_of_range
+    assert stub.threshold(result.word) == pytest.approx(residual, abs=1e-9)
+    assert stub.calls == 6
+
+
+@pytest.mark.parametrize("offset, word, residual", [(10.39, 7, 1.29), (-10.39, 39, -1.29)])
+def test_offset_just_below_a_step_boundary(offset, word, residual):
+    # 10.39 mV lies 0.01 mV short of eight 1.3 mV steps, so seven are kept and
+    # almost a whole step remains
+    stub = ComparatorStub(offset, 1.3)
+    result = trim(stub, report=quiet)
+    assert result.word == word
+    assert result.magnitude == 7
+    assert stub.threshold(result.word) == pytest.approx(residual, abs=1e-9)
+
+
+def test_noisy_comparator_needs_a_majority():
+    # Check that the stub flips near the threshold at all
+    stub = ComparatorStub(-4.6, 1.0, noise_mv=0.3, seed=11)
+    near = [stub(37) for _ in range(200)]
+    assert 0 < sum(near) < 200
+
+    # Trim with seven votes a step
+    stub = ComparatorStub(-4.6, 1.0, noise_mv=0.3, seed=11)
+    result = trim(stub, votes=7, report=quiet)
+    assert result.word == 36
+    assert stub.calls == 6 * 7
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3, 4, 5])
+def test_noisy_comparator_over_seeds(seed):
+    stub = ComparatorStub(12.3, 0.9, noise_mv=0.25, seed=seed)
+    assert trim(stub, votes=7, report=quiet).word == 13
+
+
+@pytest.mark.parametrize("offset, word", [(40.0, 31), (-40.0, 63)])
+def test_offset_beyond_the_range(offset, word, capsys):
+    result = trim(ComparatorStub(offset, 1.0))
+    assert result.word == word
+    assert result.out_of_range
+    assert "out of range" in capsys.readouterr().out
+
+
+def test_even_votes_are_refused():
+    with pytest.raises(ValueError):
+        trim(ComparatorStub(1.0, 1.0), votes=4, report=quiet)
+
+
+@pytest.mark.parametrize("answer", [2, -1, None, "1", 0.5, float("nan"), True])
+def test_unreadable_decision_stops(answer):
+    with pytest.raises(TrimError):
+        trim(lambda word: answer, report=quiet)
+
+
+# ngspice side, through a stand-in process that answers as ngspice does
+
+def fake_converter(tmp_path, fault="", deck=None):
+    if deck is None:
+        deck = tmp_path / "converter.sp"
+        deck.write_text("* stand-in deck\n.end\n")
+    env = dict(os.environ, FAKE_NGSPICE=fault)
+    session = Session(deck, cwd=tmp_path, env=env, command=FAKE, run_seconds=20, log=tmp_path / "session.log")
+    return session, Converter(session, report=quiet)
+
+
+def test_trim_through_the_session(tmp_path):
+    # 3.7 mV less 0.8 mV a step keeps four steps with the sign bit clear
+    session, converter = fake_converter(tmp_path)
+    with session:
+        assert converter.trim().word == 4
+    assert session.runs == 6
+
+
+@pytest.mark.parametrize("fault", ["garbled", "missing", "blank", "midlevel", "exit"])
+def test_bad_output_stops_the_trim(tmp_path, fault):
+    session, converter = fake_converter(tmp_path, fault)
+    with session, pytest.raises(SimulationError):
+        converter.trim()
+
+
+def test_time_reversal_is_rerun_once(tmp_path):
+    session, converter = fake_converter(tmp_path, "reversal")
+    with session:
+        assert converter.trim().word == 4
+    assert session.runs == 12
+
+
+def test_repeated_time_reversal_stops_the_trim(tmp_path):
+    session, converter = fake_converter(tmp_path, "reversal_always")
+    with session, pytest.raises(SimulationError, match="time reversal"):
+        converter.trim()
+
+
+def test_missing_deck_stops_the_trim(tmp_path):
+    session, converter = fake_converter(tmp_path, deck=tmp_path / "nothing.sp")
+    with session, pytest.raises(SimulationError):
+        converter.trim()
+
+
+def test_silent_simulator_times_out(tmp_path):
+    session, converter = fake_converter(tmp_path, "silent")
+    session.run_seconds = 2
+    with session, pytest.raises(SimulationError, match="no marker"):
+        converter.trim()
