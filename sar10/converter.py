@@ -19,7 +19,7 @@ OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 TCLK = 83.333e-9
 LSB = 2.0 / 1024
-TRAN_STEPS = (0.2e-9, 0.1e-9)
+TRAN_STEPS = (1e-9, 0.5e-9)
 FIRST_DECISION_AT = 3.4 * TCLK
 FIRST_DECISION_STOP = 3.45 * TCLK
 CODE_AT = 13.3 * TCLK
@@ -154,7 +154,7 @@ def inline(text, link):
     return text.replace("$ROOT", link)
 
 
-def write_deck(setup, fixture, name):
+def write_deck(setup, fixture, name, saves=SAVED, control=()):
     for path in (setup.header, setup.netlist, fixture):
         if not Path(path).is_file():
             raise SetupError(f"missing {path}")
@@ -167,8 +167,11 @@ def write_deck(setup, fixture, name):
     link.symlink_to(ROOT)
 
     body = inline(Path(fixture).read_text(), "root")
-    lines = [f"* sar10 {name} session", f'.include "{setup.header}"', f'.include "{setup.netlist}"', body,
-             ".save " + " ".join(f"v({node})" for node in SAVED), ".end"]
+    lines = [f"* sar10 {name} session", f'.include "{setup.header}"', f'.include "{setup.netlist}"', body]
+    lines += [".save " + " ".join(f"v({node})" for node in saves[index:index + 40]) for index in range(0, len(saves), 40)]
+    if control:
+        lines += [".control", *control, ".endc"]
+    lines.append(".end")
     deck = setup.folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
@@ -181,8 +184,8 @@ class Converter:
         self.session = session
         self.report = report
 
-    def simulate(self, word, vdiff, point, stop, measures):
-        params = {"vdd": point.vdd, "vddd": point.vddd, "vdiff": vdiff, TRIM_PARAM: word}
+    def simulate(self, word, vdiff, point, stop, measures, extra=None):
+        params = {"vdd": point.vdd, "vddd": point.vddd, "vdiff": vdiff, TRIM_PARAM: word, **(extra or {})}
 
         # d_cosim cannot abandon a timestep, so a step that ngspice rejects
         # after the Icarus image ran ahead stops the run with a time reversal.
@@ -201,9 +204,9 @@ class Converter:
                                {"decision": f"find v(cmp) at={FIRST_DECISION_AT:.6g}"})
         return logic_level(values["decision"], point.vdd, "cmp")
 
-    def convert(self, word, vdiff, point):
+    def convert(self, word, vdiff, point, extra=None):
         measures = {f"code{bit}": f"find v(code{bit}) at={CODE_AT:.6g}" for bit in range(10)}
-        values = self.simulate(word, vdiff, point, CONVERSION_STOP, measures)
+        values = self.simulate(word, vdiff, point, CONVERSION_STOP, measures, extra)
         return sum(logic_level(values[f"code{bit}"], point.vddd, f"code{bit}") << bit for bit in range(10))
 
     def trim(self, votes=1):

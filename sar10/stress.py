@@ -17,6 +17,11 @@ PLATES = [f"xsar.{side}{bit}" for side in ("pp", "pn") for bit in (*range(10), "
 # tracked down to its input, then converts the full-scale input, presets and tracks again.
 STIMULUS = {"vdiff": 1.0, "vstep": 2.0, "tstep": 1.0 * TCLK + 80e-9}
 
+# The co-simulated control starts at 0 V in the operating point and reaches its reset
+# state 0.15 ns later, a start-up of the testbench rather than of the macro. The
+# judgement starts when reset is released.
+START = 20e-9
+
 
 def peaks(devices, vectors, supply):
     """(largest terminal ratio, its device and pair, largest gate-bulk ratio) over the run."""
@@ -52,7 +57,7 @@ def normalise(vectors):
     return named
 
 
-def measure(setup):
+def measure(converter_run, setup, args):
     control = [f"alterparam {name}={value:.6g}" for name, value in STIMULUS.items()]
     control += ["reset", f"tran 1n {STOP:.6g}", "set filetype=binary", "write stress.raw"]
 
@@ -76,6 +81,8 @@ def measure(setup):
 
     # judge every device
     vectors = normalise(rawfile.read(setup.folder / "stress.raw"))
+    window = vectors["time"] >= START
+    vectors = {name: values[window] for name, values in vectors.items()}
     ratio, where, gate_bulk = peaks(devices, vectors, vectors[SUPPLY])
     excursion = plate_excursion(vectors, vectors["vref"])
     converter.progress(f"stress: largest ratio at {where}")
