@@ -12,3 +12,14 @@ build/sar_ctrl_cosim.vvp: rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
 
 clean:
 	rm -f build/sar_ctrl_cosim.vvp
+
+# Tests and sign-off
+.PHONY: test signoff check
+
+test: all
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run signoff/sar10.toml
+
+check: test signoff

@@ -37,6 +37,10 @@ vtrim2 trim2 0 {vddd*(floor(trimword/4)-2*floor(trimword/8))}
 vtrim1 trim1 0 {vddd*(floor(trimword/2)-2*floor(trimword/4))}
 vtrim0 trim0 0 {vddd*(floor(trimword)-2*floor(trimword/2))}
 
+* top plates at vcm in the operating point, where the co-simulated control still
+* holds every output at 0 V and the top-plate switches are open
+.ic v(xsar.topp)={vcmtop} v(xsar.topn)={vcmtop}
+
 * macro and its SAR control
 xsar vdda 0 vref vrefc vcm vinp vinn clk preset track eval
 + dac_p9 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0

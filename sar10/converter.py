@@ -20,6 +20,7 @@ OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 TCLK = 83.333e-9
 LSB = 2.0 / 1024
 TRAN_STEPS = (1e-9, 0.5e-9)
+RETRIED = ("time reversal", "Timestep too small")
 FIRST_DECISION_AT = 3.4 * TCLK
 FIRST_DECISION_STOP = 3.45 * TCLK
 CODE_AT = 13.3 * TCLK
@@ -188,16 +189,17 @@ class Converter:
         params = {"vdd": point.vdd, "vddd": point.vddd, "vdiff": vdiff, TRIM_PARAM: word, **(extra or {})}
 
         # d_cosim cannot abandon a timestep, so a step that ngspice rejects
-        # after the Icarus image ran ahead stops the run with a time reversal.
+        # after the Icarus image ran ahead stops the run with a time reversal,
+        # and the kit's MOS models stop now and then with a timestep too small.
         # Rerun such a run with a smaller maximum step, which changes the
         # step sequence, and stop if that fails too.
         for step, retry in zip(TRAN_STEPS, TRAN_STEPS[1:] + (None,)):
             try:
                 return self.session.run(params, point.temp, f"tran {step:.6g} {stop:.6g}", measures)
             except SimulationError as error:
-                if "time reversal" not in str(error) or retry is None:
+                if not any(cause in str(error) for cause in RETRIED) or retry is None:
                     raise
-                self.report(f"  co-simulation time reversal, rerun with a {retry * 1e9:g} ns maximum step")
+                self.report(f"  {error}; rerun with a {retry * 1e9:g} ns maximum step")
 
     def first_decision(self, word, vdiff, point):
         values = self.simulate(word, vdiff, point, FIRST_DECISION_STOP,
