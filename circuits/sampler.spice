@@ -9,8 +9,9 @@
 xckn_p ckn ck vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xckn_n ckn ck vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* boost capacitor: 16 x 16 um, 10x the gate and well load so the boost stays near 0.88 vdda
-xcboot ctop cbot cap_cmim w=16u l=16u
+* boost capacitor: 32 x 32 um, about 10x the gate and well load, so the boost stays
+* near 0.9 vdda
+xcboot ctop cbot cap_cmim w=32u l=32u
 
 * recharge to vdda while the gate is low; well on ctop because ctop rises above vdda
 xcharge ctop gate vdda ctop sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -126,29 +127,30 @@ xboost_n vdda vssa vinn phi_bot gate_n sampler_boost
 xtopsw_p topp phi_topn vcm vdda sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xtopsw_n topn phi_topn vcm vdda sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
-* bottom-plate switches scaled with their bits, 16 um in all for about 150 ohm,
-* kept at a tenth of the tracking path so an input step during tracking
-* adds little to the switch's gate-source voltage
-xswp9 pp9 gate_p vinp vssa sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xswp8 pp8 gate_p vinp vssa sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xswp7 pp7 gate_p vinp vssa sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xswp6 pp6 gate_p vinp vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xswp5 pp5 gate_p vinp vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xswp4 pp4 gate_p vinp vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xswp3 pp3 gate_p vinp vssa sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xswp2 pp2 gate_p vinp vssa sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* bottom-plate switches scaled with their bits, 48 um in all for about 50 ohm at
+* ss, 1.08 V, -40 C, a tenth of the tracking path with the top-plate switch in
+* saturation, so an input that steps during tracking keeps the switch's
+* gate-to-plate voltage within vdda
+xswp9 pp9 gate_p vinp vssa sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xswp8 pp8 gate_p vinp vssa sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xswp7 pp7 gate_p vinp vssa sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xswp6 pp6 gate_p vinp vssa sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xswp5 pp5 gate_p vinp vssa sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xswp4 pp4 gate_p vinp vssa sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xswp3 pp3 gate_p vinp vssa sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xswp2 pp2 gate_p vinp vssa sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xswp1 pp1 gate_p vinp vssa sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xswp0 pp0 gate_p vinp vssa sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xswpt ppt gate_p vinp vssa sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-xswn9 pn9 gate_n vinn vssa sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xswn8 pn8 gate_n vinn vssa sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xswn7 pn7 gate_n vinn vssa sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xswn6 pn6 gate_n vinn vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xswn5 pn5 gate_n vinn vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xswn4 pn4 gate_n vinn vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xswn3 pn3 gate_n vinn vssa sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xswn2 pn2 gate_n vinn vssa sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xswn9 pn9 gate_n vinn vssa sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xswn8 pn8 gate_n vinn vssa sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xswn7 pn7 gate_n vinn vssa sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xswn6 pn6 gate_n vinn vssa sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xswn5 pn5 gate_n vinn vssa sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xswn4 pn4 gate_n vinn vssa sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xswn3 pn3 gate_n vinn vssa sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xswn2 pn2 gate_n vinn vssa sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xswn1 pn1 gate_n vinn vssa sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xswn0 pn0 gate_n vinn vssa sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xswnt pnt gate_n vinn vssa sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -1,0 +1,94 @@
+# sar10
+
+sar10 is a 10-bit, 1 MS/s fully differential SAR ADC hard macro for a microcontroller on
+IHP SG13G2, built from sg13_lv devices only. The inputs are sampled on the bottom plates of
+two binary cap_cmim arrays through clock-bootstrapped switches. One bit is resolved per
+clock by a resistively loaded preamplifier and a StrongARM latch. The comparator offset is
+removed once in production by a 6-bit capacitive trim on the latch nodes, and the trim
+procedure ships with the macro (sar10/trim.py). A conversion takes twelve cycles of a
+12 MHz clock.
+
+```
+              sampler                   CDAC P / CDAC N              comparator core
+ vinp --[bootstrapped NMOS]--+-- bottom plates == cap_cmim == top P --+
+ vinn --[bootstrapped NMOS]--+   (drivers on vref)          == top N --+--[preamp]--[StrongARM + trim]-- cmp
+                             |                vcm --[PMOS top-plate switches]        ^ trim[5:0]
+ clk --[phase generator: preset, track, sampling order]   constant-gm bias on vrefc  |
+        ^ preset, track, eval        dac_p[9:0], dac_n[9:0]                            |
+        +---------------------- SAR control (rtl/sar_ctrl.sv) <-----------------------+
+                                  code[9:0], valid
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE d_cosim and
+Icarus link, Icarus Verilog 13, Python 3.11 with numpy, pytest and matplotlib, and the
+sign-off command `signoff`, which judges every row of the specification. Only a run whose
+last line is `SIGNOFF PASS` is signed off. Every open item stands in signoff/pending.
+
+Run the main job, eight DC conversions on transistors at the typical corner after the
+production trim, with each code and its error printed:
+
+```
+make && python3 -m sar10.conversions --corner tt
+```
+
+Run the tests and the whole sign-off:
+
+```
+make check
+```
+
+`make check` runs pytest on tests/ and then `signoff run signoff/sar10.toml`. The CI script
+.ci/run installs what it needs and calls `make check`.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vinp, vinn | in | 0 to 1.0 V, common mode 0.5 V | differential input, 2 V p-p full scale |
+| vref | in | 1.0 V | DAC reference, supply of the bottom-plate drivers and predrivers |
+| vrefc | in | 1.0 V | comparator reference, return of the preamplifier loads |
+| vcm | in | 0.70 V | top-plate common-mode voltage |
+| clk | in | 12 MHz | conversion clock |
+| rst_n | in | vddd logic | SAR control reset, active low |
+| trim[5:0] | in | vddd logic | trim[5] sign, trim[4:0] magnitude, static |
+| code[9:0] | out | vddd logic | result, offset binary |
+| valid | out | vddd logic | high for one cycle when code is new |
+| vdda, vssa | supply | 1.08 to 1.32 V | sampler, phase logic, bias, preamplifier, latch, trim |
+| vddd, vssd | supply | 1.08 to 1.32 V | SAR control |
+
+The ideal transfer is code = floor((vinp - vinn) / 1.953 mV) + 512, clipped to 0 and 1023.
+vref and vrefc are both the 1.0 V reference. They are separate pins because the
+preamplifier's static current through a shared 100 ohm would drop the DAC reference by
+up to 6 mV, a gain error of 2 LSB (doc/converter.rst).
+
+## Production trim
+
+With zero differential input at 27 C and 1.2 V, the procedure reads the first decision of
+a conversion (code[9]) with the trim at 0 and sets the sign pin to it. It then sets the
+magnitude bits from trim[4] down, one conversion per bit, and keeps a bit while the first
+decision still equals the untrimmed one. On silicon each decision is the majority of an odd
+number of conversions, because comparator noise near the threshold can flip one. A result
+of magnitude 31 is reported as out of range. The code is then held at every supply and
+temperature.
+
+## Simulation time
+
+CPU_TIMES
+
+## Files
+
+| Folder | Content |
+|---|---|
+| circuits/ | one block a file: sampler, cdac, bias, preamp, latch, trim, comparator, sar10 |
+| rtl/ | SAR control and its co-simulation wrapper |
+| benches/ | ngspice testbenches, the converter testbench body and the co-simulation socket |
+| sar10/ | trim procedure, ngspice session driver, the measurements run as sign-off commands |
+| tests/ | pytest; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
+| signoff/ | sign-off configuration, the copied locked limits, the open items |
+| doc/ | design review, converter and comparator design, design failure notes |
