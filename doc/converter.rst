@@ -59,8 +59,8 @@ The top-plate switches are 24 um PMOS devices. A PMOS is used because the top pl
 0.2 to 1.2 V at the first decision, and an NMOS gate held at 0 V would see 1.2 V against a
 1.08 V supply. At the start of tracking the bottom plates fall from vref faster than the
 top plate can follow, so the top plate is kicked by up to 1 V and recovers through its
-switch in saturation. The first 6 um switch recovered too slowly (see
-failure-top-plate-switch.rst).
+switch in saturation. The first 6 um switch recovered too slowly (see the note "Top-plate
+switch too weak after the preset").
 
 Capacitor DAC
 -------------

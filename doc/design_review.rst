@@ -73,8 +73,9 @@ in signoff/pending with its figure.
      - The tracking budget left out the wcs capacitance and the top-plate switch,
        and the tracking row probed only the bottom plate.
      - minor
-     - Every plate group is judged against its own top plate at the sampling instant,
-       and the top-plate switch is sized for 1.5 kohm at ss, 1.08 V, -40 C.
+     - Every plate group is judged against its own top plate at the sampling instant.
+       The top-plate switch is a 24 um PMOS, which recovers from the kick at the start
+       of tracking in saturation and settles to 0.4 kohm at ss, 1.08 V, -40 C.
      - track_settling row at every corner
    * - R9
      - A bit drawn as one larger plate cannot match the unit in both area and
@@ -107,8 +108,10 @@ in signoff/pending with its figure.
      - The latch input sits about 0.35 V below vdda, so the latch overdrive and the
        trim weight follow the supply, about 32 % between 1.08 and 1.2 V at ss, -40 C.
      - serious
-     - The preamplifier loads return to vref, which does not move with vdda, so the
-       latch input common mode is set by the reference and the constant-gm bias.
+     - The preamplifier loads return to a 1.0 V reference pin of their own (vrefc),
+       which does not move with vdda, so the latch input common mode is set by the
+       reference and the constant-gm bias. The trim weight then drifts by at most 7.1 %
+       over the four supply-temperature points on every process.
      - offset_trimmed row; trim_span row; supply_ripple row
    * - D2
      - An offset bisection that starts inside the step bracketed at 27 C, 1.2 V finds
@@ -122,6 +125,8 @@ in signoff/pending with its figure.
      - An input that steps from 0 V to 1.0 V late in tracking lifts the bootstrapped
        gate before the plates follow, so gate-to-plate voltage exceeds vdda.
      - serious
-     - The bottom switches carry about a tenth of the tracking path resistance, and the
-       stress bench steps the input from 0 V to 1.0 V late in tracking.
+     - The bottom switches (48 um in all) carry about a tenth of the tracking path
+       resistance, and the stress bench steps the input from 0 V to 1.0 V late in
+       tracking. With 16 um the switch saw 1.03 vdda at ss_cold; at 48 um it stays
+       within vdda.
      - overstress row

@@ -21,7 +21,34 @@ procedure ships with the macro (sar10/trim.py). A conversion takes twelve cycles
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/sar10.toml` of this tree on the
+schematic (sampler, CDAC and comparator core as transistors, with junction areas and
+estimated wire loads, and the SAR control co-simulated in Icarus). Nothing is extracted
+from a layout yet, and the real-number model is not built yet. The worst case over the
+row's corners is shown; the corners are tt (1.2 V, 27 C), ss and ff at 1.08 V and 1.32 V,
+each at -40 C and 85 C, with the kit's wcs and bcs passives.
+
+| Row | Limit | Figure | Where | Bench | Status |
+|---|---|---|---|---|---|
+| dc_typical | at most 1.5 LSB | 0 LSB | tt | conversions | met |
+| dc_corners | at most 3 LSB | 0 LSB | all five corners | conversions | met |
+| offset_trimmed | at most 3 mV | 0.906 mV | tt, 5 mismatch seeds, 4 supply-temperature points each | offset | met |
+| offset_sigma_untrimmed (stretch) | under 5 mV | 3.31 mV | tt, 5 mismatch seeds | offset | met |
+| trim_span | at least 20 mV | 21.33 mV | ss_cold | trim | met |
+| supply_ripple | at most 1 LSB | 1 LSB | tt, ff_cold, ff_hot, ss_hot at 1.2 V | ripple | met |
+| track_settling | at most 0.5 LSB | 0.016 LSB | ff_hot | tracking | met |
+| overstress | at most 1.0 | 1.333 | ss_cold | stress | not met, pending |
+| bias_startup | 0.95 to 1.05 | 1.000 | all five corners | startup | met |
+| headroom | at least 0 mV | 14.1 mV | ss_cold | headroom | met |
+| preamp_noise | at most 0.4 mV | 0.299 mV, an estimate from .noise | tt | noise | met |
+| power | at most 200 uW | 79.2 uW | tt | power | met |
+| model_agreement, model_sndr | | not built | | | pending |
+| logic_bench, logic_reset, flow_* | | not built | | | pending |
+
+The last line of that run is `SIGNOFF OPEN`: every failing item is on the pending list,
+so the macro is not signed off. The overstress row and its three recorded attempts are
+described in the design note Voltage stress in doc/. The design has no feedback amplifier, so no stability row
+applies, and the constant-gm bias is its only self-biased block.
 
 ## Getting started
 
@@ -65,7 +92,7 @@ make check
 The ideal transfer is code = floor((vinp - vinn) / 1.953 mV) + 512, clipped to 0 and 1023.
 vref and vrefc are both the 1.0 V reference. They are separate pins because the
 preamplifier's static current through a shared 100 ohm would drop the DAC reference by
-up to 6 mV, a gain error of 2 LSB (doc/converter.rst).
+up to 6 mV, a gain error of 2 LSB (see the design note Sampler and capacitor DAC in doc/, section Reference pins).
 
 ## Production trim
 
@@ -79,7 +106,17 @@ temperature.
 
 ## Simulation time
 
-CPU_TIMES
+On this machine (8 cores, one thread per ngspice run) one conversion of the full
+converter netlist (2048 unit capacitors, 425 MOS devices and the co-simulated control)
+takes 55 CPU-seconds at tt, and a first-decision run of 3.45 clock periods takes
+14 CPU-seconds (each timed alone at tt through the converter module of sar10, on an idle
+machine). The
+Icarus image of the SAR control runs once per ngspice process, so every transient is a
+fresh process on the same netlist and seed, which keeps the mismatch draws.
+
+The last sign-off run took 22.5 minutes for its spec check (174 CPU-minutes over 8
+cores) and 1.2 minutes for its faults. The design note Simulation time in doc/ breaks it
+down by bench.
 
 ## Files
 
