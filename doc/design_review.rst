@@ -111,7 +111,8 @@ in signoff/pending with its figure.
      - The preamplifier loads return to a 1.0 V reference pin of their own (vrefc),
        which does not move with vdda, so the latch input common mode is set by the
        reference and the constant-gm bias. The trim weight then drifts by at most 7.1 %
-       over the four supply-temperature points on every process.
+       over the four supply-temperature points on every process (trim testbench at
+       those points, schematic).
      - offset_trimmed row; trim_span row; supply_ripple row
    * - D2
      - An offset bisection that starts inside the step bracketed at 27 C, 1.2 V finds

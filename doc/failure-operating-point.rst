@@ -1,0 +1,16 @@
+Operating point of the converter testbench
+==========================================
+
+Some converter runs stopped before their transient with "Transient op failed, timestep
+too small": the tt conversions after a change to the phase logic, and one input
+(-706 mV) at ss_cold in the sign-off run.
+
+Cause: in the operating point the co-simulated SAR control holds every output at 0 V, so
+preset and track are both low and the top-plate switches are open. The top plates then
+connect to nothing but capacitors and gates, and their voltage is undefined. Whether the
+solver found a point depended on the order of the netlist and on the corner.
+
+Fix: the testbench body sets both top plates to vcm with .ic, and every simulation carries
+rshunt = 1e12, a 1 Tohm resistor from every node to ground. Through it a top plate loses
+under 1 uV in a conversion. The ss_cold case that failed converged with it, and the next
+sign-off run had no failed operating point.
