@@ -1,7 +1,7 @@
 Simulation time
 ===============
 
-Every transient of the converter runs the full netlist: 2 x 1024 unit capacitors, 425 MOS
+Every transient of the converter runs the full netlist: 2 x 1024 unit capacitors, 451 MOS
 devices and the SAR control co-simulated in Icarus. On an idle machine one conversion
 (13.35 clock periods) takes 55 CPU-seconds at tt, and a first-decision run (3.45 clock
 periods) takes 14 CPU-seconds. The Icarus image runs once per ngspice process, so every

@@ -107,7 +107,7 @@ temperature.
 ## Simulation time
 
 On this machine (8 cores, one thread per ngspice run) one conversion of the full
-converter netlist (2048 unit capacitors, 425 MOS devices and the co-simulated control)
+converter netlist (2048 unit capacitors, 451 MOS devices and the co-simulated control)
 takes 55 CPU-seconds at tt, and a first-decision run of 3.45 clock periods takes
 14 CPU-seconds (each timed alone at tt through the converter module of sar10, on an idle
 machine). The
