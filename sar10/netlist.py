@@ -29,14 +29,12 @@ class Subcircuit:
     instances: list
 
 
-def read_lines(path, root=None, seen=()):
+def read_lines(path, seen=()):
     """Logical lines of a file with its .include files read in, comments and continuations joined."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"netlist file {path} is missing")
     text = path.read_text(errors="replace")
-    if root is not None:
-        text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), text)
     lines = []
     for raw in text.splitlines():
         line = re.sub(r"\s\$\s.*$|;.*$", "", raw).strip()
@@ -64,7 +62,7 @@ def read_lines(path, root=None, seen=()):
                 other = path.parent / other
             if "/libs.tech/" in str(other) or other in seen:
                 continue
-            result += read_lines(other, root, (*seen, path))
+            result += read_lines(other, (*seen, path))
         else:
             result.append(line)
     return result
@@ -124,8 +122,8 @@ def flatten(subcircuits, top):
     return devices
 
 
-def mos_devices(paths, root=None):
+def mos_devices(paths):
     lines = []
     for path in paths:
-        lines += read_lines(path, root)
+        lines += read_lines(path)
     return flatten(*parse(lines))

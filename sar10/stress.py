@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from . import converter, netlist, rawfile
-from .session import SimulationError
+from .session import SimulationError, check_transcript
 
 TCLK = converter.TCLK
 STOP = 15.2 * TCLK
@@ -76,8 +76,9 @@ def measure(converter_run, setup, args):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, env=setup.env, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (setup.folder / "stress.log").write_text(log)
-    if done.returncode != 0 or "simulation(s) aborted" in log or "Timestep too small" in log:
-        raise SimulationError(f"ngspice failed on {deck}, see stress.log")
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode} on {deck}, see stress.log")
+    check_transcript(log)
 
     # judge every device
     vectors = normalise(rawfile.read(setup.folder / "stress.raw"))
