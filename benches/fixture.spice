@@ -12,8 +12,6 @@ vvdda vdda 0 dc {vdd} pulse({vdd-ripple/2} {vdd+ripple/2} {ripple_delay} 1n 1n {
 vvddd vddd 0 {vddd}
 vvref vref_source 0 {vref}
 rvref vref_source vref 100
-vvrefc vrefc_source 0 {vref}
-rvrefc vrefc_source vrefc 100
 vvcm vcm_source 0 {vcmtop}
 rvcm vcm_source vcm 100
 
@@ -42,7 +40,7 @@ vtrim0 trim0 0 {vddd*(floor(trimword)-2*floor(trimword/2))}
 .ic v(xsar.topp)={vcmtop} v(xsar.topn)={vcmtop}
 
 * macro and its SAR control
-xsar vdda 0 vref vrefc vcm vinp vinn clk preset track eval
+xsar vdda 0 vref vcm vinp vinn clk preset track eval
 + dac_p9 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 + dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
 + trim5 trim4 trim3 trim2 trim1 trim0 cmp sar10_core

@@ -9,11 +9,10 @@ sar10 power at 1 MS/s
 .control
 alterparam vdiff=0.1
 reset
-save vvdda#branch vvref#branch vvrefc#branch
+save vvdda#branch vvref#branch
 tran 1n 2050n
 meas tran idda avg vvdda#branch from=1041.7n to=2041.7n
 meas tran iref avg vvref#branch from=1041.7n to=2041.7n
-meas tran irefc avg vvrefc#branch from=1041.7n to=2041.7n
-let power_uw = -(idda*@vvdda[dc] + (iref + irefc)*@vvref[dc])*1e6
+let power_uw = -(idda*@vvdda[dc] + iref*@vvref[dc])*1e6
 print power_uw
 .endc

@@ -34,6 +34,9 @@ alogic [d_clk d_rst_n d_cmp]
 .model sar_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar_ctrl_cosim.vvp"] delay=100p
 
 * Drive the outputs at the logic supply levels
+* The edges are those of the kit's sg13g2_dfrbp_1 in its fast library (1.32 V, -40 C) with
+* an input transition of 0.0966 ns and 23.4 fF of pin and wire load: 0.0666 ns rising and
+* 0.0542 ns falling between 20 % and 80 %, so 111 ps and 90 ps from rail to rail.
 abridge_out
 + [d_preset d_track d_eval
 + d_dac_p9 d_dac_p8 d_dac_p7 d_dac_p6 d_dac_p5 d_dac_p4 d_dac_p3 d_dac_p2 d_dac_p1 d_dac_p0
@@ -44,6 +47,6 @@ abridge_out
 + dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid]
 + sar_ctrl_out
-.model sar_ctrl_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
+.model sar_ctrl_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=111p t_fall=90p
 
 .ends sar_ctrl_cosim

@@ -57,19 +57,31 @@ xb top bot cdac_units256
 * several driver time constants and the plates that hold their level stay near the rails
 * while the top plate steps. It turns off through short devices, so the two driver
 * devices never conduct together. en low floats the plate for tracking.
-.subckt cdac_driver vref vssa en enn d plate wn=0.3u wp=1.5u
+.subckt cdac_driver vref vssa en enn en_slow enn_slow d plate wn=0.3u wp=1.5u wsp=0.15u wsn=0.15u
 * predriver: pgate = nand(en, d), ngate = nor(enn, d)
-* Only the enable device of each stack is long. The data device is minimum size, so
-* a fast data edge couples little charge into the stack node, which the long device
-* holds: with both long, that node was pumped 0.46 V past vref.
-xpg_pa pgate en vref vref sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpg_pb pgate d vref vref sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpg_na pgate en pg_mid vssa sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpg_nb pg_mid d vssa vssa sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xng_pa ng_mid enn vref vref sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xng_pb ngate d ng_mid vref sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xng_na ngate enn vssa vssa sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xng_nb ngate d vssa vssa sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The driver turns on through a 1 um enable device into a capacitor on its gate, both
+* scaled with the driver, so every plate ramps over about 4 ns: none floats while the
+* others switch, and the top plate follows the ramp through its switch at the preset.
+* The driver turns off through short devices on the fast enable and the data. Longer
+* enable devices without the capacitors (up to 40 um) let ngspice's quasi-static charge
+* partition drive their stack node to -9 V, and so do fast edges on them, so the long
+* devices take slow copies of the enable.
+xpg_pa pgate en vref vref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpg_pb pgate d vref vref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpg_na pgate en_slow pg_mid vssa sg13_lv_nmos w={wsp} l=1u as={wsp*0.34u} ad={wsp*0.34u} ps={2*(wsp+0.34u)} pd={2*(wsp+0.34u)}
+xpg_nb pg_mid d vssa vssa sg13_lv_nmos w={wsp} l=0.13u as={wsp*0.34u} ad={wsp*0.34u} ps={2*(wsp+0.34u)} pd={2*(wsp+0.34u)}
+xng_pb ng_mid d vref vref sg13_lv_pmos w={wsn} l=0.13u as={wsn*0.34u} ad={wsn*0.34u} ps={2*(wsn+0.34u)} pd={2*(wsn+0.34u)}
+xng_pa ngate enn_slow ng_mid vref sg13_lv_pmos w={wsn} l=1u as={wsn*0.34u} ad={wsn*0.34u} ps={2*(wsn+0.34u)} pd={2*(wsn+0.34u)}
+xng_na ngate enn vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xng_nb ngate d vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* ramp capacitors, about 20 fF per 0.15 um of NMOS enable device and a sixth of that for
+* the PMOS one, which carries a third of the current, so a plate held at 0 is grabbed
+* before the plates that rise to vref can lift it; and the stack nodes' own
+xpg_ramp pgate vssa cap_cmim w={3.6u*sqrt(wsp/0.15u)} l={3.6u*sqrt(wsp/0.15u)}
+xng_ramp ngate vssa cap_cmim w={1.5u*sqrt(wsn/0.15u)} l={1.5u*sqrt(wsn/0.15u)}
+xpg_stack pg_mid vssa cap_cmim w=1.5u l=1.5u
+xng_stack ng_mid vssa cap_cmim w=1.5u l=1.5u
 
 * driver
 xdp plate pgate vref vref sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
@@ -87,6 +99,12 @@ xdn plate ngate vssa vssa sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u
 xen_p enn en vref vref sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xen_n enn en vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* slow enable copies for the long predriver devices, about 3 ns edges into their gates
+xens_p1 enn_slow en vref vref sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xens_n1 enn_slow en vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xens_p2 en_slow enn vref vref sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xens_n2 en_slow enn vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * arrays
 xc9 top p9 cdac_units512
 xc8 top p8 cdac_units256
@@ -100,21 +118,27 @@ xc1 top p1 cdac_units2
 xc0 top p0 cdac_units1
 xct top pt cdac_units1
 
+* attenuation capacitor
+* 0.80 pF beside the 3.69 pF array gives the array about 0.8 of the top-plate capacitance,
+* so the top plate swings at most +-0.4 V about vcm and stays inside the window that the
+* top-plate switch and the preamplifier input allow.
+xcatt top vssa cap_cmim w=23u l=23u
+
 * drivers
 * The MSB drivers hold their plates within 50 mV of the rails while a lower bit
 * switches. The small bits keep at least a 1.5 um PMOS, whose gate capacitance
 * absorbs the charge that a fast data edge couples into the predriver output.
-xd9 vref vssa en enn b9 p9 cdac_driver wn=4u wp=12u
-xd8 vref vssa en enn b8 p8 cdac_driver wn=2u wp=6u
-xd7 vref vssa en enn b7 p7 cdac_driver wn=1u wp=3u
-xd6 vref vssa en enn b6 p6 cdac_driver wn=0.5u wp=1.5u
-xd5 vref vssa en enn b5 p5 cdac_driver
-xd4 vref vssa en enn b4 p4 cdac_driver
-xd3 vref vssa en enn b3 p3 cdac_driver
-xd2 vref vssa en enn b2 p2 cdac_driver
-xd1 vref vssa en enn b1 p1 cdac_driver
-xd0 vref vssa en enn b0 p0 cdac_driver
-xdt vref vssa en enn term pt cdac_driver
+xd9 vref vssa en enn en_slow enn_slow b9 p9 cdac_driver wn=4u wp=12u wsp=1.2u wsn=2u
+xd8 vref vssa en enn en_slow enn_slow b8 p8 cdac_driver wn=2u wp=6u wsp=0.6u wsn=1u
+xd7 vref vssa en enn en_slow enn_slow b7 p7 cdac_driver wn=1u wp=3u wsp=0.3u wsn=0.5u
+xd6 vref vssa en enn en_slow enn_slow b6 p6 cdac_driver wn=0.5u wp=1.5u wsn=0.25u
+xd5 vref vssa en enn en_slow enn_slow b5 p5 cdac_driver
+xd4 vref vssa en enn en_slow enn_slow b4 p4 cdac_driver
+xd3 vref vssa en enn en_slow enn_slow b3 p3 cdac_driver
+xd2 vref vssa en enn en_slow enn_slow b2 p2 cdac_driver
+xd1 vref vssa en enn en_slow enn_slow b1 p1 cdac_driver
+xd0 vref vssa en enn en_slow enn_slow b0 p0 cdac_driver
+xdt vref vssa en enn en_slow enn_slow term pt cdac_driver
 
 * estimated wire loads: top-plate routing and comparator lead, and the bottom plates'
 * own area to substrate at about 5 % of their capacitance

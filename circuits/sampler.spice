@@ -65,6 +65,8 @@ xpa mid a vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=
 xpb y b mid vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xna y a vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnb y b vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* stack node capacitor, so a fast input edge cannot pump the node past vdda
+xcap vssa mid vssa vssa sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends sampler_nor2
 
 .subckt sampler_nand2 vdda vssa a b y
@@ -72,6 +74,8 @@ xpa y a vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.
 xpb y b vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xna y a mid vssa sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xnb mid b vssa vssa sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* stack node capacitor, so a fast input edge cannot pump the node below ground
+xcap vdda mid vdda vdda sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends sampler_nand2
 
 * Delay of about 1.4 ns, four stages
@@ -84,6 +88,35 @@ cw1 d1 vssa 2f
 cw2 d2 vssa 2f
 cw3 d3 vssa 2f
 .ends sampler_delay
+
+* Top-plate switch gate
+* The off level is boosted about 0.2 vdda above vdda, so an off PMOS top-plate switch
+* does not conduct from a plate that rises to vcm + 0.4 V at the first trial. Off: the
+* gate is pulled to vdda for 1.4 ns, the pull-up opens, then a capacitor kicks it up.
+* On: the kick is taken back first, and the cascoded pull-down closes right after.
+.subckt sampler_topgate vdda vssa on gate
+xoff vdda vssa on off sampler_inv
+xoff_delay vdda vssa off offd sampler_delay
+xoffd_inv vdda vssa offd offdn sampler_inv
+
+* pull-up pulse while off is new; the long channel limits the leak from the boosted gate
+xpulse vdda vssa off offdn pullup sampler_nand2
+xup gate pullup vdda vdda sg13_lv_pmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* kick once the pull-up is open, taken back at once when on rises
+xkick_nand vdda vssa off offd kickn sampler_nand2
+xkick_late1 vdda vssa kickn kickd1 sampler_slowinv
+xkick_late2 vdda vssa kickd1 kickd2 sampler_slowinv
+xkick_and vdda vssa kickn kickd2 kick sampler_nor2
+* 3 x 3 um, a quarter of the gate node, for a boost near 0.2 vdda
+xcboost gate kick cap_cmim w=3u l=3u
+
+* pull-down once the kick is gone; the cascode holds the boosted gate off the lower device
+xdown_nor vdda vssa off kick pulldown sampler_nor2
+xdown_casc gate vdda casc vssa sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdown casc pulldown vssa vssa sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+cw_gate gate vssa 10f
+.ends sampler_topgate
 
 * Sampler: both sides, top-plate switches and phase generator
 * Sampling order at the end of tracking: top plates open, then the bottom switches
@@ -98,10 +131,9 @@ xbt1 vdda vssa track trackn sampler_inv
 xbt2 vdda vssa trackn trackb sampler_inv
 xbp1 vdda vssa preset presetn sampler_inv
 
-* top phase: closed during preset and tracking, active low for the PMOS switches
+* top phase: closed during preset and tracking
 xtop_nand vdda vssa trackn presetn phi_top sampler_nand2
-xtop_p phi_topn phi_top vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtop_n phi_topn phi_top vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtop_gate vdda vssa phi_top phi_topn sampler_topgate
 
 * bottom phase: tracking, delayed on both edges, and only once the drivers float
 xtrack_delay vdda vssa trackb track_late sampler_delay
@@ -112,7 +144,11 @@ xbot_inv vdda vssa phi_botn phi_bot sampler_inv
 xbot_delay vdda vssa phi_bot phi_bot_late sampler_delay
 xen_nor vdda vssa trackb phi_bot_late en_int sampler_nor2
 xen_inv1 vdda vssa en_int enn sampler_inv
-xen_inv2 vdda vssa enn en sampler_inv
+* The enable drives both arrays, so the drivers float well before the bottom switches close.
+xen_p1 en_mid en_int vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xen_n1 en_mid en_int vssa vssa sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xen_p2 en en_mid vdda vdda sg13_lv_pmos w=6u l=0.13u ng=2 as=1.56p ad=1.02p ps=10.04u pd=6.68u
+xen_n2 en en_mid vssa vssa sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * gate generators
 xboost_p vdda vssa vinp phi_bot gate_p sampler_boost

@@ -10,6 +10,8 @@ xna clkn clk mid vssa sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u p
 xnb mid eval vssa vssa sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xpa clkn clk vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xpb clkn eval vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* stack node capacitor, so a fast eval edge cannot pump the node below ground
+xcap vdda mid vdda vdda sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xip clkc clkn vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xin clkc clkn vssa vssa sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * estimated wire load to the comparator
@@ -19,7 +21,7 @@ cw_clkc clkc vssa 10f
 * Macro
 * The comparator's positive input takes the N array's top plate: the top plates move
 * opposite to their inputs, so cmp is high when the input lies above the trial level.
-.subckt sar10_core vdda vssa vref vrefc vcm vinp vinn clk preset track eval
+.subckt sar10_core vdda vssa vref vcm vinp vinn clk preset track eval
 + dac_p9 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 + dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
 + trim5 trim4 trim3 trim2 trim1 trim0 cmp
@@ -38,8 +40,7 @@ xcdac_n vref vssa topn en vdda
 + pn9 pn8 pn7 pn6 pn5 pn4 pn3 pn2 pn1 pn0 pnt cdac
 
 xclock vdda vssa clk eval clkc sar10_clockgate
-* The preamplifier loads return to their own reference pin: their static current
-* through the reference's 100 ohm would drop the DAC reference by 4 to 6 mV, a gain
-* error of up to 2 LSB at full scale.
-xcomparator vdda vssa vrefc topn topp clkc trim5 trim4 trim3 trim2 trim1 trim0 cmp comparator
+* The comparator senses vref at a gate only, so the reference carries only the
+* DAC's switching charge.
+xcomparator vdda vssa vref topn topp clkc trim5 trim4 trim3 trim2 trim1 trim0 cmp comparator
 .ends sar10_core
