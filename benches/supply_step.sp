@@ -1,0 +1,55 @@
+sar10 load regulator supply step
+.include ../circuits/comparator.spice
+
+.param vcm=0.65
+
+* Supply with a 50 mV step of 1 ns at 200 ns
+vdda vdda 0 pwl(0 {vdd} 200n {vdd} 201n {vdd+0.05})
+vrefs vrefs 0 {vref}
+rref vrefs vref 100
+
+* Inputs at vcm through the top-plate load
+vinps inps 0 {vcm}
+vinns inns 0 {vcm}
+rinp inps inp 100
+rinn inns inn 100
+xctopp inp 0 cap_cmim w=49.5u l=49.5u
+xcattp inp 0 cap_cmim w=23u l=23u
+xctopn inn 0 cap_cmim w=49.5u l=49.5u
+xcattn inn 0 cap_cmim w=23u l=23u
+
+* Latch in reset, trim at code 0
+vclk clks 0 0
+rclk clks clkc 100
+vtrim trims 0 0
+rtrim trims trim 100
+
+xdut vdda 0 vref inp inn clkc trim trim trim trim trim trim cmp comparator
+cwire cmp 0 5f
+
+.options method=gear reltol=1e-4
+.save v(xdut.rail) v(vdda)
+.save @n.xdut.xregulator.xmdiode.nsg13_lv_pmos[ids] @n.xdut.xregulator.xmspare.nsg13_lv_pmos[ids]
+.save @n.xdut.xregulator.xmfref.nsg13_lv_nmos[ids] @n.xdut.xregulator.xmfsense.nsg13_lv_nmos[ids]
+
+.control
+tran 0.05n 260n
+
+* Rail before the step and its largest move up to 3 ns after the edge
+meas tran rail_before avg v(xdut.rail) from=150n to=200n
+let move = abs(v(xdut.rail) - rail_before)
+meas tran move_max max move from=200n to=204n
+
+* Quiescent draw of the regulator from vdda, the load current aside
+let branch = @n.xdut.xregulator.xmdiode.nsg13_lv_pmos[ids] + @n.xdut.xregulator.xmspare.nsg13_lv_pmos[ids] + @n.xdut.xregulator.xmfref.nsg13_lv_nmos[ids] + @n.xdut.xregulator.xmfsense.nsg13_lv_nmos[ids]
+meas tran branch_avg avg branch from=150n to=200n
+
+* Report
+let rail_v = rail_before
+let dropout_mv = 1000 * (v(vdda)[0] - rail_before)
+let regulator_step_mv = 1000 * move_max
+let regulator_quiescent_uw = 1e6 * abs(branch_avg) * v(vdda)[0]
+print rail_v dropout_mv regulator_step_mv regulator_quiescent_uw
+.endc
+
+.end
