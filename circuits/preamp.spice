@@ -3,14 +3,14 @@
 .subckt preamp rail vssa inp inn nbias outp outn
 
 * Input pair and tail
-xmina outn inp tail vssa sg13_lv_nmos w=14.4u l=0.6u ng=4 as=3.816p ad=2.736p ps=23.72u pd=15.92u ; 1.8x the bias device at its L and current density, W*L = 8.6 um2 for offset
+xmina outn inp tail vssa sg13_lv_nmos w=14.4u l=0.6u ng=4 as=3.816p ad=2.736p ps=23.72u pd=15.92u ; 3.6x the bias device at its L and current density, W*L = 8.6 um2 for offset
 xminb outp inn tail vssa sg13_lv_nmos w=14.4u l=0.6u ng=4 as=3.816p ad=2.736p ps=23.72u pd=15.92u ; as above
-xmtail tail nbias vssa vssa sg13_lv_nmos w=28.8u l=0.6u ng=8 as=6.552p ad=5.472p ps=39.64u pd=31.84u ; 3.6x the bias reference, 37 uA at tt
+xmtail tail nbias vssa vssa sg13_lv_nmos w=28.8u l=0.6u ng=8 as=6.552p ad=5.472p ps=39.64u pd=31.84u ; 7.2x the bias reference, 37 uA at tt
 
 * Loads on the regulated rail
 * The loads return to a rail held at vref rather than to vdda, so the latch overdrive and
 * with it the trim weight do not follow the supply.
-xrla1 rail la1 vssa rppd w=1u l=7.5u ; seven units against three in the bias resistor, so gain is a resistor ratio
+xrla1 rail la1 vssa rppd w=1u l=7.5u ; seven units against six in the bias resistor, so gain is a resistor ratio
 xrla2 la1 la2 vssa rppd w=1u l=7.5u
 xrla3 la2 la3 vssa rppd w=1u l=7.5u
 xrla4 la3 la4 vssa rppd w=1u l=7.5u
@@ -24,6 +24,13 @@ xrlb4 lb3 lb4 vssa rppd w=1u l=7.5u
 xrlb5 lb4 lb5 vssa rppd w=1u l=7.5u
 xrlb6 lb5 lb6 vssa rppd w=1u l=7.5u
 xrlb7 lb6 outp vssa rppd w=1u l=7.5u
+
+* Output capacitors
+* The latch's rising clock pulls its pair's sources to ground and kicks both outputs
+* down. These capacitors cut that dip to keep the input pair saturated, and still leave
+* the outputs above 100 MHz.
+xcoutp outp vssa cap_cmim w=4.4u l=4.4u
+xcoutn outn vssa cap_cmim w=4.4u l=4.4u
 
 * Estimated wire loads
 cwoutp outp vssa 3f

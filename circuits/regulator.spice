@@ -7,8 +7,8 @@
 * so each is moved down one VGS by an equal source follower first.
 xmfref shref vref vdda vssa sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; wide, so the shift stays near one threshold
 xmfsense shsense sense vdda vssa sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xmsinkref shref nbias vssa vssa sg13_lv_nmos w=0.4u l=0.6u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; 1/20 of the bias reference
-xmsinksense shsense nbias vssa vssa sg13_lv_nmos w=0.4u l=0.6u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmsinkref shref nbias vssa vssa sg13_lv_nmos w=0.2u l=0.6u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; 1/20 of the bias reference
+xmsinksense shsense nbias vssa vssa sg13_lv_nmos w=0.2u l=0.6u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
 * Error pair and tail
 * The tail copies the preamplifier tail, so at balance each side carries the load
@@ -20,11 +20,11 @@ xmref drive shref tail vssa sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd
 xmsense spare shsense tail vssa sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Mirror into the pass device
-xmdiode drive drive vdda vdda sg13_lv_pmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmspare spare spare vdda vdda sg13_lv_pmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; equal drain voltage on both sides of the pair
-xmpass rail drive vdda vdda sg13_lv_pmos w=36u l=0.5u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u ; 24 times the diode, near weak inversion so 80 mV of drop still saturates it
+xmdiode drive drive vdda vdda sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmspare spare spare vdda vdda sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; equal drain voltage on both sides of the pair
+xmpass rail drive vdda vdda sg13_lv_pmos w=72u l=0.5u ng=24 as=14.58p ad=13.68p ps=87.72u pd=81.12u ; 24 times the diode, near weak inversion so 80 mV of drop still saturates it
 
 * Decoupling
-xcrail rail vssa cap_cmim w=40u l=40u ; about 2.4 pF, sets the dominant pole and holds the rail through a supply step
+xcrail rail vssa cap_cmim w=45u l=45u ; about 3 pF, sets the dominant pole and holds the rail through a supply step
 
 .ends regulator
