@@ -131,3 +131,149 @@ in signoff/pending with its figure.
        tracking. With 16 um the switch saw 1.03 vdda at ss_cold; at 48 um it stays
        within vdda.
      - overstress row
+
+Review of the first converter
+-----------------------------
+
+The first converter was read and simulated again at the crossings of the supply,
+temperature and process ranges. The cases V1 to V15 below came from that reading, and the
+cases W1 to W5 from a reading of the changed top-plate window and reference. Every fix is
+in the tree, and the last column names the row, bench, test or fault that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At ff, 85 C and 1.08 V an off PMOS top-plate switch, gate and well on vdda,
+       conducts from a top plate that sits above vdda at the first trial, so codes 16
+       and 1008 convert 4 and 5 LSB wrong.
+     - serious
+     - A 0.80 pF attenuation capacitor on each top plate (the array holds about 0.8 of
+       the top-plate capacitance), vcm at 0.70 V, and an off gate kicked about 0.2 vdda
+       above vdda through a cascoded pull-down. Every driver is enabled together with
+       ramps that grab a plate held at 0 V first, so no plate floats at the first trial.
+     - row dc_ff_hot_low_supply (the eight conversions at ff_hot with vdda and vddd at
+       1.08 V); the stress bench prints the top plates' range
+   * - V2
+     - The overstress row cannot close: the preamplifier input at the start of tracking,
+       the top-plate switch during an input step, predriver and NAND stack nodes, and the
+       Miller overshoot of ordinary gates.
+     - serious
+     - The attenuation bounds the top-plate kick. Predrivers ramp through 1 um enable
+       devices into MIM capacitors and take slow enable copies; NAND and NOR stack nodes
+       carry MOS capacitors. The control outputs take the Liberty edges of the cell that
+       drives them. The Miller overshoot of a CMOS gate is analysed in the voltage stress
+       note.
+     - overstress row, listed in signoff/pending with its records
+   * - V3
+     - The preamplifier loads on their own reference pin hid a 2 LSB gain error: with one
+       reference through one 100 ohm, codes 16 and 1008 read 14 and 1010 at tt.
+     - serious
+     - One reference pin. The loads return to a regulated rail that draws from vdda and
+       senses vref at a gate only.
+     - dc_typical and dc_corners on the one-reference fixture; regulator_phase_margin and
+       regulator_step rows; the trim testbench's drift figures
+   * - V4
+     - The headroom bench left out the dip of the preamplifier pair at the latch's rising
+       clock edge (-43.6 mV at ff_hot).
+     - serious
+     - The margin covers the whole integration; capacitors on the preamplifier outputs
+       reduce the kick.
+     - headroom row
+   * - V5
+     - With the trim at +-31 the ripple bench's input lay 0.11 LSB from a code edge.
+     - serious
+     - The comparator's threshold at each trim word is found by first decisions, the
+       input is placed half an LSB above it, and the placement error and the threshold
+       shift in LSB are printed.
+     - supply_ripple row; ripple bench figures
+   * - V6
+     - The ripple bench passed a converter whose codes are stuck.
+     - serious
+     - A quiet code away from its expected code or at a rail stops the bench.
+     - pytest with a constant-code converter stub
+   * - V7
+     - The stress bench passed NaN traces and a supply at 0 V, and the netlist reader
+       dropped unknown subcircuits.
+     - serious
+     - Any non-finite or missing trace, a supply at or below zero, or an unknown
+       subcircuit stops the bench.
+     - pytest cases on NaN traces, a zero supply and an unknown subcircuit
+   * - V8
+     - The start-up bench ramped the supply, which starts the constant-gm loop with or
+       without its start-up devices.
+     - serious
+     - The bench holds the bias in its zero-current state with the supply up and then
+       releases it.
+     - fault startup_cut (the kick device's gate on the wrong net) must fail
+       bias_startup
+   * - V9
+     - The offset bench held the code at four points that moved one axis at a time.
+     - serious
+     - The trim point and the four crossings of 1.08 and 1.32 V with -40 and 85 C.
+     - offset_trimmed row
+   * - V10
+     - The project wrote the corner header and the simulator start-up file itself.
+     - serious
+     - Deleted. The main job is `make convert`, which runs `signoff sim`.
+     - README main job; every figure names its sign-off run
+   * - V11
+     - The narrow-top-switch fault applied only with fuzz.
+     - minor
+     - Made again against the tree.
+     - fault narrow_top_switch
+   * - V12
+     - The tracking bench checked 4 of the 11 plate groups.
+     - minor
+     - All eleven, in one loop.
+     - track_settling row
+   * - V13
+     - Several documents referred to a plan that the project does not contain.
+     - minor
+     - The documents say what the design does and why.
+     - none needed
+   * - V14
+     - The README's results named no run, and one figure disagreed with a note.
+     - minor
+     - The results name the commit and date of their sign-off run.
+     - none needed
+   * - V15
+     - Each trim word of the ripple bench met ripple edges near one kind of clock edge only.
+     - minor
+     - Each trim word meets ripple edges near rising and near falling clock edges.
+     - supply_ripple row
+   * - W1
+     - A lower vcm alone leaves no switch that conducts at ss, 1.08 V, -40 C.
+     - serious
+     - vcm stays at 0.70 V, and the PMOS switch's off gate is boosted instead.
+     - track_settling row at ss_cold; the stress bench's top-plate range
+   * - W2
+     - Loads moved to vdda make the latch overdrive follow vdda.
+     - serious
+     - The loads return to the regulated rail near vref.
+     - offset_trimmed, supply_ripple and headroom rows; regulator rows
+   * - W3
+     - A loop that holds the latch input common mode lets the overdrive drift with
+       temperature.
+     - serious
+     - The regulated rail follows vref, and the preamplifier's drop is set by its bias,
+       so the overdrive is held rather than the common mode.
+     - the trim testbench's drift figures; offset_trimmed row
+   * - W4
+     - Attenuation divides the offset and the trim step by alpha at the converter input.
+     - serious
+     - Every trim and offset figure is referred to the converter input, and the trim
+       bench drives the core through the arrays' capacitance and the attenuation
+       capacitor.
+     - trim_span and offset_trimmed rows
+   * - W5
+     - The top-plate residue cannot place the ripple bench's input at a code centre.
+     - serious
+     - The threshold is found by first decisions in the same session.
+     - supply_ripple row; ripple bench's placement error

@@ -22,36 +22,42 @@ Attempt      Change                                                      Peak ra
 ============ =========================================================== ===============
 1            first design                                                1.278 at tt
                                                                          (stress bench,
-                                                                         --corner tt)
+                                                                         tt)
 2            boost capacitor's bottom plate released 0.7 ns late, so it  1.360 at tt
              no longer floats while the gate charges; only the enable    (stress bench,
-             device of each predriver stack long                         --corner tt)
+             device of each predriver stack long                         tt)
 3            delay stages as minimum inverters into MOS capacitors,      1.211 at tt;
              release device 4 um, minimum predriver pull-ups, 1.5 um     1.150 to 1.333
              floor on the driver PMOS, MSB drivers doubled               over the corners
                                                                          (sign-off run)
+4            attenuation capacitors and a boosted top-plate gate, so the PEAK4
+             kick at the start of tracking and an input step during
+             tracking stay within the window; predrivers that ramp
+             through 1 um devices into MIM capacitors with slow enable
+             copies; MOS capacitors on NAND and NOR stack nodes; control
+             edges from the kit's Liberty
 ============ =========================================================== ===============
 
 What is left
 ------------
 
-The records of attempt 3 at ss_cold (1.08 V, -40 C) show three kinds of excess:
+After attempt 4 the preamplifier input and the top-plate switches no longer appear among
+the worst devices, and neither do the predriver stack nodes. What is left is the Miller
+overshoot of ordinary CMOS gates. When the input of a gate moves while its output sits at
+a rail, the input couples charge through the gate-drain capacitance into the output, and
+the output must rise above vdda (or fall below ground) for the device that holds it to
+return that charge. The excess is roughly the coupling capacitance times the input slew
+times the holding device's resistance. It shrinks with slower edges and heavier loads but
+is never zero, and a gate-drain voltage of vdda plus any excess is a ratio above 1. Every
+gate on vdda that switches during a conversion therefore gives a figure of 1 plus a
+margin, and the row's bound of 1.0 cannot be met exactly by any CMOS logic on the analog
+supply. The logic edges are those of the kit's cells (0.11 ns rising and 0.09 ns falling
+from rail to rail, sg13g2_dfrbp_1 in the fast library at 23.4 fF), and internal gates
+switch with edges of the same order.
 
-- The stack node of a predriver NOR is pumped to 1.44 V, 0.44 V above vref, when the long
-  enable device turns off and its channel charge has nowhere to go but that node.
-- The stack nodes of two-input NAND gates in the phase logic and the clock gate are pumped
-  to -0.27 V when the lower device's gate falls fast. The node holds little more than one
-  junction.
-- Ordinary gates driven by the 0.1 ns edges of the co-simulation bridges overshoot their
-  rails by 10 to 90 mV through their gate-drain capacitance. At 1.08 V this alone gives
-  ratios from 1.00 to 1.08 on more than a hundred devices.
-
-The first two are design faults with known cures: predrivers without stacks (a decoding
-gate followed by an asymmetric inverter), and stack nodes with enough capacitance or
-inputs ordered so that the lower device never switches while the upper one conducts. The
-third is the Miller overshoot of any CMOS gate. It is cured only by slower input edges or
-by a supply margin, and it must be analysed before the row can be closed.
+The analysis and the four attempts are the record for the row, which stays in
+signoff/pending with its best figure.
 
 The bootstrapped bottom switches meet the row. With 16 um in all they reached 1.03 at
 ss_cold during the input step in tracking, where the plate lagged the input by 0.19 V
-across the switch. At 48 um they stay within vdda (stress bench, --corner ss_cold).
+across the switch. At 48 um they stay within vdda (stress bench at ss_cold).
