@@ -23,3 +23,17 @@ signoff: all
 	signoff run signoff/sar10.toml
 
 check: test signoff
+
+# Converter runs through signoff sim, two cores at most
+CORES ?= 2
+OFFSET_SAMPLES ?= 15
+
+.PHONY: convert offset-seeds
+
+convert: all
+	status=0; signoff sim signoff/sar10.toml conversions --corner tt -j $(CORES) || status=$$?; \
+	python3 -m sar10.runs conversions build/signoff/sar10.sim.conversions --corner tt && exit $$status
+
+offset-seeds: all
+	status=0; signoff sim signoff/sar10.toml offset --corner tt --samples $(OFFSET_SAMPLES) -j $(CORES) || status=$$?; \
+	python3 -m sar10.runs offset build/signoff/sar10.sim.offset && exit $$status

@@ -4,7 +4,6 @@ import argparse
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,9 +12,6 @@ from .trim import trim
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.spice"
-CONFIGURATION = ROOT / "signoff" / "sar10.toml"
-MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 TCLK = 83.333e-9
 LSB = 2.0 / 1024
@@ -61,7 +57,6 @@ class Setup:
     corner: str
     point: Point
     seed: str = ""
-    env: dict | None = None
 
 
 def logic_level(volts, supply, node):
@@ -79,67 +74,13 @@ def setup_from_environment(environ=os.environ):
              "SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_TEMP"]
     missing = [name for name in names if not environ.get(name)]
     if missing:
-        raise SetupError("not set: " + " ".join(missing) + " (outside sign-off, give --corner)")
+        raise SetupError("not set: " + " ".join(missing) + " (run the bench through signoff sim)")
     try:
         point = Point(float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_VDDD"]), float(environ["SIGNOFF_TEMP"]))
     except ValueError as error:
         raise SetupError(f"unreadable corner setting: {error}") from None
     return Setup(Path(environ["SIGNOFF_DIR"]), Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"]),
                  environ["SIGNOFF_CORNER"], point, environ.get("SIGNOFF_SEED", ""))
-
-
-def write_spiceinit(folder):
-    """Write a start-up file that loads the kit's compiled models; returns the environment that finds it."""
-    kit = os.environ.get("PDK_ROOT")
-    osdi = sorted(Path(kit, OSDI).glob("*.osdi")) if kit else []
-    if not osdi:
-        raise SetupError("PDK_ROOT holds no compiled ihp-sg13g2 models")
-    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    init += [f"osdi {path}" for path in osdi]
-    init.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-
-
-def setup_for_corner(name, seed, folder):
-    """Header, netlist and start-up file for a corner of the configuration, as sign-off writes them."""
-    configuration = tomllib.loads(CONFIGURATION.read_text())
-    limits = tomllib.loads((ROOT / configuration["include"]).read_text())
-    corners = {corner["name"]: corner for corner in limits["corner"]}
-    if name not in corners:
-        raise SetupError(f"no corner {name}; the corners are {' '.join(corners)}")
-    corner = corners[name]
-    kit = os.environ.get("PDK_ROOT")
-    if not kit or not Path(kit, MODELS).is_dir():
-        raise SetupError("PDK_ROOT does not hold the ihp-sg13g2 models")
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # Write the header
-    models = Path(kit, MODELS)
-    end = "_mismatch" if seed else ""
-    process = corner["process"]
-    sections = [("MOSlv", f"mos_{process}{end}"), ("MOShv", f"mos_{process}{end}"),
-                ("RES", f"res_{corner.get('res', 'typ')}{end}"), ("CAP", f"cap_{corner.get('cap', 'typ')}{end}"),
-                ("HBT", f"hbt_{corner.get('hbt', 'typ')}{end}"),
-                ("DIO", f"dio_{process if process in ('ss', 'ff') else 'tt'}")]
-    lines = [f".lib {models}/corner{file}.lib {section}" for file, section in sections]
-    lines.append(f".include {models}/sg13g2_bondpad.lib")
-    options = configuration.get("spice", {}).get("options", "")
-    lines += [f".option seed={seed or 1} {options}".rstrip(), f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    params = corner.get("params", {})
-    lines += [f".param {key}={value}" for key, value in params.items()]
-    header = folder / "header.spice"
-    header.write_text("\n".join(lines) + "\n")
-
-    # Write the netlist of the listed cells
-    library = configuration["library"]
-    cells = [ROOT / library["schematic"].replace("{cell}", cell) for cell in library["cells"]]
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join(f'.include "{path}"\n' for path in cells))
-
-    env = write_spiceinit(folder)
-    point = Point(float(corner["vdd"]), float(params.get("vddd", corner["vdd"])), float(corner["temp"]))
-    return Setup(folder, header, netlist, name, point, str(seed or ""), env)
 
 
 def inline(text, link):
@@ -201,9 +142,9 @@ class Converter:
                     raise
                 self.report(f"  {error}; rerun with a {retry * 1e9:g} ns maximum step")
 
-    def first_decision(self, word, vdiff, point):
+    def first_decision(self, word, vdiff, point, extra=None):
         values = self.simulate(word, vdiff, point, FIRST_DECISION_STOP,
-                               {"decision": f"find v(cmp) at={FIRST_DECISION_AT:.6g}"})
+                               {"decision": f"find v(cmp) at={FIRST_DECISION_AT:.6g}"}, extra)
         return logic_level(values["decision"], point.vdd, "cmp")
 
     def convert(self, word, vdiff, point, extra=None):
@@ -222,24 +163,17 @@ def progress(text):
 
 
 def command(name, measure, argv=None):
-    """Run measure(converter, setup, args) as a sign-off bench or, with --corner, on its own."""
+    """Run measure(converter, setup, args) as a sign-off bench (signoff sim or signoff run)."""
     parser = argparse.ArgumentParser(prog=f"python3 -m sar10.{name}")
-    parser.add_argument("--corner", help="run outside sign-off at this corner of the configuration")
-    parser.add_argument("--seed", type=int, default=0, help="mismatch seed with --corner (0: no mismatch)")
-    parser.add_argument("--folder", type=Path, help="work folder with --corner")
     parser.add_argument("--fixture", type=Path, default=FIXTURE, help="converter testbench body")
     args = parser.parse_args(argv)
 
     try:
-        if args.corner:
-            folder = args.folder or ROOT / "build" / name / args.corner
-            setup = setup_for_corner(args.corner, args.seed, folder)
-        else:
-            setup = setup_from_environment()
+        setup = setup_from_environment()
         progress(f"{name}: corner {setup.corner}" + (f", seed {setup.seed}" if setup.seed else "")
-                 + f", work folder {setup.folder}")
+                 + f", {setup.point}, work folder {setup.folder}")
         deck = write_deck(setup, args.fixture, name)
-        with Session(deck, cwd=setup.folder, env=setup.env, fresh_process=FRESH_PROCESS_PER_RUN,
+        with Session(deck, cwd=setup.folder, fresh_process=FRESH_PROCESS_PER_RUN,
                      log=setup.folder / f"{name}.log") as session:
             measure(Converter(session, report=progress), setup, args)
             progress(f"{name}: {session.runs} runs in {session.starts} ngspice processes")

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+KIT_DEVICES = MOS_MODELS | {"cap_cmim", "rppd", "rhigh", "rsil"}
 GROUND = {"0", "gnd"}
 
 
@@ -104,9 +105,11 @@ def flatten(subcircuits, top):
                     raise NetlistError(f"{path}: a MOS needs four nodes, has {nodes}")
                 devices.append(Mos(path, model, *(nets(node) for node in nodes)))
                 continue
+            if model in KIT_DEVICES:
+                continue
             part = subcircuits.get(model)
             if part is None:
-                continue
+                raise NetlistError(f"{path}: {model} is neither a subcircuit of the netlist nor a kit device")
             if len(part.ports) != len(nodes):
                 raise NetlistError(f"{path}: {model} has {len(part.ports)} ports, the instance {len(nodes)} nodes")
             mapping = dict(zip(part.ports, (nets(node) for node in nodes)))

@@ -10,10 +10,11 @@ STEP_MV = 1.0
 RESOLUTION_MV = 0.1
 LIMIT_MV = 60.0
 HELD_POINTS = (
-    Point(vdd=1.08, vddd=1.08, temp=27.0),
-    Point(vdd=1.32, vddd=1.32, temp=27.0),
-    Point(vdd=1.2, vddd=1.2, temp=-40.0),
-    Point(vdd=1.2, vddd=1.2, temp=85.0),
+    TRIM_POINT,
+    Point(vdd=1.08, vddd=1.08, temp=-40.0),
+    Point(vdd=1.08, vddd=1.08, temp=85.0),
+    Point(vdd=1.32, vddd=1.32, temp=-40.0),
+    Point(vdd=1.32, vddd=1.32, temp=85.0),
 )
 
 
@@ -100,7 +101,7 @@ def measure(converter, setup, args):
     before = find_threshold(decisions(0, TRIM_POINT), *untrimmed_bracket(result), report=report)
     report(f"untrimmed threshold {before.mv:+.3f} mV")
 
-    # Hold the code at each supply and temperature
+    # Hold the code at the trim point and at the supply and temperature crossings
     after = []
     for point in HELD_POINTS:
         report(f"trimmed threshold at {point}")

@@ -12,6 +12,7 @@ TCLK = converter.TCLK
 STOP = 15.2 * TCLK
 SUPPLY = "vdda"
 PLATES = [f"xsar.{side}{bit}" for side in ("pp", "pn") for bit in (*range(10), "t")]
+TOP_PLATES = ["xsar.topp", "xsar.topn"]
 
 # Steps the input from -1 V to +1 V differential 80 ns into tracking, with every plate
 # tracked down to its input, then converts the full-scale input, presets and tracks again.
@@ -32,15 +33,49 @@ def peaks(devices, vectors, supply):
             raise SimulationError(f"net {net} was not saved")
         return vectors[net]
 
+    check_supply(supply)
     worst, where, gate_bulk = 0.0, "", 0.0
     for device in devices:
         drain, gate, source, bulk = (volts(net) for net in (device.drain, device.gate, device.source, device.bulk))
-        for pair, difference in (("gs", gate - source), ("gd", gate - drain), ("ds", drain - source)):
+        for pair, difference in (("gs", gate - source), ("gd", gate - drain), ("ds", drain - source), ("gb", gate - bulk)):
             ratio = float(np.max(np.abs(difference / supply)))
-            if ratio > worst:
+            if not np.isfinite(ratio):
+                raise SimulationError(f"{device.path}: the {pair} voltage is not finite")
+            if pair == "gb":
+                gate_bulk = max(gate_bulk, ratio)
+            elif ratio > worst:
                 worst, where = ratio, f"{device.path} {pair}"
-        gate_bulk = max(gate_bulk, float(np.max(np.abs((gate - bulk) / supply))))
     return worst, where, gate_bulk
+
+
+def check_supply(supply):
+    supply = np.asarray(supply)
+    if supply.size == 0 or not np.all(np.isfinite(supply)):
+        raise SimulationError("the supply trace is empty or not finite")
+    if np.min(supply) <= 0:
+        raise SimulationError(f"the supply falls to {np.min(supply):.4g} V, at or below zero")
+
+
+def check_traces(vectors, nets):
+    """Stop on a saved net that is missing, of another length than time, empty or not finite."""
+    if "time" not in vectors or vectors["time"].size < 2:
+        raise SimulationError("the raw file holds no time axis")
+    points = vectors["time"].size
+    missing = [net for net in nets if net not in vectors]
+    if missing:
+        raise SimulationError(f"{len(missing)} saved nets are missing from the raw file, such as {missing[0]}")
+    for net in ("time", *nets):
+        trace = vectors[net]
+        if trace.size != points:
+            raise SimulationError(f"{net} has {trace.size} points against {points} of time")
+        if not np.all(np.isfinite(trace)):
+            raise SimulationError(f"{net} is not finite at {np.count_nonzero(~np.isfinite(trace))} points")
+
+
+def top_range(vectors):
+    """Lowest and highest top-plate voltage, in volts."""
+    return (min(float(np.min(vectors[plate])) for plate in TOP_PLATES),
+            max(float(np.max(vectors[plate])) for plate in TOP_PLATES))
 
 
 def plate_excursion(vectors, vref):
@@ -67,13 +102,13 @@ def measure(converter_run, setup, args):
     if not devices:
         raise SimulationError("no MOS device found under the macro")
     nets = {net for device in devices for net in (device.drain, device.gate, device.source, device.bulk)}
-    nets = sorted((nets | set(PLATES) | {SUPPLY, "vref"}) - {"0"})
+    nets = sorted((nets | set(PLATES) | set(TOP_PLATES) | {SUPPLY, "vref"}) - {"0"})
     deck = converter.write_deck(setup, converter.FIXTURE, "stress", saves=nets, control=control)
     converter.progress(f"stress: {len(devices)} MOS devices, {len(nets)} nets saved")
 
     # simulate
     converter.progress(f"stress: simulating {deck.name}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, env=setup.env, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (setup.folder / "stress.log").write_text(log)
     if done.returncode != 0:
@@ -82,14 +117,20 @@ def measure(converter_run, setup, args):
 
     # judge every device
     vectors = normalise(rawfile.read(setup.folder / "stress.raw"))
+    check_traces(vectors, nets)
     window = vectors["time"] >= START
+    if not np.any(window) or vectors["time"][-1] < STOP * 0.999:
+        raise SimulationError(f"the run ends at {vectors['time'][-1] * 1e9:.2f} ns, short of {STOP * 1e9:.2f} ns")
     vectors = {name: values[window] for name, values in vectors.items()}
     ratio, where, gate_bulk = peaks(devices, vectors, vectors[SUPPLY])
     excursion = plate_excursion(vectors, vectors["vref"])
+    lowest, highest = top_range(vectors)
     converter.progress(f"stress: largest ratio at {where}")
     print(f"peak_ratio = {ratio:.5f}")
     print(f"gate_bulk_ratio = {gate_bulk:.5f}")
     print(f"plate_excursion_mv = {excursion * 1e3:.3f}")
+    print(f"top_min_v = {lowest:.4f}")
+    print(f"top_max_v = {highest:.4f}", flush=True)
 
 
 def main(argv=None):

@@ -128,7 +128,15 @@ def figures(text):
 
 
 def drifts(values):
-    return dict(zip(offset.HELD_POINTS, values))
+    """Drift of the trimmed threshold at the four crossings; none at the trim point, where the trim ran."""
+    return dict(zip(offset.HELD_POINTS, [0.0, *values]))
+
+
+def test_held_points_are_the_trim_point_and_the_crossings():
+    assert offset.HELD_POINTS[0] == TRIM_POINT
+    crossings = {(point.vdd, point.temp) for point in offset.HELD_POINTS[1:]}
+    assert crossings == {(1.08, -40.0), (1.08, 85.0), (1.32, -40.0), (1.32, 85.0)}
+    assert all(point.vddd == point.vdd for point in offset.HELD_POINTS)
 
 
 @pytest.mark.parametrize("order", [[0.1, -1.9, 0.9, 0.4], [0.4, 0.9, -1.9, 0.1]])
@@ -143,6 +151,14 @@ def test_offset_picks_the_largest_magnitude(order, capsys):
     assert found["offset_after_mv"] == pytest.approx(2.95, abs=0.05)
 
 
+@pytest.mark.parametrize("order", [[0.3, 0.5, 0.2, 0.6], [0.6, 0.2, 0.5, 0.3]])
+def test_offset_worst_at_the_trim_point(order, capsys):
+    # -1.05 mV is left at the trim point, and every crossing drifts towards zero
+    converter = ThresholdConverter(-5.45, 1.1, drifts(order))
+    offset.measure(converter, None, None)
+    assert figures(capsys.readouterr().out)["offset_after_mv"] == pytest.approx(1.05, abs=0.05)
+
+
 def test_offset_positive_untrimmed(capsys):
     converter = ThresholdConverter(8.2, 0.8, drifts([0.3, -0.2, 2.4, 0.5]))
     offset.measure(converter, None, None)
@@ -153,7 +169,7 @@ def test_offset_positive_untrimmed(capsys):
 
 
 def test_changed_draws_stop_the_offset_bench(capsys):
-    converter = ThresholdConverter(-5.45, 1.1, drifts([0.1, -1.9, 0.9, 0.4]), shift_after=30)
+    converter = ThresholdConverter(-5.45, 1.1, drifts([0.1, -1.9, 0.9, 0.4]), shift_after=48)
     with pytest.raises(MeasurementError, match="changed"):
         offset.measure(converter, None, None)
     assert "offset_after_mv" not in capsys.readouterr().out

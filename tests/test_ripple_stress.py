@@ -1,11 +1,18 @@
 """Arithmetic of the ripple and stress benches."""
 
+import math
+import re
+
 import numpy as np
 import pytest
 
 from sar10 import netlist, ripple, stress
-from sar10.converter import TCLK
+from sar10.converter import LSB, TCLK, Point, Setup
+from sar10.session import SimulationError
+from sar10.trim import TrimError
 
+
+# Ripple phases
 
 def test_ripple_delay_leads_clock_edges():
     print("ripple delays:", [round(ripple.ripple_delay(phase) * 1e9, 3) for phase in range(8)])
@@ -13,6 +20,31 @@ def test_ripple_delay_leads_clock_edges():
     assert ripple.ripple_delay(1) == pytest.approx(TCLK / 2 - 3e-9)
     assert ripple.ripple_delay(7) == pytest.approx(3.5 * TCLK - 3e-9)
     assert all(0 <= ripple.ripple_delay(phase) < 4 * TCLK for phase in range(8))
+
+
+def test_ripple_edges_alternate():
+    edges = ripple.ripple_edges(1, 13 * TCLK)
+    assert [direction for _, direction in edges] == [1, -1, 1, -1, 1, -1, 1][:len(edges)]
+    assert [time / TCLK for time, _ in edges] == pytest.approx([0.5 - 3e-9 / TCLK + 2 * index for index in range(len(edges))])
+
+
+def test_phases_ahead_of_the_first_decision():
+    # Phase 2 starts its ripple at tclk - 3 ns and falls two cycles later, 3 ns
+    # ahead of the decision at 3 tclk; phase 1 falls 3 ns ahead of the sampling instant
+    assert ripple.phase_ahead_of(3 * TCLK) == (2, -1)
+    assert ripple.phase_ahead_of(2.5 * TCLK) == (1, -1)
+    with pytest.raises(ValueError):
+        ripple.phase_ahead_of(2.7 * TCLK)
+
+
+def test_each_trim_word_meets_both_kinds_of_edge():
+    # Even phases lead rising clock edges, odd phases falling ones
+    kinds = {word: set() for word in ripple.TRIM_WORDS}
+    for phase in range(ripple.PHASES):
+        kinds[ripple.trim_word(phase)].add(phase % 2)
+    print("edge kinds by trim word:", kinds)
+    assert kinds == {word: {0, 1} for word in ripple.TRIM_WORDS}
+    assert [ripple.trim_word(phase) for phase in range(4)] == [63, 63, 31, 31]
 
 
 @pytest.mark.parametrize("rippled", [[(63, 507), (31, 520)], [(31, 520), (63, 507)]])
@@ -26,13 +58,181 @@ def test_shift_without_runs_fails():
         ripple.shift([], {63: 1})
 
 
+# Threshold search
+
+def quiet(text):
+    pass
+
+
+def counting(threshold):
+    calls = []
+
+    def decide(lsb):
+        calls.append(lsb)
+        return int(lsb > threshold)
+    return decide, calls
+
+
+@pytest.mark.parametrize("threshold", [12.63, 12.01, 12.99, -7.44])
+def test_locate_inside_the_bracket(threshold):
+    start = math.floor(threshold)
+    decide, calls = counting(threshold)
+    low, high = ripple.locate(decide, start, start + 1, 1 / 16, report=quiet)
+    print(f"threshold {threshold}: {low} to {high} after {len(calls)} decisions")
+    assert low < threshold <= high
+    assert high - low == pytest.approx(1 / 16)
+    assert 4 <= len(calls) <= 5
+
+
+@pytest.mark.parametrize("threshold", [17.3, -3.2, 10.9, 13.05])
+def test_locate_outside_the_bracket(threshold):
+    decide, calls = counting(threshold)
+    low, high = ripple.locate(decide, 12.0, 13.0, 1 / 8, report=quiet)
+    assert low < threshold <= high
+    assert high - low <= 1 / 8
+    assert len(calls) <= 16
+
+
+def test_locate_widens_by_doubling():
+    decide, calls = counting(17.3)
+    ripple.locate(decide, 12.0, 13.0, 1 / 8, report=quiet)
+    assert calls[:7] == [12.5, 12.75, 12.875, 13.0, 14.0, 16.0, 20.0]
+
+
+@pytest.mark.parametrize("decide", [lambda lsb: 1, lambda lsb: 0, lambda lsb: int(lsb < 12.4)])
+def test_locate_without_a_rising_crossing_fails(decide):
+    with pytest.raises(ripple.RippleError, match="no crossing"):
+        ripple.locate(decide, 12.0, 13.0, 1 / 8, report=quiet)
+
+
+@pytest.mark.parametrize("answer", [None, 0.5, "1", 2])
+def test_locate_garbled_decision_fails(answer):
+    with pytest.raises(TrimError):
+        ripple.locate(lambda lsb: answer, 12.0, 13.0, 1 / 8, report=quiet)
+
+
+@pytest.mark.parametrize("code, expected", [(0, 1), (1023, 1022), (514, 512), (510, 512), (True, 1), (None, 512)])
+def test_quiet_code_checks(code, expected):
+    with pytest.raises(ripple.RippleError):
+        ripple.check_code(code, expected, "quiet")
+
+
+def test_quiet_code_within_one_lsb_passes():
+    for code in (511, 512, 513):
+        ripple.check_code(code, 512, "quiet")
+
+
+# Ripple bench against a converter with known thresholds
+
+class RippleConverter:
+    """Converter whose threshold sits at a known input in LSB for each trim word, moved by the ripple.
+
+    moves maps (word, phase) to the threshold move in LSB under the ripple of that phase.
+    """
+
+    def __init__(self, thresholds, moves, code=None, decision=None):
+        self.thresholds = thresholds
+        self.moves = moves
+        self.code = code
+        self.decision = decision
+        self.lines = []
+        self.report = self.lines.append
+        self.placed = {}
+
+    def threshold(self, word, extra):
+        if not extra["ripple"]:
+            return self.thresholds[word]
+        phase = next(phase for phase in range(ripple.PHASES)
+                     if math.isclose(ripple.ripple_delay(phase), extra["ripple_delay"]))
+        return self.thresholds[word] + self.moves.get((word, phase), 0.0)
+
+    def first_decision(self, word, vdiff, point, extra=None):
+        if self.decision is not None:
+            return self.decision
+        return int(vdiff / LSB > self.threshold(word, extra))
+
+    def convert(self, word, vdiff, point, extra=None):
+        if not extra["ripple"] and vdiff != 0.5 * LSB:
+            self.placed[word] = vdiff / LSB
+        if self.code is not None:
+            return self.code
+        return min(max(math.floor(vdiff / LSB - self.threshold(word, extra)) + 512, 0), 1023)
+
+
+SETUP = Setup(None, None, None, "tt", Point(1.2, 1.2, 27.0))
+THRESHOLDS = {63: 12.63, 31: -12.37}
+
+
+def run(converter, capsys):
+    ripple.measure(converter, SETUP, None)
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split("=")
+        found[name.strip()] = float(value)
+    shifts = {}
+    for line in converter.lines:
+        match = re.match(r"trim word (\d+), phase (\d): threshold shift ([-+][\d.]+) LSB", line)
+        if match:
+            shifts[int(match[1]), int(match[2])] = float(match[3])
+    return found, shifts
+
+
+@pytest.mark.parametrize("moves", [
+    {(63, 2): -0.41, (63, 1): 0.2, (31, 2): 0.05, (31, 1): -0.1},
+    {(63, 2): 0.05, (63, 1): -0.1, (31, 2): -0.41, (31, 1): 0.2},
+])
+def test_threshold_shift_known_answer(moves, capsys):
+    converter = RippleConverter(THRESHOLDS, moves)
+    found, shifts = run(converter, capsys)
+    print(found, shifts)
+    assert set(shifts) == set(moves)
+    for key, move in moves.items():
+        assert shifts[key] == pytest.approx(move, abs=3 / 32)
+    assert found["threshold_shift_lsb"] == pytest.approx(0.41, abs=3 / 32)
+    assert found["code_shift_lsb"] == 0
+    assert found["placement_error_lsb"] <= 1 / 32
+
+
+def test_input_placed_half_an_lsb_above_the_threshold(capsys):
+    converter = RippleConverter(THRESHOLDS, {})
+    run(converter, capsys)
+    for word, threshold in THRESHOLDS.items():
+        assert converter.placed[word] == pytest.approx(threshold + 0.5, abs=1 / 32)
+
+
+@pytest.mark.parametrize("moves, shift", [({(63, 4): 0.7}, 1), ({(31, 7): -1.6}, 2), ({(63, 0): -0.3, (31, 3): 0.2}, 0)])
+def test_code_shift_of_rippled_conversions(moves, shift, capsys):
+    found, _ = run(RippleConverter(THRESHOLDS, moves), capsys)
+    assert found["code_shift_lsb"] == shift
+
+
+@pytest.mark.parametrize("code", [512, 0, 1023, 499])
+def test_constant_codes_stop_the_bench(code, capsys):
+    with pytest.raises(ripple.RippleError):
+        ripple.measure(RippleConverter(THRESHOLDS, {}, code=code), SETUP, None)
+    assert "code_shift_lsb" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("decision", [0, 1])
+def test_stuck_decisions_stop_the_bench(decision, capsys):
+    with pytest.raises(ripple.RippleError, match="no crossing"):
+        ripple.measure(RippleConverter(THRESHOLDS, {}, decision=decision), SETUP, None)
+    assert "threshold_shift_lsb" not in capsys.readouterr().out
+
+
+def test_codes_at_the_rail_stop_the_bench():
+    with pytest.raises(ripple.RippleError, match="rail"):
+        ripple.measure(RippleConverter({63: 600.0, 31: -12.37}, {}), SETUP, None)
+
+
+# Stress
+
 def mos(path, drain, gate, source, bulk="0"):
     return netlist.Mos(path, "sg13_lv_nmos", drain, gate, source, bulk)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_peaks_known_answer(order):
-    time = np.array([0.0, 1.0, 2.0])
     vectors = {"vdda": np.full(3, 1.2), "a": np.array([0.0, 1.2, 0.6]), "b": np.array([0.0, -0.3, 0.0]),
                "g": np.array([0.0, 1.5, 0.0])}
     devices = [mos("x1", "a", "g", "0"), mos("x2", "a", "g", "b")][::order]
@@ -41,12 +241,65 @@ def test_peaks_known_answer(order):
     assert ratio == pytest.approx(1.8 / 1.2)
     assert where == "x2 gs"
     assert gate_bulk == pytest.approx(1.5 / 1.2)
-    assert time.size == 3
 
 
 def test_peaks_of_a_net_not_saved_fail():
-    with pytest.raises(Exception, match="not saved"):
+    with pytest.raises(SimulationError, match="not saved"):
         stress.peaks([mos("x1", "a", "missing", "0")], {"a": np.zeros(2)}, np.ones(2))
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf, -np.inf])
+def test_peaks_of_a_non_finite_trace_fail(bad):
+    vectors = {"vdda": np.full(3, 1.2), "a": np.array([0.0, bad, 0.6]), "g": np.zeros(3)}
+    with pytest.raises(SimulationError, match="not finite"):
+        stress.peaks([mos("x1", "a", "g", "0")], vectors, vectors["vdda"])
+
+
+@pytest.mark.parametrize("supply", [[1.2, 0.0, 1.2], [1.2, -0.1, 1.2], [0.0, 0.0, 0.0], [1.2, np.nan, 1.2], []])
+def test_supply_at_or_below_zero_fails(supply):
+    supply = np.array(supply)
+    vectors = {"a": np.zeros(supply.size), "g": np.zeros(supply.size)}
+    with pytest.raises(SimulationError):
+        stress.peaks([mos("x1", "a", "g", "0")], vectors, supply)
+
+
+def traces(points=4):
+    nets = ["vdda", "a", "xsar.topp"]
+    vectors = {"time": np.arange(points) * 1e-9, **{net: np.full(points, 0.5) for net in nets}}
+    return vectors, nets
+
+
+def test_complete_traces_pass():
+    vectors, nets = traces()
+    stress.check_traces(vectors, nets)
+
+
+@pytest.mark.parametrize("change", ["nan", "inf", "missing", "short", "no time", "empty"])
+def test_garbled_or_missing_traces_fail(change):
+    vectors, nets = traces()
+    if change == "nan":
+        vectors["a"][2] = np.nan
+    elif change == "inf":
+        vectors["xsar.topp"][0] = np.inf
+    elif change == "missing":
+        del vectors["a"]
+    elif change == "short":
+        vectors["a"] = vectors["a"][:3]
+    elif change == "no time":
+        del vectors["time"]
+    else:
+        vectors, nets = traces(0)
+    with pytest.raises(SimulationError):
+        stress.check_traces(vectors, nets)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_top_plate_range(swap):
+    low, high = np.array([0.70, -0.22, 0.65]), np.array([0.70, 1.17, 0.66])
+    if swap:
+        low, high = high, low
+    vectors = {"xsar.topp": low, "xsar.topn": high}
+    assert stress.top_range(vectors) == (pytest.approx(-0.22), pytest.approx(1.17))
 
 
 def test_plate_excursion_both_rails():

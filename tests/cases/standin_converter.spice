@@ -2,12 +2,13 @@
 
 * Ideal comparator and quantizer with a known threshold: 4.3 mV at 1.2 V and
 * 27 C, moved 0.9 mV per trim step (scaled with vdd), drifting 10 uV/C. The
-* quantizer has a gain error of 0.2 %, so the outer codes land one off.
-.param vdiff=0 trimword=0 tclk=83.333n
+* quantizer has a gain error of 0.2 %, so the outer codes land one off. A
+* supply ripple moves the threshold by ripple x (4 mV + 20 mV x delay / 333.3 ns).
+.param vdiff=0 trimword=0 tclk=83.333n ripple=0 ripple_delay=0
 .param trimsign={2*floor(trimword/32)-4*floor(trimword/64)-1}
 .param trimsize={trimword-32*floor(trimword/32)}
 
-bthreshold threshold 0 v=4.3m+trimsign*trimsize*0.9m*vdd/1.2+10u*(temper-27)
+bthreshold threshold 0 v=4.3m+trimsign*trimsize*0.9m*vdd/1.2+10u*(temper-27)+ripple*(4m+20m*ripple_delay/333.333n)
 rthreshold threshold 0 1meg
 bcmp cmp 0 v=(vdiff > v(threshold)) ? vdd : 0
 rcmp cmp 0 1meg

@@ -58,11 +58,30 @@ sign-off command `signoff`, which judges every row of the specification. Only a 
 last line is `SIGNOFF PASS` is signed off. Every open item stands in signoff/pending.
 
 Run the main job, eight DC conversions on transistors at the typical corner after the
-production trim, with each code and its error printed:
+production trim:
 
 ```
-make && python3 -m sar10.conversions --corner tt
+make convert
 ```
+
+It runs `signoff sim signoff/sar10.toml conversions --corner tt` and then prints each
+input, code and error from the bench's log in build/signoff/sar10.sim.conversions/spec/.
+Because --corner replaces the corners of every row of the bench, the row at 1.08 V
+(dc_ff_hot_low_supply) also runs at tt with both supplies at 1.08 V, and both runs are
+printed. The target fails when a log is missing or incomplete. The converter benches run
+only through `signoff sim` and `signoff run`, which write the corner's header and the
+simulator's start-up file.
+
+To see the offset bench on more mismatch samples than CI's five, run
+
+```
+make offset-seeds
+```
+
+which runs `signoff sim signoff/sar10.toml offset --corner tt --samples 15 -j 2` (seeds 1
+to 15, of which 1 to 5 are CI's) and prints each seed's untrimmed and trimmed offset and
+the trimmed threshold at each held point. Each seed takes about 50 first decisions of
+about 14 CPU-seconds, so the run lasts roughly an hour and a half on two cores.
 
 Run the tests and the whole sign-off:
 
