@@ -15,8 +15,8 @@ NOMINAL_LSB = CODE - 512 + 0.5
 TRIM_WORDS = (32 + 31, 31)
 QUIET = {"ripple": 0.0, "ripple_delay": 0.0}
 
-# Clock edges around the first decision: the latch evaluates bit 9 on the rising edge
-# of cycle 2, and the sampling instant is the falling edge before it
+# The latch takes bit 9 on the rising edge of cycle 2, and the sampling instant is
+# the falling edge before it
 DECISION_EDGE = 3.0 * TCLK
 SAMPLING_EDGE = 2.5 * TCLK
 

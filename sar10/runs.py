@@ -81,7 +81,7 @@ def held_thresholds(text):
     return found
 
 
-def report_offset(out):
+def report_offset(out, count=None):
     logs = bench_logs(out, "offset")
     samples = {}
     for name, log in logs.items():
@@ -89,6 +89,8 @@ def report_offset(out):
         if not match:
             raise LogError(f"run {name} is not a mismatch sample")
         samples[int(match[1])] = log
+    if count is not None and sorted(samples) != list(range(1, count + 1)):
+        raise LogError(f"the runs are seeds {', '.join(map(str, sorted(samples)))}, not 1 to {count}")
     failed = []
     header = None
     for seed in sorted(samples):
@@ -119,12 +121,13 @@ def main(argv=None):
     parser.add_argument("bench", choices=["conversions", "offset"])
     parser.add_argument("out", type=Path, help="output folder of signoff sim")
     parser.add_argument("--corner", default="tt", help="corner whose conversions must be there")
+    parser.add_argument("--samples", type=int, help="number of offset seeds that must be there")
     args = parser.parse_args(argv)
     try:
         if args.bench == "conversions":
             report_conversions(args.out, args.corner)
         else:
-            report_offset(args.out)
+            report_offset(args.out, args.samples)
     except (LogError, OSError) as error:
         print(f"runs: {error}", file=sys.stderr)
         return 1

@@ -113,6 +113,17 @@ def test_missing_or_garbled_offset_fails(tmp_path, damage, capsys):
     assert "seed   7:" in capsys.readouterr().out
 
 
+def test_offset_seeds_must_all_be_there(tmp_path, capsys):
+    for seed in (1, 2, 4):
+        write_run(tmp_path, "offset", f"tt_sample_{seed}", offset_log(1.0, [0.1, 0.2, 0.3, 0.4, 0.5]))
+    with pytest.raises(runs.LogError, match="not 1 to 4"):
+        runs.report_offset(tmp_path, 4)
+    with pytest.raises(runs.LogError, match="not 1 to 2"):
+        runs.report_offset(tmp_path, 2)
+    runs.report_offset(tmp_path)
+    assert "   4" in capsys.readouterr().out
+
+
 def test_offset_without_samples_fails(tmp_path):
     write_run(tmp_path, "offset", "tt", offset_log(1.0, [0.1, 0.2, 0.3, 0.4, 0.5]))
     with pytest.raises(runs.LogError, match="not a mismatch sample"):

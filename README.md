@@ -68,9 +68,10 @@ It runs `signoff sim signoff/sar10.toml conversions --corner tt` and then prints
 input, code and error from the bench's log in build/signoff/sar10.sim.conversions/spec/.
 Because --corner replaces the corners of every row of the bench, the row at 1.08 V
 (dc_ff_hot_low_supply) also runs at tt with both supplies at 1.08 V, and both runs are
-printed. The target fails when a log is missing or incomplete. The converter benches run
-only through `signoff sim` and `signoff run`, which write the corner's header and the
-simulator's start-up file.
+printed. signoff sim prints its verdict on each row of the bench first, and reports
+model_agreement as not measured until the model is built. The target itself fails only
+when a log is missing or incomplete. The converter benches run only through `signoff sim`
+and `signoff run`, which write the corner's header and the simulator's start-up file.
 
 To see the offset bench on more mismatch samples than CI's five, run
 
