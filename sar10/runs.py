@@ -63,7 +63,7 @@ def report_conversions(out, corner):
         if not log.is_file():
             raise LogError(f"{log} is missing")
         text = log.read_text(errors="replace")
-        print(f"conversions, {name.replace('_', ' ')} ({log})")
+        print(f"conversions, {name} ({log})")
         trim = TRIM.search(text)
         if trim:
             print(f"  trim code {trim[1]} (sign {trim[2]}, magnitude {trim[3]})")

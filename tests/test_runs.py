@@ -46,7 +46,7 @@ def test_conversions_of_every_point_are_shown(tmp_path, capsys):
     write_run(tmp_path, "conversions", "tt_vdd_1.08_vddd_1.08", conversions_log([4] + [0] * 7))
     runs.report_conversions(tmp_path, "tt")
     out = capsys.readouterr().out
-    assert "conversions, tt (" in out and "conversions, tt vdd 1.08 vddd 1.08 (" in out
+    assert "conversions, tt (" in out and "conversions, tt_vdd_1.08_vddd_1.08 (" in out
     assert "dc_error_lsb = 4" in out
 
 
