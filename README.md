@@ -64,7 +64,7 @@ production trim:
 make convert
 ```
 
-It runs `signoff sim signoff/sar10.toml conversions --corner tt` and then prints each
+It runs `signoff sim signoff/sar10.toml conversions --corner tt -j 2` and then prints each
 input, code and error from the bench's log in build/signoff/sar10.sim.conversions/spec/.
 Because --corner replaces the corners of every row of the bench, the row at 1.08 V
 (dc_ff_hot_low_supply) also runs at tt with both supplies at 1.08 V, and both runs are
@@ -81,8 +81,9 @@ make offset-seeds
 
 which runs `signoff sim signoff/sar10.toml offset --corner tt --samples 15 -j 2` (seeds 1
 to 15, of which 1 to 5 are CI's) and prints each seed's untrimmed and trimmed offset and
-the trimmed threshold at each held point. Each seed takes about 50 first decisions of
-about 14 CPU-seconds, so the run lasts roughly an hour and a half on two cores.
+the trimmed threshold at each held point. Each seed makes about 45 first decisions, and
+two seeds took 13 minutes on two cores (`signoff sim signoff/sar10.toml offset --corner tt
+--samples 2 -j 2` on the schematic), so the fifteen take roughly an hour and a half.
 
 Run the tests and the whole sign-off:
 
