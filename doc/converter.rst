@@ -5,11 +5,13 @@ Each input is sampled on the bottom plates of a binary array of 1024 cap_cmim un
 while the top plates sit on vcm. The top plates open first, so the sampled charge does
 not depend on the input-dependent charge of the bottom switches. The bottom plates are
 then driven to vref or ground by the trial code, and the comparator compares the two top
-plates. The sampler is circuits/sampler.spice, one half of the DAC is
+plates. Each top plate also carries a 0.80 pF attenuation capacitor, so the top plates
+swing at most about 0.4 V from vcm (see Top-plate window). The sampler is circuits/sampler.spice, one half of the DAC is
 circuits/cdac.spice, and circuits/sar10.spice connects them to the comparator core.
 
 Every figure below comes from a schematic simulation with the kit's models, junction
-areas and estimated wire loads. The run that made it is named beside it.
+areas and estimated wire loads, made by `signoff sim` or `signoff run`. The run that made
+it is named beside it.
 
 Conversion sequence
 -------------------
@@ -24,8 +26,9 @@ Instant                  Action
 F_11                     code and valid update, top-plate switches close, every driver
                          ramps its bottom plate to vref (preset)
 R_0                      drivers float, then the bootstrapped gates rise 1.4 ns later
-F_1                      top plates open (sampling instant), bottom switches open 1.4 ns
-                         later, drivers apply the first trial 1.4 ns after that
+F_1                      top plates open (sampling instant) and their gates are kicked
+                         above vdda 2 ns later, bottom switches open 1.4 ns after the top
+                         plates, drivers apply the first trial 1.4 ns after that
 R_k, k = 2 to 11         the latch evaluates bit 11 - k
 F_k, k = 2 to 11         the bit is registered and the next trial applied
 ======================== ==============================================================
@@ -55,12 +58,46 @@ tracking adds little to the switch's gate-to-plate voltage. With 16 um (150 ohm)
 lagged a 0 to 1 V step by 0.19 V and the switch saw 1.03 vdda at ss_cold (stress bench,
 sign-off run before the change).
 
-The top-plate switches are 24 um PMOS devices. A PMOS is used because the top plates swing
-0.2 to 1.2 V at the first decision, and an NMOS gate held at 0 V would see 1.2 V against a
-1.08 V supply. At the start of tracking the bottom plates fall from vref faster than the
-top plate can follow, so the top plate is kicked by up to 1 V and recovers through its
-switch in saturation. The first 6 um switch recovered too slowly (see the note "Top-plate
-switch too weak after the preset").
+The top-plate switches are 24 um PMOS devices with their wells on vdda. Their gates and
+the window they must keep are described in the next section. At the start of tracking the
+bottom plates fall from vref faster than the top plate can follow, so the top plate is
+kicked down and recovers through its switch in saturation. The first 6 um switch recovered
+too slowly (see the note "Top-plate switch too weak after the preset").
+
+Top-plate window
+----------------
+
+Every device on a top plate sets a limit on its voltage, and the plate must stay within
+all of them in every phase. An off PMOS switch conducts from a plate that rises within
+about 0.15 V of its gate, and no device may see more than vdda across any two terminals.
+Without attenuation the top plate swings +-0.5 V about vcm at the first trial and is kicked
+by nearly 1 V at the start of tracking, which no single gate level can serve at 1.08 V.
+Three measures together keep the plate inside the window:
+
+- A 0.80 pF attenuation capacitor (23 x 23 um) on each top plate. The array's 3.69 pF is
+  then about 0.8 of the top-plate capacitance, so the plate swings at most about +-0.4 V
+  about vcm, and the comparator's offset, noise and trim step are divided by about 0.8 at
+  the converter input.
+- vcm at 0.70 V. A PMOS switch with its gate at 0 V needs vcm near 0.65 V or more to
+  conduct at ss, 1.08 V, -40 C, so vcm cannot move down to clear the plate's highest level.
+- A boosted off gate. When the switches open, the gate is pulled to vdda for 1.4 ns, the
+  pull-up opens, and a 3 x 3 um capacitor from a delayed logic edge kicks the gate about
+  0.2 vdda above vdda. The pull-down is cascoded with its gate on vdda, so neither
+  pull-down device sees the boosted level. When the switches close, the kick is taken back
+  first and the pull-down follows one gate delay later, so the gate never goes below
+  ground and the top plate is held as soon as the preset ramps the bottom plates.
+
+The boosted gate droops through its pull-up and pull-down at ff and 85 C (see the note
+"Leak from the boosted top-plate gate"). The droop matters little, because the plates lie
+within about 0.2 V of vcm after the first trial.
+
+A soft start of the bottom-plate switches, which would slow the plates' fall at the start
+of tracking, was tried by slowing the bootstrapped gate's rise and was not kept. The
+switches still discharged the plates within about 2 ns once their gate passed the
+threshold, and the slower gate lagged an input that steps down during tracking, which
+puts the boosted gate more than vdda above the plate. With the attenuation capacitor the
+kick at the start of tracking is bounded by the array's share of the top plate, and the
+stress bench prints the lowest top-plate voltage of its run (TOPWINDOW).
 
 Capacitor DAC
 -------------
@@ -71,10 +108,17 @@ would change the bit ratios at ss and ff, and m= copies would share one mismatch
 Each side holds 1024 units, 3.7 pF at typical and 4.0 pF at the wcs capacitor corner.
 
 Each bit has a two-device driver on vref and a predriver on vref that decodes the driver
-enable. The driver turns on through a long predriver device, so its plate ramps over
-several driver time constants and the plates that hold their level stay near the rails
-while the top plate steps. It turns off through short devices, so the two driver devices
-never conduct together.
+enable. The driver turns on through a 1 um enable device into a MIM capacitor on its
+gate, both scaled with the driver, so every plate ramps over a few nanoseconds. The plates
+that hold their level then stay near the rails while the top plate steps, and at the
+preset the top plate follows the ramp through its closed switch. The capacitor on an NMOS
+driver's gate is a sixth of the one on its PMOS gate, so a plate that goes to 0 V at the
+first trial is grabbed before the plates that rise to vref can lift it. The driver turns
+off through short devices on the fast enable and the data, so the two driver devices
+never conduct together and every plate floats within a nanosecond when tracking starts.
+The enable devices take slow copies of the enable (about 3 ns edges), because a fast edge
+on a long device pumps the predriver's nodes past the rails (see the note "Predriver
+nodes pumped by the long enable devices").
 
 Budgets
 -------
@@ -82,38 +126,32 @@ Budgets
 ======================== ================================================================
 Quantity                 Value
 ======================== ================================================================
-kT/C noise               sqrt(2kT/C) = 47 uV rms differential at 27 C, against 564 uV of
+kT/C noise               sqrt(2kT/C) on the 4.6 pF top plate, divided by 0.8 at the
+                         input: 53 uV rms differential at 27 C, against 564 uV of
                          quantisation noise
 Unit matching            the kit's 1 % / sqrt(area in um^2) gives 0.67 % for the unit
 MSB transition           DNL sigma about 0.15 LSB for the two arrays together
-Tracking                 (100 ohm + 50 ohm + 400 ohm) x 4.0 pF = 2.2 ns in a 125 ns window,
-                         so the kick recovery, not the time constant, sets the error
-Top-plate attenuation    about 3 % from the comparator input and wire estimates; it scales
-                         the input and the DAC alike, so it is no gain error
+Tracking                 (100 ohm + 50 ohm + 400 ohm) x 5.0 pF (wcs) = 2.8 ns in a 125 ns
+                         window, so the kick recovery, not the time constant, sets the
+                         error
+Top-plate attenuation    about 0.8, from the 0.80 pF capacitor, the comparator input and
+                         wire estimates; it scales the input and the DAC alike, so it is
+                         no gain error
 ======================== ================================================================
 
 Measured figures
 ----------------
 
-=========================== =============== ========================================
-Figure                      Value           Run
-=========================== =============== ========================================
-sampled error, tt           0.0002 LSB      tracking bench, tt, schematic
-sampled error, ss_cold      9e-6 LSB        tracking bench, ss_cold, schematic
-power                       78.98 uW        power bench, tt, schematic
-=========================== =============== ========================================
+MEASURED
 
-The whole table of rows is in the README.
+Reference
+---------
 
-Reference pins
---------------
-
-The plan had one reference pin. The preamplifier loads return to a reference so that the
-latch overdrive does not follow vdda, but their 20 to 59 uA through the reference's 100 ohm
-dropped the DAC reference by 4 to 6 mV. That is a gain error of up to 2 LSB at full scale,
-which no trim removes (the first conversions at tt read errors from -2 to +2 LSB). The
-loads therefore take their own pin, vrefc, which the testbench feeds from the same 1.0 V
-through its own 100 ohm. The DAC reference vref then carries only switching current.
+The macro has one reference pin. It feeds the bottom-plate drivers and their predrivers
+and is sensed at a gate by the comparator's load regulator, so it carries only the DAC's
+switching charge. A static current through the reference's 100 ohm would scale every DAC
+level: the preamplifier's 37 uA on the reference gave a gain error of 2 LSB at full scale
+(see the note "Gain error from the shared reference"). REFCURRENT
 
 Testbench conventions
 ---------------------

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who
-received only the requirements and the plan. Each finding below was worked through
-as a concrete case, and the plan was changed before any circuit was drawn. A later
-reading of the plan added the cases D1 to D3. The last column names the sign-off
+The converter's architecture was reviewed before design work by reviewers who had no
+part in it and who received only the requirements and the architecture. Each finding
+below was worked through as a concrete case, and the architecture was changed before any
+circuit was drawn. A later reading added the cases D1 to D3. The last column names the sign-off
 row, bench or test that covers the finding. Where a row is still open, it is listed
 in signoff/pending with its figure.
 
@@ -48,7 +48,8 @@ in signoff/pending with its figure.
      - serious
      - The offset budget is step + drift x offset + noise. The preamplifier takes a
        constant-gm bias matched to its loads, and the bias gets a start-up row.
-     - offset_trimmed row over five seeds and four supply-temperature points; the
+     - offset_trimmed row over five seeds, the trim point and the four
+       supply-temperature crossings; the
        trim test of an offset just under a step boundary; bias_startup row
    * - R5
      - The span and the step bounds cannot both hold with a short-channel latch whose
@@ -108,7 +109,8 @@ in signoff/pending with its figure.
      - The latch input sits about 0.35 V below vdda, so the latch overdrive and the
        trim weight follow the supply, about 32 % between 1.08 and 1.2 V at ss, -40 C.
      - serious
-     - The preamplifier loads return to a 1.0 V reference pin of their own (vrefc),
+     - Replaced by the regulated rail of V3. First fix: the preamplifier loads return to
+       a 1.0 V reference pin of their own (vrefc),
        which does not move with vdda, so the latch input common mode is set by the
        reference and the constant-gm bias. The trim weight then drifts by at most 7.1 %
        over the four supply-temperature points on every process (trim testbench at
