@@ -13,6 +13,15 @@ build/sar_ctrl_cosim.vvp: rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
 clean:
 	rm -f build/sar_ctrl_cosim.vvp
 
+# Comparator layout
+.PHONY: layout
+
+KLAYOUT ?= klayout
+
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/comparator.py
+
 # Tests and sign-off
 .PHONY: test signoff check
 

@@ -51,11 +51,4 @@ xmoutp cmp qb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=
 xmdumn qdum q vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; equal load on q and qb
 xmdump qdum q vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Estimated wire loads
-cwintp intp vssa 2f
-cwintn intn vssa 2f
-cwoutx outx vssa 1f
-cwouty outy vssa 1f
-cwcmp cmp vssa 2f
-
 .ends latch

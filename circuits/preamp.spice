@@ -25,9 +25,4 @@ xrlb5 lb4 lb5 vssa rppd w=1u l=7.5u
 xrlb6 lb5 lb6 vssa rppd w=1u l=7.5u
 xrlb7 lb6 outp vssa rppd w=1u l=7.5u
 
-* Estimated wire loads
-cwoutp outp vssa 3f
-cwoutn outn vssa 3f
-cwtail tail vssa 2f
-
 .ends preamp

@@ -21,6 +21,9 @@ LATCH_IN_W, LATCH_IN_L = 1.5, 0.75
 CINT_SIDE = 9.3
 TRIM_BITS = 5
 TRIM_UNIT_SIDE = 1.14
+# Draw the smallest MIM unit 5 nm wider than the schematic's 1.14 um square, because the
+# kit's deck wants 1.30 um2 a device (MIM.f) and 1.14 um squared is 1.2996 um2.
+TRIM_UNIT_DRAWN = (1.145, 1.14)
 TRIM_LOGIC_W = 0.3
 SWITCH_W = [0.3, 0.6, 1.2, 2.4, 4.8]
 SWITCH_NG = [1, 1, 1, 2, 2]
@@ -44,7 +47,7 @@ OUTPUT = "build/gds/comparator.gds"
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "NWell": (31, 0), "pSD": (14, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
 }
 
 
@@ -68,9 +71,9 @@ def rppd(name, top, bottom):
             "nets": {"top": top, "bottom": bottom}}
 
 
-def cap_group(name, net, columns, rows, side=TRIM_UNIT_SIDE):
+def cap_group(name, net, columns, rows, size=TRIM_UNIT_DRAWN):
     return {"name": name, "pcell": "cmim", "net": net, "columns": columns, "rows": rows,
-            "params": {"w": f"{side}u", "l": f"{side}u"}}
+            "params": {"w": f"{size[0]}u", "l": f"{size[1]}u"}}
 
 
 # Blocks
@@ -189,7 +192,8 @@ def trim_rows():
         caps.append(group)
     n_row.append(nmos("xmsignn", TRIM_LOGIC_W, LMIN, "trim5b", "trim5", "vssa"))
     p_row.append(pmos("xmsignp", 2 * TRIM_LOGIC_W, LMIN, "trim5b", "trim5", "vdda"))
-    caps += [cap_group("xcintp", "intp", 1, 1, CINT_SIDE), cap_group("xcintn", "intn", 1, 1, CINT_SIDE)]
+    caps += [cap_group("xcintp", "intp", 1, 1, (CINT_SIDE, CINT_SIDE)),
+             cap_group("xcintn", "intn", 1, 1, (CINT_SIDE, CINT_SIDE))]
     for bit in range(TRIM_BITS):
         n, p, group = trim_bit(bit, "n", True)
         n_row += n
@@ -276,6 +280,7 @@ def draw_mos(core, device, x, y):
         net = device["nets"]["s" if index % 2 == 0 else "d"]
         point = trans * pya.DPoint(sx, activ.bottom + 0.15)
         core.via("Metal1", "Metal2", point.x, point.y)
+        core.box("Metal1", point.x - 0.145, point.y - 0.18, point.x + 0.145, point.y + 0.18)
         core.pin(point.x, point.y, net, "down")
 
     # Join the fingers with a poly bar above the active and contact it in the middle
@@ -286,6 +291,7 @@ def draw_mos(core, device, x, y):
     core.box("GatPoly", a.x, a.y, b.x, b.y)
     contact = trans * pya.DPoint(centre, poly_top + 0.25)
     core.via("GatPoly", "Metal2", contact.x, contact.y)
+    core.box("Metal1", contact.x - 0.145, contact.y - 0.2, contact.x + 0.145, contact.y + 0.2)
     core.pin(contact.x, contact.y, device["nets"]["g"], "up")
 
 
@@ -302,7 +308,7 @@ def draw_rppd(core, device, x, y):
 
 
 def cap_group_size(group):
-    side = float(group["params"]["w"][:-1])
+    side = max(float(group["params"]["w"][:-1]), float(group["params"]["l"][:-1]))
     pitch = max(CAP_PITCH, side + 1.0)
     return group["columns"] * pitch, group["rows"] * pitch, pitch, side
 
@@ -322,7 +328,8 @@ def draw_cap_row(core, groups, y):
                 core.place(cell, x + column * pitch + 0.6, plate_bottom + row * pitch + 0.6)
         sheet_left = x + 0.54
         sheet_right = max(x + (group["columns"] - 1) * pitch + side + 0.66, sheet_left + TM1_MIN)
-        sheet_top = plate_bottom + (group["rows"] - 1) * pitch + side + 0.66
+        sheet_top = max(plate_bottom + (group["rows"] - 1) * pitch + side + 0.66,
+                        plate_bottom + 0.54 + TM1_MIN)
         centre = (sheet_left + sheet_right) / 2
         core.box("TopMetal1", sheet_left, plate_bottom + 0.54, sheet_right, sheet_top)
         tabs.append((centre, group["net"]))
@@ -336,9 +343,14 @@ def draw_cap_row(core, groups, y):
     for centre, net in tabs:
         core.box("TopMetal1", centre - TM1_MIN / 2, via_y - 0.82, centre + TM1_MIN / 2, plate_bottom + 1.0)
         core.via("Metal2", "TopMetal1", centre, via_y)
+        for layer in ("Metal3", "Metal4"):
+            core.box(layer, centre - WIRE / 2, via_y - 0.3, centre + WIRE / 2, via_y + 0.3)
         core.pin(centre, via_y, net, "down")
         core.reserved.append(centre)
     core.via("Metal2", "Metal5", plate_left + 0.5, plate_bottom + 0.5)
+    for layer in ("Metal3", "Metal4"):
+        core.box(layer, plate_left + 0.5 - WIRE / 2, plate_bottom + 0.2, plate_left + 0.5 + WIRE / 2,
+                 plate_bottom + 0.8)
     core.pin(plate_left + 0.5, plate_bottom + 0.5, "vssa", "down")
     core.reserved.append(plate_left + 0.5)
     return y, top_edge
@@ -351,7 +363,7 @@ def element_width(core, device):
 
 def draw_ring(core, kind, left, bottom, right, top, net):
     """Draws a tap ring of four pieces joined by Activ and Metal1 bridges."""
-    pcell = "ptap1" if kind == "nmos" else "ntap1"
+    pcell = "ntap1" if kind == "pmos" else "ptap1"
     gap = 0.3
     w = RING_WIDTH
     pieces = [(left, bottom, right, bottom + w), (left, top - w, right, top),
@@ -361,9 +373,11 @@ def draw_ring(core, kind, left, bottom, right, top, net):
         cell = core.pcell(pcell, {"w": f"{snap(x2 - x1):.3f}u", "l": f"{snap(y2 - y1):.3f}u"})
         core.place(cell, snap(x1), snap(y1))
     for x1, x2 in ((left, left + w), (right - w, right)):
-        for y1, y2 in ((bottom + w - 0.1, bottom + w + gap + 0.1), (top - w - gap - 0.1, top - w + 0.1)):
+        for y1, y2 in ((bottom + w - 0.3, bottom + w + gap + 0.3), (top - w - gap - 0.3, top - w + 0.3)):
             core.box("Activ", x1, y1, x2, y2)
             core.box("Metal1", x1 + 0.08, y1, x2 - 0.08, y2)
+            if kind != "pmos":
+                core.box("pSD", x1 - 0.03, y1, x2 + 0.03, y2)
     if kind == "pmos":
         core.box("NWell", left - 0.3, bottom - 0.3, right + 0.3, top + 0.3)
     core.via("Metal1", "Metal2", left + 0.5, bottom + 0.5)
