@@ -16,11 +16,9 @@ clean:
 # Comparator layout
 .PHONY: layout
 
-KLAYOUT ?= klayout
-
 layout:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/comparator.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/comparator.py
 
 # Tests and sign-off
 .PHONY: test signoff check
