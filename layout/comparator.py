@@ -18,6 +18,7 @@ RES_W, RES_L = 1.0, 7.5
 LOAD_UNITS, BIAS_UNITS = 7, 3
 LMIN = 0.13
 LATCH_IN_W, LATCH_IN_L = 1.5, 0.75
+FOOT_W = 4.0
 CINT_SIDE = 9.3
 TRIM_BITS = 5
 TRIM_UNIT_SIDE = 1.14
@@ -27,6 +28,9 @@ TRIM_UNIT_DRAWN = (1.145, 1.14)
 TRIM_LOGIC_W = 0.3
 SWITCH_W = [0.3, 0.6, 1.2, 2.4, 4.8]
 SWITCH_NG = [1, 1, 1, 2, 2]
+# Draw the bit 4 switch with four fingers. With two its n-well island is 3.02 um tall, and the
+# deck then generates a buried layer under it whose notch with the tap's nBuLay fails NBL.a.
+SWITCH_FINGERS = [1, 1, 1, 2, 4]
 
 # Drawing rules of this script
 GRID = 0.005
@@ -105,44 +109,51 @@ def bias_preamp_rows():
         pmos("xmmirror", MIRROR_W, MIRROR_L, "nbias", "pbias", "vdda", MIRROR_NG, mirror=True),
     ]
 
-    # Loads interleaved with the bias units in a common-centroid order (a, b, r)
+    # Loads interleaved with the bias units in a common-centroid order (a, b, r), where
+    # each b unit mirrors the a unit of the same place in its chain
     order = "abbarbaarbbarbaab"
     chains = {"a": ["vref"] + [f"la{k}" for k in range(1, LOAD_UNITS)] + ["outn"],
               "b": ["vref"] + [f"lb{k}" for k in range(1, LOAD_UNITS)] + ["outp"],
               "r": ["source", "tap1", "tap2", "vssa"]}
-    used = {"a": 0, "b": 0, "r": 0}
+    place_in_chain = {}
+    for letter in "ar":
+        for k, position in enumerate(i for i, c in enumerate(order) if c == letter):
+            place_in_chain[position] = k
+            if letter == "a":
+                place_in_chain[len(order) - 1 - position] = k
     resistors = []
-    for letter in order:
-        k = used[letter]
+    for position, letter in enumerate(order):
+        k = place_in_chain[position]
         chain = chains[letter]
         resistors.append(rppd(f"r{letter}{k + 1}", chain[k], chain[k + 1]))
-        used[letter] += 1
 
-    return [("pmos", mirror), ("nmos", tail), ("nmos", pair), ("res", resistors)]
+    return [("pmos", mirror, 1.5), ("nmos", tail, 3), ("nmos", pair, 2.5), ("res", resistors, 8)]
 
 
 def latch_rows():
-    """StrongARM latch, output inverters, SR latch and buffers."""
+    """StrongARM latch with the SR latch split about the axis and the clock buffer at the end."""
     n = [
-        nmos("xmck1n", 0.5, LMIN, "clkb", "clkc", "vssa"),
-        nmos("xmck2n", 1.5, LMIN, "clk", "clkb", "vssa"),
+        nmos("xmoutn", 1.0, LMIN, "cmp", "qb", "vssa"),
+        nmos("xmqb2", 0.5, LMIN, "qb", "q", "vssa"),
+        nmos("xmqb1", 0.5, LMIN, "qb", "set", "vssa"),
         nmos("xmsetn", 0.5, LMIN, "set", "outx", "vssa"),
         nmos("xmcn1", 1.0, LMIN, "outx", "outy", "intp"),
         nmos("xmina", LATCH_IN_W, LATCH_IN_L, "intp", "outp", "foot"),
-        nmos("xmfoot", 4.0, LMIN, "foot", "clk", "vssa"),
+        nmos("xmfoot_0", FOOT_W / 2, LMIN, "foot", "clk", "vssa"),
+        nmos("xmfoot_1", FOOT_W / 2, LMIN, "foot", "clk", "vssa", mirror=True),
         nmos("xminb", LATCH_IN_W, LATCH_IN_L, "intn", "outn", "foot", mirror=True),
         nmos("xmcn2", 1.0, LMIN, "outy", "outx", "intn", mirror=True),
         nmos("xmrstn", 0.5, LMIN, "rst", "outy", "vssa", mirror=True),
-        nmos("xmq1", 0.5, LMIN, "q", "rst", "vssa"),
-        nmos("xmq2", 0.5, LMIN, "q", "qb", "vssa"),
-        nmos("xmqb1", 0.5, LMIN, "qb", "set", "vssa"),
-        nmos("xmqb2", 0.5, LMIN, "qb", "q", "vssa"),
-        nmos("xmoutn", 1.0, LMIN, "cmp", "qb", "vssa"),
-        nmos("xmdumn", 1.0, LMIN, "qdum", "q", "vssa"),
+        nmos("xmq1", 0.5, LMIN, "q", "rst", "vssa", mirror=True),
+        nmos("xmq2", 0.5, LMIN, "q", "qb", "vssa", mirror=True),
+        nmos("xmdumn", 1.0, LMIN, "qdum", "q", "vssa", mirror=True),
+        nmos("xmck1n", 0.5, LMIN, "clkb", "clkc", "vssa"),
+        nmos("xmck2n", 1.5, LMIN, "clk", "clkb", "vssa"),
     ]
     p = [
-        pmos("xmck1p", 1.0, LMIN, "clkb", "clkc", "vdda"),
-        pmos("xmck2p", 3.0, LMIN, "clk", "clkb", "vdda"),
+        pmos("xmoutp", 2.0, LMIN, "cmp", "qb", "vdda"),
+        pmos("xmqb4", 2.0, LMIN, "qb", "q", "qbmid"),
+        pmos("xmqb3", 2.0, LMIN, "qbmid", "set", "vdda"),
         pmos("xmsetp", 1.0, LMIN, "set", "outx", "vdda"),
         pmos("xmrp1", 0.5, LMIN, "intp", "clk", "vdda"),
         pmos("xmrp3", 0.5, LMIN, "outx", "clk", "vdda"),
@@ -151,14 +162,13 @@ def latch_rows():
         pmos("xmrp4", 0.5, LMIN, "outy", "clk", "vdda", mirror=True),
         pmos("xmrp2", 0.5, LMIN, "intn", "clk", "vdda", mirror=True),
         pmos("xmrstp", 1.0, LMIN, "rst", "outy", "vdda", mirror=True),
-        pmos("xmq3", 2.0, LMIN, "qmid", "rst", "vdda"),
-        pmos("xmq4", 2.0, LMIN, "q", "qb", "qmid"),
-        pmos("xmqb3", 2.0, LMIN, "qbmid", "set", "vdda"),
-        pmos("xmqb4", 2.0, LMIN, "qb", "q", "qbmid"),
-        pmos("xmoutp", 2.0, LMIN, "cmp", "qb", "vdda"),
-        pmos("xmdump", 2.0, LMIN, "qdum", "q", "vdda"),
+        pmos("xmq3", 2.0, LMIN, "qmid", "rst", "vdda", mirror=True),
+        pmos("xmq4", 2.0, LMIN, "q", "qb", "qmid", mirror=True),
+        pmos("xmdump", 2.0, LMIN, "qdum", "q", "vdda", mirror=True),
+        pmos("xmck1p", 1.0, LMIN, "clkb", "clkc", "vdda"),
+        pmos("xmck2p", 3.0, LMIN, "clk", "clkb", "vdda"),
     ]
-    return [("nmos", n), ("pmos", p)]
+    return [("nmos", n, 6.5), ("pmos", p, 6.5)]
 
 
 def trim_bit(bit, side, mirror):
@@ -168,38 +178,43 @@ def trim_bit(bit, side, mirror):
     off, stack, top = f"off{side}{bit}", f"stack{side}{bit}", f"top{side}{bit}"
     w = TRIM_LOGIC_W
     n = [nmos(f"xmnand{side}{bit}a", w, LMIN, off, f"trim{bit}", stack, mirror=mirror),
-         nmos(f"xmnand{side}{bit}b", w, LMIN, stack, sign, "vssa", mirror=mirror),
-         nmos(f"xmpark{side}{bit}", w, LMIN, top, off, "vssa", mirror=mirror)]
+         nmos(f"xmnand{side}{bit}b", w, LMIN, stack, sign, "vssa", mirror=mirror)]
     p = [pmos(f"xmnand{side}{bit}c", w, LMIN, off, f"trim{bit}", "vdda", mirror=mirror),
-         pmos(f"xmnand{side}{bit}d", w, LMIN, off, sign, "vdda", mirror=mirror),
-         pmos(f"xmswitch{side}{bit}", SWITCH_W[bit], LMIN, node, off, top, SWITCH_NG[bit],
-              mirror=mirror)]
+         pmos(f"xmnand{side}{bit}d", w, LMIN, off, sign, "vdda", mirror=mirror)]
     units = 2 ** bit
     columns = max(1, 2 ** ((bit + 1) // 2))
     group = cap_group(f"xc{side}{bit}", top, columns, units // columns)
+    cell = {"group": group["name"], "side": side,
+            "switch": pmos(f"xmswitch{side}{bit}", SWITCH_W[bit], LMIN, node, off, top, SWITCH_FINGERS[bit]),
+            "park": nmos(f"xmpark{side}{bit}", w, LMIN, top, off, "vssa")}
     if mirror:
         n, p = n[::-1], p[::-1]
-    return n, p, group
+    return n, p, group, cell
 
 
 def trim_rows():
-    """Trim array: intp bits on the left, intn bits mirrored on the right, sign inverter between."""
-    n_row, p_row, caps = [], [], []
+    """Trim array: NAND rows, the capacitor row, and above it the switches, each under its own
+    group, intp bits on the left and intn bits mirrored on the right."""
+    n_row, p_row, caps, cells = [], [], [], []
     for bit in reversed(range(TRIM_BITS)):
-        n, p, group = trim_bit(bit, "p", False)
+        n, p, group, cell = trim_bit(bit, "p", False)
         n_row += n
         p_row += p
         caps.append(group)
+        cells.append(cell)
     n_row.append(nmos("xmsignn", TRIM_LOGIC_W, LMIN, "trim5b", "trim5", "vssa"))
     p_row.append(pmos("xmsignp", 2 * TRIM_LOGIC_W, LMIN, "trim5b", "trim5", "vdda"))
     caps += [cap_group("xcintp", "intp", 1, 1, (CINT_SIDE, CINT_SIDE)),
              cap_group("xcintn", "intn", 1, 1, (CINT_SIDE, CINT_SIDE))]
     for bit in range(TRIM_BITS):
-        n, p, group = trim_bit(bit, "n", True)
+        n, p, group, cell = trim_bit(bit, "n", True)
         n_row += n
         p_row += p
         caps.append(group)
-    return [("nmos", n_row), ("pmos", p_row), ("cap", caps)]
+        cells.append(cell)
+    axis = 2 * TRIM_BITS
+    return [("nmos", n_row, axis), ("pmos", p_row, axis), ("cap", caps, None),
+            ("bits", {"cells": cells, "groups": caps}, None)]
 
 
 BLOCKS = {"bias_preamp": bias_preamp_rows, "latch": latch_rows, "trim": trim_rows}
@@ -275,19 +290,29 @@ def draw_mos(core, device, x, y):
     poly_left = min(b.left for b in polys)
     poly_right = max(b.right for b in polys)
 
-    # Source and drain strips alternate from the left
+    # Source and drain strips alternate from the left; the nets in "up" leave upwards
     for index, (sx, _, _) in enumerate(strips):
         net = device["nets"]["s" if index % 2 == 0 else "d"]
-        point = trans * pya.DPoint(sx, activ.bottom + 0.15)
+        side = "up" if net in device.get("up", ()) else "down"
+        point = trans * pya.DPoint(sx, activ.top - 0.15 if side == "up" else activ.bottom + 0.15)
         core.via("Metal1", "Metal2", point.x, point.y)
         core.box("Metal1", point.x - 0.145, point.y - 0.18, point.x + 0.145, point.y + 0.18)
-        core.pin(point.x, point.y, net, "down")
+        core.pin(point.x, point.y, net, side)
 
-    # Join the fingers with a poly bar above the active and contact it in the middle
+    # Join the fingers with a poly bar above the active and contact it in the middle, or
+    # beside the active where drain stubs leave upwards
     centre = (poly_left + poly_right) / 2
-    half = max((poly_right - poly_left) / 2, 0.15)
-    a = trans * pya.DPoint(centre - half, poly_top - 0.05)
-    b = trans * pya.DPoint(centre + half, poly_top + 0.45)
+    bar_left, bar_right = min(poly_left, centre - 0.15), max(poly_right, centre + 0.15)
+    gate_side = device.get("gate_side")
+    if gate_side:
+        if (gate_side == "right") != device["mirror"]:
+            centre = activ.right + 0.4
+            bar_right = centre + 0.15
+        else:
+            centre = activ.left - 0.4
+            bar_left = centre - 0.15
+    a = trans * pya.DPoint(bar_left, poly_top - 0.05)
+    b = trans * pya.DPoint(bar_right, poly_top + 0.45)
     core.box("GatPoly", a.x, a.y, b.x, b.y)
     contact = trans * pya.DPoint(centre, poly_top + 0.25)
     core.via("GatPoly", "Metal2", contact.x, contact.y)
@@ -313,47 +338,100 @@ def cap_group_size(group):
     return group["columns"] * pitch, group["rows"] * pitch, pitch, side
 
 
-def draw_cap_row(core, groups, y):
-    """Places the capacitor groups on one Metal5 plate, each group under one TopMetal1 sheet."""
+def cap_columns(groups):
+    """Left edges and centres of the groups, packed about x = 0."""
     sizes = [cap_group_size(group) for group in groups]
     width = sum(size[0] for size in sizes) + CAP_GROUP_GAP * (len(groups) - 1)
-    x = -width / 2
-    plate_bottom = y + 1.5
-    top_edge = plate_bottom
-    tabs = []
-    for group, (w, h, pitch, side) in zip(groups, sizes):
+    lefts, centres, x = [], {}, -width / 2
+    for group, (w, _, pitch, side) in zip(groups, sizes):
+        lefts.append(x)
+        sheet_right = max(x + (group["columns"] - 1) * pitch + side + 0.66, x + 0.54 + TM1_MIN)
+        centres[group["name"]] = snap((x + 0.54 + sheet_right) / 2)
+        x += w + CAP_GROUP_GAP
+    return sizes, lefts, centres
+
+
+def draw_cap_row(core, groups, y):
+    """Places the capacitor groups on one Metal5 plate, each group under one TopMetal1 sheet,
+    and brings every top plate up to Metal2 above the plate."""
+    sizes, lefts, centres = cap_columns(groups)
+    plate_bottom = y
+    top_edge = plate_bottom + max(h for _, h, _, _ in sizes)
+    via_y = top_edge + 1.0
+    for group, x, (w, h, pitch, side) in zip(groups, lefts, sizes):
         cell = core.pcell("cmim", group["params"])
+        # Groups hang from the top edge, so that every tab is short
+        group_bottom = top_edge - h
         for column in range(group["columns"]):
             for row in range(group["rows"]):
-                core.place(cell, x + column * pitch + 0.6, plate_bottom + row * pitch + 0.6)
+                core.place(cell, x + column * pitch + 0.6, group_bottom + row * pitch + 0.6)
         sheet_left = x + 0.54
         sheet_right = max(x + (group["columns"] - 1) * pitch + side + 0.66, sheet_left + TM1_MIN)
-        sheet_top = max(plate_bottom + (group["rows"] - 1) * pitch + side + 0.66,
-                        plate_bottom + 0.54 + TM1_MIN)
-        centre = (sheet_left + sheet_right) / 2
-        core.box("TopMetal1", sheet_left, plate_bottom + 0.54, sheet_right, sheet_top)
-        tabs.append((centre, group["net"]))
-        top_edge = max(top_edge, plate_bottom + h)
-        x += w + CAP_GROUP_GAP
-    plate_left, plate_right = -width / 2, x - CAP_GROUP_GAP
-    core.box("Metal5", plate_left, plate_bottom, plate_right, top_edge)
+        sheet_top = group_bottom + (group["rows"] - 1) * pitch + side + 0.66
+        core.box("TopMetal1", sheet_left, min(group_bottom + 0.54, sheet_top - TM1_MIN), sheet_right, sheet_top)
 
-    # Drop every top plate to Metal2 below the plate, and tie the plate to vssa at its left end
-    via_y = plate_bottom - 1.0
-    for centre, net in tabs:
-        core.box("TopMetal1", centre - TM1_MIN / 2, via_y - 0.82, centre + TM1_MIN / 2, plate_bottom + 1.0)
+        # Tab from the sheet to a via stack above the plate
+        centre = centres[group["name"]]
+        core.box("TopMetal1", centre - TM1_MIN / 2, sheet_top - 1.0, centre + TM1_MIN / 2, via_y + 0.82)
         core.via("Metal2", "TopMetal1", centre, via_y)
         for layer in ("Metal3", "Metal4"):
             core.box(layer, centre - WIRE / 2, via_y - 0.3, centre + WIRE / 2, via_y + 0.3)
-        core.pin(centre, via_y, net, "down")
+        core.pin(centre, via_y, group["net"], "up")
         core.reserved.append(centre)
-    core.via("Metal2", "Metal5", plate_left + 0.5, plate_bottom + 0.5)
+    plate_left, plate_right = lefts[0], lefts[-1] + sizes[-1][0]
+    core.box("Metal5", plate_left, plate_bottom, plate_right, top_edge)
+
+    # Plate to vssa at its top left corner
+    x, y_tie = plate_left + 0.5, top_edge - 0.5
+    core.via("Metal2", "Metal5", x, y_tie)
     for layer in ("Metal3", "Metal4"):
-        core.box(layer, plate_left + 0.5 - WIRE / 2, plate_bottom + 0.2, plate_left + 0.5 + WIRE / 2,
-                 plate_bottom + 0.8)
-    core.pin(plate_left + 0.5, plate_bottom + 0.5, "vssa", "down")
-    core.reserved.append(plate_left + 0.5)
-    return y, top_edge
+        core.box(layer, x - WIRE / 2, y_tie - 0.3, x + WIRE / 2, y_tie + 0.3)
+    core.pin(x, y_tie, "vssa", "up")
+    core.reserved.append(x)
+    return y, via_y + 0.3
+
+
+def draw_bit_row(core, spec, y):
+    """Places each switch and park device right above its capacitor group, the switch in its
+    own n-well with a tap, so that the top plate wiring stays a few microns long."""
+    _, _, centres = cap_columns(spec["groups"])
+    inner = RING_WIDTH + RING_MARGIN
+    base = y + inner
+    tap = core.pcell("ntap1", {"w": "1u", "l": "1u"})
+    tap_box = dbbox(tap)
+    left_edge, right_edge, height = 0.0, 0.0, tap_box.height()
+    for cell in spec["cells"]:
+        centre = centres[cell["group"]]
+        switch, park = cell["switch"], cell["park"]
+        switch_w, switch_h = element_width(core, switch)
+        park_w, park_h = element_width(core, park)
+        height = max(height, switch_h, park_h)
+        # The park device's drain strip sits right above the group's via stack
+        # Drains go up and sources down, so the top plate and the node never run side by side
+        switch["up"] = {switch["nets"]["d"]}
+        switch["gate_side"] = "right" if cell["side"] == "p" else "left"
+        if cell["side"] == "p":
+            switch["mirror"] = park["mirror"] = True
+            park_left = centre - 0.15
+            switch_left = park_left - DEVICE_GAP - switch_w
+            tap_left = switch_left - 0.3 - tap_box.width()
+        else:
+            park_left = centre - park_w + 0.15
+            switch_left = park_left + park_w + DEVICE_GAP
+            tap_left = switch_left + switch_w + 0.3
+        draw_mos(core, switch, snap(switch_left), base)
+        draw_mos(core, park, snap(park_left), base)
+        core.place(tap, snap(tap_left - tap_box.left), snap(base - tap_box.bottom))
+        well_left, well_right = min(switch_left, tap_left), max(switch_left + switch_w, tap_left + tap_box.width())
+        core.box("NWell", well_left, base, well_right, base + max(switch_h, tap_box.height()))
+        tap_x, tap_y = snap(tap_left + tap_box.width() / 2), snap(base + tap_box.height() / 2)
+        core.via("Metal1", "Metal2", tap_x, tap_y)
+        core.pin(tap_x, tap_y, "vdda", "up")
+        left_edge = min(left_edge, well_left, park_left)
+        right_edge = max(right_edge, well_right, park_left + park_w)
+    top = base + height + 1.2 + RING_MARGIN + RING_WIDTH
+    draw_ring(core, "bits", snap(left_edge - inner), y, snap(right_edge + inner), top, "vssa", "up")
+    return y, top
 
 
 def element_width(core, device):
@@ -361,7 +439,7 @@ def element_width(core, device):
     return dbbox(cell).width(), dbbox(cell).height()
 
 
-def draw_ring(core, kind, left, bottom, right, top, net):
+def draw_ring(core, kind, left, bottom, right, top, net, side="down"):
     """Draws a tap ring of four pieces joined by Activ and Metal1 bridges."""
     pcell = "ntap1" if kind == "pmos" else "ptap1"
     gap = 0.3
@@ -380,47 +458,96 @@ def draw_ring(core, kind, left, bottom, right, top, net):
                 core.box("pSD", x1 - 0.03, y1, x2 + 0.03, y2)
     if kind == "pmos":
         core.box("NWell", left - 0.3, bottom - 0.3, right + 0.3, top + 0.3)
-    core.via("Metal1", "Metal2", left + 0.5, bottom + 0.5)
-    core.pin(left + 0.5, bottom + 0.5, net, "down")
+    y = bottom + 0.5 if side == "down" else top - 0.5
+    core.via("Metal1", "Metal2", left + 0.5, y)
+    core.pin(left + 0.5, y, net, side)
 
 
-def draw_row(core, kind, devices, y):
-    """Places one row centred on x = 0 inside its tap ring and returns its vertical extent."""
+def draw_row(core, kind, devices, axis, y):
+    """Places one row inside its tap ring with its axis on x = 0, the centre of device `axis`
+    or, for a half index, of the gap after it, and returns its vertical extent."""
     if kind == "cap":
         return draw_cap_row(core, devices, y)
+    if kind == "bits":
+        return draw_bit_row(core, devices, y)
     gap = RES_GAP if kind == "res" else DEVICE_GAP
     sizes = [element_width(core, device) for device in devices]
-    width = sum(w for w, _ in sizes) + gap * (len(devices) - 1)
+    lefts, x = [], 0.0
+    for w, _ in sizes:
+        lefts.append(x)
+        x += w + gap
+    whole = int(axis)
+    if axis == whole:
+        shift = lefts[whole] + sizes[whole][0] / 2
+    else:
+        shift = lefts[whole] + sizes[whole][0] + gap / 2
     height = max(h for _, h in sizes)
     inner = RING_WIDTH + RING_MARGIN
     base = y + inner + (0.6 if kind == "res" else 0.0)
-    x = -width / 2
-    for device, (w, _) in zip(devices, sizes):
+    for device, left in zip(devices, lefts):
         if kind == "res":
-            draw_rppd(core, device, x, base)
+            draw_rppd(core, device, snap(left - shift), base)
         else:
-            draw_mos(core, device, x, base)
-        x += w + gap
+            draw_mos(core, device, snap(left - shift), base)
     top = base + height + (1.2 if kind != "res" else 0.6) + RING_MARGIN + RING_WIDTH
     net = "vdda" if kind == "pmos" else "vssa"
-    draw_ring(core, kind, -width / 2 - inner, y, width / 2 + inner, top, net)
+    draw_ring(core, kind, snap(-shift - inner), y, snap(x - gap - shift + inner), top, net)
     return y, top
 
 
 # Wiring
 
+def partner(net):
+    """The mirror image of a net of the differential path, or None."""
+    pairs = [("intp", "intn"), ("outp", "outn"), ("inp", "inn"), ("outx", "outy"), ("set", "rst"),
+             ("qb", "q"), ("qbmid", "qmid"), ("cmp", "qdum")]
+    pairs += [(f"la{k}", f"lb{k}") for k in range(1, LOAD_UNITS)]
+    pairs += [(f"{kind}p{bit}", f"{kind}n{bit}") for kind in ("off", "stack", "top")
+              for bit in range(TRIM_BITS)]
+    for p, n in pairs:
+        if net == p:
+            return n
+        if net == n:
+            return p
+    return None
+
+
+# Trunks are chosen in this order, so the nets that set the offset get the columns they want
+TRUNK_PRIORITY = ["clk", "intp", "outx", "outp", "clkb", "foot", "inp", "set"]
+
+
 def pack(intervals):
-    """Left-edge packing of (left, right, key) intervals onto tracks; returns key -> track."""
+    """Puts (left, right, net) intervals on tracks, a net and its partner on the same track
+    where they do not overlap; returns net -> track and the number of tracks."""
+    by_net = {net: (left, right) for left, right, net in intervals}
+    items, seen = [], set()
+    for left, right, net in sorted(intervals):
+        if net in seen:
+            continue
+        group = [net]
+        other = partner(net)
+        if other in by_net and other not in seen:
+            a, b = by_net[net], by_net[other]
+            if a[1] + 0.6 < b[0] or b[1] + 0.6 < a[0]:
+                group.append(other)
+        seen.update(group)
+        items.append(group)
     tracks, assignment = [], {}
-    for left, right, key in sorted(intervals):
-        for index, end in enumerate(tracks):
-            if left > end + 0.6:
-                tracks[index] = right
-                assignment[key] = index
+
+    def free(track, net):
+        left, right = by_net[net]
+        return all(right + 0.6 < l or r + 0.6 < left for l, r in track)
+
+    for group in items:
+        for index, track in enumerate(tracks):
+            if all(free(track, net) for net in group):
                 break
         else:
-            tracks.append(right)
-            assignment[key] = len(tracks) - 1
+            tracks.append([])
+            index = len(tracks) - 1
+        for net in group:
+            tracks[index].append(by_net[net])
+            assignment[net] = index
     return assignment, len(tracks)
 
 
@@ -432,33 +559,56 @@ def channels_of(pins):
 
 
 def choose_trunks(pins, reserved):
-    """Gives every net that reaches more than one channel its own Metal4 column."""
+    """Gives every net that reaches more than one channel Metal4 columns: a partner net the
+    mirror image of its own, any other net one column on the axis or two mirrored ones."""
     channels = channels_of(pins)
     counts, spread = {}, {}
     for nets in channels.values():
         for net, net_pins in nets.items():
             counts[net] = counts.get(net, 0) + 1
             spread.setdefault(net, []).extend(pin["x"] for pin in net_pins)
-    trunk_x, taken = {}, list(reserved)
-    for net in sorted(counts, key=lambda n: (-counts[n], n)):
-        if counts[net] < 2:
+    taken = list(reserved)
+
+    def free(x):
+        return all(abs(x - other) >= TRUNK_PITCH - 0.01 for other in taken)
+
+    def rank(net):
+        key = net if net in TRUNK_PRIORITY else partner(net)
+        return (TRUNK_PRIORITY.index(key) if key in TRUNK_PRIORITY else len(TRUNK_PRIORITY),
+                -counts[net], net)
+
+    trunk_x = {}
+    for net in sorted((n for n in counts if counts[n] > 1), key=rank):
+        if net in trunk_x:
+            continue
+        other = partner(net)
+        if other is None and free(0.0):
+            trunk_x[net] = [0.0]
+            taken.append(0.0)
             continue
         xs = sorted(spread[net])
         wanted = round(xs[len(xs) // 2] / TRUNK_PITCH) * TRUNK_PITCH
-        for step in range(1000):
-            candidate = snap(wanted + TRUNK_PITCH * ((step + 1) // 2) * (1 if step % 2 else -1))
-            if all(abs(candidate - other) >= TRUNK_PITCH - 0.01 for other in taken):
+        if other is None:
+            wanted = -abs(wanted)
+        for step in range(2000):
+            x = snap(wanted + TRUNK_PITCH * ((step + 1) // 2) * (1 if step % 2 else -1))
+            if abs(x) >= TRUNK_PITCH / 2 and free(x) and free(-x):
                 break
-        trunk_x[net] = candidate
-        taken.append(candidate)
+        if other is None:
+            trunk_x[net] = [x, -x]
+        else:
+            trunk_x[net], trunk_x[other] = [x], [-x]
+        taken += [x, -x]
     return trunk_x
 
 
 def track_plan(nets, trunk_x):
     intervals = []
     for net, pins in nets.items():
-        xs = [pin["x"] for pin in pins] + ([trunk_x[net]] if net in trunk_x else [])
+        xs = [pin["x"] for pin in pins] + trunk_x.get(net, [])
         left, right = min(xs) - 0.4, max(xs) + 0.4
+        if partner(net) is None:
+            left, right = min(left, -right), max(right, -left)
         intervals.append((snap(left), snap(max(right, left + 1.0)), net))
     assignment, count = pack(intervals)
     return intervals, assignment, count
@@ -480,15 +630,24 @@ def wire(core, extents, trunk_x):
             for pin in nets[net]:
                 core.box("Metal2", pin["x"] - WIRE / 2, pin["y"], pin["x"] + WIRE / 2, track_y)
                 core.via("Metal2", "Metal3", pin["x"], track_y)
-            if net in trunk_x:
-                core.via("Metal3", "Metal4", trunk_x[net], track_y)
+            for x in trunk_x.get(net, []):
+                core.via("Metal3", "Metal4", x, track_y)
                 low, high = ends.get(net, (track_y, track_y))
                 ends[net] = (min(low, track_y), max(high, track_y))
             if net in PORTS and net not in core.labels:
                 core.labels[net] = (left + 0.2, track_y)
     for net, (low, high) in ends.items():
-        x = trunk_x[net]
-        core.box("Metal4", x - WIRE / 2, low - 0.1, x + WIRE / 2, high + 0.1)
+        for x in trunk_x[net]:
+            core.box("Metal4", x - WIRE / 2, low - 0.1, x + WIRE / 2, high + 0.1)
+
+
+def assign_row(pins, kind, index):
+    """Gives pins their channel; a capacitor row shares the down channel of the row above it."""
+    for pin in pins:
+        if kind == "cap":
+            pin["row"], pin["side"] = index + 1, "down"
+        else:
+            pin["row"] = index
 
 
 def build(blocks):
@@ -496,11 +655,10 @@ def build(blocks):
 
     # Trial placement at y = 0 to learn the pins' columns, the trunks and the channel depths
     trial = Core("trial")
-    for index, (kind, devices) in enumerate(rows):
+    for index, (kind, devices, axis) in enumerate(rows):
         first = len(trial.pins)
-        draw_row(trial, kind, devices, 0.0)
-        for pin in trial.pins[first:]:
-            pin["row"] = index
+        draw_row(trial, kind, devices, axis, 0.0)
+        assign_row(trial.pins[first:], kind, index)
     trunk_x = choose_trunks(trial.pins, trial.reserved)
     depth = {}
     for channel, nets in channels_of(trial.pins).items():
@@ -510,12 +668,11 @@ def build(blocks):
     core = Core("comparator")
     core.labels = {}
     extents, y = [], 0.0
-    for index, (kind, devices) in enumerate(rows):
+    for index, (kind, devices, axis) in enumerate(rows):
         first = len(core.pins)
         y = snap(y + depth.get((index, "down"), 0.0))
-        bottom, top = draw_row(core, kind, devices, y)
-        for pin in core.pins[first:]:
-            pin["row"] = index
+        bottom, top = draw_row(core, kind, devices, axis, y)
+        assign_row(core.pins[first:], kind, index)
         extents.append((bottom, top))
         y = top + depth.get((index, "up"), 0.0)
     wire(core, extents, trunk_x)
