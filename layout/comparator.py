@@ -193,8 +193,8 @@ def trim_bit(bit, side, mirror):
 
 
 def trim_rows():
-    """Trim array: NAND rows, the capacitor row, and above it the switches, each under its own
-    group, intp bits on the left and intn bits mirrored on the right."""
+    """Trim array: the switches, each right under its own group, the capacitor row, and the NAND
+    rows on top, intp bits on the left and intn bits mirrored on the right."""
     n_row, p_row, caps, cells = [], [], [], []
     for bit in reversed(range(TRIM_BITS)):
         n, p, group, cell = trim_bit(bit, "p", False)
@@ -213,8 +213,8 @@ def trim_rows():
         caps.append(group)
         cells.append(cell)
     axis = 2 * TRIM_BITS
-    return [("nmos", n_row, axis), ("pmos", p_row, axis), ("cap", caps, None),
-            ("bits", {"cells": cells, "groups": caps}, None)]
+    return [("bits", {"cells": cells, "groups": caps}, None), ("cap", caps, None),
+            ("nmos", n_row, axis), ("pmos", p_row, axis)]
 
 
 BLOCKS = {"bias_preamp": bias_preamp_rows, "latch": latch_rows, "trim": trim_rows}
@@ -317,7 +317,7 @@ def draw_mos(core, device, x, y):
     contact = trans * pya.DPoint(centre, poly_top + 0.25)
     core.via("GatPoly", "Metal2", contact.x, contact.y)
     core.box("Metal1", contact.x - 0.145, contact.y - 0.2, contact.x + 0.145, contact.y + 0.2)
-    core.pin(contact.x, contact.y, device["nets"]["g"], "up")
+    core.pin(contact.x, contact.y, device["nets"]["g"], "down" if device.get("gate_down") else "up")
 
 
 def draw_rppd(core, device, x, y):
@@ -353,46 +353,45 @@ def cap_columns(groups):
 
 def draw_cap_row(core, groups, y):
     """Places the capacitor groups on one Metal5 plate, each group under one TopMetal1 sheet,
-    and brings every top plate up to Metal2 above the plate."""
+    and brings every top plate down to Metal2 below the plate."""
     sizes, lefts, centres = cap_columns(groups)
-    plate_bottom = y
+    via_y = y + 0.92
+    plate_bottom = via_y + 1.0
     top_edge = plate_bottom + max(h for _, h, _, _ in sizes)
-    via_y = top_edge + 1.0
     for group, x, (w, h, pitch, side) in zip(groups, lefts, sizes):
         cell = core.pcell("cmim", group["params"])
-        # Groups hang from the top edge, so that every tab is short
-        group_bottom = top_edge - h
         for column in range(group["columns"]):
             for row in range(group["rows"]):
-                core.place(cell, x + column * pitch + 0.6, group_bottom + row * pitch + 0.6)
+                core.place(cell, x + column * pitch + 0.6, plate_bottom + row * pitch + 0.6)
         sheet_left = x + 0.54
         sheet_right = max(x + (group["columns"] - 1) * pitch + side + 0.66, sheet_left + TM1_MIN)
-        sheet_top = group_bottom + (group["rows"] - 1) * pitch + side + 0.66
-        core.box("TopMetal1", sheet_left, min(group_bottom + 0.54, sheet_top - TM1_MIN), sheet_right, sheet_top)
+        sheet_top = max(plate_bottom + (group["rows"] - 1) * pitch + side + 0.66,
+                        plate_bottom + 0.54 + TM1_MIN)
+        core.box("TopMetal1", sheet_left, plate_bottom + 0.54, sheet_right, sheet_top)
 
-        # Tab from the sheet to a via stack above the plate
+        # Tab from the sheet to a via stack below the plate
         centre = centres[group["name"]]
-        core.box("TopMetal1", centre - TM1_MIN / 2, sheet_top - 1.0, centre + TM1_MIN / 2, via_y + 0.82)
+        core.box("TopMetal1", centre - TM1_MIN / 2, via_y - 0.82, centre + TM1_MIN / 2, plate_bottom + 1.0)
         core.via("Metal2", "TopMetal1", centre, via_y)
         for layer in ("Metal3", "Metal4"):
             core.box(layer, centre - WIRE / 2, via_y - 0.3, centre + WIRE / 2, via_y + 0.3)
-        core.pin(centre, via_y, group["net"], "up")
+        core.pin(centre, via_y, group["net"], "down")
         core.reserved.append(centre)
     plate_left, plate_right = lefts[0], lefts[-1] + sizes[-1][0]
     core.box("Metal5", plate_left, plate_bottom, plate_right, top_edge)
 
-    # Plate to vssa at its top left corner
-    x, y_tie = plate_left + 0.5, top_edge - 0.5
+    # Plate to vssa at its bottom left corner
+    x, y_tie = plate_left + 0.5, plate_bottom + 0.5
     core.via("Metal2", "Metal5", x, y_tie)
     for layer in ("Metal3", "Metal4"):
         core.box(layer, x - WIRE / 2, y_tie - 0.3, x + WIRE / 2, y_tie + 0.3)
-    core.pin(x, y_tie, "vssa", "up")
+    core.pin(x, y_tie, "vssa", "down")
     core.reserved.append(x)
-    return y, via_y + 0.3
+    return y, top_edge
 
 
 def draw_bit_row(core, spec, y):
-    """Places each switch and park device right above its capacitor group, the switch in its
+    """Places each switch and park device right under its capacitor group, the switch in its
     own n-well with a tap, so that the top plate wiring stays a few microns long."""
     _, _, centres = cap_columns(spec["groups"])
     inner = RING_WIDTH + RING_MARGIN
@@ -406,10 +405,13 @@ def draw_bit_row(core, spec, y):
         switch_w, switch_h = element_width(core, switch)
         park_w, park_h = element_width(core, park)
         height = max(height, switch_h, park_h)
-        # The park device's drain strip sits right above the group's via stack
-        # Drains go up and sources down, so the top plate and the node never run side by side
-        switch["up"] = {switch["nets"]["d"]}
-        switch["gate_side"] = "right" if cell["side"] == "p" else "left"
+        # The park device's drain strip sits right under the group's via stack
+        # The top plate leaves upwards to its group and the node downwards, so the two never
+        # run side by side; the gates are contacted beside the active and leave downwards
+        switch["up"] = {switch["nets"]["s"]}
+        park["up"] = {park["nets"]["d"]}
+        switch["gate_side"] = park["gate_side"] = "right" if cell["side"] == "p" else "left"
+        switch["gate_down"] = park["gate_down"] = True
         if cell["side"] == "p":
             switch["mirror"] = park["mirror"] = True
             park_left = centre - 0.15
@@ -426,11 +428,11 @@ def draw_bit_row(core, spec, y):
         core.box("NWell", well_left, base, well_right, base + max(switch_h, tap_box.height()))
         tap_x, tap_y = snap(tap_left + tap_box.width() / 2), snap(base + tap_box.height() / 2)
         core.via("Metal1", "Metal2", tap_x, tap_y)
-        core.pin(tap_x, tap_y, "vdda", "up")
+        core.pin(tap_x, tap_y, "vdda", "down")
         left_edge = min(left_edge, well_left, park_left)
         right_edge = max(right_edge, well_right, park_left + park_w)
     top = base + height + 1.2 + RING_MARGIN + RING_WIDTH
-    draw_ring(core, "bits", snap(left_edge - inner), y, snap(right_edge + inner), top, "vssa", "up")
+    draw_ring(core, "bits", snap(left_edge - inner), y, snap(right_edge + inner), top, "vssa")
     return y, top
 
 
@@ -642,10 +644,10 @@ def wire(core, extents, trunk_x):
 
 
 def assign_row(pins, kind, index):
-    """Gives pins their channel; a capacitor row shares the down channel of the row above it."""
+    """Gives pins their channel; a capacitor row shares the up channel of the row below it."""
     for pin in pins:
         if kind == "cap":
-            pin["row"], pin["side"] = index + 1, "down"
+            pin["row"], pin["side"] = index - 1, "up"
         else:
             pin["row"] = index
 
