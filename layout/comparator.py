@@ -9,13 +9,21 @@ import pya
 PAIR_W, PAIR_L, PAIR_NG = 14.4, 0.6, 4
 TAIL_W, TAIL_NG = 28.8, 8
 BIAS_L = 0.6
-REF_W, REF_NG = 8.0, 2
-WIDE_W, WIDE_NG = 32.0, 8
-MIRROR_W, MIRROR_L, MIRROR_NG = 4.0, 2.0, 2
+REF_W, REF_NG = 4.0, 1
+WIDE_W, WIDE_NG = 16.0, 4
+MIRROR_W, MIRROR_L, MIRROR_NG = 2.0, 2.0, 1
 PULL_W, PULL_L = 0.15, 10.0
 SENSE_W, KICK_W, STARTUP_L = 2.0, 0.5, 0.5
 RES_W, RES_L = 1.0, 7.5
-LOAD_UNITS, BIAS_UNITS = 7, 3
+LOAD_UNITS, BIAS_UNITS = 7, 6
+OUT_CAP_SIDE = 4.4
+FOLLOWER_W, FOLLOWER_L, FOLLOWER_NG = 4.0, 0.5, 2
+SINK_W = 0.2
+REG_TAIL_W = 2.7
+REG_PAIR_W, REG_PAIR_L = 1.0, 1.0
+REG_MIRROR_W, REG_MIRROR_L = 3.0, 0.5
+PASS_W, PASS_NG = 72.0, 24
+RAIL_CAP_SIDE = 45.0
 LMIN = 0.13
 LATCH_IN_W, LATCH_IN_L = 1.5, 0.75
 FOOT_W = 4.0
@@ -82,6 +90,52 @@ def cap_group(name, net, columns, rows, size=TRIM_UNIT_DRAWN):
 
 # Blocks
 
+def regulator_rows():
+    """Load regulator: rail and output capacitors at the bottom, followers, pair and mirror."""
+    caps = [cap_group("xcoutp", "outp", 1, 1, (OUT_CAP_SIDE, OUT_CAP_SIDE)),
+            cap_group("xcrail", "rail", 1, 1, (RAIL_CAP_SIDE, RAIL_CAP_SIDE)),
+            cap_group("xcoutn", "outn", 1, 1, (OUT_CAP_SIDE, OUT_CAP_SIDE))]
+    n = [
+        nmos("xmsinkref", SINK_W, BIAS_L, "shref", "nbias", "vssa"),
+        nmos("xmfref", FOLLOWER_W, FOLLOWER_L, "shref", "vref", "vdda", FOLLOWER_NG),
+        nmos("xmrref", REG_PAIR_W, REG_PAIR_L, "drive", "shref", "rtail"),
+        nmos("xmrtail", REG_TAIL_W, BIAS_L, "rtail", "nbias", "vssa"),
+        nmos("xmrsense", REG_PAIR_W, REG_PAIR_L, "spare", "shsense", "rtail", mirror=True),
+        nmos("xmfsense", FOLLOWER_W, FOLLOWER_L, "shsense", "rail", "vdda", FOLLOWER_NG, mirror=True),
+        nmos("xmsinksense", SINK_W, BIAS_L, "shsense", "nbias", "vssa", mirror=True),
+    ]
+    p = [
+        pmos("xmrdiode", REG_MIRROR_W, REG_MIRROR_L, "drive", "drive", "vdda"),
+        pmos("xmpass", PASS_W, REG_MIRROR_L, "rail", "drive", "vdda", PASS_NG),
+        pmos("xmspare", REG_MIRROR_W, REG_MIRROR_L, "spare", "spare", "vdda", mirror=True),
+    ]
+    return [("cap_base", caps, None), ("pmos", p, 1), ("nmos", n, 3)]
+
+
+def interleave(units_a, units_r):
+    """Order of a, b and r units in one row: the r units spread in mirrored pairs, each b unit
+    the mirror image of an a unit, and the split of the half row the one whose centroids
+    differ least."""
+    count = 2 * units_a + units_r
+    order = [""] * count
+    for i in range((units_r + 1) // 2):
+        position = int((i + 0.5) * count / units_r)
+        order[position] = order[count - 1 - position] = "r"
+    free = [i for i in range(count) if not order[i] and i < (count - 1) / 2]
+    best = None
+    for mask in range(2 ** len(free)):
+        a = [p for k, p in enumerate(free) if mask >> k & 1]
+        a += [count - 1 - p for k, p in enumerate(free) if not mask >> k & 1]
+        error = abs(sum(a) - units_a * (count - 1) / 2)
+        runs = sum(1 for k in range(1, len(free)) if (mask >> k & 1) == (mask >> (k - 1) & 1))
+        if best is None or (error, runs) < best[0]:
+            best = ((error, runs), set(a))
+    for p in range(count):
+        if not order[p]:
+            order[p] = "a" if p in best[1] else "b"
+    return "".join(order)
+
+
 def bias_preamp_rows():
     """Preamplifier with its bias: PMOS mirror, tail and pair, resistors."""
     half_pair = PAIR_W / 2
@@ -109,12 +163,12 @@ def bias_preamp_rows():
         pmos("xmmirror", MIRROR_W, MIRROR_L, "nbias", "pbias", "vdda", MIRROR_NG, mirror=True),
     ]
 
-    # Loads interleaved with the bias units in a common-centroid order (a, b, r), where
-    # each b unit mirrors the a unit of the same place in its chain
-    order = "abbarbaarbbarbaab"
-    chains = {"a": ["vref"] + [f"la{k}" for k in range(1, LOAD_UNITS)] + ["outn"],
-              "b": ["vref"] + [f"lb{k}" for k in range(1, LOAD_UNITS)] + ["outp"],
-              "r": ["source", "tap1", "tap2", "vssa"]}
+    # Loads (a, b) interleaved with the bias units (r); each b unit mirrors the a unit of the
+    # same place in its chain
+    order = interleave(LOAD_UNITS, BIAS_UNITS)
+    chains = {"a": ["rail"] + [f"la{k}" for k in range(1, LOAD_UNITS)] + ["outn"],
+              "b": ["rail"] + [f"lb{k}" for k in range(1, LOAD_UNITS)] + ["outp"],
+              "r": ["source"] + [f"tap{k}" for k in range(1, BIAS_UNITS)] + ["vssa"]}
     place_in_chain = {}
     for letter in "ar":
         for k, position in enumerate(i for i, c in enumerate(order) if c == letter):
@@ -127,7 +181,8 @@ def bias_preamp_rows():
         chain = chains[letter]
         resistors.append(rppd(f"r{letter}{k + 1}", chain[k], chain[k + 1]))
 
-    return [("pmos", mirror, 1.5), ("nmos", tail, 3), ("nmos", pair, 2.5), ("res", resistors, 8)]
+    return [("pmos", mirror, 1.5), ("nmos", tail, 3), ("nmos", pair, 2.5),
+            ("res", resistors, (len(order) - 1) / 2)]
 
 
 def latch_rows():
@@ -217,7 +272,8 @@ def trim_rows():
             ("nmos", n_row, axis), ("pmos", p_row, axis)]
 
 
-BLOCKS = {"bias_preamp": bias_preamp_rows, "latch": latch_rows, "trim": trim_rows}
+BLOCKS = {"regulator": regulator_rows, "bias_preamp": bias_preamp_rows, "latch": latch_rows,
+          "trim": trim_rows}
 PORTS = "vdda vssa vref inp inn clkc trim5 trim4 trim3 trim2 trim1 trim0 cmp".split()
 
 
@@ -351,43 +407,51 @@ def cap_columns(groups):
     return sizes, lefts, centres
 
 
-def draw_cap_row(core, groups, y):
+def draw_cap_row(core, groups, y, side="down"):
     """Places the capacitor groups on one Metal5 plate, each group under one TopMetal1 sheet,
-    and brings every top plate down to Metal2 below the plate."""
+    and brings every top plate to Metal2 below the plate, or above it for side "up"."""
     sizes, lefts, centres = cap_columns(groups)
-    via_y = y + 0.92
-    plate_bottom = via_y + 1.0
-    top_edge = plate_bottom + max(h for _, h, _, _ in sizes)
-    for group, x, (w, h, pitch, side) in zip(groups, lefts, sizes):
+    height = max(h for _, h, _, _ in sizes)
+    if side == "down":
+        via_y = y + 0.92
+        plate_bottom = via_y + 1.0
+    else:
+        plate_bottom = y
+        via_y = plate_bottom + height + 1.0
+    top_edge = plate_bottom + height
+    for group, x, (w, h, pitch, unit) in zip(groups, lefts, sizes):
         cell = core.pcell("cmim", group["params"])
         for column in range(group["columns"]):
             for row in range(group["rows"]):
                 core.place(cell, x + column * pitch + 0.6, plate_bottom + row * pitch + 0.6)
         sheet_left = x + 0.54
-        sheet_right = max(x + (group["columns"] - 1) * pitch + side + 0.66, sheet_left + TM1_MIN)
-        sheet_top = max(plate_bottom + (group["rows"] - 1) * pitch + side + 0.66,
+        sheet_right = max(x + (group["columns"] - 1) * pitch + unit + 0.66, sheet_left + TM1_MIN)
+        sheet_top = max(plate_bottom + (group["rows"] - 1) * pitch + unit + 0.66,
                         plate_bottom + 0.54 + TM1_MIN)
         core.box("TopMetal1", sheet_left, plate_bottom + 0.54, sheet_right, sheet_top)
 
-        # Tab from the sheet to a via stack below the plate
+        # Tab from the sheet to the via stack
         centre = centres[group["name"]]
-        core.box("TopMetal1", centre - TM1_MIN / 2, via_y - 0.82, centre + TM1_MIN / 2, plate_bottom + 1.0)
+        if side == "down":
+            core.box("TopMetal1", centre - TM1_MIN / 2, via_y - 0.82, centre + TM1_MIN / 2, plate_bottom + 1.0)
+        else:
+            core.box("TopMetal1", centre - TM1_MIN / 2, sheet_top - 1.0, centre + TM1_MIN / 2, via_y + 0.82)
         core.via("Metal2", "TopMetal1", centre, via_y)
         for layer in ("Metal3", "Metal4"):
             core.box(layer, centre - WIRE / 2, via_y - 0.3, centre + WIRE / 2, via_y + 0.3)
-        core.pin(centre, via_y, group["net"], "down")
+        core.pin(centre, via_y, group["net"], side)
         core.reserved.append(centre)
     plate_left, plate_right = lefts[0], lefts[-1] + sizes[-1][0]
     core.box("Metal5", plate_left, plate_bottom, plate_right, top_edge)
 
-    # Plate to vssa at its bottom left corner
-    x, y_tie = plate_left + 0.5, plate_bottom + 0.5
+    # Plate to vssa at its left corner on the side of the vias
+    x, y_tie = plate_left + 0.5, plate_bottom + 0.5 if side == "down" else top_edge - 0.5
     core.via("Metal2", "Metal5", x, y_tie)
     for layer in ("Metal3", "Metal4"):
         core.box(layer, x - WIRE / 2, y_tie - 0.3, x + WIRE / 2, y_tie + 0.3)
-    core.pin(x, y_tie, "vssa", "down")
+    core.pin(x, y_tie, "vssa", side)
     core.reserved.append(x)
-    return y, top_edge
+    return y, top_edge if side == "down" else via_y + 0.3
 
 
 def draw_bit_row(core, spec, y):
@@ -470,6 +534,8 @@ def draw_row(core, kind, devices, axis, y):
     or, for a half index, of the gap after it, and returns its vertical extent."""
     if kind == "cap":
         return draw_cap_row(core, devices, y)
+    if kind == "cap_base":
+        return draw_cap_row(core, devices, y, "up")
     if kind == "bits":
         return draw_bit_row(core, devices, y)
     gap = RES_GAP if kind == "res" else DEVICE_GAP
