@@ -164,7 +164,8 @@ def bias_preamp_rows():
     ]
 
     # Loads (a, b) interleaved with the bias units (r); each b unit mirrors the a unit of the
-    # same place in its chain
+    # same place in its chain, and the chains turn at every unit, so that each inner net
+    # stays in one channel
     order = interleave(LOAD_UNITS, BIAS_UNITS)
     chains = {"a": ["rail"] + [f"la{k}" for k in range(1, LOAD_UNITS)] + ["outn"],
               "b": ["rail"] + [f"lb{k}" for k in range(1, LOAD_UNITS)] + ["outp"],
@@ -179,7 +180,8 @@ def bias_preamp_rows():
     for position, letter in enumerate(order):
         k = place_in_chain[position]
         chain = chains[letter]
-        resistors.append(rppd(f"r{letter}{k + 1}", chain[k], chain[k + 1]))
+        ends = (chain[k], chain[k + 1]) if k % 2 == 0 else (chain[k + 1], chain[k])
+        resistors.append(rppd(f"r{letter}{k + 1}", *ends))
 
     return [("pmos", mirror, 1.5), ("nmos", tail, 3), ("nmos", pair, 2.5),
             ("res", resistors, (len(order) - 1) / 2)]
@@ -444,12 +446,12 @@ def draw_cap_row(core, groups, y, side="down"):
     plate_left, plate_right = lefts[0], lefts[-1] + sizes[-1][0]
     core.box("Metal5", plate_left, plate_bottom, plate_right, top_edge)
 
-    # Plate to vssa at its left corner on the side of the vias
-    x, y_tie = plate_left + 0.5, plate_bottom + 0.5 if side == "down" else top_edge - 0.5
+    # Plate to vssa at its top left corner
+    x, y_tie = plate_left + 0.5, top_edge - 0.5
     core.via("Metal2", "Metal5", x, y_tie)
     for layer in ("Metal3", "Metal4"):
         core.box(layer, x - WIRE / 2, y_tie - 0.3, x + WIRE / 2, y_tie + 0.3)
-    core.pin(x, y_tie, "vssa", side)
+    core.pin(x, y_tie, "vssa", "up")
     core.reserved.append(x)
     return y, top_edge if side == "down" else via_y + 0.3
 
@@ -568,7 +570,7 @@ def draw_row(core, kind, devices, axis, y):
 def partner(net):
     """The mirror image of a net of the differential path, or None."""
     pairs = [("intp", "intn"), ("outp", "outn"), ("inp", "inn"), ("outx", "outy"), ("set", "rst"),
-             ("qb", "q"), ("qbmid", "qmid"), ("cmp", "qdum")]
+             ("qb", "q"), ("qbmid", "qmid"), ("cmp", "qdum"), ("shref", "shsense"), ("drive", "spare")]
     pairs += [(f"la{k}", f"lb{k}") for k in range(1, LOAD_UNITS)]
     pairs += [(f"{kind}p{bit}", f"{kind}n{bit}") for kind in ("off", "stack", "top")
               for bit in range(TRIM_BITS)]
@@ -582,6 +584,10 @@ def partner(net):
 
 # Trunks are chosen in this order, so the nets that set the offset get the columns they want
 TRUNK_PRIORITY = ["clk", "intp", "outx", "outp", "clkb", "foot", "inp", "set"]
+
+# Nets without a partner that switch during a decision, or feed every device: their tracks are
+# symmetric about the axis, and they get a trunk on the axis or a mirrored pair of trunks
+SYMMETRIC = {"clk", "clkb", "clkc", "foot", "tail", "rail", "vdda", "vssa"}
 
 
 def pack(intervals):
@@ -628,7 +634,8 @@ def channels_of(pins):
 
 def choose_trunks(pins, reserved):
     """Gives every net that reaches more than one channel Metal4 columns: a partner net the
-    mirror image of its own, any other net one column on the axis or two mirrored ones."""
+    mirror image of its own, a symmetric net one column on the axis or two mirrored ones, and
+    any other net one column near its pins."""
     channels = channels_of(pins)
     counts, spread = {}, {}
     for nets in channels.values():
@@ -650,18 +657,25 @@ def choose_trunks(pins, reserved):
         if net in trunk_x:
             continue
         other = partner(net)
-        if other is None and free(0.0):
+        if net in SYMMETRIC and free(0.0):
             trunk_x[net] = [0.0]
             taken.append(0.0)
             continue
         xs = sorted(spread[net])
         wanted = round(xs[len(xs) // 2] / TRUNK_PITCH) * TRUNK_PITCH
-        if other is None:
+        if net in SYMMETRIC:
             wanted = -abs(wanted)
+        mirrored = other is not None or net in SYMMETRIC
         for step in range(2000):
             x = snap(wanted + TRUNK_PITCH * ((step + 1) // 2) * (1 if step % 2 else -1))
-            if abs(x) >= TRUNK_PITCH / 2 and free(x) and free(-x):
+            if not mirrored and free(x):
                 break
+            if mirrored and abs(x) >= TRUNK_PITCH / 2 and free(x) and free(-x):
+                break
+        if not mirrored:
+            trunk_x[net] = [x]
+            taken.append(x)
+            continue
         if other is None:
             trunk_x[net] = [x, -x]
         else:
@@ -675,7 +689,7 @@ def track_plan(nets, trunk_x):
     for net, pins in nets.items():
         xs = [pin["x"] for pin in pins] + trunk_x.get(net, [])
         left, right = min(xs) - 0.4, max(xs) + 0.4
-        if partner(net) is None:
+        if net in SYMMETRIC:
             left, right = min(left, -right), max(right, -left)
         intervals.append((snap(left), snap(max(right, left + 1.0)), net))
     assignment, count = pack(intervals)
@@ -710,9 +724,10 @@ def wire(core, extents, trunk_x):
 
 
 def assign_row(pins, kind, index):
-    """Gives pins their channel; a capacitor row shares the up channel of the row below it."""
+    """Gives pins their channel; the top plates of a capacitor row share the up channel of the
+    row below it."""
     for pin in pins:
-        if kind == "cap":
+        if kind == "cap" and pin["side"] == "down":
             pin["row"], pin["side"] = index - 1, "up"
         else:
             pin["row"] = index
@@ -730,7 +745,7 @@ def build(blocks):
     trunk_x = choose_trunks(trial.pins, trial.reserved)
     depth = {}
     for channel, nets in channels_of(trial.pins).items():
-        depth[channel] = CHANNEL_MARGIN + track_plan(nets, trunk_x)[2] * TRACK_PITCH + 1.0
+        depth[channel] = CHANNEL_MARGIN + track_plan(nets, trunk_x)[2] * TRACK_PITCH + 0.6
 
     # Rows bottom-up, each with its down channel below and its up channel above
     core = Core("comparator")
