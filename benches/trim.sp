@@ -1,7 +1,7 @@
 sar10 comparator trim span
 .include ../circuits/comparator.spice
 
-.param vcm=0.70
+.param vcm=0.65 vin=0.5
 .param base0=0 step0=1m base1=0 step1=1m base2=0 step2=1m base3=0 step3=1m
 
 * Supplies and reference
@@ -17,14 +17,15 @@ xbufp1 clkmid clkin vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 xbufn2 clkc clkmid 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbufp2 clkc clkmid vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Differential staircase
-* Each trim code holds for 11 clocks, one to settle and then 10 rising levels, one decision
-* a clock. The levels are base + step * k, and the control block sets base and step for a
+* Differential staircase at the converter input
+* The staircase starts from zero, where the top plates are set to vcm. Each trim code then
+* holds for 11 clocks, one to settle and then 10 rising levels, one decision a clock. The levels are base + step * k, and the control block sets base and step for a
 * coarse pass and then a fine pass inside the bracket that the coarse pass found. The
 * staircase moves at falling clock edges, and the 2 ns output grid reads cmp 35 ns after
 * each rising edge.
 vstair stair 0 pwl(
-+ 0 {base0}
++ 0 0
++ 83.333n 0 84.333n {base0}
 + 166.667n {base0} 167.667n {base0+step0*1}
 + 250.000n {base0+step0*1} 251.000n {base0+step0*2}
 + 333.333n {base0+step0*2} 334.333n {base0+step0*3}
@@ -65,15 +66,23 @@ vstair stair 0 pwl(
 + 3500.000n {base3+step3*7} 3501.000n {base3+step3*8}
 + 3583.333n {base3+step3*8} 3584.333n {base3+step3*9}
 + )
-evp inps vcmnode stair 0 0.5
-evn inns vcmnode stair 0 -0.5
-vcmsrc vcmnode 0 {vcm}
-rinp inps inp 100
-rinn inns inn 100
+evp inps vinnode stair 0 0.5
+evn inns vinnode stair 0 -0.5
+vinsrc vinnode 0 {vin}
+rinp inps botp 100
+rinn inns botn 100
 
-* Top-plate load of the array
-xctopp inp 0 cap_cmim w=49.5u l=49.5u
-xctopn inn 0 cap_cmim w=49.5u l=49.5u
+* Array, attenuation capacitor and top-plate wiring
+* One plate stands for the 1024 units of each array between the source and the top
+* plate, so every threshold is referred to the converter input. The top plates start at
+* vcm, as the top-plate switches leave them at the sampling instant.
+xarrayp botp inp cap_cmim w=49.5u l=49.5u
+xattp inp 0 cap_cmim w=23u l=23u
+cwtopp inp 0 80f
+xarrayn botn inn cap_cmim w=49.5u l=49.5u
+xattn inn 0 cap_cmim w=23u l=23u
+cwtopn inn 0 80f
+.ic v(inp)={vcm} v(inn)={vcm}
 
 * Trim codes 0, +1, +31, -31 in turn
 vtrim0 trims0 0 pwl(
@@ -120,369 +129,119 @@ acmp [cmp] [cmpd] bridge
 .control
 set noaskquit
 
-* Run the coarse pass
-alterparam base0 = -0.002
-alterparam step0 = 0.0004
-alterparam base1 = -0.0012
-alterparam step1 = 0.0004
-alterparam base2 = 0.008
-alterparam step2 = 0.003
-alterparam base3 = -0.035
-alterparam step3 = 0.003
-reset
-tran 2n 3.75e-06
-linearize v(cmp)
+* Set the coarse ranges of codes 0, +1, +31 and -31
+let coarse_base = vector(4)
+let coarse_step = vector(4)
+let coarse_base[0] = -0.002
+let coarse_step[0] = 0.0004
+let coarse_base[1] = -0.0012
+let coarse_step[1] = 0.0004
+let coarse_base[2] = 0.010
+let coarse_step[2] = 0.0035
+let coarse_base[3] = -0.045
+let coarse_step[3] = 0.0035
+let here = vector(4)
+let trim_point = vector(4)
 
-* Find the crossing at code 0
-let base = -0.002
-let step = 0.0004
-let first = -1
-let flips = 0
-let last = 0
-let k = 0
-while k lt 10
-  let tread = (1 + k + 0.5) * 83.3333n + 35n
-  let index = floor(tread / 2n + 0.5)
-  if index ge length(v(cmp))
-    echo error: no decision at $&tread s
-    quit 1
-  end
-  let decision = v(cmp)[index]
-  let bit = decision gt 0.6
-  if k gt 0
-    if bit ne last
-      let flips = flips + 1
-    end
-  end
-  if bit
-    if first lt 0
-      let first = k
-    end
-  end
-  let last = bit
-  let k = k + 1
-end
-if (flips eq 1) and (first gt 0) and (last eq 1)
-  let threshold = base + step * (first - 0.5)
-  let below = base + step * (first - 1)
-  set th0 = "$&threshold"
-  let fine = step / 10
-  let nextbase = below + fine
-  set base0next = "$&nextbase"
-  set step0next = "$&fine"
-  echo pass 1, code 0: threshold $&threshold V
-else
-  echo error: no single crossing at code 0 in pass 1 \(first $&first, changes $&flips\)
-  quit 1
-end
+* Search the thresholds here and then at the trim point, 27 C and 1.2 V
+let point = 0
+while point lt 2
+  let base = coarse_base
+  let step = coarse_step
+  let threshold = vector(4)
+  let pass = 0
+  while pass lt 2
 
-* Find the crossing at code +1
-let base = -0.0012
-let step = 0.0004
-let first = -1
-let flips = 0
-let last = 0
-let k = 0
-while k lt 10
-  let tread = (12 + k + 0.5) * 83.3333n + 35n
-  let index = floor(tread / 2n + 0.5)
-  if index ge length(v(cmp))
-    echo error: no decision at $&tread s
-    quit 1
-  end
-  let decision = v(cmp)[index]
-  let bit = decision gt 0.6
-  if k gt 0
-    if bit ne last
-      let flips = flips + 1
+    * Load the staircase and run it
+    let value = base[0]
+    alterparam base0 = $&value
+    let value = step[0]
+    alterparam step0 = $&value
+    let value = base[1]
+    alterparam base1 = $&value
+    let value = step[1]
+    alterparam step1 = $&value
+    let value = base[2]
+    alterparam base2 = $&value
+    let value = step[2]
+    alterparam step2 = $&value
+    let value = base[3]
+    alterparam base3 = $&value
+    let value = step[3]
+    alterparam step3 = $&value
+    if point eq 1
+      alterparam vdd = 1.2
     end
-  end
-  if bit
-    if first lt 0
-      let first = k
+    reset
+    if point eq 1
+      option temp=27
     end
-  end
-  let last = bit
-  let k = k + 1
-end
-if (flips eq 1) and (first gt 0) and (last eq 1)
-  let threshold = base + step * (first - 0.5)
-  let below = base + step * (first - 1)
-  set th1 = "$&threshold"
-  let fine = step / 10
-  let nextbase = below + fine
-  set base1next = "$&nextbase"
-  set step1next = "$&fine"
-  echo pass 1, code +1: threshold $&threshold V
-else
-  echo error: no single crossing at code +1 in pass 1 \(first $&first, changes $&flips\)
-  quit 1
-end
+    tran 2n 3.75e-06
+    linearize v(cmp)
 
-* Find the crossing at code +31
-let base = 0.008
-let step = 0.003
-let first = -1
-let flips = 0
-let last = 0
-let k = 0
-while k lt 10
-  let tread = (23 + k + 0.5) * 83.3333n + 35n
-  let index = floor(tread / 2n + 0.5)
-  if index ge length(v(cmp))
-    echo error: no decision at $&tread s
-    quit 1
-  end
-  let decision = v(cmp)[index]
-  let bit = decision gt 0.6
-  if k gt 0
-    if bit ne last
-      let flips = flips + 1
+    * Find the single crossing of each code
+    let code = 0
+    while code lt 4
+      let first = -1
+      let flips = 0
+      let last = 0
+      let k = 0
+      while k lt 10
+        let tread = (1 + 11 * code + k + 0.5) * 83.3333n + 35n
+        let index = floor(tread / 2n + 0.5)
+        if index ge length(v(cmp))
+          echo error: no decision at $&tread s
+          quit 1
+        end
+        let bit = v(cmp)[index] gt 0.6
+        if (k gt 0) and (bit ne last)
+          let flips = flips + 1
+        end
+        if bit and (first lt 0)
+          let first = k
+        end
+        let last = bit
+        let k = k + 1
+      end
+      if pass eq 0
+        let found = (flips eq 1) and (first gt 0) and (last eq 1)
+      else
+        let found = (flips le 1) and (first ge 0) and (last eq 1)
+      end
+      if found eq 0
+        echo error: no single crossing for code $&code in pass $&pass at point $&point \(first $&first, changes $&flips\)
+        quit 1
+      end
+      let threshold[code] = base[code] + step[code] * (first - 0.5)
+      let below = base[code] + step[code] * (first - 1)
+      let step[code] = step[code] / 10
+      let base[code] = below + step[code]
+      let value = threshold[code]
+      echo point $&point, pass $&pass, code $&code: threshold $&value V
+      let code = code + 1
     end
+    let pass = pass + 1
   end
-  if bit
-    if first lt 0
-      let first = k
-    end
+  if point eq 0
+    let here = threshold
+  else
+    let trim_point = threshold
   end
-  let last = bit
-  let k = k + 1
-end
-if (flips eq 1) and (first gt 0) and (last eq 1)
-  let threshold = base + step * (first - 0.5)
-  let below = base + step * (first - 1)
-  set th2 = "$&threshold"
-  let fine = step / 10
-  let nextbase = below + fine
-  set base2next = "$&nextbase"
-  set step2next = "$&fine"
-  echo pass 1, code +31: threshold $&threshold V
-else
-  echo error: no single crossing at code +31 in pass 1 \(first $&first, changes $&flips\)
-  quit 1
+  let point = point + 1
 end
 
-* Find the crossing at code -31
-let base = -0.035
-let step = 0.003
-let first = -1
-let flips = 0
-let last = 0
-let k = 0
-while k lt 10
-  let tread = (34 + k + 0.5) * 83.3333n + 35n
-  let index = floor(tread / 2n + 0.5)
-  if index ge length(v(cmp))
-    echo error: no decision at $&tread s
-    quit 1
-  end
-  let decision = v(cmp)[index]
-  let bit = decision gt 0.6
-  if k gt 0
-    if bit ne last
-      let flips = flips + 1
-    end
-  end
-  if bit
-    if first lt 0
-      let first = k
-    end
-  end
-  let last = bit
-  let k = k + 1
-end
-if (flips eq 1) and (first gt 0) and (last eq 1)
-  let threshold = base + step * (first - 0.5)
-  let below = base + step * (first - 1)
-  set th3 = "$&threshold"
-  let fine = step / 10
-  let nextbase = below + fine
-  set base3next = "$&nextbase"
-  set step3next = "$&fine"
-  echo pass 1, code -31: threshold $&threshold V
-else
-  echo error: no single crossing at code -31 in pass 1 \(first $&first, changes $&flips\)
-  quit 1
-end
-
-* Run the fine pass
-alterparam base0 = $base0next
-alterparam step0 = $step0next
-alterparam base1 = $base1next
-alterparam step1 = $step1next
-alterparam base2 = $base2next
-alterparam step2 = $step2next
-alterparam base3 = $base3next
-alterparam step3 = $step3next
-reset
-tran 2n 3.75e-06
-linearize v(cmp)
-
-* Find the crossing at code 0
-let base = $base0next
-let step = $step0next
-let first = -1
-let flips = 0
-let last = 0
-let k = 0
-while k lt 10
-  let tread = (1 + k + 0.5) * 83.3333n + 35n
-  let index = floor(tread / 2n + 0.5)
-  if index ge length(v(cmp))
-    echo error: no decision at $&tread s
-    quit 1
-  end
-  let decision = v(cmp)[index]
-  let bit = decision gt 0.6
-  if k gt 0
-    if bit ne last
-      let flips = flips + 1
-    end
-  end
-  if bit
-    if first lt 0
-      let first = k
-    end
-  end
-  let last = bit
-  let k = k + 1
-end
-if (flips le 1) and (last eq 1)
-  let threshold = base + step * (first - 0.5)
-  let below = base + step * (first - 1)
-  set th0 = "$&threshold"
-  echo pass 2, code 0: threshold $&threshold V
-else
-  echo error: no single crossing at code 0 in pass 2 \(first $&first, changes $&flips\)
-  quit 1
-end
-
-* Find the crossing at code +1
-let base = $base1next
-let step = $step1next
-let first = -1
-let flips = 0
-let last = 0
-let k = 0
-while k lt 10
-  let tread = (12 + k + 0.5) * 83.3333n + 35n
-  let index = floor(tread / 2n + 0.5)
-  if index ge length(v(cmp))
-    echo error: no decision at $&tread s
-    quit 1
-  end
-  let decision = v(cmp)[index]
-  let bit = decision gt 0.6
-  if k gt 0
-    if bit ne last
-      let flips = flips + 1
-    end
-  end
-  if bit
-    if first lt 0
-      let first = k
-    end
-  end
-  let last = bit
-  let k = k + 1
-end
-if (flips le 1) and (last eq 1)
-  let threshold = base + step * (first - 0.5)
-  let below = base + step * (first - 1)
-  set th1 = "$&threshold"
-  echo pass 2, code +1: threshold $&threshold V
-else
-  echo error: no single crossing at code +1 in pass 2 \(first $&first, changes $&flips\)
-  quit 1
-end
-
-* Find the crossing at code +31
-let base = $base2next
-let step = $step2next
-let first = -1
-let flips = 0
-let last = 0
-let k = 0
-while k lt 10
-  let tread = (23 + k + 0.5) * 83.3333n + 35n
-  let index = floor(tread / 2n + 0.5)
-  if index ge length(v(cmp))
-    echo error: no decision at $&tread s
-    quit 1
-  end
-  let decision = v(cmp)[index]
-  let bit = decision gt 0.6
-  if k gt 0
-    if bit ne last
-      let flips = flips + 1
-    end
-  end
-  if bit
-    if first lt 0
-      let first = k
-    end
-  end
-  let last = bit
-  let k = k + 1
-end
-if (flips le 1) and (last eq 1)
-  let threshold = base + step * (first - 0.5)
-  let below = base + step * (first - 1)
-  set th2 = "$&threshold"
-  echo pass 2, code +31: threshold $&threshold V
-else
-  echo error: no single crossing at code +31 in pass 2 \(first $&first, changes $&flips\)
-  quit 1
-end
-
-* Find the crossing at code -31
-let base = $base3next
-let step = $step3next
-let first = -1
-let flips = 0
-let last = 0
-let k = 0
-while k lt 10
-  let tread = (34 + k + 0.5) * 83.3333n + 35n
-  let index = floor(tread / 2n + 0.5)
-  if index ge length(v(cmp))
-    echo error: no decision at $&tread s
-    quit 1
-  end
-  let decision = v(cmp)[index]
-  let bit = decision gt 0.6
-  if k gt 0
-    if bit ne last
-      let flips = flips + 1
-    end
-  end
-  if bit
-    if first lt 0
-      let first = k
-    end
-  end
-  let last = bit
-  let k = k + 1
-end
-if (flips le 1) and (last eq 1)
-  let threshold = base + step * (first - 0.5)
-  let below = base + step * (first - 1)
-  set th3 = "$&threshold"
-  echo pass 2, code -31: threshold $&threshold V
-else
-  echo error: no single crossing at code -31 in pass 2 \(first $&first, changes $&flips\)
-  quit 1
-end
-
-* Report magnitudes in mV
-let th0 = $th0
-let th1 = $th1
-let th2 = $th2
-let th3 = $th3
-let span_mv = 1000 * min(abs(th2 - th0), abs(th3 - th0))
-let step_code1_mv = 1000 * abs(th1 - th0)
+* Report magnitudes in mV at the converter input
+let span_mv = 1000 * min(abs(here[2] - here[0]), abs(here[3] - here[0]))
+let step_code1_mv = 1000 * abs(here[1] - here[0])
 let mean_step_mv = span_mv / 31
-print span_mv step_code1_mv mean_step_mv
+let trim_point_span_mv = 1000 * min(abs(trim_point[2] - trim_point[0]), abs(trim_point[3] - trim_point[0]))
+let trim_point_step_mv = 1000 * abs(trim_point[1] - trim_point[0])
+
+* Report the drift of the weight, the full range over 62 codes, against the trim point
+let weight = (here[2] - here[3]) / 62
+let trim_point_weight = (trim_point[2] - trim_point[3]) / 62
+let weight_drift_pct = 100 * (weight / trim_point_weight - 1)
+print span_mv step_code1_mv mean_step_mv trim_point_span_mv trim_point_step_mv weight_drift_pct
 .endc
 
 .end
