@@ -27,7 +27,7 @@ RAIL_CAP_SIDE = 45.0
 LMIN = 0.13
 LATCH_IN_W, LATCH_IN_L = 1.5, 0.75
 FOOT_W = 4.0
-CINT_SIDE = 9.3
+CINT_SIDE = 11.0
 TRIM_BITS = 5
 TRIM_UNIT_SIDE = 1.14
 # Draw the smallest MIM unit 5 nm wider than the schematic's 1.14 um square, because the
