@@ -29,15 +29,14 @@ LATCH_IN_W, LATCH_IN_L = 1.5, 0.75
 FOOT_W = 4.0
 CINT_SIDE = 11.0
 TRIM_BITS = 5
-TRIM_UNIT_SIDE = 1.14
 # Draw the smallest MIM unit 5 nm wider than the schematic's 1.14 um square, because the
 # kit's deck wants 1.30 um2 a device (MIM.f) and 1.14 um squared is 1.2996 um2.
 TRIM_UNIT_DRAWN = (1.145, 1.14)
 TRIM_LOGIC_W = 0.3
 SWITCH_W = [0.3, 0.6, 1.2, 2.4, 4.8]
-SWITCH_NG = [1, 1, 1, 2, 2]
-# Draw the bit 4 switch with four fingers. With two its n-well island is 3.02 um tall, and the
-# deck then generates a buried layer under it whose notch with the tap's nBuLay fails NBL.a.
+# The schematic gives bits 3 and 4 two fingers. Draw bit 4 with four: with two its n-well
+# island is 3.02 um tall, and the deck then generates a buried layer under it whose notch
+# with the tap's nBuLay fails NBL.a.
 SWITCH_FINGERS = [1, 1, 1, 2, 4]
 
 # Drawing rules of this script
@@ -292,6 +291,7 @@ class Core:
         self.cells = {}
         self.pins = []
         self.reserved = []
+        self.labels = {}
 
     def pcell(self, name, params):
         key = (name, tuple(sorted(params.items())))
@@ -329,14 +329,10 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-def dbbox(cell):
-    return cell.dbbox()
-
-
 def draw_mos(core, device, x, y):
-    """Places one transistor with its gate bar and returns nothing; pins go to core.pins."""
+    """Places one transistor with its gate bar and records its pins."""
     cell = core.pcell(device["pcell"], device["params"])
-    box = dbbox(cell)
+    box = cell.dbbox()
     left = x - box.left if not device["mirror"] else x + box.right
     base = y - box.bottom
     trans = core.place(cell, left, base, device["mirror"])
@@ -358,7 +354,7 @@ def draw_mos(core, device, x, y):
         core.pin(point.x, point.y, net, side)
 
     # Join the fingers with a poly bar above the active and contact it in the middle, or
-    # beside the active where drain stubs leave upwards
+    # beside the active where strips leave upwards
     centre = (poly_left + poly_right) / 2
     bar_left, bar_right = min(poly_left, centre - 0.15), max(poly_right, centre + 0.15)
     gate_side = device.get("gate_side")
@@ -380,7 +376,7 @@ def draw_mos(core, device, x, y):
 
 def draw_rppd(core, device, x, y):
     cell = core.pcell("rppd", device["params"])
-    box = dbbox(cell)
+    box = cell.dbbox()
     trans = core.place(cell, x - box.left, y - box.bottom)
     pads = sorted(core.shapes(cell, "Metal1"), key=lambda b: b.bottom)
     for pad, net, side in ((pads[0], device["nets"]["bottom"], "down"),
@@ -463,7 +459,7 @@ def draw_bit_row(core, spec, y):
     inner = RING_WIDTH + RING_MARGIN
     base = y + inner
     tap = core.pcell("ntap1", {"w": "1u", "l": "1u"})
-    tap_box = dbbox(tap)
+    tap_box = tap.dbbox()
     left_edge, right_edge, height = 0.0, 0.0, tap_box.height()
     for cell in spec["cells"]:
         centre = centres[cell["group"]]
@@ -504,7 +500,7 @@ def draw_bit_row(core, spec, y):
 
 def element_width(core, device):
     cell = core.pcell(device["pcell"], device["params"])
-    return dbbox(cell).width(), dbbox(cell).height()
+    return cell.dbbox().width(), cell.dbbox().height()
 
 
 def draw_ring(core, kind, left, bottom, right, top, net, side="down"):
@@ -749,7 +745,6 @@ def build(blocks):
 
     # Rows bottom-up, each with its down channel below and its up channel above
     core = Core("comparator")
-    core.labels = {}
     extents, y = [], 0.0
     for index, (kind, devices, axis) in enumerate(rows):
         first = len(core.pins)
@@ -760,6 +755,7 @@ def build(blocks):
         y = top + depth.get((index, "up"), 0.0)
     wire(core, extents, trunk_x)
 
+    # Label the ports on their first track
     for net, (x, y) in core.labels.items():
         core.box("Metal3.pin", x - 0.1, y - TRACK / 2, x + 0.1, y + TRACK / 2)
         core.top.shapes(core.layer["Metal3.text"]).insert(pya.DText(net, x, y))

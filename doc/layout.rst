@@ -1,0 +1,183 @@
+Comparator core layout
+======================
+
+The comparator core (subcircuit ``comparator`` in circuits/comparator.spice, with
+its bias, load regulator, preamplifier, latch and trim array) is drawn by
+layout/comparator.py, a klayout.db script. The script places IHP's PCells from the
+SG13_dev library (nmos, pmos, rppd, cmim, ptap1, ntap1 and via_stack) one at a
+time and wires them with straight Metal2, Metal3 and Metal4 rectangles and via
+stacks of its own. Once drawn, the core is simulated from its extracted netlist,
+so the circuit files no longer carry estimated wire loads.
+
+.. image:: comparator-layout.png
+   :alt: Comparator core layout
+
+The picture is made by layout/plot.py from build/gds/comparator.gds.
+
+Floorplan
+---------
+
+The core is a stack of rows, each centred on the vertical axis x = 0. Every row
+of transistors or resistors sits inside its own tap ring, ptap1 for NMOS,
+resistor and switch rows, and ntap1 inside an n-well for PMOS rows. The rows are,
+from the bottom:
+
+===== =============== ===========================================================
+Row   Kind            Contents
+===== =============== ===========================================================
+1     capacitors      coutp, the 45 µm rail capacitor, coutn
+2     PMOS            regulator diode, pass device (24 fingers) and spare
+3     NMOS            regulator sinks, followers, error pair and tail
+4     PMOS            bias diode and mirror, start-up pull-up
+5     NMOS            start-up sense and kick, wide device, tail, reference
+6     NMOS            preamplifier input pair with a dummy at each end
+7     rppd            14 load units and 6 bias units
+8     NMOS            latch: input pair, foot, cross-coupled pair, output stages
+9     PMOS            latch: reset devices, cross-coupled pair, output stages
+10    mixed           trim switch and park device of each group
+11    capacitors      trim groups and the integration capacitors
+12    NMOS            trim NAND gates and side select
+13    PMOS            trim NAND gates and side select
+===== =============== ===========================================================
+
+Source and drain strips leave their device downwards on Metal2 to a wiring
+channel under the row, and gates leave upwards to a channel above it. Inside a
+channel each net has one horizontal Metal3 track. A net that reaches more than
+one channel gets a vertical Metal4 trunk, which joins its tracks with via
+stacks. Capacitors share one Metal5 bottom plate (vssa) per row, and each group
+has its own TopMetal1 sheet, which a tab brings out to a via stack beyond the
+plate.
+
+Matching
+--------
+
+The layout is mirror-symmetric about x = 0 wherever the circuit is:
+
+- The preamplifier pair is split into four halves of two fingers in the order
+  A B B A, with a shorted dummy finger at each end.
+- The tail and the wide bias device are split into halves on either side of the
+  reference device.
+- The load units and the bias resistor units share one row. The bias units
+  stand in mirrored pairs, and every unit of the outn load is the mirror image
+  of the unit at the same place in the outp load. The order is computed by
+  ``interleave()`` so that the two loads have nearly the same centroid.
+- The latch rows are mirrored about the foot, which is drawn as two halves. The
+  SR latch is split so that the set side lies left and the reset side right,
+  and the clock buffer sits at the right end.
+- The intp trim groups lie left of the axis and the intn groups right, with the
+  integration capacitors between them.
+
+The routing follows the same symmetry. Nets of the differential path (intp and
+intn, outx and outy, outp and outn, inp and inn, set and rst, q and qb, the
+select, stack and top-plate nets of each bit, and the regulator's two branches)
+get mirrored trunks, and share a track where they do not overlap. Clock, foot,
+tail, rail and the supplies get tracks that are symmetric about the axis, and a
+trunk on the axis or a mirrored pair of trunks. Note that the rail capacitor's
+via stack takes the axis, so the clock has a mirrored pair. Tracks are 1.2 µm
+apart rather than at the minimum pitch, to keep the coupling between the tracks
+of the clock and of the latch nodes small.
+
+The trim top plates are kept short, because their wiring adds to the weight of
+a 2.1 fF unit. Each switch and park device sits right under its group, the park
+device's drain under the group's via stack, and the top-plate net stays in the
+one channel between the two rows. The switch drains (intp or intn) leave
+downwards and its sources upwards, so the node and the top plate never run side
+by side. The switch and park gates are contacted beside the active area for the
+same reason.
+
+Differences from the schematic
+------------------------------
+
+LVS merges parallel devices, so the halves and fingers above match the
+schematic devices. These points differ on purpose:
+
+- The 1.14 µm trim unit is drawn 1.145 µm × 1.14 µm. The kit's deck asks for a
+  MIM area of at least 1.30 µm² (MIM.f), and 1.14 µm squared is 1.2996 µm².
+  The unit is 0.4 % larger than in the schematic.
+- The bit 4 switch is drawn with four fingers instead of two. With two, its
+  n-well island is 3.02 µm tall, and the deck's generated buried layer then
+  fails NBL.a against the tap's own nBuLay.
+- The input pair's dummies are two 3.6 µm × 0.6 µm NMOS fingers with gate, source
+  and drain on vssa. LVS drops them.
+
+Building and checking
+---------------------
+
+You need the kit (PDK_ROOT) and KLayout on the path. These commands run from the
+project's root:
+
+=============================================================== ==============================================
+Command                                                         Result
+=============================================================== ==============================================
+``make layout``                                                 build/gds/comparator.gds
+``klayout -zz -r layout/plot.py``                               doc/comparator-layout.png
+``signoff run signoff/comparator.toml --only drc``              KLayout DRC with the kit's deck
+``signoff run signoff/comparator.toml --only lvs``              Magic extraction and netgen match
+``signoff extract signoff/comparator.toml comparator``          build/extracted/comparator.spice, in seconds
+``python3 layout/wiring.py intp intn``                          wiring capacitance of nets of that netlist
+``signoff sim signoff/comparator.toml trim --corner tt``        trim testbench on the extracted netlist
+``signoff run signoff/comparator.toml --only spec``             the trim_span row at every corner
+=============================================================== ==============================================
+
+Device sizes and counts are constants at the top of the script, and each block
+(regulator, bias and preamplifier, latch, trim) is one function that returns its
+rows. A change of the circuit is therefore an edit of those numbers or of one
+block's device list, followed by ``make layout`` and the checks above. The
+script stops with an error when a PCell cannot be found or a port of the
+comparator gets no label. To draw only some blocks while you work, set BLOCKS
+(for example ``BLOCKS="latch trim"``) and OUTPUT in the environment of
+``klayout -zz -r layout/comparator.py``. The port check is then skipped.
+
+Results
+-------
+
+All figures below come from the extracted layout.
+
+================================= =========================== ==========================================================
+Figure                            Value                       Command
+================================= =========================== ==========================================================
+Size                              110.43 µm × 315.97 µm       ``make layout``
+Area (comparator.area_um2)        34,893 µm²                  ``signoff run signoff/comparator.toml --only drc,lvs``
+DRC                               0 errors                    ``signoff run signoff/comparator.toml --only drc``
+LVS                               match, 144 devices, 71 nets ``signoff run signoff/comparator.toml --only lvs``
+Planted fault (crossed pair)      caught by LVS               ``signoff run signoff/comparator.toml --only faults``
+================================= =========================== ==========================================================
+
+Wiring capacitance of the nodes that matter most, from ``python3 layout/wiring.py``
+on the netlist of ``signoff extract signoff/comparator.toml comparator``:
+
+================ ========= ========= =================
+Net              p side    n side    Unit
+================ ========= ========= =================
+intp, intn       27.30     27.39     fF
+outx, outy       23.40     23.72     fF
+outp, outn       44.83     45.11     fF
+top plate, bit 0 3.07      3.13      fF
+top plate, bit 4 7.14      7.14      fF
+================ ========= ========= =================
+
+Trim testbench on the extracted netlist (``signoff run signoff/comparator.toml
+--only spec``, one run a corner):
+
+======== ======== ============= ============
+Corner   span_mv  step_code1_mv mean_step_mv
+======== ======== ============= ============
+tt       SPAN_TT
+ss_cold  SPAN_SS_COLD
+ss_hot   SPAN_SS_HOT
+ff_cold  SPAN_FF_COLD
+ff_hot   SPAN_FF_HOT
+======== ======== ============= ============
+
+The trim_span row asks for at least 20 mV at every corner.
+
+Limitations
+-----------
+
+- The first trim step is larger than in the schematic (STEP_NOTE). About 1 fF of
+  wiring on each top plate, most of it the TopMetal1 sheet and tab and the via
+  stack through the bottom plate, adds to the 2.1 fF unit of bit 0 and to every
+  other group.
+- The channels take more than half of the height, so the core is tall and
+  narrow. The rail capacitor alone takes 47 µm at the bottom.
+- No antenna check is run, and the layout has no fill.
