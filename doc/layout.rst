@@ -131,7 +131,7 @@ comparator gets no label. To draw only some blocks while you work, set BLOCKS
 Results
 -------
 
-All figures below come from the extracted layout.
+All figures below come from the drawn layout and its extracted netlist.
 
 ================================= =========================== ==========================================================
 Figure                            Value                       Command
@@ -140,6 +140,7 @@ Size                              110.43 µm × 315.97 µm       ``make layout``
 Area (comparator.area_um2)        34,893 µm²                  ``signoff run signoff/comparator.toml --only drc,lvs``
 DRC                               0 errors                    ``signoff run signoff/comparator.toml --only drc``
 LVS                               match, 144 devices, 71 nets ``signoff run signoff/comparator.toml --only lvs``
+Wiring (comparator.wiring_fF)     859 fF                      ``signoff run signoff/comparator.toml --only pex``
 Planted fault (crossed pair)      caught by LVS               ``signoff run signoff/comparator.toml --only faults``
 ================================= =========================== ==========================================================
 
@@ -162,22 +163,26 @@ Trim testbench on the extracted netlist (``signoff run signoff/comparator.toml
 ======== ======== ============= ============
 Corner   span_mv  step_code1_mv mean_step_mv
 ======== ======== ============= ============
-tt       SPAN_TT
-ss_cold  SPAN_SS_COLD
-ss_hot   SPAN_SS_HOT
-ff_cold  SPAN_FF_COLD
-ff_hot   SPAN_FF_HOT
+tt       26.40    1.56          0.85
+ss_cold  23.95    1.24          0.77
+ss_hot   27.41    1.52          0.88
+ff_cold  25.42    1.56          0.82
+ff_hot   27.13    1.68          0.88
 ======== ======== ============= ============
 
-The trim_span row asks for at least 20 mV at every corner.
+The trim_span row asks for at least 20 mV at every corner, so ss_cold has
+3.9 mV to spare. The same testbench on the schematic at tt
+(``signoff sim signoff/comparator.toml trim --corner tt --schematic``) gives a span
+of 25.56 mV and a first step of 1.00 mV.
 
 Limitations
 -----------
 
-- The first trim step is larger than in the schematic (STEP_NOTE). About 1 fF of
-  wiring on each top plate, most of it the TopMetal1 sheet and tab and the via
-  stack through the bottom plate, adds to the 2.1 fF unit of bit 0 and to every
-  other group.
-- The channels take more than half of the height, so the core is tall and
+- The first trim step is about 1.5 times the schematic's (1.56 mV against
+  1.00 mV at tt). Each top plate carries about 1 fF of wiring to ground, from
+  its TopMetal1 sheet and tab, its via stack and its short Metal2 and Metal3
+  wires, and this adds to the 2.1 fF unit of bit 0. The larger groups are
+  affected less (bit 4 has 7.1 fF of wiring on 33.6 fF).
+- The wiring channels take about half of the height, so the core is tall and
   narrow. The rail capacitor alone takes 47 µm at the bottom.
 - No antenna check is run, and the layout has no fill.
