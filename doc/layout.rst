@@ -116,7 +116,7 @@ Command                                                         Result
 ``signoff extract signoff/comparator.toml comparator``          build/extracted/comparator.spice, in seconds
 ``python3 layout/wiring.py intp intn``                          wiring capacitance of nets of that netlist
 ``signoff sim signoff/comparator.toml trim --corner tt``        trim testbench on the extracted netlist
-``signoff run signoff/comparator.toml --only spec``             the trim_span row at every corner
+``signoff run signoff/comparator.toml --only spec -j 2``        the trim_span row at every corner
 =============================================================== ==============================================
 
 Device sizes and counts are constants at the top of the script, and each block
@@ -136,11 +136,11 @@ All figures below come from the drawn layout and its extracted netlist.
 ================================= =========================== ==========================================================
 Figure                            Value                       Command
 ================================= =========================== ==========================================================
-Size                              110.43 µm × 315.97 µm       ``make layout``
-Area (comparator.area_um2)        34,893 µm²                  ``signoff run signoff/comparator.toml --only drc,lvs``
+Size                              109.63 µm × 295.17 µm       ``make layout``
+Area (comparator.area_um2)        32,359 µm²                  ``signoff run signoff/comparator.toml --only drc,lvs``
 DRC                               0 errors                    ``signoff run signoff/comparator.toml --only drc``
 LVS                               match, 144 devices, 71 nets ``signoff run signoff/comparator.toml --only lvs``
-Wiring (comparator.wiring_fF)     859 fF                      ``signoff run signoff/comparator.toml --only pex``
+Wiring (comparator.wiring_fF)     805 fF                      ``signoff run signoff/comparator.toml --only pex``
 Planted fault (crossed pair)      caught by LVS               ``signoff run signoff/comparator.toml --only faults``
 ================================= =========================== ==========================================================
 
@@ -150,28 +150,28 @@ on the netlist of ``signoff extract signoff/comparator.toml comparator``:
 ================ ========= ========= =================
 Net              p side    n side    Unit
 ================ ========= ========= =================
-intp, intn       27.30     27.39     fF
-outx, outy       23.40     23.72     fF
-outp, outn       44.83     45.11     fF
-top plate, bit 0 3.07      3.13      fF
-top plate, bit 4 7.14      7.14      fF
+intp, intn       25.69     25.80     fF
+outx, outy       21.57     21.89     fF
+outp, outn       42.57     42.86     fF
+top plate, bit 0 2.99      3.05      fF
+top plate, bit 4 7.02      7.02      fF
 ================ ========= ========= =================
 
 Trim testbench on the extracted netlist (``signoff run signoff/comparator.toml
---only spec``, one run a corner):
+--only spec -j 2``, one run a corner):
 
 ======== ======== ============= ============
 Corner   span_mv  step_code1_mv mean_step_mv
 ======== ======== ============= ============
-tt       26.40    1.56          0.85
-ss_cold  23.95    1.24          0.77
-ss_hot   27.41    1.52          0.88
-ff_cold  25.42    1.56          0.82
-ff_hot   27.13    1.68          0.88
+tt       26.55    1.56          0.86
+ss_cold  24.10    1.24          0.78
+ss_hot   27.64    1.52          0.89
+ff_cold  25.46    1.56          0.82
+ff_hot   27.14    1.64          0.88
 ======== ======== ============= ============
 
 The trim_span row asks for at least 20 mV at every corner, so ss_cold has
-3.9 mV to spare. The same testbench on the schematic at tt
+4.1 mV to spare. The same testbench on the schematic at tt
 (``signoff sim signoff/comparator.toml trim --corner tt --schematic``) gives a span
 of 25.56 mV and a first step of 1.00 mV.
 
@@ -182,7 +182,7 @@ Limitations
   1.00 mV at tt). Each top plate carries about 1 fF of wiring to ground, from
   its TopMetal1 sheet and tab, its via stack and its short Metal2 and Metal3
   wires, and this adds to the 2.1 fF unit of bit 0. The larger groups are
-  affected less (bit 4 has 7.1 fF of wiring on 33.6 fF).
+  affected less (bit 4 has 7.0 fF of wiring on 33.6 fF).
 - The wiring channels take about half of the height, so the core is tall and
   narrow. The rail capacitor alone takes 47 µm at the bottom.
 - No antenna check is run, and the layout has no fill.

@@ -145,7 +145,7 @@ def bias_preamp_rows():
                          mirror=half >= 2))
     pair.append(nmos("dummy_right", half_pair / (PAIR_NG // 2), PAIR_L, "vssa", "vssa", "vssa"))
 
-    # Reference centred between the two halves of the tail and of the wide device
+    # Centre the reference between the halves of the tail and of the wide device
     tail = [
         nmos("xmsense", SENSE_W, STARTUP_L, "sense", "nbias", "vssa"),
         nmos("xmwide_0", WIDE_W / 2, BIAS_L, "pbias", "nbias", "source", WIDE_NG // 2),
@@ -162,9 +162,9 @@ def bias_preamp_rows():
         pmos("xmmirror", MIRROR_W, MIRROR_L, "nbias", "pbias", "vdda", MIRROR_NG, mirror=True),
     ]
 
-    # Loads (a, b) interleaved with the bias units (r); each b unit mirrors the a unit of the
-    # same place in its chain, and the chains turn at every unit, so that each inner net
-    # stays in one channel
+    # Interleave the loads (a, b) with the bias units (r). Each b unit mirrors the a unit of
+    # the same place in its chain, and the chains turn at every unit, so that each inner net
+    # stays in one channel.
     order = interleave(LOAD_UNITS, BIAS_UNITS)
     chains = {"a": ["rail"] + [f"la{k}" for k in range(1, LOAD_UNITS)] + ["outn"],
               "b": ["rail"] + [f"lb{k}" for k in range(1, LOAD_UNITS)] + ["outp"],
@@ -344,7 +344,7 @@ def draw_mos(core, device, x, y):
     poly_left = min(b.left for b in polys)
     poly_right = max(b.right for b in polys)
 
-    # Source and drain strips alternate from the left; the nets in "up" leave upwards
+    # Bring out the source and drain strips, which alternate from the left
     for index, (sx, _, _) in enumerate(strips):
         net = device["nets"]["s" if index % 2 == 0 else "d"]
         side = "up" if net in device.get("up", ()) else "down"
@@ -428,7 +428,7 @@ def draw_cap_row(core, groups, y, side="down"):
                         plate_bottom + 0.54 + TM1_MIN)
         core.box("TopMetal1", sheet_left, plate_bottom + 0.54, sheet_right, sheet_top)
 
-        # Tab from the sheet to the via stack
+        # Run a tab from the sheet to the via stack
         centre = centres[group["name"]]
         if side == "down":
             core.box("TopMetal1", centre - TM1_MIN / 2, via_y - 0.82, centre + TM1_MIN / 2, plate_bottom + 1.0)
@@ -442,7 +442,7 @@ def draw_cap_row(core, groups, y, side="down"):
     plate_left, plate_right = lefts[0], lefts[-1] + sizes[-1][0]
     core.box("Metal5", plate_left, plate_bottom, plate_right, top_edge)
 
-    # Plate to vssa at its top left corner
+    # Tie the plate to vssa at its top left corner
     x, y_tie = plate_left + 0.5, top_edge - 0.5
     core.via("Metal2", "Metal5", x, y_tie)
     for layer in ("Metal3", "Metal4"):
@@ -464,12 +464,13 @@ def draw_bit_row(core, spec, y):
     for cell in spec["cells"]:
         centre = centres[cell["group"]]
         switch, park = cell["switch"], cell["park"]
-        switch_w, switch_h = element_width(core, switch)
-        park_w, park_h = element_width(core, park)
+        switch_w, switch_h = element_size(core, switch)
+        park_w, park_h = element_size(core, park)
         height = max(height, switch_h, park_h)
-        # The park device's drain strip sits right under the group's via stack
-        # The top plate leaves upwards to its group and the node downwards, so the two never
-        # run side by side; the gates are contacted beside the active and leave downwards
+
+        # Send the top plate up to its group and the node down, so the two never run side by
+        # side, and contact the gates beside the active. The park device's drain sits right
+        # under the group's via stack.
         switch["up"] = {switch["nets"]["s"]}
         park["up"] = {park["nets"]["d"]}
         switch["gate_side"] = park["gate_side"] = "right" if cell["side"] == "p" else "left"
@@ -498,7 +499,7 @@ def draw_bit_row(core, spec, y):
     return y, top
 
 
-def element_width(core, device):
+def element_size(core, device):
     cell = core.pcell(device["pcell"], device["params"])
     return cell.dbbox().width(), cell.dbbox().height()
 
@@ -537,7 +538,7 @@ def draw_row(core, kind, devices, axis, y):
     if kind == "bits":
         return draw_bit_row(core, devices, y)
     gap = RES_GAP if kind == "res" else DEVICE_GAP
-    sizes = [element_width(core, device) for device in devices]
+    sizes = [element_size(core, device) for device in devices]
     lefts, x = [], 0.0
     for w, _ in sizes:
         lefts.append(x)
@@ -732,7 +733,7 @@ def assign_row(pins, kind, index):
 def build(blocks):
     rows = [row for block in blocks for row in BLOCKS[block]()]
 
-    # Trial placement at y = 0 to learn the pins' columns, the trunks and the channel depths
+    # Place a trial at y = 0 to learn the pins' columns, the trunks and the channel depths
     trial = Core("trial")
     for index, (kind, devices, axis) in enumerate(rows):
         first = len(trial.pins)
@@ -743,7 +744,7 @@ def build(blocks):
     for channel, nets in channels_of(trial.pins).items():
         depth[channel] = CHANNEL_MARGIN + track_plan(nets, trunk_x)[2] * TRACK_PITCH + 0.6
 
-    # Rows bottom-up, each with its down channel below and its up channel above
+    # Stack the rows bottom-up, each with its down channel below and its up channel above
     core = Core("comparator")
     extents, y = [], 0.0
     for index, (kind, devices, axis) in enumerate(rows):
