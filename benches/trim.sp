@@ -9,6 +9,11 @@ vdda vdda 0 {vdd}
 vrefs vrefs 0 {vref}
 rref vrefs vref 100
 
+* DAC drivers on the shared reference
+* In the converter vref also feeds the drivers, whose plates sit at vref. A bare gate on
+* this node made the transient stop with timestep too small at two crossings.
+cdrivers vref 0 1p
+
 * Clock through a buffer
 vclk clks 0 pulse(0 {vdd} 41.417n 0.5n 0.5n 41.167n 83.333n)
 rclk clks clkin 100
