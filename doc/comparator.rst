@@ -5,15 +5,19 @@ The comparator core resolves one bit per clock from the two CDAC top plates. A
 resistively loaded NMOS preamplifier drives a StrongARM latch, an SR latch holds
 the decision, and a 6-bit sign-magnitude array of MIM capacitors on the latch
 integration nodes removes the offset. A constant-gm reference on rppd biases the
-preamplifier tail through a simple mirror. The core is one subcircuit,
-``comparator`` in circuits/comparator.spice, built from four blocks with one file
-each (bias, preamp, latch and trim).
+preamplifier tail through a simple mirror, and the preamplifier loads return to
+a rail that a small regulator holds near vref. The core is one subcircuit,
+``comparator`` in circuits/comparator.spice, built from five blocks with one file
+each (bias, regulator, preamp, latch and trim).
 
 Every figure in this document comes from a schematic simulation in ngspice with
-the kit's models, junction areas and estimated wire loads. The bench and corner
-are named with each figure. Operating points, gain, bandwidth, decision time and
-current come from short runs of the same core outside the sign-off benches, and
-the drift runs use the trim testbench at the extra supply and temperature points.
+the kit's models, junction areas and estimated wire loads. Each table names the
+testbench that made it. You run a testbench at one corner with::
+
+    signoff sim signoff/sar10.toml BENCH --corner CORNER
+
+and at another supply or temperature with ``--at vdd=1.32 --at temp=-40``. The
+corners are those of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot).
 
 Ports
 -----
@@ -22,251 +26,275 @@ Ports
 Pin                         Direction Function
 =========================== ========= ====================================================
 vdda, vssa                  supply    1.08 to 1.32 V
-vref                        in        1.0 V reference, return of the preamplifier loads
-inp, inn                    in        CDAC top plates, common mode 0.70 V
+vref                        in        1.0 V reference, sensed at a gate only
+inp, inn                    in        CDAC top plates, common mode vcm = 0.65 V
 clkc                        in        latch clock, 0 to vdda, high evaluates, low resets
 trim5                       in        trim sign, static
 trim4 to trim0              in        trim magnitude, trim4 the MSB, static
 cmp                         out       decision, high when v(inp) − v(inn) is above the threshold
 =========================== ========= ====================================================
 
+The core draws no static current from vref. Its whole supply current comes from
+vdda.
+
 Operation
 ---------
 
 While clkc is low the latch is reset and the preamplifier settles on the new
-trial. The rising edge of clkc starts the latch. cmp changes within about 3 ns of
-the edge and holds its value through the following reset phase until the next
-evaluation. The clock is buffered inside the core, so clkc sees two small
-inverter gates.
+trial. The rising edge of clkc starts the latch. cmp changes within a few
+nanoseconds of the edge and holds its value through the following reset phase
+until the next evaluation. The clock is buffered inside the core, so clkc sees
+two small inverter gates.
 
-The trim pins are static. With trim5 high and magnitude m the input-referred
-threshold moves by about +m·w, so cmp decides 0 more often at zero input. With
-trim5 low it moves by about −m·w. Magnitude 0 leaves the core untrimmed whatever
-trim5 is, because both integration nodes then carry the same switches and no
-capacitor.
+The trim pins are static. With trim5 high and magnitude m the threshold moves by
+about +m·w, so cmp decides 0 more often at zero input. With trim5 low it moves by
+about −m·w. Magnitude 0 leaves the core untrimmed whatever trim5 is.
+
+Each top plate carries the array (3.69 pF), an attenuation capacitor to vssa
+(0.80 pF) and about 0.13 pF of wiring and gates, so the core sees α ≈ 0.8 of the
+converter input. Every trim figure below is referred to the converter input.
 
 Bias
 ----
 
-The reference is a beta multiplier with K = 4 (8 µm and 32 µm NMOS at
-L = 0.6 µm), a PMOS mirror at L = 2 µm and a 6 kΩ rppd resistor made of three
-2 kΩ units. It sets gm of its diode device to about 1.16/R at tt, a relation
-that holds in weak and moderate inversion alike. The preamplifier pair runs at the same L and
-current density as the diode device, so its gm tracks 1/R as well. A weak
+The reference is a beta multiplier with K = 4 (4 µm and 16 µm NMOS at
+L = 0.6 µm), a PMOS mirror at L = 2 µm and a 12 kΩ rppd resistor made of six
+2 kΩ units. Each branch carries about 5 µA at tt. The preamplifier pair runs at
+the same L and current density as the diode device, so its gm tracks 1/R. A weak
 long-channel pull-up senses a dead loop and switches on a device that pulls the
-PMOS gate down. Once the loop runs, a mirror of the bias holds the sense node near
-ground and the start-up device carries no current.
+PMOS gate down. Once the loop runs, a mirror of the bias holds the sense node
+near ground and the start-up device carries no current.
 
-The bias draws 21 µA from vdda at tt (transient, reset phase).
+Load regulator
+--------------
+
+The preamplifier loads draw 19 to 58 µA over the corners. On vref that current
+would lower the shared reference across its 100 Ω source by up to 5.8 mV, and on
+vdda the latch overdrive would follow the supply. The loads therefore return to a
+rail made by circuits/regulator.spice.
+
+A PMOS pass device from vdda feeds the rail, which carries a 3 pF MIM capacitor.
+The pass device is a 24:1 mirror of a diode-connected PMOS, so its gate sits one
+VSG below vdda and follows a supply step. An NMOS pair compares vref with the rail,
+each seen through an equal NMOS source follower, so that the pair stays saturated
+at 1.08 V. The pair's drain on the vref side is the diode. The pair's tail is a
+copy of the preamplifier tail (2/21.3 of it), so at balance the pass device
+carries exactly the load current, and the rail sits near vref at every corner
+although the loop gain is only 4 to 28 dB. The rail capacitor sets the dominant
+pole and the mirror the second one.
+
+The stability testbench (benches/stability.sp) opens the loop at the gate that
+senses the rail, with the preamplifier, latch and trim as load, and runs an AC
+analysis. The supply step testbench (benches/supply_step.sp) steps vdda by 50 mV in
+1 ns with the latch in reset and reports the largest move of the rail from the
+start of the step to 3 ns after its end, the rail level, the drop across the pass
+device and the regulator's own current from vdda.
+
+========= ========= ========= ============ ======= ========= ======= ===========
+Corner    Loop gain Unity     Phase margin Rail    Pass drop Step    Quiescent
+========= ========= ========= ============ ======= ========= ======= ===========
+tt        22.8 dB   8.3 MHz   70.6°        1.001 V 199 mV    3.7 mV  4.5 µW
+ss_cold   15.8 dB   4.9 MHz   80.0°        0.978 V 102 mV    3.3 mV  1.7 µW
+ss_hot    3.8 dB    3.6 MHz   119.4°       0.981 V 99 mV     6.0 mV  3.5 µW
+ff_cold   28.0 dB   11.7 MHz  64.7°        1.005 V 315 mV    4.2 mV  5.6 µW
+ff_hot    25.3 dB   11.2 MHz  67.0°        1.024 V 296 mV    4.4 mV  9.1 µW
+========= ========= ========= ============ ======= ========= ======= ===========
+
+The rows regulator_phase_margin (at least 60°) and regulator_step (at most
+12 mV) hold at every corner. At ss_cold with vdda lowered to 1.04 V the drop
+across the pass device is 71 mV, and the loop still has 6.1 dB of gain and 106°
+of phase margin (``--corner ss_cold --at vdd=1.04`` on both testbenches). The
+loop gain is lowest at ss_hot, where the pass device leaves weak inversion.
 
 Preamplifier
 ------------
 
-The pair (14.4 µm × 0.6 µm each) carries half of a 37 µA tail at tt. Its loads
-are seven 2 kΩ rppd units on each side, the same unit as the bias resistor, so the
-gain is set by the ratio of seven to three units and by the density ratio of the
-pair to the bias device.
-
-The loads return to vref instead of vdda. The latch input common mode is the
-preamplifier output, and the trim weight scales with the latch overdrive, so an
-output that followed vdda would move the trim weight with the supply. With the
-loads on vref the output common mode is vref minus the load drop, and the load
-drop grows with temperature about as fast as the latch threshold falls. Note that
-the tail current then flows in the reference pin (37 µA at tt, 59 µA at ff_hot),
-which drops 3.7 to 5.9 mV across the 100 Ω source of the reference.
-
-The operating points below come from an operating-point run with both inputs at
-0.70 V and the latch in reset. Gain and bandwidth come from an AC run into the
-latch and trim load.
-
-======== ========= ============= ============= ============ ===========
-Corner   Tail (µA) Output CM (V) Latch Vov (V) Gain (V/V)   −3 dB (MHz)
-======== ========= ============= ============= ============ ===========
-tt       37.1      0.737         0.40          3.95         810
-ss_cold  19.7      0.848         0.41          3.67         690
-ss_hot   34.0      0.734         0.38          3.47         750
-ff_cold  37.8      0.759         0.43          4.49         880
-ff_hot   59.3      0.617         0.37          3.97         960
-======== ========= ============= ============= ============ ===========
-
-The latch overdrive is the preamplifier output less the threshold that the model
-reports for the latch input device. It stays between 0.37 and 0.43 V at every
-corner, well above the 0.25 V that the trim needs.
-
-The gain falls short of the planned 4 to 6 (3.5 to 4.5 over the corners),
-because the output resistance of the pair at L = 0.6 µm is only a few times the
-load. The trim weight and its drift are measured on the whole core and already
-contain this gain. A longer pair and bias device would raise it, but a longer
-pair needs more gate voltage, and the output at ff_hot already sits at 0.62 V.
+The pair (14.4 µm × 0.6 µm each, W·L = 8.6 µm²) carries half of a 36 µA tail at
+tt. Its loads are seven 2 kΩ rppd units on each side, the same unit as the bias
+resistor. Each output carries a 29 fF MIM capacitor that absorbs the kick of the
+latch's rising clock edge (see the failure note on the preamplifier pair at the
+latch clock edge).
 
 Noise
 -----
 
-The noise testbench runs .noise on the core with its inputs at 0.70 V and the
-latch held in reset. The source resistors of the testbench are silent, so the
-figure holds only the core. The result is an estimate from .noise, referred to
-the input and integrated from 1 Hz to 1 GHz.
+The noise testbench runs .noise on the core with its inputs at vcm and the latch
+held in reset. The source resistors of the testbench are silent, so the figure
+holds only the core. The result is an estimate from .noise, referred to the
+preamplifier input and integrated from 1 Hz to 1 GHz.
 
 ============================= ======= ======= ======= ======= =======
-Figure (noise bench)          tt      ss_cold ss_hot  ff_cold ff_hot
+Figure (noise testbench)      tt      ss_cold ss_hot  ff_cold ff_hot
 ============================= ======= ======= ======= ======= =======
-preamp_noise_mv               0.299   0.300   0.372   0.233   0.295
-load_noise_mv (rppd share)    0.139   0.150   0.181   0.103   0.132
+preamp_noise_mv               0.311   0.313   0.386   0.241   0.305
+load_noise_mv (rppd share)    0.145   0.159   0.189   0.108   0.137
 ============================= ======= ======= ======= ======= =======
 
-The specification's limit of 0.4 mV applies at tt. The input pair gives most of
-the rest, about 0.19 mV a device.
+The specification's limit of 0.4 mV applies at tt. Referred to the converter
+input, divide by α ≈ 0.8 (0.39 mV at tt).
 
 Latch
 -----
 
 The StrongARM latch has a 1.5 µm × 0.75 µm input pair. The long channel gives a
 low threshold, so the overdrive stays near 0.4 V with an input common mode near
-0.75 V, and the small gate limits the kick that the rising clock couples back into
-the preamplifier. Each integration node carries a 130 fF MIM capacitor, which sets
-the share of one trim unit and the integration time (about 2 ns). The outputs
-drive two equal inverters and a NOR SR latch, followed by a buffer that drives
-the logic input and about 5 fF of wire.
-
-In a transient with the 3.7 pF top-plate loads, +0.2 mV and then −0.2 mV of
-differential input gave cmp high and then low, crossing half the supply 2.9 ns
-(tt) and 3.2 ns (ss_cold) after the clock edge, against the 10 ns allowed.
+0.75 V, and the small gate limits the kick into the preamplifier. Each
+integration node carries a 180 fF MIM capacitor (11 µm × 11 µm), which sets the
+share of one trim unit. The outputs drive two equal inverters and a NOR SR latch,
+followed by a buffer that drives the logic input and about 5 fF of wire.
 
 Headroom
 --------
 
-The headroom testbench holds both inputs at 0.70 V and runs two clock cycles. It
-reads the PSP model's own VDS − VDSAT (the operating-point quantity vsat, with
-vdss as the saturation voltage) of each device. The preamplifier tail and pair are
-read in the reset phase before the second evaluation. The latch pair is read over
-its integration phase, from the rising clock edge until the first latch output
-falls below 90 % of vdda, and the least value counts.
+The headroom testbench holds both inputs at vcm through the top-plate load and
+runs two clock cycles. It reads the PSP model's own VDS − VDSAT (``vsat``) of
+each device. The preamplifier tail and pair are read from the reset phase before
+the second evaluation until the end of that integration, so the window includes
+the dip of the pair at the rising clock edge. The latch pair is read over its
+integration, from the rising clock edge until the first latch output falls below
+90 % of vdda. margin_mv is the least of the three.
 
-============ ======= ======= ====== ======== ============ =========
-Corner       Tail    Pair    Latch  margin   Pair at edge Unit
-============ ======= ======= ====== ======== ============ =========
-tt           229     256     229    229      134          mV
-ss_cold      210     451     14     14       323          mV
-ss_hot       203     241     96     96       128          mV
-ff_cold      260     294     305    260      159          mV
-ff_hot       237     62      399    62       −44          mV
-============ ======= ======= ====== ======== ============ =========
+============ ======= ======= ====== ======== ========== =========
+Corner       Tail    Pair    Latch  margin   Core power Unit
+============ ======= ======= ====== ======== ========== =========
+tt           186     253     207    186      68.2       mV, µW
+ss_cold      167     427     56     56       35.8       mV, µW
+ss_hot       160     228     118    118      56.2       mV, µW
+ff_cold      217     284     296    217      77.2       mV, µW
+ff_hot       196     82      389    82       115.0      mV, µW
+============ ======= ======= ====== ======== ========== =========
 
-The latch pair is tightest at ss_cold, where its input common mode is highest and
-the integration nodes fall from only 1.08 V. The last column is the least pair
-margin in the nanosecond after the rising clock edge, when the latch pulls the
-preamplifier outputs down in common mode. At ff_hot the pair leaves saturation
-there for a moment. That dip is not part of the margin figure.
+At vcm = 0.65 V every device keeps at least 56 mV. Raising vcm to 0.70 V leaves
+the preamplifier pair at ff_hot with 26.9 mV (``--corner ff_hot --at
+vcm=0.70``), so 0.65 V is the setting to use. The latch pair is tightest at
+ss_cold, where 40 mV more rail would take its margin to zero (``--corner ss_cold
+--at vref=1.04``).
+
+Core power is vdda times the average vdda current over one clock cycle of the
+same testbench. At tt it is 68 µW, of which the regulator takes 4.5 µW.
 
 Trim
 ----
 
 Each magnitude bit has a binary group of 2.1 fF MIM units on each integration
-node, 1 to 16 units. A NAND of the magnitude bit and the sign (or its complement)
-drives one PMOS switch between the node and the group, and an NMOS that grounds
-the group while it is idle, so no node floats. A PMOS switch keeps every terminal
-within the rails as the node falls.
+node, 1 to 16 units. A select cell (a NAND of the magnitude bit and the sign or
+its complement) drives one PMOS switch between the node and the group, and an
+NMOS that grounds the group while it is idle, so no node floats.
 
 A capacitive imbalance x shifts the threshold by about Vov·x/(2 + x) at the latch,
 divided by the preamplifier gain at the input. The step therefore shrinks as
-units are added, and code 31 reaches about 24 times the first step instead of 31.
+units are added, and code 31 reaches about 25 first steps instead of 31.
 
-The trim testbench loads each input with a 3.7 pF MIM capacitor through 100 Ω,
-buffers the 12 MHz clock, and steps the trim code through 0, +1, +31 and −31 in
-one transient. Each code gets a rising staircase of ten levels, one decision a
-clock, first coarse and then ten times finer inside the bracket that the coarse
-pass found. A code whose decisions do not change exactly once stops the run with
-an error. The fine resolution is 0.04 mV at codes 0 and +1 and 0.3 mV at ±31.
+The trim testbench drives each core input through a 3.69 pF MIM capacitor that
+stands for the array, with the attenuation capacitor and 80 fF of wiring at the
+core input. The top plates start at vcm and float, as after the sampling instant,
+so every threshold is referred to the converter input. The testbench buffers the
+12 MHz clock and steps the trim code through 0, +1, +31 and −31 in one transient.
+Each code gets a rising staircase of ten levels, one decision a clock, first
+coarse and then ten times finer inside the bracket that the coarse pass found. A
+code whose decisions do not change exactly once stops the run with an error. The
+fine resolution is 0.04 mV at codes 0 and +1 and 0.35 mV at ±31. The testbench
+then repeats the search at the trim point (27 °C, 1.2 V, same process) in the
+same session and prints the drift of the weight, taken as the range from −31 to
++31 over 62.
 
-======== ======== ============= ============
-Corner   span_mv  step_code1_mv mean_step_mv
-======== ======== ============= ============
-tt       24.63    1.04          0.79
-ss_cold  21.33    0.80          0.69
-ss_hot   25.83    1.04          0.83
-ff_cold  23.73    1.00          0.77
-ff_hot   26.13    1.12          0.84
-======== ======== ============= ============
+======== ======== ============= ============ ============= ================
+Corner   span_mv  step_code1_mv mean_step_mv Step at 27 °C weight_drift_pct
+======== ======== ============= ============ ============= ================
+tt       25.21    1.00          0.81         1.00          0.0
+ss_cold  21.01    0.76          0.68         0.96          −14.3
+ss_hot   25.56    1.00          0.82         0.96          +4.3
+ff_cold  24.51    1.00          0.79         1.08          −6.7
+ff_hot   26.61    1.08          0.86         1.08          +1.3
+======== ======== ============= ============ ============= ================
 
-The specification asks for at least 20 mV of span at every corner. ss_cold is
-the weakest, with 1.3 mV to spare.
+The step of the first code at 27 °C and 1.2 V is 1.00 mV (tt), 0.96 mV (ss) and
+1.08 mV (ff), inside the 0.75 to 1.1 mV window, although ff is within the
+resolution of its upper end. The specification asks for at least 20 mV of span
+at every corner, and ss_cold gives 21.0 mV.
 
 Trim drift
 ~~~~~~~~~~
 
-The drift runs use the same testbench on each process (tt with typical
-resistors and capacitors, ss with wcs, ff with bcs) at 27 °C and 1.2 V and at
-each of the four supply and temperature points. The weight is taken as the span
-over 31. The step of the first code is printed as well, but its 0.04 mV
-resolution is about 4 % of the step.
+The four crossings of 1.08 and 1.32 V with −40 and 85 °C were run on each
+process with the same testbench (for example ``--corner tt --at vdd=1.08 --at
+temp=-40``; ss and ff take the ss_cold and ff_cold corners with the other supply).
+The drift is against the trim point of the same process.
 
-======= ============ ======== ======== ======== ========
-Process 27 °C, 1.2 V 1.08 V   1.32 V   −40 °C   85 °C
-======= ============ ======== ======== ======== ========
-tt      24.63 mV     +1.2 %   −2.4 %   −4.9 %   +4.9 %
-ss      24.03 mV     −1.2 %   0.0 %    −6.2 %   +6.2 %
-ff      25.23 mV     +2.4 %   −3.6 %   −4.8 %   +7.1 %
-======= ============ ======== ======== ======== ========
+======= ========= ========= ========= =========
+Process 1.08 V,   1.08 V,   1.32 V,   1.32 V,
+        −40 °C    85 °C     −40 °C    85 °C
+======= ========= ========= ========= =========
+tt      −9.7 %    +5.6 %    −5.6 %    +2.8 %
+ss      −14.3 %   +4.3 %    −4.3 %    +4.3 %
+ff      −8.0 %    +4.0 %    −6.7 %    +1.3 %
+======= ========= ========= ========= =========
 
-The largest drift is 7.1 % (ff, 85 °C), inside the 12 % budget. The first step
-at 27 °C and 1.2 V is 0.96 mV (ss), 1.04 mV (tt) and 1.08 mV (ff), inside the
-0.75 to 1.1 mV window, although ff is within the resolution of its upper end.
-Its drift stays within ±8.3 % on ss and ff and reaches −11.5 % on tt at −40 °C,
-where the resolution alone is ±4 %.
+Eleven of the twelve points stay within the 12 % budget. The slow process at
+1.08 V and −40 °C drifts by −14.3 %, about −4 % from the supply alone (ss at
+1.08 V, 27 °C) and −7 % from the temperature alone (ss at 1.2 V, −40 °C). The
+rail holds the latch overdrive there (about 5 % above its value at the trim
+point), so the loss comes from the latch itself. Its input pair works in moderate
+inversion, where the threshold shift per unit of capacitance scales with I/gm and
+so falls with the thermal voltage. Raising the overdrive at ss_cold to make up
+the loss would take about 60 mV more common mode, and 40 mV already uses up the
+latch headroom there.
 
 Offset
 ------
 
 The kit gives 3.9 mV·µm over sqrt(W·L) for the threshold of one device. The
-preamplifier pair (8.64 µm² each) gives 1.88 mV σ for the pair. The latch pair
-(1.125 µm² each) gives 5.2 mV at the latch input, 1.3 mV at the input after a gain
-of 3.95. The load resistors add a few tenths of a millivolt. The untrimmed offset
-σ is therefore expected near 2.3 mV at tt, against the 5 mV stretch row. The
-trim span of 21 mV at the weakest corner covers about nine σ.
+preamplifier pair (8.64 µm² each) gives 1.88 mV σ for the pair at the core
+input. The latch pair (1.125 µm² each) gives 5.2 mV at the latch input, about
+1.4 mV at the core input after the preamplifier gain. At the converter input both
+are divided by α ≈ 0.8. These are estimates from the kit's coefficient, not a
+mismatch run.
 
 Start-up
 --------
 
-The start-up testbench ramps vdda from 0 over 100 µs and over 10 ns with the
-clock held low, and compares the tail current of the preamplifier, read from the
-tail device, with its value when the supply is simply on. Both ratios are 1.000
-at all five corners (startup bench). Note that the beta multiplier's zero-current
-state is unstable in these models, because at a vanishing current the wide device
-conducts four times more than the diode. The same testbench with the start-up
-device removed also started at tt and ss_cold, so it shows that the bias starts
-but cannot show that the start-up device is needed.
+The start-up testbench compares the tail current of the preamplifier, read from
+the tail device, with its value when the supply is simply on, in three cases:
+vdda ramped from 0 over 100 µs, over 10 ns, and held at vdd while two bench
+switches keep the mirror gate at vdda and the reference gate at ground for
+100 ns. The held case starts from the bias's zero-current state with the supply
+already up, and only the start-up circuit can leave it. The testbench stops with
+an error if the switches do not bring the tail current below 1 % of its value
+first. All three ratios are 1.000 at all five corners (startup testbench).
 
-Power
------
-
-A transient at tt, 1.2 V, with the 12 MHz clock and alternating decisions, draws
-26.0 µA on average from vdda and 37.1 µA from vref, 68 µW in all. In the reset
-phase vdda draws 20.9 µA, nearly all of it in the bias.
+The planted fault tests/faults/startup_cut.patch ties the gate of the kick
+device to vssa. With it applied to a copy of the tree, the held case and the fast
+ramp give 1.5·10⁻⁴ (tt) and 5.5·10⁻⁷ (ss_cold), and the row fails. At 85 °C
+leakage alone starts the loop.
 
 Simulation time
 ---------------
 
-One thread, CPU seconds of one run (signoff sim at each corner):
+One thread, wall time of one run with ``signoff sim`` at tt:
 
-========== =========
-Bench      CPU time
-========== =========
-trim       62 to 70 s
-startup    6 s
-headroom   4 s
-noise      2 s
-========== =========
+============ ==========
+Testbench    Time
+============ ==========
+trim         about 2.3 min (four transients)
+startup      6 s
+headroom     4 s
+stability    2 s
+supply_step  3 s
+noise        2 s
+============ ==========
 
 Limitations
 -----------
 
-- The tail current follows the constant-gm law, so it runs from 20 µA at ss_cold
-  to 59 µA at ff_hot, above the planned 40 µA there.
-- The preamplifier gain is 3.5 to 4.5, below the planned 4 to 6.
-- The preamplifier current flows in vref. At tt it lowers vref by 3.7 mV across
-  its 100 Ω source, a gain error of 0.37 % in the converter, about 1.7 LSB at
-  0.9 V of differential input.
-- The latch margin at ss_cold is 14 mV.
-- The headroom and start-up testbenches read device quantities by the
-  schematic's instance names (for example ``@n.xdut.xpreamp.xmtail.nsg13_lv_nmos``),
-  which an extracted netlist renames.
+- The trim weight drifts by −14.3 % on the slow process at 1.08 V and −40 °C,
+  against a budget of 12 %.
+- The trim span at ss_cold is 21.0 mV, above the specification's 20 mV but short
+  of a 24 mV target.
+- The preamplifier noise at tt is 0.311 mV, under the 0.4 mV limit and just above
+  the 0.3 mV target.
+- The regulator's loop gain falls to 3.8 dB at ss_hot, so the rail there is set
+  almost entirely by the matched tail.
+- The headroom, start-up, stability and supply step testbenches read device
+  quantities and inner nets by the schematic's instance names (for example
+  ``@n.xdut.xpreamp.xmtail.nsg13_lv_nmos``), which an extracted netlist renames.
+  The stability testbench instantiates the core's blocks itself to open the loop.
