@@ -32,9 +32,4 @@ xrlb7 lb6 outp vssa rppd w=1u l=7.5u
 xcoutp outp vssa cap_cmim w=4.4u l=4.4u
 xcoutn outn vssa cap_cmim w=4.4u l=4.4u
 
-* Estimated wire loads
-cwoutp outp vssa 3f
-cwoutn outn vssa 3f
-cwtail tail vssa 2f
-
 .ends preamp
