@@ -1,7 +1,7 @@
 sar10 comparator preamplifier noise
 .include ../circuits/comparator.spice
 
-.param vcm=0.70
+.param vcm=0.65
 
 * Supplies and reference
 vdda vdda 0 {vdd}

@@ -104,7 +104,7 @@ The rows regulator_phase_margin (at least 60°) and regulator_step (at most
 12 mV) hold at every corner. At ss_cold with vdda lowered to 1.04 V the drop
 across the pass device is 71 mV, and the loop still has 6.1 dB of gain and 106°
 of phase margin (``--corner ss_cold --at vdd=1.04`` on both testbenches). The
-loop gain is lowest at ss_hot, where the pass device leaves weak inversion.
+loop gain is lowest at ss_hot.
 
 Preamplifier
 ------------
@@ -231,23 +231,23 @@ ff      −8.0 %    +4.0 %    −6.7 %    +1.3 %
 ======= ========= ========= ========= =========
 
 Eleven of the twelve points stay within the 12 % budget. The slow process at
-1.08 V and −40 °C drifts by −14.3 %, about −4 % from the supply alone (ss at
-1.08 V, 27 °C) and −7 % from the temperature alone (ss at 1.2 V, −40 °C). The
-rail holds the latch overdrive there (about 5 % above its value at the trim
-point), so the loss comes from the latch itself. Its input pair works in moderate
-inversion, where the threshold shift per unit of capacitance scales with I/gm and
-so falls with the thermal voltage. Raising the overdrive at ss_cold to make up
-the loss would take about 60 mV more common mode, and 40 mV already uses up the
-latch headroom there.
+1.08 V and −40 °C drifts by −14.3 %. The supply alone gives −4.3 %
+(``--corner ss_cold --at temp=27``) and the temperature alone −7.1 %
+(``--corner ss_cold --at vdd=1.2``), and together they give more than their sum.
+The rail does not lower the latch overdrive at that point, so the loss comes from
+the latch itself. Its input pair works in moderate inversion, where the threshold
+shift per unit of capacitance scales with I/gm and so falls with the thermal
+voltage. Making up the loss would take roughly 15 % more overdrive, about 60 mV
+of common mode, and 40 mV already uses up the latch headroom at ss_cold.
 
 Offset
 ------
 
 The kit gives 3.9 mV·µm over sqrt(W·L) for the threshold of one device. The
 preamplifier pair (8.64 µm² each) gives 1.88 mV σ for the pair at the core
-input. The latch pair (1.125 µm² each) gives 5.2 mV at the latch input, about
-1.4 mV at the core input after the preamplifier gain. At the converter input both
-are divided by α ≈ 0.8. These are estimates from the kit's coefficient, not a
+input. The latch pair (1.125 µm² each) gives 5.2 mV at the latch input, which the
+preamplifier gain divides at the core input. At the converter input both are
+divided by α ≈ 0.8 again. These are estimates from the kit's coefficient, not a
 mismatch run.
 
 Start-up
@@ -264,8 +264,8 @@ first. All three ratios are 1.000 at all five corners (startup testbench).
 
 The planted fault tests/faults/startup_cut.patch ties the gate of the kick
 device to vssa. With it applied to a copy of the tree, the held case and the fast
-ramp give 1.5·10⁻⁴ (tt) and 5.5·10⁻⁷ (ss_cold), and the row fails. At 85 °C
-leakage alone starts the loop.
+ramp give 1.5·10⁻⁴ (tt) and 5.5·10⁻⁷ (ss_cold), and the row fails. At
+ff_hot leakage alone starts the loop.
 
 Simulation time
 ---------------
@@ -278,8 +278,8 @@ Testbench    Time
 trim         about 2.3 min (four transients)
 startup      6 s
 headroom     4 s
-stability    2 s
-supply_step  3 s
+stability    1 s
+supply_step  6 s
 noise        2 s
 ============ ==========
 
