@@ -22,5 +22,6 @@ Fix
 ---
 
 The tail was widened from 2.4 µm to 2.7 µm, so that balance matches the
-effective ratio of 21.3. The rail now sits 8 to 30 mV below vref over the
-corners, and it stays within 32 mV over 1.08 to 1.32 V and -40 to 85 °C at tt.
+effective ratio of 21.3. With the final pass device (72 µm) the rail sits
+between 0.978 V (ss_cold) and 1.024 V (ff_hot) (``supply_step`` testbench,
+rail_v, schematic).
