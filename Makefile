@@ -26,8 +26,9 @@ layout:
 test: all
 	python3 -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	signoff run signoff/sar10.toml
+	signoff run signoff/comparator.toml
 
 check: test signoff
 
@@ -49,3 +50,9 @@ offset-seeds: all
 	rm -rf build/signoff/sar10.sim.offset
 	-signoff sim signoff/sar10.toml offset --corner tt --samples $(OFFSET_SAMPLES) -j $(CORES)
 	python3 -m sar10.runs offset build/signoff/sar10.sim.offset --samples $(OFFSET_SAMPLES)
+
+# Crossings of the ranges, outside CI
+.PHONY: crossings
+
+crossings: all
+	signoff run crossings/sar10.toml -j $(CORES)

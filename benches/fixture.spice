@@ -3,7 +3,7 @@
 .include $ROOT/circuits/sar10.spice
 .include $ROOT/benches/sar_ctrl_cosim.spice
 
-.param vdiff=0 trimword=0 tclk=83.333n vincm=0.5 vcmtop=0.7
+.param vdiff=0 trimword=0 tclk=83.333n vincm=0.5 vcmtop=0.65
 .param vstep=0 tstep=10n
 .param ripple=0 ripple_delay=0 ripple_period=333.333n
 

@@ -78,8 +78,9 @@ Three measures together keep the plate inside the window:
   then about 0.8 of the top-plate capacitance, so the plate swings at most about +-0.4 V
   about vcm, and the comparator's offset, noise and trim step are divided by about 0.8 at
   the converter input.
-- vcm at 0.70 V. A PMOS switch with its gate at 0 V needs vcm near 0.65 V or more to
-  conduct at ss, 1.08 V, -40 C, so vcm cannot move down to clear the plate's highest level.
+- vcm at 0.65 V. A PMOS switch with its gate at 0 V needs vcm near 0.65 V or more to
+  conduct at ss, 1.08 V, -40 C, so vcm cannot move further down to clear the plate's
+  highest level.
 - A boosted off gate. When the switches open, the gate is pulled to vdda for 1.4 ns, the
   pull-up opens, and a 3 x 3 um capacitor from a delayed logic edge kicks the gate about
   0.2 vdda above vdda. The pull-down is cascoded with its gate on vdda, so neither
@@ -97,7 +98,7 @@ switches still discharged the plates within about 2 ns once their gate passed th
 threshold, and the slower gate lagged an input that steps down during tracking, which
 puts the boosted gate more than vdda above the plate. With the attenuation capacitor the
 kick at the start of tracking is bounded by the array's share of the top plate, and the
-stress bench prints the lowest top-plate voltage of its run (TOPWINDOW).
+stress bench prints the lowest top-plate voltage of its run (stress.top_min_v and stress.top_max_v).
 
 Capacitor DAC
 -------------
@@ -142,7 +143,19 @@ Top-plate attenuation    about 0.8, from the 0.80 pF capacitor, the comparator i
 Measured figures
 ----------------
 
-MEASURED
+Each figure comes from one `signoff sim signoff/sar10.toml BENCH --corner CORNER` run on
+the schematic during design, not from a whole sign-off run.
+
+=========================== =============== ========================================
+Figure                      Value           Run
+=========================== =============== ========================================
+sampled error, ss_cold      0.0037 LSB      tracking bench, ss_cold, vcm 0.65 V
+sampled error, ff_hot       0.017 LSB       tracking bench, ff_hot, vcm 0.70 V
+DC error, tt and ss_cold    0 LSB           conversions bench, vcm 0.70 V
+DC error, ff, 85 C, 1.08 V  0 LSB           conversions bench, ff_hot at vdd and
+                                            vddd 1.08 V, vcm 0.70 V
+power                       81.38 uW        power bench, tt, vcm 0.70 V
+=========================== =============== ========================================
 
 Reference
 ---------
@@ -151,7 +164,10 @@ The macro has one reference pin. It feeds the bottom-plate drivers and their pre
 and is sensed at a gate by the comparator's load regulator, so it carries only the DAC's
 switching charge. A static current through the reference's 100 ohm would scale every DAC
 level: the preamplifier's 37 uA on the reference gave a gain error of 2 LSB at full scale
-(see the note "Gain error from the shared reference"). REFCURRENT
+(see the note "Gain error from the shared reference"). The power bench measured 11.7 uA
+average from vref at tt, the switching charge of both arrays (`signoff sim
+signoff/sar10.toml power --corner tt`, schematic, with vcm at 0.70 V and before the last
+change of the comparator core).
 
 Testbench conventions
 ---------------------

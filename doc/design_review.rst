@@ -157,7 +157,7 @@ in the tree, and the last column names the row, bench, test or fault that covers
        and 1008 convert 4 and 5 LSB wrong.
      - serious
      - A 0.80 pF attenuation capacitor on each top plate (the array holds about 0.8 of
-       the top-plate capacitance), vcm at 0.70 V, and an off gate kicked about 0.2 vdda
+       the top-plate capacitance), vcm at 0.65 V, and an off gate kicked about 0.2 vdda
        above vdda through a cascoded pull-down. Every driver is enabled together with
        ramps that grab a plate held at 0 V first, so no plate floats at the first trial.
      - row dc_ff_hot_low_supply (the eight conversions at ff_hot with vdda and vddd at
@@ -253,7 +253,7 @@ in the tree, and the last column names the row, bench, test or fault that covers
    * - W1
      - A lower vcm alone leaves no switch that conducts at ss, 1.08 V, -40 C.
      - serious
-     - vcm stays at 0.70 V, and the PMOS switch's off gate is boosted instead.
+     - vcm stays at 0.65 V, the lowest at which the PMOS switch conducts, and its off gate is boosted instead.
      - track_settling row at ss_cold; the stress bench's top-plate range
    * - W2
      - Loads moved to vdda make the latch overdrive follow vdda.

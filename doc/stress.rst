@@ -30,12 +30,12 @@ Attempt      Change                                                      Peak ra
              release device 4 um, minimum predriver pull-ups, 1.5 um     1.150 to 1.333
              floor on the driver PMOS, MSB drivers doubled               over the corners
                                                                          (sign-off run)
-4            attenuation capacitors and a boosted top-plate gate, so the PEAK4
-             kick at the start of tracking and an input step during
-             tracking stay within the window; predrivers that ramp
-             through 1 um devices into MIM capacitors with slow enable
-             copies; MOS capacitors on NAND and NOR stack nodes; control
-             edges from the kit's Liberty
+4            attenuation capacitors and a boosted top-plate gate, so the 1.198 at
+             kick at the start of tracking and an input step during      ss_cold; 1.117
+             tracking stay within the window; predrivers that ramp       to 1.161 at the
+             through 1 um devices into MIM capacitors with slow enable   other corners
+             copies; MOS capacitors on NAND and NOR stack nodes; control (stress bench,
+             edges from the kit's Liberty                                signoff sim)
 ============ =========================================================== ===============
 
 What is left

@@ -13,7 +13,7 @@ procedure ships with the macro (sar10/trim.py). A conversion takes twelve cycles
  vinp --[bootstrapped NMOS]--+-- bottom plates == cap_cmim == top P --+
  vinn --[bootstrapped NMOS]--+   (drivers on vref)          == top N --+--[preamp]--[StrongARM + trim]-- cmp
                              |                vcm --[PMOS top-plate switches]        ^ trim[5:0]
- clk --[phase generator: preset, track, sampling order]   constant-gm bias on vrefc  |
+ clk --[phase generator: preset, track, sampling order]   constant-gm bias, load regulator  |
         ^ preset, track, eval        dac_p[9:0], dac_n[9:0]                            |
         +---------------------- SAR control (rtl/sar_ctrl.sv) <-----------------------+
                                   code[9:0], valid
@@ -21,12 +21,12 @@ procedure ships with the macro (sar10/trim.py). A conversion takes twelve cycles
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sar10.toml` of this tree on the
-schematic (sampler, CDAC and comparator core as transistors, with junction areas and
-estimated wire loads, and the SAR control co-simulated in Icarus). Nothing is extracted
-from a layout yet, and the real-number model is not built yet. The worst case over the
-row's corners is shown; the corners are tt (1.2 V, 27 C), ss and ff at 1.08 V and 1.32 V,
-each at -40 C and 85 C, with the kit's wcs and bcs passives.
+The table below comes from the last whole `signoff run signoff/sar10.toml`, made on the
+tree of commit b0bc095 (2026-12-23), before the top-plate window, the single reference
+with its load regulator and the drawn comparator core. It is kept until the next whole
+run replaces it. Figures of single bench runs on the present tree are in the design notes
+in doc/, each naming its run. The drawn core's own row is judged extracted in
+signoff/comparator.toml (doc/layout.rst gives its figures).
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -99,9 +99,8 @@ make check
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | vinp, vinn | in | 0 to 1.0 V, common mode 0.5 V | differential input, 2 V p-p full scale |
-| vref | in | 1.0 V | DAC reference, supply of the bottom-plate drivers and predrivers |
-| vrefc | in | 1.0 V | comparator reference, return of the preamplifier loads |
-| vcm | in | 0.70 V | top-plate common-mode voltage |
+| vref | in | 1.0 V | DAC reference, supply of the bottom-plate drivers and predrivers, sensed at a gate by the comparator's load regulator |
+| vcm | in | 0.65 V | top-plate common-mode voltage |
 | clk | in | 12 MHz | conversion clock |
 | rst_n | in | vddd logic | SAR control reset, active low |
 | trim[5:0] | in | vddd logic | trim[5] sign, trim[4:0] magnitude, static |
@@ -111,9 +110,10 @@ make check
 | vddd, vssd | supply | 1.08 to 1.32 V | SAR control |
 
 The ideal transfer is code = floor((vinp - vinn) / 1.953 mV) + 512, clipped to 0 and 1023.
-vref and vrefc are both the 1.0 V reference. They are separate pins because the
-preamplifier's static current through a shared 100 ohm would drop the DAC reference by
-up to 6 mV, a gain error of 2 LSB (see the design note Sampler and capacitor DAC in doc/, section Reference pins).
+vref carries only the DAC's switching charge. The preamplifier loads return to a rail that
+the comparator's regulator draws from vdda, because a static current through the
+reference's 100 ohm would scale every DAC level (see the design note Gain error from the
+shared reference in doc/).
 
 ## Production trim
 
