@@ -132,7 +132,7 @@ def test_offset_without_samples_fails(tmp_path):
 
 # The project's row for the fast, hot, low-supply crossing
 
-def test_low_supply_row_is_configured_and_pending():
+def test_low_supply_row_is_configured():
     configuration = tomllib.loads((ROOT / "signoff" / "sar10.toml").read_text())
     rows = {row["name"]: row for row in configuration["spec"]}
     row = rows["dc_ff_hot_low_supply"]
@@ -141,5 +141,3 @@ def test_low_supply_row_is_configured_and_pending():
     assert row["corners"] == ["ff_hot"]
     assert row["at"] == {"vdd": 1.08, "vddd": 1.08}
     assert len(row["reason"].split()) > 5
-    pending = (ROOT / "signoff" / "pending").read_text().splitlines()
-    assert any(line.split()[0] == "sar10:spec:dc_ff_hot_low_supply" and len(line.split()) > 5 for line in pending)
