@@ -6,7 +6,7 @@ devices and the SAR control co-simulated in Icarus. On an idle machine one conve
 (13.35 clock periods) takes 55 CPU-seconds at tt, and a first-decision run (3.45 clock
 periods) takes 14 CPU-seconds. The Icarus image runs once per ngspice process, so every
 transient starts a fresh process, which adds about 1.2 s. Each run uses one thread, with
-method=gear, reltol=3e-4 and a 1 ns maximum step, which falls back to 0.5 ns once when
+method=gear, reltol=3e-4 and a 0.5 ns maximum step, which falls back to 0.25 ns once when
 ngspice stops with a timestep too small or a co-simulation time reversal.
 
 The table gives the plan's estimate beside the CPU time of the last sign-off run of this

@@ -15,7 +15,7 @@ FIXTURE = ROOT / "benches" / "fixture.spice"
 
 TCLK = 83.333e-9
 LSB = 2.0 / 1024
-TRAN_STEPS = (1e-9, 0.5e-9)
+TRAN_STEPS = (0.5e-9, 0.25e-9)
 RETRIED = ("time reversal", "Timestep too small")
 FIRST_DECISION_AT = 3.4 * TCLK
 FIRST_DECISION_STOP = 3.45 * TCLK
