@@ -4,7 +4,7 @@
 # ngspice prints, for a converter whose threshold is 3.7 mV minus 0.8 mV per
 # trim step (plus with the sign bit set). FAKE_NGSPICE picks a fault:
 # garbled, missing, blank, midlevel, exit, silent, or reversal (a co-simulation
-# time reversal at a 1 ns maximum step) and reversal_always (at any step).
+# time reversal at the first, 0.5 ns maximum step) and reversal_always (at any step).
 
 import math
 import os
@@ -59,7 +59,7 @@ def main():
         elif command == "option" and words[1].startswith("temp="):
             temp = float(words[1].split("=")[1])
         elif command == "tran":
-            if fault == "reversal_always" or fault == "reversal" and float(words[1]) == 1e-9:
+            if fault == "reversal_always" or fault == "reversal" and float(words[1]) == 0.5e-9:
                 print("Error: time reversal (2.08642e-07->2.086379167e-07) in Icarus Shim VPI!")
                 continue
             if fault == "exit":
