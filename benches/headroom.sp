@@ -31,18 +31,33 @@ cwire cmp 0 5f
 
 .options method=gear reltol=1e-4
 .save v(vdda) v(clkc) i(vdda) v(xdut.xlatch.outx) v(xdut.xlatch.outy)
-* PSP reports vsat as VDS minus its own saturation voltage vdss
-.save @n.xdut.xpreamp.xmtail.nsg13_lv_nmos[vsat]
-.save @n.xdut.xpreamp.xmina.nsg13_lv_nmos[vsat] @n.xdut.xpreamp.xminb.nsg13_lv_nmos[vsat]
-.save @n.xdut.xlatch.xmina.nsg13_lv_nmos[vsat] @n.xdut.xlatch.xminb.nsg13_lv_nmos[vsat]
+* Replicas of the probed devices
+* An extracted core renames its devices, so each probed device is copied at its own
+* size onto the terminal voltages of the original, through unity VCVS, and its copy is
+* read. PSP reports vsat as VDS minus its own saturation voltage vdss.
+.subckt nreplica d g s b w=1u l=1u ng=1
+ed dr 0 d 0 1
+eg gr 0 g 0 1
+es sr 0 s 0 1
+eb br 0 b 0 1
+xm dr gr sr br sg13_lv_nmos w={w} l={l} ng={ng}
+.ends nreplica
+xrtail xdut.xpreamp.tail xdut.nbias 0 0 nreplica w=28.8u l=0.6u ng=8
+xrpairp xdut.outn inp xdut.xpreamp.tail 0 nreplica w=14.4u l=0.6u ng=4
+xrpairn xdut.outp inn xdut.xpreamp.tail 0 nreplica w=14.4u l=0.6u ng=4
+xrlatchp xdut.intp xdut.outp xdut.xlatch.foot 0 nreplica w=1.5u l=0.75u
+xrlatchn xdut.intn xdut.outn xdut.xlatch.foot 0 nreplica w=1.5u l=0.75u
+.save @n.xrtail.xm.nsg13_lv_nmos[vsat]
+.save @n.xrpairp.xm.nsg13_lv_nmos[vsat] @n.xrpairn.xm.nsg13_lv_nmos[vsat]
+.save @n.xrlatchp.xm.nsg13_lv_nmos[vsat] @n.xrlatchn.xm.nsg13_lv_nmos[vsat]
 
 .control
 tran 0.1n 200n
-let tail = @n.xdut.xpreamp.xmtail.nsg13_lv_nmos[vsat]
-let pairp = @n.xdut.xpreamp.xmina.nsg13_lv_nmos[vsat]
-let pairn = @n.xdut.xpreamp.xminb.nsg13_lv_nmos[vsat]
-let latchp = @n.xdut.xlatch.xmina.nsg13_lv_nmos[vsat]
-let latchn = @n.xdut.xlatch.xminb.nsg13_lv_nmos[vsat]
+let tail = @n.xrtail.xm.nsg13_lv_nmos[vsat]
+let pairp = @n.xrpairp.xm.nsg13_lv_nmos[vsat]
+let pairn = @n.xrpairn.xm.nsg13_lv_nmos[vsat]
+let latchp = @n.xrlatchp.xm.nsg13_lv_nmos[vsat]
+let latchn = @n.xrlatchn.xm.nsg13_lv_nmos[vsat]
 
 * Find the second latch integration
 * It runs from the rising clock edge (clkc at half the supply) until the first latch

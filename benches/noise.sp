@@ -36,10 +36,10 @@ end
 
 * Sum the rppd load terms
 * The per-device totals carry dots in their names, which the control language cannot
-* address, so the listing is written out and summed outside. The shell line avoids
-* backslashes and spaced equals signs, which ngspice rewrites.
+* address, so the listing is written out and summed outside, with the load units found
+* by their nets in the netlist of this run.
 print all > noise_terms.txt
-shell python3 -c "import re; lines = open('noise_terms.txt').read().splitlines(); terms = [float(line.split(chr(61))[1]) for line in lines if re.match('inoise_total_n[.].*xpreamp[.]xrl[ab][0-9][.]nr1 ', line)]; print('load_noise_mv %s %.4f' % (chr(61), 1000 * sum(t * t for t in terms) ** 0.5) if len(terms) == 14 else 'error: load noise terms missing')" || echo error: the load noise check could not run
+shell PYTHONPATH=$ROOT python3 -m sar10.loadnoise cells.spice noise_terms.txt || echo error: the load noise check failed
 
 echo preamp_noise_mv is an estimate from .noise and is referred to the input over 1 Hz to 1 GHz
 print preamp_noise_mv

@@ -40,15 +40,20 @@ xholdn xdut.nbias hold 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u 
 cwire cmp 0 5f
 
 .options method=gear reltol=1e-4
-* Read the tail current from the tail device itself
-.save @n.xdut.xpreamp.xmtail.nsg13_lv_nmos[ids]
+* Tail current from a replica
+* An extracted core renames its devices, so a copy of the tail at its own size sits on
+* the tail's terminal voltages through unity VCVS, and its current is read.
+etd td 0 xdut.xpreamp.tail 0 1
+etg tg 0 xdut.nbias 0 1
+xrtail td tg 0 0 sg13_lv_nmos w=28.8u l=0.6u ng=8
+.save @n.xrtail.nsg13_lv_nmos[ids]
 
 .control
 * Find the operating value with the supply on
 alterparam on = 1
 reset
 tran 10n 2u
-meas tran itail_on find @n.xdut.xpreamp.xmtail.nsg13_lv_nmos[ids] at=2u
+meas tran itail_on find @n.xrtail.nsg13_lv_nmos[ids] at=2u
 set itail_on = "$&itail_on"
 
 * Ramp slowly over 100 us
@@ -56,7 +61,7 @@ alterparam on = 0
 alterparam ramp = 100u
 reset
 tran 100n 120u
-meas tran itail_slow find @n.xdut.xpreamp.xmtail.nsg13_lv_nmos[ids] at=120u
+meas tran itail_slow find @n.xrtail.nsg13_lv_nmos[ids] at=120u
 let bias_ratio = itail_slow / $itail_on
 print bias_ratio
 
@@ -65,8 +70,8 @@ alterparam on = 1
 alterparam held = 1
 reset
 tran 10n 2u
-meas tran itail_hold find @n.xdut.xpreamp.xmtail.nsg13_lv_nmos[ids] at=90n
-meas tran itail_held find @n.xdut.xpreamp.xmtail.nsg13_lv_nmos[ids] at=2u
+meas tran itail_hold find @n.xrtail.nsg13_lv_nmos[ids] at=90n
+meas tran itail_held find @n.xrtail.nsg13_lv_nmos[ids] at=2u
 
 * Stop when the switches did not reach the zero-current state
 let held_ratio = itail_hold / $itail_on
@@ -82,7 +87,7 @@ print bias_ratio
 alterparam ramp = 10n
 reset
 tran 1n 2u
-meas tran itail_fast find @n.xdut.xpreamp.xmtail.nsg13_lv_nmos[ids] at=2u
+meas tran itail_fast find @n.xrtail.nsg13_lv_nmos[ids] at=2u
 let bias_ratio = itail_fast / $itail_on
 print bias_ratio
 .endc

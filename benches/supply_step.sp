@@ -29,8 +29,31 @@ cwire cmp 0 5f
 
 .options method=gear reltol=1e-4
 .save v(xdut.rail) v(vdda)
-.save @n.xdut.xregulator.xmdiode.nsg13_lv_pmos[ids] @n.xdut.xregulator.xmspare.nsg13_lv_pmos[ids]
-.save @n.xdut.xregulator.xmfref.nsg13_lv_nmos[ids] @n.xdut.xregulator.xmfsense.nsg13_lv_nmos[ids]
+
+* Replicas of the regulator's vdda branches
+* An extracted core renames its devices, so each branch device is copied at its own
+* size onto the terminal voltages of the original, through unity VCVS, and its copy is
+* read.
+.subckt nreplica d g s b w=1u l=1u ng=1
+ed dr 0 d 0 1
+eg gr 0 g 0 1
+es sr 0 s 0 1
+eb br 0 b 0 1
+xm dr gr sr br sg13_lv_nmos w={w} l={l} ng={ng}
+.ends nreplica
+.subckt preplica d g s b w=1u l=1u ng=1
+ed dr 0 d 0 1
+eg gr 0 g 0 1
+es sr 0 s 0 1
+eb br 0 b 0 1
+xm dr gr sr br sg13_lv_pmos w={w} l={l} ng={ng}
+.ends preplica
+xrdiode xdut.xregulator.drive xdut.xregulator.drive vdda vdda preplica w=3u l=0.5u
+xrspare xdut.xregulator.spare xdut.xregulator.spare vdda vdda preplica w=3u l=0.5u
+xrfref xdut.xregulator.shref vref vdda 0 nreplica w=4u l=0.5u ng=2
+xrfsense xdut.xregulator.shsense xdut.rail vdda 0 nreplica w=4u l=0.5u ng=2
+.save @n.xrdiode.xm.nsg13_lv_pmos[ids] @n.xrspare.xm.nsg13_lv_pmos[ids]
+.save @n.xrfref.xm.nsg13_lv_nmos[ids] @n.xrfsense.xm.nsg13_lv_nmos[ids]
 
 .control
 tran 0.05n 260n
@@ -41,7 +64,7 @@ let move = abs(v(xdut.rail) - rail_before)
 meas tran move_max max move from=200n to=204n
 
 * Quiescent draw of the regulator from vdda, the load current aside
-let branch = @n.xdut.xregulator.xmdiode.nsg13_lv_pmos[ids] + @n.xdut.xregulator.xmspare.nsg13_lv_pmos[ids] + @n.xdut.xregulator.xmfref.nsg13_lv_nmos[ids] + @n.xdut.xregulator.xmfsense.nsg13_lv_nmos[ids]
+let branch = @n.xrdiode.xm.nsg13_lv_pmos[ids] + @n.xrspare.xm.nsg13_lv_pmos[ids] + @n.xrfref.xm.nsg13_lv_nmos[ids] + @n.xrfsense.xm.nsg13_lv_nmos[ids]
 meas tran branch_avg avg branch from=150n to=200n
 
 * Report

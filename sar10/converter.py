@@ -16,13 +16,15 @@ FIXTURE = ROOT / "benches" / "fixture.spice"
 TCLK = 83.333e-9
 LSB = 2.0 / 1024
 TRAN_STEPS = (0.5e-9, 0.25e-9)
-RETRIED = ("time reversal", "Timestep too small")
+RETRIED = ("time reversal", "Timestep too small", "control edge was lost")
 FIRST_DECISION_AT = 3.4 * TCLK
 FIRST_DECISION_STOP = 3.45 * TCLK
 CODE_AT = 13.3 * TCLK
 CONVERSION_STOP = 13.35 * TCLK
 TRIM_PARAM = "trimword"
-SAVED = ["cmp", *(f"code{bit}" for bit in range(9, -1, -1)), "valid"]
+CLOCK_NODE = "xsar.clkc"
+SAVED = ["cmp", "xsar.clkc", "preset", "track", "eval", *(f"dac_{side}{bit}" for side in "pn" for bit in range(10)),
+         *(f"code{bit}" for bit in range(9, -1, -1)), "valid"]
 
 # The Icarus image of the SAR control runs once per ngspice process, and a
 # second tran holds its outputs at 0 V. Every run therefore starts a fresh
@@ -66,6 +68,53 @@ def logic_level(volts, supply, node):
     if 0.9 * supply < volts <= 1.1 * supply:
         return 1
     raise SimulationError(f"{node} is at {volts:.4g} V, not at a level of a {supply:g} V supply")
+
+
+def control_states(stop):
+    """[(time, {node: level})] that the SAR control's outputs must hold in a run ending at stop.
+
+    In preset all DAC lines are high; at the first decision the first trial is on
+    the DACs (dac_p 1000000000, dac_n 0111111111) with eval high; after a whole
+    conversion the DACs are high again and the next tracking phase has started.
+    """
+    dacs = [f"dac_{side}{bit}" for side in "pn" for bit in range(10)]
+    preset = {"preset": 1, "track": 0, "eval": 0, **{dac: 1 for dac in dacs}}
+    first = {"preset": 0, "track": 0, "eval": 1, **{dac: int(dac.endswith("9") != dac.startswith("dac_n")) for dac in dacs}}
+    states = [(0.9 * TCLK, preset), (FIRST_DECISION_AT, first)]
+    if stop > CONVERSION_STOP - 0.01 * TCLK:
+        states.append((CODE_AT, {"preset": 0, "track": 1, "eval": 0, **{dac: 1 for dac in dacs}}))
+    return states
+
+
+def control_measures(stop):
+    """Measures of the control's outputs and of the latch clock's average over the run."""
+    if stop > CONVERSION_STOP - 0.01 * TCLK:
+        window = (2.9 * TCLK, 12.9 * TCLK)
+    else:
+        window = (3.02 * TCLK, FIRST_DECISION_AT)
+    measures = {"clock_avg": f"avg v({CLOCK_NODE}) from={window[0]:.6g} to={window[1]:.6g}"}
+    for index, (time, levels) in enumerate(control_states(stop)):
+        measures |= {f"ctl{index}_{node}": f"find v({node}) at={time:.6g}" for node in levels}
+    return measures
+
+
+def check_control(values, stop, vdd, vddd):
+    """Stop on a control output off its expected level or a latch clock short of its pulses.
+
+    The latch clock holds ten half-period pulses in a conversion and stays high
+    over the first decision.
+    """
+    share = values["clock_avg"] / vdd
+    low, high = (0.4, 0.6) if stop > CONVERSION_STOP - 0.01 * TCLK else (0.8, 1.1)
+    if not low <= share <= high:
+        raise SimulationError(f"the latch clock averaged {share:.3f} of the supply, not {low:g} to {high:g}: "
+                              "a control edge was lost")
+    for index, (time, levels) in enumerate(control_states(stop)):
+        for node, level in levels.items():
+            volts = values[f"ctl{index}_{node}"]
+            if abs(volts - level * vddd) > 0.1 * vddd:
+                raise SimulationError(f"{node} is at {volts:.4g} V at {time * 1e9:.1f} ns, not at logic {level}: "
+                                      "a control edge was lost")
 
 
 def setup_from_environment(environ=os.environ):
@@ -134,9 +183,17 @@ class Converter:
         # and the kit's MOS models stop now and then with a timestep too small.
         # Rerun such a run with a smaller maximum step, which changes the
         # step sequence, and stop if that fails too.
+        # The co-simulation was seen to drop an output event without a message
+        # (eval low for a whole conversion at a 1 ns step, and DAC lines that
+        # never took their reset value at 0.5 ns), so every run checks the
+        # control's outputs and the latch clock, and a run that lost an edge
+        # is rerun like one that stopped.
+        measures = {**measures, **control_measures(stop)}
         for step, retry in zip(TRAN_STEPS, TRAN_STEPS[1:] + (None,)):
             try:
-                return self.session.run(params, point.temp, f"tran {step:.6g} {stop:.6g}", measures)
+                values = self.session.run(params, point.temp, f"tran {step:.6g} {stop:.6g}", measures)
+                check_control(values, stop, point.vdd, point.vddd)
+                return values
             except SimulationError as error:
                 if not any(cause in str(error) for cause in RETRIED) or retry is None:
                     raise

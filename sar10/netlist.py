@@ -1,11 +1,12 @@
-"""Flat list of the MOS devices of a SPICE netlist, with ngspice's hierarchical net names."""
+"""Flat lists of the MOS devices and resistors of a SPICE netlist, with ngspice's hierarchical net names."""
 
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
-KIT_DEVICES = MOS_MODELS | {"cap_cmim", "rppd", "rhigh", "rsil"}
+RESISTOR_MODELS = {"rppd", "rhigh", "rsil"}
+KIT_DEVICES = MOS_MODELS | RESISTOR_MODELS | {"cap_cmim"}
 GROUND = {"0", "gnd"}
 
 
@@ -21,6 +22,13 @@ class Mos:
     gate: str
     source: str
     bulk: str
+
+
+@dataclass(frozen=True)
+class Resistor:
+    path: str
+    model: str
+    ends: tuple
 
 
 @dataclass
@@ -93,8 +101,11 @@ def parse(lines):
     return subcircuits, top
 
 
-def flatten(subcircuits, top):
-    """Every MOS under the top-level instances, with nets named as ngspice names them."""
+def flatten(subcircuits, top, resistors=None):
+    """Every MOS under the top-level instances, with nets named as ngspice names them.
+
+    Kit resistors are appended to the list resistors where one is given.
+    """
     devices = []
 
     def walk(instances, prefix, nets):
@@ -104,6 +115,11 @@ def flatten(subcircuits, top):
                 if len(nodes) != 4:
                     raise NetlistError(f"{path}: a MOS needs four nodes, has {nodes}")
                 devices.append(Mos(path, model, *(nets(node) for node in nodes)))
+                continue
+            if model in RESISTOR_MODELS and resistors is not None:
+                if len(nodes) != 3:
+                    raise NetlistError(f"{path}: a resistor needs three nodes, has {nodes}")
+                resistors.append(Resistor(path, model, (nets(nodes[0]), nets(nodes[1]))))
                 continue
             if model in KIT_DEVICES:
                 continue
@@ -130,3 +146,17 @@ def mos_devices(paths):
     for path in paths:
         lines += read_lines(path)
     return flatten(*parse(lines))
+
+
+def resistors_of(paths, subcircuit, instance):
+    """Every kit resistor of one subcircuit, as if it were placed as the given instance."""
+    lines = []
+    for path in paths:
+        lines += read_lines(path)
+    subcircuits, _ = parse(lines)
+    part = subcircuits.get(subcircuit.lower())
+    if part is None:
+        raise NetlistError(f"no subcircuit {subcircuit} in {', '.join(map(str, paths))}")
+    found = []
+    flatten(subcircuits, [(instance, [f"{instance}.{port}" for port in part.ports], part.name)], found)
+    return found

@@ -13,6 +13,7 @@ STOP = 15.2 * TCLK
 SUPPLY = "vdda"
 PLATES = [f"xsar.{side}{bit}" for side in ("pp", "pn") for bit in (*range(10), "t")]
 TOP_PLATES = ["xsar.topp", "xsar.topn"]
+CLOCK = converter.CLOCK_NODE
 
 # Steps the input from -1 V to +1 V differential 80 ns into tracking, with every plate
 # tracked down to its input, then converts the full-scale input, presets and tracks again.
@@ -92,22 +93,32 @@ def normalise(vectors):
     return named
 
 
-def measure(converter_run, setup, args):
+def check_control(vectors, vdd, vddd):
+    """Ten latch clock pulses in the conversion and the control's outputs at their levels.
+
+    The co-simulation can drop an output event without a message, so the run is
+    checked against the states that the SAR control must hold (see the converter).
+    """
+    time, clock = vectors["time"], vectors[CLOCK]
+    window = (time >= 2.9 * TCLK) & (time <= 12.9 * TCLK)
+    high = clock[window] > vdd / 2
+    pulses = int(np.count_nonzero(high[1:] & ~high[:-1]))
+    if pulses != 10:
+        raise SimulationError(f"the latch clock pulsed {pulses} times in the conversion, not 10: a control edge was lost")
+    for moment, levels in converter.control_states(converter.CONVERSION_STOP):
+        for node, level in levels.items():
+            volts = float(np.interp(moment, time, vectors[node]))
+            if abs(volts - level * vddd) > 0.1 * vddd:
+                raise SimulationError(f"{node} is at {volts:.4g} V at {moment * 1e9:.1f} ns, not at logic {level}: "
+                                      "a control edge was lost")
+
+
+def simulate(setup, nets, step):
+    """Run the stress transient at one maximum step; the vectors from the start of the judgement."""
     control = [f"alterparam {name}={value:.6g}" for name, value in STIMULUS.items()]
-    control += ["reset", f"tran 1n {STOP:.6g}", "set filetype=binary", "write stress.raw"]
-
-    # find every MOS under the macro, then save exactly their nets
-    deck = converter.write_deck(setup, converter.FIXTURE, "stress", saves=[], control=control)
-    devices = netlist.mos_devices([deck])
-    if not devices:
-        raise SimulationError("no MOS device found under the macro")
-    nets = {net for device in devices for net in (device.drain, device.gate, device.source, device.bulk)}
-    nets = sorted((nets | set(PLATES) | set(TOP_PLATES) | {SUPPLY, "vref"}) - {"0"})
+    control += ["reset", f"tran {step:.6g} {STOP:.6g}", "set filetype=binary", "write stress.raw"]
     deck = converter.write_deck(setup, converter.FIXTURE, "stress", saves=nets, control=control)
-    converter.progress(f"stress: {len(devices)} MOS devices, {len(nets)} nets saved")
-
-    # simulate
-    converter.progress(f"stress: simulating {deck.name}")
+    converter.progress(f"stress: simulating {deck.name} at a {step * 1e9:g} ns maximum step")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (setup.folder / "stress.log").write_text(log)
@@ -115,13 +126,39 @@ def measure(converter_run, setup, args):
         raise SimulationError(f"ngspice exited with {done.returncode} on {deck}, see stress.log")
     check_transcript(log)
 
-    # judge every device
     vectors = normalise(rawfile.read(setup.folder / "stress.raw"))
     check_traces(vectors, nets)
+    check_supply(vectors[SUPPLY])
+    check_control(vectors, setup.point.vdd, setup.point.vddd)
     window = vectors["time"] >= START
     if not np.any(window) or vectors["time"][-1] < STOP * 0.999:
         raise SimulationError(f"the run ends at {vectors['time'][-1] * 1e9:.2f} ns, short of {STOP * 1e9:.2f} ns")
-    vectors = {name: values[window] for name, values in vectors.items()}
+    return {name: values[window] for name, values in vectors.items()}
+
+
+def measure(converter_run, setup, args):
+    # find every MOS under the macro, then save exactly their nets
+    deck = converter.write_deck(setup, converter.FIXTURE, "stress", saves=[], control=[])
+    devices = netlist.mos_devices([deck])
+    if not devices:
+        raise SimulationError("no MOS device found under the macro")
+    nets = {net for device in devices for net in (device.drain, device.gate, device.source, device.bulk)}
+    control = {node for _, levels in converter.control_states(converter.CONVERSION_STOP) for node in levels}
+    nets = sorted((nets | set(PLATES) | set(TOP_PLATES) | control | {SUPPLY, "vref", CLOCK}) - {"0"})
+    converter.progress(f"stress: {len(devices)} MOS devices, {len(nets)} nets saved")
+
+    # simulate, with the converter runs' fallback to a smaller step
+    steps = converter.TRAN_STEPS
+    for step, retry in zip(steps, steps[1:] + (None,)):
+        try:
+            vectors = simulate(setup, nets, step)
+            break
+        except SimulationError as error:
+            if not any(cause in str(error) for cause in converter.RETRIED) or retry is None:
+                raise
+            converter.progress(f"  {error}; rerun with a {retry * 1e9:g} ns maximum step")
+
+    # judge every device
     ratio, where, gate_bulk = peaks(devices, vectors, vectors[SUPPLY])
     excursion = plate_excursion(vectors, vectors["vref"])
     lowest, highest = top_range(vectors)

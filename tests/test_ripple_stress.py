@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from sar10 import netlist, ripple, stress
+from sar10 import converter, netlist, ripple, stress
 from sar10.converter import LSB, TCLK, Point, Setup
 from sar10.session import SimulationError
 from sar10.trim import TrimError
@@ -311,3 +311,38 @@ def test_plate_excursion_both_rails():
     assert stress.plate_excursion(vectors, np.full(3, 1.0)) == pytest.approx(0.03)
     vectors[stress.PLATES[5]] = np.array([0.0, -0.07, 0.5])
     assert stress.plate_excursion(vectors, np.full(3, 1.0)) == pytest.approx(0.07)
+
+
+def control_trace(pulses, lost=None, supply=1.2):
+    """Latch clock with the given number of pulses from the fourth period, and the control's outputs.
+
+    The outputs hold the levels that the converter expects at each checked moment;
+    the output named lost stays at 0 V.
+    """
+    time = np.linspace(0, 15 * TCLK, 15001)
+    phase = time / TCLK
+    vectors = {"time": time, stress.CLOCK: supply * ((phase >= 3) & (phase < 3 + pulses) & (phase % 1 < 0.5))}
+    states = converter.control_states(converter.CONVERSION_STOP)
+    for node in states[0][1]:
+        levels = np.zeros_like(time)
+        for (moment, state), end in zip(states, [s[0] for s in states[1:]] + [time[-1] + 1]):
+            start = moment - 0.5 * TCLK
+            levels[(time >= start) & (time < end)] = state[node]
+        vectors[node] = supply * levels * (node != lost)
+    return vectors
+
+
+def test_ten_latch_clock_pulses_and_right_levels_pass():
+    stress.check_control(control_trace(10), 1.2, 1.2)
+
+
+@pytest.mark.parametrize("pulses", [0, 9])
+def test_lost_latch_clock_pulses_fail(pulses):
+    with pytest.raises(SimulationError, match="control edge was lost"):
+        stress.check_control(control_trace(pulses), 1.2, 1.2)
+
+
+@pytest.mark.parametrize("lost", ["dac_p9", "dac_n4", "eval"])
+def test_lost_control_output_fails(lost):
+    with pytest.raises(SimulationError, match="control edge was lost"):
+        stress.check_control(control_trace(10, lost), 1.2, 1.2)

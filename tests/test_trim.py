@@ -157,6 +157,19 @@ def test_repeated_time_reversal_stops_the_trim(tmp_path):
         converter.trim()
 
 
+def test_lost_control_edge_is_rerun_once(tmp_path):
+    session, converter = fake_converter(tmp_path, "lost_edge")
+    with session:
+        assert converter.trim().word == 4
+    assert session.runs == 12
+
+
+def test_repeated_lost_control_edge_stops_the_trim(tmp_path):
+    session, converter = fake_converter(tmp_path, "lost_edge_always")
+    with session, pytest.raises(SimulationError, match="control edge was lost"):
+        converter.trim()
+
+
 def test_missing_deck_stops_the_trim(tmp_path):
     session, converter = fake_converter(tmp_path, deck=tmp_path / "nothing.sp")
     with session, pytest.raises(SimulationError):

@@ -4,7 +4,9 @@
 # ngspice prints, for a converter whose threshold is 3.7 mV minus 0.8 mV per
 # trim step (plus with the sign bit set). FAKE_NGSPICE picks a fault:
 # garbled, missing, blank, midlevel, exit, silent, or reversal (a co-simulation
-# time reversal at the first, 0.5 ns maximum step) and reversal_always (at any step).
+# time reversal at the first, 0.5 ns maximum step), reversal_always (at any step),
+# lost_edge (the latch clock stays low at the first step, as when the co-simulation
+# drops the eval edge) and lost_edge_always.
 
 import math
 import os
@@ -12,6 +14,7 @@ import sys
 from pathlib import Path
 
 LSB = 2.0 / 1024
+TCLK = 83.333e-9
 
 
 def threshold(params):
@@ -20,8 +23,28 @@ def threshold(params):
     return 3.7e-3 + sign * (word & 31) * 0.8e-3
 
 
-def node_value(node, params):
+def control_level(node, time):
+    """The SAR control's output at a time: preset, the first trial, then tracking again."""
+    phase = time / TCLK
+    if phase < 1.0:
+        state = {"preset": 1, "track": 0, "eval": 0}
+    elif phase >= 13.0:
+        state = {"preset": 0, "track": 1, "eval": 0}
+    else:
+        state = {"preset": 0, "track": 0, "eval": int(2.5 <= phase < 12.5)}
+    if node in state:
+        return state[node]
+    trial = 2.5 <= phase < 12.5
+    return int(not trial or node.endswith("9") != node.startswith("dac_n"))
+
+
+def node_value(node, params, window_end=0.0, time=0.0):
     vdiff = params.get("vdiff", 0.0)
+    if node in ("preset", "track", "eval") or node.startswith("dac_"):
+        return params.get("vddd", 1.2) * control_level(node, time)
+    if node == "xsar.clkc":
+        # the latch clock's average: high over a first decision, half the conversion
+        return params.get("vdd", 1.2) * (0.5 if window_end > 0.5e-6 else 1.0)
     if node == "cmp":
         return params.get("vdd", 1.2) * (vdiff > threshold(params))
     code = min(max(math.floor((vdiff - threshold(params)) / LSB) + 512, 0), 1023)
@@ -31,7 +54,7 @@ def node_value(node, params):
 
 def main():
     fault = os.environ.get("FAKE_NGSPICE", "")
-    params, values, temp, count = {}, {}, 27.0, 0
+    params, values, temp, count, step = {}, {}, 27.0, 0, 0.0
     for line in sys.stdin:
         count += 1
         words = line.split()
@@ -59,6 +82,7 @@ def main():
         elif command == "option" and words[1].startswith("temp="):
             temp = float(words[1].split("=")[1])
         elif command == "tran":
+            step = float(words[1])
             if fault == "reversal_always" or fault == "reversal" and float(words[1]) == 0.5e-9:
                 print("Error: time reversal (2.08642e-07->2.086379167e-07) in Icarus Shim VPI!")
                 continue
@@ -71,7 +95,11 @@ def main():
             print(f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000\n\nNo. of Data Rows : 1460\n")
         elif command == "meas":
             name, node = words[2], words[4][2:-1]
-            values[name] = node_value(node, params)
+            end = next((float(word[3:]) for word in words if word.startswith("to=")), 0.0)
+            at = next((float(word[3:]) for word in words if word.startswith("at=")), 0.0)
+            values[name] = node_value(node, params, end, at)
+            if node == "xsar.clkc" and (fault == "lost_edge_always" or fault == "lost_edge" and step == 0.5e-9):
+                values[name] = 0.0
             if fault == "midlevel":
                 values[name] = params.get("vdd", 1.2) / 2
             if fault == "missing":

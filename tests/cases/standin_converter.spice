@@ -26,3 +26,35 @@ bcode2 code2 0 v=vddd*(floor(v(codev)/4)-2*floor(v(codev)/8))
 bcode1 code1 0 v=vddd*(floor(v(codev)/2)-2*floor(v(codev)/4))
 bcode0 code0 0 v=vddd*(floor(v(codev))-2*floor(v(codev)/2))
 vvalid valid 0 0
+
+* Latch clock, ten pulses from the fourth clock period as in the macro
+.subckt standin_sar vss
+vclkc clkc vss pulse(0 {vdd} {3*tclk} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+.ends standin_sar
+xsar 0 standin_sar
+
+* SAR control outputs at the levels that every run checks: preset until the first
+* rising edge, the first trial from the third falling edge to the twelfth, then tracking
+vpreset preset 0 pwl(0 {vddd} {tclk} {vddd} {1.01*tclk} 0)
+vtrack track 0 pwl(0 0 {13*tclk} 0 {13.01*tclk} {vddd})
+veval eval 0 pwl(0 0 {2.5*tclk} 0 {2.51*tclk} {vddd} {12.5*tclk} {vddd} {12.51*tclk} 0)
+vdac_p9 dac_p9 0 {vddd}
+vdac_p8 dac_p8 0 pwl(0 {vddd} {2.5*tclk} {vddd} {2.51*tclk} 0 {12.5*tclk} 0 {12.51*tclk} {vddd})
+vdac_p7 dac_p7 0 pwl(0 {vddd} {2.5*tclk} {vddd} {2.51*tclk} 0 {12.5*tclk} 0 {12.51*tclk} {vddd})
+vdac_p6 dac_p6 0 pwl(0 {vddd} {2.5*tclk} {vddd} {2.51*tclk} 0 {12.5*tclk} 0 {12.51*tclk} {vddd})
+vdac_p5 dac_p5 0 pwl(0 {vddd} {2.5*tclk} {vddd} {2.51*tclk} 0 {12.5*tclk} 0 {12.51*tclk} {vddd})
+vdac_p4 dac_p4 0 pwl(0 {vddd} {2.5*tclk} {vddd} {2.51*tclk} 0 {12.5*tclk} 0 {12.51*tclk} {vddd})
+vdac_p3 dac_p3 0 pwl(0 {vddd} {2.5*tclk} {vddd} {2.51*tclk} 0 {12.5*tclk} 0 {12.51*tclk} {vddd})
+vdac_p2 dac_p2 0 pwl(0 {vddd} {2.5*tclk} {vddd} {2.51*tclk} 0 {12.5*tclk} 0 {12.51*tclk} {vddd})
+vdac_p1 dac_p1 0 pwl(0 {vddd} {2.5*tclk} {vddd} {2.51*tclk} 0 {12.5*tclk} 0 {12.51*tclk} {vddd})
+vdac_p0 dac_p0 0 pwl(0 {vddd} {2.5*tclk} {vddd} {2.51*tclk} 0 {12.5*tclk} 0 {12.51*tclk} {vddd})
+vdac_n9 dac_n9 0 pwl(0 {vddd} {2.5*tclk} {vddd} {2.51*tclk} 0 {12.5*tclk} 0 {12.51*tclk} {vddd})
+vdac_n8 dac_n8 0 {vddd}
+vdac_n7 dac_n7 0 {vddd}
+vdac_n6 dac_n6 0 {vddd}
+vdac_n5 dac_n5 0 {vddd}
+vdac_n4 dac_n4 0 {vddd}
+vdac_n3 dac_n3 0 {vddd}
+vdac_n2 dac_n2 0 {vddd}
+vdac_n1 dac_n1 0 {vddd}
+vdac_n0 dac_n0 0 {vddd}
