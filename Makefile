@@ -1,17 +1,21 @@
 # sar10 build
 
-IVERILOG ?= iverilog
+YOSYS ?= yosys
 
 .PHONY: all clean
 
-all: build/sar_ctrl_cosim.vvp
+all: build/sar_ctrl_gates.spice
 
-build/sar_ctrl_cosim.vvp: rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
+# SAR control as XSPICE gates for the converter benches
+build/sar_ctrl.json: rtl/sar_ctrl_gates.ys rtl/sar_ctrl.sv
 	mkdir -p build
-	$(IVERILOG) -g2012 -Wall -s sar_ctrl_cosim -o $@ $^
+	$(YOSYS) -q -s rtl/sar_ctrl_gates.ys -l build/sar_ctrl_gates.log
+
+build/sar_ctrl_gates.spice: build/sar_ctrl.json sar10/gates.py
+	python3 -m sar10.gates $< $@
 
 clean:
-	rm -f build/sar_ctrl_cosim.vvp
+	rm -f build/sar_ctrl.json build/sar_ctrl_gates.log build/sar_ctrl_gates.spice
 
 # Comparator layout
 .PHONY: layout

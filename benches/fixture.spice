@@ -1,7 +1,7 @@
 * sar10 converter testbench body
 
 .include $ROOT/circuits/sar10.spice
-.include $ROOT/benches/sar_ctrl_cosim.spice
+.include $ROOT/build/sar_ctrl_gates.spice
 
 .param vdiff=0 trimword=0 tclk=83.333n vincm=0.5 vcmtop=0.65
 .param vstep=0 tstep=10n
@@ -47,4 +47,4 @@ xsar vdda 0 vref vcm vinp vinn clk preset track eval
 xcontrol vddd clk rst_n cmp preset track eval
 + dac_p9 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 + dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid sar_ctrl_cosim
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid sar_ctrl_gates

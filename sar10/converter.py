@@ -16,7 +16,7 @@ FIXTURE = ROOT / "benches" / "fixture.spice"
 TCLK = 83.333e-9
 LSB = 2.0 / 1024
 TRAN_STEPS = (0.5e-9, 0.25e-9)
-RETRIED = ("time reversal", "Timestep too small", "control edge was lost")
+RETRIED = ("Timestep too small", "control edge was lost")
 FIRST_DECISION_AT = 3.4 * TCLK
 FIRST_DECISION_STOP = 3.45 * TCLK
 CODE_AT = 13.3 * TCLK
@@ -26,11 +26,9 @@ CLOCK_NODE = "xsar.clkc"
 SAVED = ["cmp", "xsar.clkc", "preset", "track", "eval", *(f"dac_{side}{bit}" for side in "pn" for bit in range(10)),
          *(f"code{bit}" for bit in range(9, -1, -1)), "valid"]
 
-# The Icarus image of the SAR control runs once per ngspice process, and a
-# second tran holds its outputs at 0 V. Every run therefore starts a fresh
-# ngspice on the same deck. The same netlist and seed give the same mismatch
-# draws, so all runs still simulate one sample. Set this to False to keep one
-# process for all runs once the co-simulation restarts on reset.
+# Every run starts a fresh ngspice on the same deck, so that nothing of one run
+# carries into the next. The same netlist and seed give the same mismatch draws,
+# so all runs still simulate one sample.
 FRESH_PROCESS_PER_RUN = True
 
 
@@ -135,8 +133,9 @@ def setup_from_environment(environ=os.environ):
 def inline(text, link):
     """Read in the project's includes and point $ROOT at a link in the run folder.
 
-    ngspice lowers the case of d_cosim's sim_args, so the Icarus image is
-    reached through the lower-case relative link instead of the root's path.
+    ngspice lowers the case of some paths (d_cosim's sim_args among them), so a
+    file that a deck names through $ROOT is reached through the lower-case
+    relative link instead of the root's path.
     """
     def read(match):
         return inline((ROOT / match[1]).read_text(), link)
@@ -178,16 +177,12 @@ class Converter:
     def simulate(self, word, vdiff, point, stop, measures, extra=None):
         params = {"vdd": point.vdd, "vddd": point.vddd, "vdiff": vdiff, TRIM_PARAM: word, **(extra or {})}
 
-        # d_cosim cannot abandon a timestep, so a step that ngspice rejects
-        # after the Icarus image ran ahead stops the run with a time reversal,
-        # and the kit's MOS models stop now and then with a timestep too small.
+        # The kit's MOS models stop now and then with a timestep too small.
         # Rerun such a run with a smaller maximum step, which changes the
-        # step sequence, and stop if that fails too.
-        # The co-simulation was seen to drop an output event without a message
-        # (eval low for a whole conversion at a 1 ns step, and DAC lines that
-        # never took their reset value at 0.5 ns), so every run checks the
-        # control's outputs and the latch clock, and a run that lost an edge
-        # is rerun like one that stopped.
+        # step sequence, and stop if that fails too. Every run also checks
+        # the control's outputs and the latch clock: an earlier socket (the
+        # RTL in Icarus under d_cosim) dropped output events without a
+        # message, and a run that lost an edge is rerun the same way.
         measures = {**measures, **control_measures(stop)}
         for step, retry in zip(TRAN_STEPS, TRAN_STEPS[1:] + (None,)):
             try:

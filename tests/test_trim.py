@@ -144,16 +144,16 @@ def test_bad_output_stops_the_trim(tmp_path, fault):
         converter.trim()
 
 
-def test_time_reversal_is_rerun_once(tmp_path):
-    session, converter = fake_converter(tmp_path, "reversal")
+def test_timestep_too_small_is_rerun_once(tmp_path):
+    session, converter = fake_converter(tmp_path, "timestep")
     with session:
         assert converter.trim().word == 4
     assert session.runs == 12
 
 
-def test_repeated_time_reversal_stops_the_trim(tmp_path):
-    session, converter = fake_converter(tmp_path, "reversal_always")
-    with session, pytest.raises(SimulationError, match="time reversal"):
+def test_repeated_timestep_too_small_stops_the_trim(tmp_path):
+    session, converter = fake_converter(tmp_path, "timestep_always")
+    with session, pytest.raises(SimulationError, match="Timestep too small"):
         converter.trim()
 
 

@@ -3,8 +3,8 @@
 # It answers the commands that the session driver sends with the lines that
 # ngspice prints, for a converter whose threshold is 3.7 mV minus 0.8 mV per
 # trim step (plus with the sign bit set). FAKE_NGSPICE picks a fault:
-# garbled, missing, blank, midlevel, exit, silent, or reversal (a co-simulation
-# time reversal at the first, 0.5 ns maximum step), reversal_always (at any step),
+# garbled, missing, blank, midlevel, exit, silent, or timestep (a timestep too
+# small at the first, 0.5 ns maximum step), timestep_always (at any step),
 # lost_edge (the latch clock stays low at the first step, as when the co-simulation
 # drops the eval edge) and lost_edge_always.
 
@@ -83,8 +83,9 @@ def main():
             temp = float(words[1].split("=")[1])
         elif command == "tran":
             step = float(words[1])
-            if fault == "reversal_always" or fault == "reversal" and float(words[1]) == 0.5e-9:
-                print("Error: time reversal (2.08642e-07->2.086379167e-07) in Icarus Shim VPI!")
+            if fault == "timestep_always" or fault == "timestep" and float(words[1]) == 0.5e-9:
+                print("doAnalyses: TRAN:  Timestep too small; time = 2.52817e-07, timestep = 6.25e-22: cause unrecorded.")
+                print("tran simulation(s) aborted")
                 continue
             if fault == "exit":
                 sys.exit(1)

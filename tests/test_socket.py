@@ -1,4 +1,4 @@
-"""SAR control co-simulation socket"""
+"""SAR control socket: the RTL synthesised to XSPICE gates"""
 
 import re
 import shutil
@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
+DECK = ROOT / "tests" / "cases" / "socket_smoke.sp"
 PERIOD = 1 / 12e6
 THRESHOLD = 0.6
 CODES = [0x2A5, 0x15A]
@@ -35,14 +35,13 @@ EDGES = {
 }
 
 # The clock crosses mid-supply 0.25 ns after its ideal edge, and the bridges
-# and the co-simulation add about 0.25 ns more.
+# and the flip-flops add about 0.25 ns more.
 EDGE_DELAY = (0.1e-9, 1.5e-9)
 
 ERROR_PATTERNS = (
     r"(?m)^Error",
     r"Unable to open input file",
-    r"mismatched XSPICE/co-simulator",
-    r"can not be reused",
+    r"Cannot open|no such",
     r"failed!",
 )
 
@@ -117,20 +116,18 @@ def sampled_state(names, row):
 @pytest.fixture(scope="module")
 def smoke(tmp_path_factory):
     """Build the logic, run the smoke deck once and return its output folder and text."""
-    for tool in ("make", "iverilog", "ngspice"):
+    for tool in ("make", "yosys", "ngspice"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
 
-    # Build the Icarus image
-    print("cosim: make", flush=True)
+    # Synthesise the socket
+    print("socket: make", flush=True)
     build = subprocess.run(["make"], cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert build.returncode == 0, build.stdout + build.stderr
-    assert (ROOT / "build" / "sar_ctrl_cosim.vvp").is_file()
+    assert (ROOT / "build" / "sar_ctrl_gates.spice").is_file()
 
     # Inline the socket and point $ROOT at a link in the run folder
-    # ngspice lowers the case of sim_args, so the path to the image must be
-    # relative and in lower case.
-    folder = tmp_path_factory.mktemp("cosim_smoke")
+    folder = tmp_path_factory.mktemp("socket_smoke")
     (folder / "root").symlink_to(ROOT)
 
     def inline(path):
@@ -139,12 +136,12 @@ def smoke(tmp_path_factory):
             text = text.replace(line, inline(ROOT / line.split("$ROOT/", 1)[1]))
         return text.replace("$ROOT", "root")
 
-    (folder / "cosim_smoke.sp").write_text(inline(DECK))
+    (folder / "socket_smoke.sp").write_text(inline(DECK))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
 
     # Run the deck
-    print(f"cosim: ngspice -b in {folder}", flush=True)
-    run = subprocess.run(["ngspice", "-b", "cosim_smoke.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    print(f"socket: ngspice -b in {folder}", flush=True)
+    run = subprocess.run(["ngspice", "-b", "socket_smoke.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     text = run.stdout + run.stderr
     (folder / "run.log").write_text(text)
     assert run.returncode == 0, text[-2000:]
@@ -155,7 +152,7 @@ def test_codes(smoke):
     _, text = smoke
     codes, _ = read_figures(text)
     for index, (code, expected) in enumerate(zip(codes, CODES)):
-        print(f"cosim: code_{index} = {code:#05x}, expected {expected:#05x}", flush=True)
+        print(f"socket: code_{index} = {code:#05x}, expected {expected:#05x}", flush=True)
     assert codes == CODES
 
 
@@ -164,16 +161,16 @@ def test_edges(smoke):
     _, times = read_figures(text)
     for name, periods in EDGES.items():
         delay = times[name] - periods * PERIOD
-        print(f"cosim: {name} {times[name] * 1e9:.3f} ns, {delay * 1e9:+.3f} ns from the clock", flush=True)
+        print(f"socket: {name} {times[name] * 1e9:.3f} ns, {delay * 1e9:+.3f} ns from the clock", flush=True)
         assert EDGE_DELAY[0] < delay < EDGE_DELAY[1], name
 
 
 def test_sequence(smoke):
     folder, _ = smoke
-    names, values = read_waves(folder / "cosim_smoke.txt")
+    names, values = read_waves(folder / "socket_smoke.txt")
     checked = 0
     midpoints = np.arange(0.5, values[-1, 0] / (PERIOD / 2) - 0.5, 1.0) * PERIOD / 2
-    print(f"cosim: checking every output at {len(midpoints)} half-cycle midpoints", flush=True)
+    print(f"socket: checking every output at {len(midpoints)} half-cycle midpoints", flush=True)
     for time in midpoints:
         row = values[np.argmin(abs(values[:, 0] - time))]
         assert sampled_state(names, row) == expected_state(time), f"at {time * 1e9:.1f} ns"
@@ -191,4 +188,4 @@ def test_reader_rejects_bad_output():
     with pytest.raises(ValueError):
         read_figures(good.replace("dac_p8_fall_f3 = 1.0e-07", ""))
     with pytest.raises(ValueError):
-        read_figures("wrap3.vvp: Unable to open input file.\n" + good)
+        read_figures("sar_ctrl_gates.spice: Unable to open input file.\n" + good)

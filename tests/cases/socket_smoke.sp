@@ -1,9 +1,9 @@
-SAR control co-simulation smoke test
+SAR control socket smoke test
 
 .param vddd=1.2
 .param period={1/12e6}
 
-.include $ROOT/benches/sar_ctrl_cosim.spice
+.include $ROOT/build/sar_ctrl_gates.spice
 
 * Logic supply and clock
 vlogic vddd 0 {vddd}
@@ -42,7 +42,7 @@ xcontrol vddd clk rst_n cmp preset track eval
 + dac_p9 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 + dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
-+ sar_ctrl_cosim
++ sar_ctrl_gates
 
 .control
 set outputs = ( clk preset track eval valid
@@ -53,18 +53,20 @@ save $outputs
 tran 1n 2.2u
 
 * Time the edges of the first conversion and the start of the second
+* The outputs hold their reset values from the operating point on, so no edge
+* precedes the first conversion.
 meas tran preset_fall_r0 when v(preset)=0.6 fall=1
 meas tran track_rise_r0 when v(track)=0.6 rise=1
 meas tran track_fall_f1 when v(track)=0.6 fall=1
 meas tran eval_rise_f1 when v(eval)=0.6 rise=1
 meas tran dac_n9_fall_f1 when v(dac_n9)=0.6 fall=1
 meas tran dac_p8_fall_f1 when v(dac_p8)=0.6 fall=1
-meas tran dac_p8_rise_f2 when v(dac_p8)=0.6 rise=2
+meas tran dac_p8_rise_f2 when v(dac_p8)=0.6 rise=1
 meas tran dac_n8_fall_f2 when v(dac_n8)=0.6 fall=1
 meas tran dac_p8_fall_f3 when v(dac_p8)=0.6 fall=2
-meas tran dac_p0_rise_f10 when v(dac_p0)=0.6 rise=2
+meas tran dac_p0_rise_f10 when v(dac_p0)=0.6 rise=1
 meas tran eval_fall_f11 when v(eval)=0.6 fall=1
-meas tran preset_rise_f11 when v(preset)=0.6 rise=2
+meas tran preset_rise_f11 when v(preset)=0.6 rise=1
 meas tran valid_rise_f11 when v(valid)=0.6 rise=1
 meas tran valid_fall_f0 when v(valid)=0.6 fall=1
 meas tran track_rise_next_r0 when v(track)=0.6 rise=2
@@ -87,7 +89,7 @@ end
 linearize $outputs
 set wr_singlescale
 set wr_vecnames
-wrdata cosim_smoke.txt $outputs
+wrdata socket_smoke.txt $outputs
 .endc
 
 .end
