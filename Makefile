@@ -45,12 +45,12 @@ OFFSET_SAMPLES ?= 15
 # Print the tables even where signoff sim reports a row that is still pending, such as
 # model_agreement. Remove the last run first, so that a run that never starts leaves no
 # old log to print; the tables fail on a missing or incomplete log.
-convert: all
+convert: all layout
 	rm -rf build/signoff/sar10.sim.conversions
 	-signoff sim signoff/sar10.toml conversions --corner tt -j $(CORES)
 	python3 -m sar10.runs conversions build/signoff/sar10.sim.conversions --corner tt
 
-offset-seeds: all
+offset-seeds: all layout
 	rm -rf build/signoff/sar10.sim.offset
 	-signoff sim signoff/sar10.toml offset --corner tt --samples $(OFFSET_SAMPLES) -j $(CORES)
 	python3 -m sar10.runs offset build/signoff/sar10.sim.offset --samples $(OFFSET_SAMPLES)
@@ -58,5 +58,5 @@ offset-seeds: all
 # Crossings of the ranges, outside CI
 .PHONY: crossings
 
-crossings: all
+crossings: all layout
 	signoff run crossings/sar10.toml -j $(CORES)

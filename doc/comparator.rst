@@ -10,8 +10,17 @@ a rail that a small regulator holds near vref. The core is one subcircuit,
 ``comparator`` in circuits/comparator.spice, built from five blocks with one file
 each (bias, regulator, preamp, latch and trim).
 
-Every figure in this document comes from a schematic simulation in ngspice with
-the kit's models, junction areas and estimated wire loads. Each table names the
+The figures in this document come from schematic simulations in ngspice with the
+kit's models and junction areas, made while the core was designed, unless a table
+says that it comes from the extracted core (the drawn layout, see the design note
+Comparator core layout). The benches that read a device's own figures (the
+headroom bench's vsat, the start-up bench's tail current, the supply-step bench's
+branch currents) read them from a replica: a copy of the device at its own size,
+placed in the bench on the terminal voltages of the original through unity VCVS,
+because an extracted core renames its devices. On the schematic the replica gives
+the device's own figure (headroom at tt: 186.16 mV by replica, 186.16 mV from the
+devices, ``signoff sim signoff/sar10.toml headroom --corner tt --schematic``). The
+noise bench finds the preamplifier's load units by their nets in the run's netlist. Each table names the
 testbench that made it. You run a testbench at one corner with::
 
     signoff sim signoff/sar10.toml BENCH --corner CORNER

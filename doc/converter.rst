@@ -172,13 +172,17 @@ change of the comparator core).
 Testbench conventions
 ---------------------
 
-The SAR control runs in Icarus under ngspice's d_cosim. The Icarus image runs once per
-ngspice process, so every transient of a measurement is a fresh ngspice process on the
-same netlist. The same netlist and seed give the same mismatch draws, and the offset bench
-repeats its first untrimmed decision at the end to show it.
+The SAR control runs as XSPICE gates that Yosys synthesises from rtl/sar_ctrl.sv
+(sar10/gates.py writes the socket; the note "Control edges lost in the co-simulation" says
+why it no longer runs in Icarus). Every transient of a measurement is a fresh ngspice
+process on the same netlist. The same netlist and seed give the same mismatch draws, and
+the offset bench repeats its first untrimmed decision at the end to show it. Every run
+checks the control's outputs and the latch clock, and reruns at a smaller step where one
+was off.
 
-In the operating point the co-simulated control still holds every output at 0 V, so the
-top-plate switches are open. The testbench therefore sets both top plates to vcm with .ic,
-and every run carries rshunt = 1e12 (a 1 Tohm resistor from every node to ground) as an
+In the operating point the socket holds every output at 0 V, so the top-plate switches
+are open, and it releases the outputs to their reset values 0.1 ns into the transient; the
+operating point with preset high did not converge. The testbench therefore sets both top
+plates to vcm with .ic, and every run carries rshunt = 1e12 (a 1 Tohm resistor from every node to ground) as an
 operating-point aid. Without it the operating point at ss_cold failed for some inputs.
 Through 1 Tohm a top plate loses under 1 uV in a conversion.

@@ -6,8 +6,14 @@ its bias, load regulator, preamplifier, latch and trim array) is drawn by
 layout/comparator.py, a klayout.db script. The script places IHP's PCells from the
 SG13_dev library (nmos, pmos, rppd, cmim, ptap1, ntap1 and via_stack) one at a
 time and wires them with straight Metal2, Metal3 and Metal4 rectangles and via
-stacks of its own. Once drawn, the core is simulated from its extracted netlist,
-so the circuit files no longer carry estimated wire loads.
+stacks of its own. Once drawn, the core is simulated from its extracted netlist
+(capacitance only), so the circuit files no longer carry estimated wire loads. Both
+configurations give the comparator its layout: signoff/comparator.toml judges the trim
+span on it, and signoff/sar10.toml simulates it in every converter bench, so
+offset_trimmed, preamp_noise and the converter rows are figures of the extracted core.
+The regulator's stability bench is the exception: it opens the loop at the sense gate,
+which a flat extraction has no place for, so it runs the schematic's blocks (see the
+design note Comparator core).
 
 .. image:: comparator-layout.png
    :alt: Comparator core layout

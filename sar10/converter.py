@@ -228,7 +228,8 @@ def command(name, measure, argv=None):
         with Session(deck, cwd=setup.folder, fresh_process=FRESH_PROCESS_PER_RUN,
                      log=setup.folder / f"{name}.log") as session:
             measure(Converter(session, report=progress), setup, args)
-            progress(f"{name}: {session.runs} runs in {session.starts} ngspice processes")
+            if session.runs:
+                progress(f"{name}: {session.runs} runs in {session.starts} ngspice processes")
     except (RuntimeError, OSError, ValueError, KeyError) as error:
         print(f"{name}: stopped: {error}", file=sys.stderr, flush=True)
         return 1

@@ -39,12 +39,18 @@ HEADER = """\
 abridge_in [clk rst_n cmp] [d_clk d_rst_n d_cmp] sar_ctrl_in
 .model sar_ctrl_in adc_bridge in_low={{vddd/2}} in_high={{vddd/2}} rise_delay=10p fall_delay=10p
 
+* Hold every output at 0 V in the operating point and release it 0.1 ns in
+* The converter's operating point does not converge with preset high, so the
+* outputs take their reset values at the start of the transient, as a testbench
+* start-up.
+vready ready 0 pwl(0 0 50p 0 100p {{vddd}})
+abridge_ready [ready] [d_ready] sar_ctrl_in
+
 * Gates and flip-flops; a flip-flop's clock-to-output time stands in for the
 * 100 ps that the cells add, the gates take 1 ps each
 .model sar_and d_and rise_delay=1p fall_delay=1p
 .model sar_or d_or rise_delay=1p fall_delay=1p
 .model sar_not d_inverter rise_delay=1p fall_delay=1p
-.model sar_buf d_buffer rise_delay=1p fall_delay=1p
 .model sar_dff d_dff clk_delay=100p set_delay=100p reset_delay=100p rise_delay=1p fall_delay=1p
 """
 
@@ -106,14 +112,14 @@ def write(module):
         else:
             raise NetlistError(f"cell {name} is a {kind}, which the socket does not map")
 
-    # One buffer an output bit, so that no two pins share a net
+    # One gate an output bit, released after the operating point, so that no two pins share a net
     digital, analog = [], []
     for name, port in module["ports"].items():
         if port["direction"] != "output":
             continue
         for index, bit in enumerate(port["bits"]):
             pin = name if len(port["bits"]) == 1 else f"{name}{index}"
-            lines.append(f"a{len(lines)} {net(bit)} d_{pin} sar_buf")
+            lines.append(f"a{len(lines)} [{net(bit)} d_ready] d_{pin} sar_and")
             digital.append(f"d_{pin}")
             analog.append(pin)
     missing = set(PORTS) - set(INPUTS) - set(analog)

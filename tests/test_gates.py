@@ -24,7 +24,7 @@ def test_every_cell_and_output_is_written(module):
     text = gates.write(module)
     flops = sum(cell["type"].startswith("$_DFF") for cell in module["cells"].values())
     assert len(re.findall(r"(?m)^a\d+ .* sar_dff$", text)) == flops
-    assert len(re.findall(r"(?m)^a\d+ .* sar_buf$", text)) == len(gates.PORTS) - len(gates.INPUTS)
+    assert len(re.findall(r"(?m)^a\d+ \[\S+ d_ready\] d_\w+ sar_and$", text)) == len(gates.PORTS) - len(gates.INPUTS)
     assert len(re.findall(r"(?m)^a\d+ ", text)) == len(module["cells"]) + len(gates.PORTS) - len(gates.INPUTS)
     ports = re.search(r"(?m)^\.subckt sar_ctrl_gates (.*)$", text)[1].split()
     assert ports == ["vddd", *gates.PORTS]

@@ -53,20 +53,20 @@ save $outputs
 tran 1n 2.2u
 
 * Time the edges of the first conversion and the start of the second
-* The outputs hold their reset values from the operating point on, so no edge
-* precedes the first conversion.
+* Every output rises to its reset value 0.1 ns in, so the first rise of a line
+* that resets high is that start.
 meas tran preset_fall_r0 when v(preset)=0.6 fall=1
 meas tran track_rise_r0 when v(track)=0.6 rise=1
 meas tran track_fall_f1 when v(track)=0.6 fall=1
 meas tran eval_rise_f1 when v(eval)=0.6 rise=1
 meas tran dac_n9_fall_f1 when v(dac_n9)=0.6 fall=1
 meas tran dac_p8_fall_f1 when v(dac_p8)=0.6 fall=1
-meas tran dac_p8_rise_f2 when v(dac_p8)=0.6 rise=1
+meas tran dac_p8_rise_f2 when v(dac_p8)=0.6 rise=2
 meas tran dac_n8_fall_f2 when v(dac_n8)=0.6 fall=1
 meas tran dac_p8_fall_f3 when v(dac_p8)=0.6 fall=2
-meas tran dac_p0_rise_f10 when v(dac_p0)=0.6 rise=1
+meas tran dac_p0_rise_f10 when v(dac_p0)=0.6 rise=2
 meas tran eval_fall_f11 when v(eval)=0.6 fall=1
-meas tran preset_rise_f11 when v(preset)=0.6 rise=1
+meas tran preset_rise_f11 when v(preset)=0.6 rise=2
 meas tran valid_rise_f11 when v(valid)=0.6 rise=1
 meas tran valid_fall_f0 when v(valid)=0.6 fall=1
 meas tran track_rise_next_r0 when v(track)=0.6 rise=2

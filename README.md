@@ -52,9 +52,9 @@ applies, and the constant-gm bias is its only self-biased block.
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE d_cosim and
-Icarus link, Icarus Verilog 13, Python 3.11 with numpy, pytest and matplotlib, and the
-sign-off command `signoff`, which judges every row of the specification. Only a run whose
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Yosys with
+read_slang, KLayout, Magic and Netgen, Python 3.11 with numpy, pytest and matplotlib, and
+the sign-off command `signoff`, which judges every row of the specification. Only a run whose
 last line is `SIGNOFF PASS` is signed off. Every open item stands in signoff/pending.
 
 Run the main job, eight DC conversions on transistors at the typical corner after the
@@ -91,8 +91,10 @@ Run the tests and the whole sign-off:
 make check
 ```
 
-`make check` runs pytest on tests/ and then `signoff run signoff/sar10.toml`. The CI script
-.ci/run installs what it needs and calls `make check`.
+`make check` runs pytest on tests/, draws the comparator core (`make layout`) and then runs
+`signoff run signoff/sar10.toml` (the converter, with the core extracted) and `signoff run
+signoff/comparator.toml` (the core alone: DRC, LVS and its trim span extracted). The CI
+script .ci/run installs what it needs and calls `make check`.
 
 ## Pins
 
@@ -128,12 +130,10 @@ temperature.
 ## Simulation time
 
 On this machine (8 cores, one thread per ngspice run) one conversion of the full
-converter netlist (2048 unit capacitors, 451 MOS devices and the co-simulated control)
-takes 55 CPU-seconds at tt, and a first-decision run of 3.45 clock periods takes
-14 CPU-seconds (each timed alone at tt through the converter module of sar10, on an idle
-machine). The
-Icarus image of the SAR control runs once per ngspice process, so every transient is a
-fresh process on the same netlist and seed, which keeps the mismatch draws.
+converter netlist (2048 unit capacitors, the extracted comparator core, the sampler and
+the SAR control as XSPICE gates) takes about a CPU-minute at tt, and a first-decision run
+of 3.45 clock periods about a quarter of that. Every transient is a fresh ngspice process
+on the same netlist and seed, which keeps the mismatch draws.
 
 The last sign-off run took 22.5 minutes for its spec check (174 CPU-minutes over 8
 cores) and 1.2 minutes for its faults. The design note Simulation time in doc/ breaks it
@@ -143,10 +143,12 @@ down by bench.
 
 | Folder | Content |
 |---|---|
-| circuits/ | one block a file: sampler, cdac, bias, preamp, latch, trim, comparator, sar10 |
-| rtl/ | SAR control and its co-simulation wrapper |
-| benches/ | ngspice testbenches, the converter testbench body and the co-simulation socket |
-| sar10/ | trim procedure, ngspice session driver, the measurements run as sign-off commands |
+| circuits/ | one block a file: sampler, cdac, bias, regulator, preamp, latch, trim, comparator, sar10 |
+| rtl/ | SAR control, and the Yosys script that turns it into gates for the benches |
+| benches/ | ngspice testbenches and the converter testbench body |
+| sar10/ | trim procedure, ngspice session driver, the measurements run as sign-off commands, the writer of the SAR control's XSPICE socket |
+| layout/ | the comparator core's layout script and its plot |
+| crossings/ | the configuration of the crossings, run outside CI |
 | tests/ | pytest; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
 | signoff/ | sign-off configuration, the copied locked limits, the open items |
 | doc/ | design review, converter and comparator design, design failure notes |
