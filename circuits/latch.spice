@@ -14,8 +14,8 @@ xmina intp inp foot vssa sg13_lv_nmos w=1.5u l=0.75u as=0.51p ad=0.51p ps=3.68u 
 xminb intn inn foot vssa sg13_lv_nmos w=1.5u l=0.75u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as above
 
 * Cross-coupled pairs
-xmcn1 outx outy intp vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum L for fast regeneration
-xmcn2 outy outx intn vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcn1 outx outy intp vssa sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; minimum L, 2 um so regeneration starts before intp drops the input pair out of saturation with the drawn wiring
+xmcn2 outy outx intn vssa sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmcp1 outx outy vdda vdda sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5x the NMOS for mobility
 xmcp2 outy outx vdda vdda sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
