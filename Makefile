@@ -59,4 +59,4 @@ offset-seeds: all layout
 .PHONY: crossings
 
 crossings: all layout
-	signoff run crossings/sar10.toml -j $(CORES)
+	signoff run crossings/crossings.toml -j $(CORES)

@@ -35,7 +35,7 @@ vtrim2 trim2 0 {vddd*(floor(trimword/4)-2*floor(trimword/8))}
 vtrim1 trim1 0 {vddd*(floor(trimword/2)-2*floor(trimword/4))}
 vtrim0 trim0 0 {vddd*(floor(trimword)-2*floor(trimword/2))}
 
-* top plates at vcm in the operating point, where the co-simulated control still
+* top plates at vcm in the operating point, where the control's socket still
 * holds every output at 0 V and the top-plate switches are open
 .ic v(xsar.topp)={vcmtop} v(xsar.topn)={vcmtop}
 

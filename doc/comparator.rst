@@ -150,7 +150,9 @@ low threshold, so the overdrive stays near 0.4 V with an input common mode near
 0.75 V, and the small gate limits the kick into the preamplifier. Each
 integration node carries a 180 fF MIM capacitor (11 µm × 11 µm), which sets the
 share of one trim unit. The outputs drive two equal inverters and a NOR SR latch,
-followed by a buffer that drives the logic input and about 5 fF of wire.
+followed by a buffer that drives the logic input and about 5 fF of wire. The
+cross-coupled NMOS are 2 µm wide, so that regeneration starts before the input pair
+leaves saturation with the wiring of the drawn core on the latch nodes.
 
 Headroom
 --------
@@ -166,21 +168,26 @@ integration, from the rising clock edge until the first latch output falls below
 ============ ======= ======= ====== ======== ========== =========
 Corner       Tail    Pair    Latch  margin   Core power Unit
 ============ ======= ======= ====== ======== ========== =========
-tt           186     253     207    186      68.2       mV, µW
-ss_cold      167     427     56     56       35.8       mV, µW
-ss_hot       160     228     118    118      56.2       mV, µW
-ff_cold      217     284     296    217      77.2       mV, µW
-ff_hot       196     82      389    82       115.0      mV, µW
+tt           188     304     222    188      70.8       mV, µW
+ss_cold      167     473     59     59       38.0       mV, µW
+ss_hot       162     271     116    116      58.3       mV, µW
+ff_cold      218     344     294    218      80.3       mV, µW
+ff_hot       198     135     378    135      118.5      mV, µW
 ============ ======= ======= ====== ======== ========== =========
 
-At vcm = 0.65 V every device keeps at least 56 mV. Raising vcm to 0.70 V leaves
-the preamplifier pair at ff_hot with 26.9 mV (``--corner ff_hot --at
-vcm=0.70``), so 0.65 V is the setting to use. The latch pair is tightest at
-ss_cold, where 40 mV more rail would take its margin to zero (``--corner ss_cold
---at vref=1.04``).
+The table comes from the extracted core (``signoff sim signoff/sar10.toml headroom
+--corner X``, one run a corner, on the tree of commit d1b69de). Every device keeps at
+least 59 mV, so the 30 mV margin holds at every corner. The latch pair is tightest at
+ss_cold. With the drawn wiring (about 22 fF on each latch output and 26 fF on each
+integration node) and the first 1 µm cross-coupled NMOS it fell to −12.7 mV there;
+the pair is now 2 µm (see the note "Latch pair out of saturation with the drawn
+wiring"). On the schematic, before the wiring was drawn, raising vcm to 0.70 V left the
+preamplifier pair at ff_hot with 26.9 mV (``--corner ff_hot --at vcm=0.70``), so
+0.65 V is the setting to use.
 
 Core power is vdda times the average vdda current over one clock cycle of the
-same testbench. At tt it is 68 µW, of which the regulator takes 4.5 µW.
+same testbench. At tt it is 71 µW on the extracted core, of which the regulator takes
+4.5 µW (supply-step bench).
 
 Trim
 ----

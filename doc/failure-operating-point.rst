@@ -5,7 +5,7 @@ Some converter runs stopped before their transient with "Transient op failed, ti
 too small": the tt conversions after a change to the phase logic, and one input
 (-706 mV) at ss_cold in the sign-off run.
 
-Cause: in the operating point the co-simulated SAR control holds every output at 0 V, so
+Cause: in the operating point the SAR control's socket holds every output at 0 V, so
 preset and track are both low and the top-plate switches are open. The top plates then
 connect to nothing but capacitors and gates, and their voltage is undefined. Whether the
 solver found a point depended on the order of the netlist and on the corner.

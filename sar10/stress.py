@@ -19,8 +19,8 @@ CLOCK = converter.CLOCK_NODE
 # tracked down to its input, then converts the full-scale input, presets and tracks again.
 STIMULUS = {"vdiff": 1.0, "vstep": 2.0, "tstep": 1.0 * TCLK + 80e-9}
 
-# The co-simulated control starts at 0 V in the operating point and reaches its reset
-# state 0.15 ns later, a start-up of the testbench rather than of the macro. The
+# The control's socket holds its outputs at 0 V in the operating point and releases them
+# 0.1 ns in, a start-up of the testbench rather than of the macro. The
 # judgement starts when reset is released.
 START = 20e-9
 
@@ -96,8 +96,9 @@ def normalise(vectors):
 def check_control(vectors, vdd, vddd):
     """Ten latch clock pulses in the conversion and the control's outputs at their levels.
 
-    The co-simulation can drop an output event without a message, so the run is
-    checked against the states that the SAR control must hold (see the converter).
+    A socket can drop an output event without a message (Icarus under d_cosim did),
+    so the run is checked against the states that the SAR control must hold (see the
+    converter).
     """
     time, clock = vectors["time"], vectors[CLOCK]
     window = (time >= 2.9 * TCLK) & (time <= 12.9 * TCLK)
