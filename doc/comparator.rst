@@ -214,47 +214,55 @@ then repeats the search at the trim point (27 °C, 1.2 V, same process) in the
 same session and prints the drift of the weight, taken as the range from −31 to
 +31 over 62.
 
+Extracted core (``signoff sim signoff/sar10.toml trim --corner X --at vdd=1.08,1.32``,
+on the tree of commit d1b69de; the tt row is its trim point):
+
 ======== ======== ============= ============ ============= ================
 Corner   span_mv  step_code1_mv mean_step_mv Step at 27 °C weight_drift_pct
 ======== ======== ============= ============ ============= ================
-tt       25.21    1.00          0.81         1.00          0.0
-ss_cold  21.01    0.76          0.68         0.96          −14.3
-ss_hot   25.56    1.00          0.82         0.96          +4.3
-ff_cold  24.51    1.00          0.79         1.08          −6.7
-ff_hot   26.61    1.08          0.86         1.08          +1.3
+tt       26.67    1.56          0.86         1.56          0.0
+ss_cold  24.80    1.28          0.80         1.48          −6.6
+ss_hot   27.72    1.56          0.89         1.48          +4.6
+ff_cold  25.50    1.52          0.82         1.60          −5.8
+ff_hot   27.06    1.64          0.87         1.60          0.0
 ======== ======== ============= ============ ============= ================
 
-The step of the first code at 27 °C and 1.2 V is 1.00 mV (tt), 0.96 mV (ss) and
-1.08 mV (ff), inside the 0.75 to 1.1 mV window, although ff is within the
-resolution of its upper end. The specification asks for at least 20 mV of span
-at every corner, and ss_cold gives 21.0 mV.
+The specification asks for at least 20 mV of span at every corner; ss_cold gives
+24.8 mV, inside the 24 mV margin. The step of the first code at 27 °C and 1.2 V is
+1.56 mV (tt), 1.48 mV (ss) and 1.60 mV (ff), above the plan's window of 0.75 to
+1.1 mV. On the schematic, before the core was drawn, it was 1.00, 0.96 and 1.08 mV.
+About 1 fF of top-plate wiring to ground adds to the 2.1 fF unit of bit 0 (see the
+design note Comparator core layout). Scaling the integration capacitors cannot
+restore the window alone: the span falls with the step, and the span-to-step ratio of
+17 at tt is below the 18.2 that 20 mV of span with a 1.1 mV step needs. The step
+stays open in signoff/pending. The trimmed offset of 13 mismatch seeds is at most
+1.34 mV against the 3 mV limit (see Offset).
 
 Trim drift
 ~~~~~~~~~~
 
 The four crossings of 1.08 and 1.32 V with −40 and 85 °C were run on each
-process with the same testbench (for example ``--corner tt --at vdd=1.08 --at
-temp=-40``; ss and ff take the ss_cold and ff_cold corners with the other supply).
-The drift is against the trim point of the same process.
+process with the same testbench on the extracted core (``--corner tt --at
+vdd=1.08,1.32 --at temp=-40,85``; ss and ff take their two corners with
+``--at vdd=1.08,1.32``), on the tree of commit d1b69de. The drift is against the
+trim point of the same process.
 
 ======= ========= ========= ========= =========
 Process 1.08 V,   1.08 V,   1.32 V,   1.32 V,
         −40 °C    85 °C     −40 °C    85 °C
 ======= ========= ========= ========= =========
-tt      −9.7 %    +5.6 %    −5.6 %    +2.8 %
-ss      −14.3 %   +4.3 %    −4.3 %    +4.3 %
-ff      −8.0 %    +4.0 %    −6.7 %    +1.3 %
+tt      −5.2 %    +3.9 %    −4.6 %    −0.7 %
+ss      −6.6 %    +4.6 %    −2.6 %    0.0 %
+ff      −4.5 %    +3.9 %    −5.8 %    0.0 %
 ======= ========= ========= ========= =========
 
-Eleven of the twelve points stay within the 12 % budget. The slow process at
-1.08 V and −40 °C drifts by −14.3 %. The supply alone gives −4.3 %
-(``--corner ss_cold --at temp=27``) and the temperature alone −7.1 %
-(``--corner ss_cold --at vdd=1.2``), and together they give more than their sum.
-The rail does not lower the latch overdrive at that point, so the loss comes from
-the latch itself. Its input pair works in moderate inversion, where the threshold
-shift per unit of capacitance scales with I/gm and so falls with the thermal
-voltage. Making up the loss would take roughly 15 % more overdrive, about 60 mV
-of common mode, and 40 mV already uses up the latch headroom at ss_cold.
+All twelve points stay within the 12 % budget, and the crossing ss_cold_bcs gives
+−8.5 % (see the design note Crossings). A drift of 0.0 % means that the ends of the
+range moved equally within the testbench's resolution. On the schematic the slow
+process at 1.08 V and −40 °C drifted −14.3 %, because the latch input pair works in
+moderate inversion there. The extracted core, with the drawn wiring and the 2 µm
+cross-coupled pair, drifts less at that point; which of the two changes does it was
+not separated. The extracted figures are the ones that the macro is signed off on.
 
 Offset
 ------
@@ -263,8 +271,48 @@ The kit gives 3.9 mV·µm over sqrt(W·L) for the threshold of one device. The
 preamplifier pair (8.64 µm² each) gives 1.88 mV σ for the pair at the core
 input. The latch pair (1.125 µm² each) gives 5.2 mV at the latch input, which the
 preamplifier gain divides at the core input. At the converter input both are
-divided by α ≈ 0.8 again. These are estimates from the kit's coefficient, not a
-mismatch run.
+divided by α ≈ 0.8 again. These are estimates from the kit's coefficient.
+
+Mismatch runs
+~~~~~~~~~~~~~
+
+``make offset-seeds CORES=5`` runs the offset bench on fifteen seeds at tt (``signoff
+sim signoff/sar10.toml offset --corner tt --samples 15``; seeds 1 to 5 are CI's) and
+prints the table below from the logs. It ran once, on the tree of commit d1b69de
+(2026-12-23), with the extracted core, in about an hour on five cores. Each seed is
+trimmed at 27 °C and 1.2 V, and its code is then held at the four crossings of 1.08
+and 1.32 V with −40 and 85 °C. Thresholds are in mV at the converter input.
+
+==== ======== ======= ========== =========== ========== =========== ==========
+Seed Before   After   1.2 V      1.08 V      1.08 V     1.32 V      1.32 V
+                      27 °C      −40 °C      85 °C      −40 °C      85 °C
+==== ======== ======= ========== =========== ========== =========== ==========
+1    +3.406   1.031   +0.906     +0.906      +0.844     +0.906      +1.031
+2    +2.656   1.094   +0.969     +0.969      +1.094     +0.844      +1.094
+3    +0.094   0.406   +0.094     −0.031      +0.156     +0.031      +0.406
+4    −0.219   0.531   −0.219     −0.344      −0.531     −0.031      −0.156
+5    +0.844   1.156   +0.844     +0.969      +0.469     +1.156      +0.719
+6    no figure: the operating point at 1.08 V and −40 °C failed
+7    no figure: the operating point at 1.08 V and −40 °C failed
+8    +0.219   0.344   +0.219     +0.094      +0.281     +0.094      +0.344
+9    −0.844   1.031   −0.844     −1.031      −0.844     −0.844      −0.594
+10   +6.531   0.344   +0.094     +0.344      +0.219     −0.156      +0.219
+11   +0.969   1.344   +0.969     +0.656      +1.344     +0.594      +1.156
+12   +0.344   0.469   +0.344     +0.094      +0.469     +0.094      +0.469
+13   −0.281   0.656   −0.344     −0.219      −0.656     −0.031      −0.469
+14   +4.844   1.094   +0.719     +0.656      +0.781     +0.594      +1.094
+15   +3.094   0.594   +0.469     +0.531      +0.469     +0.469      +0.594
+==== ======== ======= ========== =========== ========== =========== ==========
+
+"After" is the largest magnitude over the five held points. No measured seed goes
+above 1.344 mV, against the 3 mV limit of offset_trimmed. The untrimmed offsets of the
+thirteen measured seeds have a sample σ of 2.25 mV (the stretch row asks under 5 mV).
+
+Seeds 6 and 7 are misses of the bench: at 1.08 V and −40 °C ngspice found no operating
+point for them, at either maximum step, with every node voltage NaN after gmin and
+source stepping; the same seeds ran at 27 °C and 1.2 V. An operating point with more
+gmin or source steps, or at −39 °C, failed too (ngspice op on the session's deck). The
+cause is not found, and the miss stands in signoff/pending.
 
 Start-up
 --------

@@ -188,7 +188,9 @@ Limitations
   1.00 mV at tt). Each top plate carries about 1 fF of wiring to ground, from
   its TopMetal1 sheet and tab, its via stack and its short Metal2 and Metal3
   wires, and this adds to the 2.1 fF unit of bit 0. The larger groups are
-  affected less (bit 4 has 7.0 fF of wiring on 33.6 fF).
+  affected less (bit 4 has 7.0 fF of wiring on 33.6 fF). The step therefore lies
+  above the plan's window of 0.75 to 1.1 mV, and the item trim_step stands in
+  signoff/pending (see the design note Comparator core, section Trim).
 - The wiring channels take about half of the height, so the core is tall and
   narrow. The rail capacitor alone takes 47 µm at the bottom.
 - No antenna check is run, and the layout has no fill.

@@ -144,29 +144,20 @@ def test_bad_output_stops_the_trim(tmp_path, fault):
         converter.trim()
 
 
-def test_timestep_too_small_is_rerun_once(tmp_path):
-    session, converter = fake_converter(tmp_path, "timestep")
+@pytest.mark.parametrize("fault", ["timestep", "lost_edge"])
+def test_failed_run_is_rerun_once(tmp_path, fault):
+    # a timestep too small, or a control edge lost, at the first step only
+    session, converter = fake_converter(tmp_path, fault)
     with session:
         assert converter.trim().word == 4
     assert session.runs == 12
 
 
-def test_repeated_timestep_too_small_stops_the_trim(tmp_path):
-    session, converter = fake_converter(tmp_path, "timestep_always")
-    with session, pytest.raises(SimulationError, match="Timestep too small"):
-        converter.trim()
-
-
-def test_lost_control_edge_is_rerun_once(tmp_path):
-    session, converter = fake_converter(tmp_path, "lost_edge")
-    with session:
-        assert converter.trim().word == 4
-    assert session.runs == 12
-
-
-def test_repeated_lost_control_edge_stops_the_trim(tmp_path):
-    session, converter = fake_converter(tmp_path, "lost_edge_always")
-    with session, pytest.raises(SimulationError, match="control edge was lost"):
+@pytest.mark.parametrize("fault, message", [("timestep_always", "Timestep too small"),
+                                            ("lost_edge_always", "control edge was lost")])
+def test_repeated_failure_stops_the_trim(tmp_path, fault, message):
+    session, converter = fake_converter(tmp_path, fault)
+    with session, pytest.raises(SimulationError, match=message):
         converter.trim()
 
 
