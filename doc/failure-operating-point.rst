@@ -14,3 +14,11 @@ Fix: the testbench body sets both top plates to vcm with .ic, and every simulati
 rshunt = 1e12, a 1 Tohm resistor from every node to ground. Through it a top plate loses
 under 1 uV in a conversion. The ss_cold case that failed converged with it, and the next
 sign-off run had no failed operating point.
+
+Later: with the XSPICE socket and the extracted comparator core, the .ic itself made the
+operating point fail at ff_cold (1.32 V, −40 °C) for the first conversion after the trim
+(CI run on commit 577ef10, conversions and stress benches at ff_cold). Without the .ic the
+operating point converged at all five corners for inputs of −968, 0 and +968 mV (an
+operating point and a 2 ns transient of the conversions deck at each, run by hand), with
+the top plates at about 0.44 V; the preset phase takes them to vcm within 30 ns, before
+the first sampling instant at 83 ns. The fixture therefore no longer sets them.
