@@ -22,3 +22,14 @@ operating point converged at all five corners for inputs of −968, 0 and +968 m
 operating point and a 2 ns transient of the conversions deck at each, run by hand), with
 the top plates at about 0.44 V; the preset phase takes them to vcm within 30 ns, before
 the first sampling instant at 83 ns. The fixture therefore no longer sets them.
+
+Without the .ic the operating point then failed elsewhere at −40 °C: at ff_cold for an
+input of −120 mV, and for the offset bench's mismatch seeds 1 to 3 at 1.08 V (CI run on
+commit 6a990db, stopped once these were seen). In every such case ngspice's gmin and
+source stepping ended with every node at NaN, and inputs 1 µV away or 10 °C warmer
+converged, so the failure is numerical. A node-voltage tolerance of 10 µV (vntol=1e-5 in
+the configurations' spice options, against ngspice's default of 1 µV) made all of those
+cases converge, with and without the .ic (operating point and a 2 ns transient of each
+failing deck, run by hand). Newton's test is reltol × |v| + vntol, and with reltol at
+3e-4 the first term is 195 µV at vcm, so the looser vntol does not coarsen the solution.
+The mismatch seeds 6 and 7 at 1.08 V and −40 °C still failed with it.

@@ -81,9 +81,10 @@ make offset-seeds
 
 which runs `signoff sim signoff/sar10.toml offset --corner tt --samples 15 -j 2` (seeds 1
 to 15, of which 1 to 5 are CI's) and prints each seed's untrimmed and trimmed offset and
-the trimmed threshold at each held point. Each seed makes about 45 first decisions, and
-two seeds took 13 minutes on two cores (`signoff sim signoff/sar10.toml offset --corner tt
---samples 2 -j 2` on the schematic), so the fifteen take roughly an hour and a half.
+the trimmed threshold at each held point. Each seed makes about 45 first decisions. With
+`CORES=5` the fifteen seeds took about an hour on the extracted core (commit d1b69de); the
+table is in the design note Comparator core, section Offset, with the two seeds that gave
+no figure.
 
 Run the tests and the whole sign-off:
 
