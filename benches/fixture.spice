@@ -35,9 +35,9 @@ vtrim2 trim2 0 {vddd*(floor(trimword/4)-2*floor(trimword/8))}
 vtrim1 trim1 0 {vddd*(floor(trimword/2)-2*floor(trimword/4))}
 vtrim0 trim0 0 {vddd*(floor(trimword)-2*floor(trimword/2))}
 
-* No .ic on the top plates: with it the operating point at ff_cold failed. They
-* float in the operating point (about 0.44 V) and the preset takes them to vcm
-* within 30 ns, long before the first sampling instant.
+* top plates at vcm in the operating point, where the control's socket still
+* holds every output at 0 V and the top-plate switches are open
+.ic v(xsar.topp)={vcmtop} v(xsar.topn)={vcmtop}
 
 * macro and its SAR control
 xsar vdda 0 vref vcm vinp vinn clk preset track eval

@@ -182,8 +182,9 @@ was off.
 
 In the operating point the socket holds every output at 0 V, so the top-plate switches
 are open, and it releases the outputs to their reset values 0.1 ns into the transient; the
-operating point with preset high did not converge. The top plates float in the operating
-point (about 0.44 V), and the preset takes them to vcm within 30 ns; an .ic that set them
-to vcm made the operating point fail at ff_cold (see the note "Operating point of the converter testbench"). Every
-run carries rshunt = 1e12 (a 1 Tohm resistor from every node to ground) as an
-operating-point aid. Through 1 Tohm a top plate loses under 1 uV in a conversion.
+operating point with preset high did not converge. The testbench sets both top plates to
+vcm with .ic, and every run carries rshunt = 1e12 (a 1 Tohm resistor from every node to
+ground) as an operating-point aid. Through 1 Tohm a top plate loses under 1 uV in a
+conversion. With the extracted core the operating point at −40 °C fails for some inputs
+and seeds, with or without the .ic (see the note "Operating point of the converter
+testbench"); that is open in signoff/pending.

@@ -33,3 +33,12 @@ cases converge, with and without the .ic (operating point and a 2 ns transient o
 failing deck, run by hand). Newton's test is reltol × |v| + vntol, and with reltol at
 3e-4 the first term is 195 µV at vcm, so the looser vntol does not coarsen the solution.
 The mismatch seeds 6 and 7 at 1.08 V and −40 °C still failed with it.
+
+With vntol at 1e-5 the CI run on commit 0052f79 failed in the same way at ff_cold (after
+the input of +466 mV) and for seeds 2 to 4 at 1.08 V and −40 °C, so the looser tolerance
+only moved the failures. Three attempts are now recorded: the .ic (fails at ff_cold,
+first conversion), no .ic (fails at ff_cold and for seeds 1 to 3), no .ic with vntol =
+1e-5 (fails at ff_cold and for seeds 2 to 4). The fixture is back at the first of them,
+which fails least: dc_corners is not measured at ff_cold and stands in signoff/pending.
+The schematic comparator core converged at the same ff_cold point, so the extracted
+core's netlist is involved; the device or node that first turns NaN is not found yet.
