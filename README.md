@@ -47,8 +47,12 @@ signoff/comparator.toml (doc/layout.rst gives its figures).
 
 The last line of that run is `SIGNOFF OPEN`: every failing item is on the pending list,
 so the macro is not signed off. The overstress row and its three recorded attempts are
-described in the design note Voltage stress in doc/. The design has no feedback amplifier, so no stability row
-applies, and the constant-gm bias is its only self-biased block.
+described in the design note Voltage stress in doc/. Since that run the comparator's
+load regulator, a feedback amplifier, has its own rows (regulator_phase_margin,
+regulator_step), and the converter benches simulate the drawn comparator core extracted;
+the design notes Crossings and Comparator core hold figures of the extracted core, each
+naming its run. With the extracted core, dc_corners is not measured at ff_cold (no
+operating point at −40 °C), and that row stands in signoff/pending.
 
 ## Getting started
 
