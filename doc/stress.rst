@@ -58,6 +58,11 @@ switch with edges of the same order.
 The analysis and the four attempts are the record for the row, which stays in
 signoff/pending with its best figure.
 
+With the comparator core drawn and extracted, the worst device is the PMOS of the
+latch's set inverter (gate-drain, the same Miller overshoot): 1.187 at tt (``signoff sim
+signoff/sar10.toml stress --corner tt`` on the tree of commit f1c446d) and 1.172 to 1.192
+at the three crossings (design note Crossings, commit 84d0370).
+
 The bootstrapped bottom switches meet the row. With 16 um in all they reached 1.03 at
 ss_cold during the input step in tracking, where the plate lagged the input by 0.19 V
 across the switch. At 48 um they stay within vdda (stress bench at ss_cold).
