@@ -35,3 +35,31 @@ model, logic, flow           not built                                          
 
 The transistor benches add up to 174 CPU-minutes, inside the plan's 200. One conversion
 costs 0.92 CPU-minutes, below the 1.1 at which the plan's budget breaks.
+
+Extracted core
+--------------
+
+The table above is of the schematic converter. With the comparator core extracted and the
+SAR control as XSPICE gates, the CI run on commit ce6373e (clean clone, eight cores) spent
+these CPU-minutes in its spec check, from the age of each run folder, read 47 minutes
+after the run started, while the ripple bench and the second configuration were still
+running, so the ripple figure is a lower bound:
+
+============================ ========= ========
+Bench                        Runs      CPU-min
+============================ ========= ========
+offset                       5 seeds   104.0
+conversions                  6         62.7
+ripple (still running)       5         57.9
+trim                         5         20.2
+stress                       5         6.6
+tracking                     5         2.6
+power                        1         2.0
+headroom, startup, noise,    21        2.4
+stability, supply_step
+============================ ========= ========
+
+That is 258 CPU-minutes and more, against 174 for the schematic converter, so on eight
+cores the spec check alone takes over 30 minutes of wall time. The last complete CI run on
+record took 2614 s. The longest single runs are one offset seed (about 20 minutes) and
+one ripple corner, which bound the wall time from below whatever the core count.
