@@ -68,6 +68,11 @@ def logic_level(volts, supply, node):
     raise SimulationError(f"{node} is at {volts:.4g} V, not at a level of a {supply:g} V supply")
 
 
+def is_conversion(stop):
+    """Whether a run ending at stop holds a whole conversion rather than a first decision."""
+    return stop > CONVERSION_STOP - 0.01 * TCLK
+
+
 def control_states(stop):
     """[(time, {node: level})] that the SAR control's outputs must hold in a run ending at stop.
 
@@ -79,14 +84,14 @@ def control_states(stop):
     preset = {"preset": 1, "track": 0, "eval": 0, **{dac: 1 for dac in dacs}}
     first = {"preset": 0, "track": 0, "eval": 1, **{dac: int(dac.endswith("9") != dac.startswith("dac_n")) for dac in dacs}}
     states = [(0.9 * TCLK, preset), (FIRST_DECISION_AT, first)]
-    if stop > CONVERSION_STOP - 0.01 * TCLK:
+    if is_conversion(stop):
         states.append((CODE_AT, {"preset": 0, "track": 1, "eval": 0, **{dac: 1 for dac in dacs}}))
     return states
 
 
 def control_measures(stop):
     """Measures of the control's outputs and of the latch clock's average over the run."""
-    if stop > CONVERSION_STOP - 0.01 * TCLK:
+    if is_conversion(stop):
         window = (2.9 * TCLK, 12.9 * TCLK)
     else:
         window = (3.02 * TCLK, FIRST_DECISION_AT)
@@ -103,13 +108,18 @@ def check_control(values, stop, vdd, vddd):
     over the first decision.
     """
     share = values["clock_avg"] / vdd
-    low, high = (0.4, 0.6) if stop > CONVERSION_STOP - 0.01 * TCLK else (0.8, 1.1)
+    low, high = (0.4, 0.6) if is_conversion(stop) else (0.8, 1.1)
     if not low <= share <= high:
         raise SimulationError(f"the latch clock averaged {share:.3f} of the supply, not {low:g} to {high:g}: "
                               "a control edge was lost")
+    check_levels(lambda index, time, node: values[f"ctl{index}_{node}"], stop, vddd)
+
+
+def check_levels(volts_at, stop, vddd):
+    """Stop on a control output off its expected level; volts_at(index, time, node) reads it."""
     for index, (time, levels) in enumerate(control_states(stop)):
         for node, level in levels.items():
-            volts = values[f"ctl{index}_{node}"]
+            volts = volts_at(index, time, node)
             if abs(volts - level * vddd) > 0.1 * vddd:
                 raise SimulationError(f"{node} is at {volts:.4g} V at {time * 1e9:.1f} ns, not at logic {level}: "
                                       "a control edge was lost")

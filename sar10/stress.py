@@ -106,12 +106,8 @@ def check_control(vectors, vdd, vddd):
     pulses = int(np.count_nonzero(high[1:] & ~high[:-1]))
     if pulses != 10:
         raise SimulationError(f"the latch clock pulsed {pulses} times in the conversion, not 10: a control edge was lost")
-    for moment, levels in converter.control_states(converter.CONVERSION_STOP):
-        for node, level in levels.items():
-            volts = float(np.interp(moment, time, vectors[node]))
-            if abs(volts - level * vddd) > 0.1 * vddd:
-                raise SimulationError(f"{node} is at {volts:.4g} V at {moment * 1e9:.1f} ns, not at logic {level}: "
-                                      "a control edge was lost")
+    converter.check_levels(lambda index, moment, node: float(np.interp(moment, time, vectors[node])),
+                           converter.CONVERSION_STOP, vddd)
 
 
 def simulate(setup, nets, step):
