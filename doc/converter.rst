@@ -184,7 +184,7 @@ In the operating point the socket holds every output at 0 V, so the top-plate sw
 are open, and it releases the outputs to their reset values 0.1 ns into the transient; the
 operating point with preset high did not converge. The testbench sets both top plates to
 vcm with .ic, and every run carries rshunt = 1e12 (a 1 Tohm resistor from every node to
-ground) as an operating-point aid. Through 1 Tohm a top plate loses under 1 uV in a
-conversion. With the extracted core the operating point at −40 °C fails for some inputs
-and seeds, with or without the .ic (see the note "Operating point of the converter
-testbench"); that is open in signoff/pending.
+ground) as an operating-point aid. Below 0 °C a run finds its operating point by
+ngspice's transient from zero (optran, 1 ns steps over 1 µs) in place of Newton and
+stepping, which failed there for some inputs and seeds (see the note "Operating point of
+the converter testbench").

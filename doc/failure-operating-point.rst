@@ -11,9 +11,15 @@ connect to nothing but capacitors and gates, and their voltage is undefined. Whe
 solver found a point depended on the order of the netlist and on the corner.
 
 Fix: the testbench body sets both top plates to vcm with .ic, and every simulation carries
-rshunt = 1e12, a 1 Tohm resistor from every node to ground. Through it a top plate loses
-under 1 uV in a conversion. The ss_cold case that failed converged with it, and the next
-sign-off run had no failed operating point.
+rshunt = 1e12, a 1 Tohm resistor from every node to ground. rshunt reaches the
+internal node of every unit capacitor too (the kit's cap_cmim is 55 mohm in series with
+the capacitor), so a top plate carries about 1025 of them, 1 nS in all: at 0.65 V on
+about 5 pF it falls by roughly 0.15 mV a microsecond, alike on both plates (an estimate
+from the node count, not a simulation). The difference between the plates, which the
+comparator sees, falls in proportion to itself: about 30 µV in the 200 ns from the
+sampling instant to the first decision at full scale, a few hundredths of an LSB. The
+ss_cold case that failed converged with it, and the next sign-off run had no failed
+operating point.
 
 Later: with the XSPICE socket and the extracted comparator core, the .ic itself made the
 operating point fail at ff_cold (1.32 V, −40 °C) for the first conversion after the trim
@@ -42,3 +48,36 @@ first conversion), no .ic (fails at ff_cold and for seeds 1 to 3), no .ic with v
 which fails least: dc_corners is not measured at ff_cold and stands in signoff/pending.
 The schematic comparator core converged at the same ff_cold point, so the extracted
 core's netlist is involved; the device or node that first turns NaN is not found yet.
+
+Fix (fourth attempt): at −40 °C every converter run now finds its operating point by
+ngspice's transient operating point (optran) alone: a transient from zero with the sources
+on, 1 ns steps over 1 µs, in place of Newton, gmin stepping and source stepping. Two
+findings led there (decks of the failing runs, run by hand with ngspice 45):
+
+- The failure is not the extracted core's. The schematic comparator core failed in the
+  same way for mismatch seed 6 at 1.08 V and −40 °C, and so did the sampler and the two
+  arrays with no comparator at all, while the sampler alone and the arrays alone
+  converged at once. With rshunt at 1e9 in place of 1e12 the whole converter converged
+  at once, so the cause is nodes that only leakage and the 1 Tohm shunt hold in DC,
+  and leakage falls steeply with temperature. One such node is the top-plate switch gate, which
+  the pull-up pulse leaves floating high; a 1 Gohm keeper on it alone did not help, so
+  it is not the only one.
+- When the stepping failed, ngspice fell back to its transient operating point with its
+  default of 100 ns steps over 10 µs, which stopped with "timestep too small". With the
+  XSPICE gates of the SAR control, ngspice also asks for the analog operating point once
+  for each round of its event iteration, so a run that needs the fallback needs it many
+  times, and each time the stepping runs first: the ripple run at ff, 1.2 V, −40 °C with a
+  trim word of 31 took 717 s for 39 of them and then stopped with "Too many iterations
+  without convergence".
+
+With optran alone, 1 ns steps over 1 µs, that ripple run converged in 37 s, and the
+mismatch seed 6 at 1.08 V and −40 °C converged too. 1, 2, 5 and 10 µs gave the same node
+voltages within 50 µV (of the nine nodes compared, the bias, the load rail, both top
+plates, both preamplifier outputs, a bottom-switch gate, its boost capacitor and the
+top-plate switch gate, only the last moved), so
+1 µs is settled. At 27 and 85 °C both ways give the same first decision (v(cmp) within 1 nV at
+the decision instant, ff), so the warmer corners keep Newton, which is 5 to 8 s a run
+cheaper. The choice is by temperature alone (converter.operating_point), so all runs of a
+threshold search at one point use the same method. The top-plate .ic stays, as the
+initial value of that transient.
+

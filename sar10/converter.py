@@ -26,6 +26,23 @@ CLOCK_NODE = "xsar.clkc"
 SAVED = ["cmp", "xsar.clkc", "preset", "track", "eval", *(f"dac_{side}{bit}" for side in "pn" for bit in range(10)),
          *(f"code{bit}" for bit in range(9, -1, -1)), "valid"]
 
+# Operating point below 0 C: a transient from zero with the sources on (ngspice's
+# optran), 1 ns steps over 1 us, in place of Newton, gmin and source stepping.
+# At -40 C, where dynamic nodes such as the top-plate switch gate are held by
+# leakage alone, the stepping often fails, and the XSPICE gates then ask for the
+# operating point again and again until one of them stops the run (a run at ff,
+# 1.2 V with a trim word of 31 took 717 s for 39 of them and failed). At 27 and
+# 85 C both ways give the same first decision (cmp within 1 nV). The length
+# does not matter: 1, 2, 5 and 10 us give the same node voltages within 50 uV
+# (mismatch seed 6 at tt, 1.08 V, -40 C).
+COLD_OPERATING_POINT = ("optran 0 0 0 1n 1u 0",)
+COLD_BELOW = 0.0
+
+
+def operating_point(temp):
+    """The commands that choose how ngspice finds the operating point at temp."""
+    return COLD_OPERATING_POINT if temp < COLD_BELOW else ()
+
 # Every run starts a fresh ngspice on the same deck, so that nothing of one run
 # carries into the next. The same netlist and seed give the same mismatch draws,
 # so all runs still simulate one sample.
@@ -196,7 +213,8 @@ class Converter:
         measures = {**measures, **control_measures(stop)}
         for step, retry in zip(TRAN_STEPS, TRAN_STEPS[1:] + (None,)):
             try:
-                values = self.session.run(params, point.temp, f"tran {step:.6g} {stop:.6g}", measures)
+                values = self.session.run(params, point.temp, f"tran {step:.6g} {stop:.6g}", measures,
+                                          before=operating_point(point.temp))
                 check_control(values, stop, point.vdd, point.vddd)
                 return values
             except SimulationError as error:

@@ -191,12 +191,13 @@ class Session:
         tail = " / ".join(line.strip() for line in lines[-3:] if line.strip())
         raise SimulationError(message + (f" after: {tail}" if tail else ""))
 
-    def run(self, params, temp, analysis, measures):
+    def run(self, params, temp, analysis, measures, before=()):
         """One analysis; returns {name: value} of the measures.
 
         params maps each deck parameter to its value for this run, analysis is
         the command (such as 'tran 0.2n 288n') and measures maps each name to
-        the rest of its meas line (such as 'find v(cmp) at=283.3n').
+        the rest of its meas line (such as 'find v(cmp) at=283.3n'). The
+        commands in before go just ahead of the analysis.
         """
         if self.process is None or self.fresh_process:
             self.start()
@@ -204,7 +205,7 @@ class Session:
         kind = analysis.split()[0]
         commands = ["destroy all"]
         commands += [f"alterparam {name}={value:.10g}" for name, value in params.items()]
-        commands += ["reset", f"option temp={temp:g}", "option noinit", analysis]
+        commands += ["reset", f"option temp={temp:g}", "option noinit", *before, analysis]
         commands += [f"meas {kind} {name} {body}" for name, body in measures.items()]
         if measures:
             commands.append("print " + " ".join(measures))

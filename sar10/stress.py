@@ -113,7 +113,8 @@ def check_control(vectors, vdd, vddd):
 def simulate(setup, nets, step):
     """Run the stress transient at one maximum step; the vectors from the start of the judgement."""
     control = [f"alterparam {name}={value:.6g}" for name, value in STIMULUS.items()]
-    control += ["reset", f"tran {step:.6g} {STOP:.6g}", "set filetype=binary", "write stress.raw"]
+    control += ["reset", *converter.operating_point(setup.point.temp), f"tran {step:.6g} {STOP:.6g}",
+                "set filetype=binary", "write stress.raw"]
     deck = converter.write_deck(setup, converter.FIXTURE, "stress", saves=nets, control=control)
     converter.progress(f"stress: simulating {deck.name} at a {step * 1e9:g} ns maximum step")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, capture_output=True, text=True)

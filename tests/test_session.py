@@ -7,7 +7,8 @@ import sys
 
 import pytest
 
-from sar10.converter import ROOT, Point, Setup, setup_from_environment, SetupError, write_deck
+from sar10.converter import (COLD_OPERATING_POINT, ROOT, Point, Setup, SetupError, operating_point,
+                             setup_from_environment, write_deck)
 from sar10.session import Session, SimulationError
 
 CASES = ROOT / "tests" / "cases"
@@ -70,6 +71,17 @@ def test_fresh_processes_give_the_same_run(tmp_path):
         fresh = currents(session, 0.6)
         assert session.starts == 2
     assert back == first == fresh
+
+
+def test_cold_runs_find_the_operating_point_by_transient(tmp_path):
+    assert operating_point(-40.0) == COLD_OPERATING_POINT
+    assert operating_point(27.0) == operating_point(85.0) == ()
+    with open_session(tmp_path, resistor_deck(tmp_path)) as session:
+        newton = session.run({"vgate": 0.6}, -40.0, STEADY, CURRENTS)
+        transient = session.run({"vgate": 0.6}, -40.0, STEADY, CURRENTS, before=operating_point(-40.0))
+    log = (tmp_path / "session.log").read_text()
+    assert "Transient op started" in log and "Transient op finished successfully" in log
+    assert transient == pytest.approx(newton, rel=1e-6)
 
 
 def test_unknown_parameter_raises(tmp_path):
