@@ -194,6 +194,25 @@ def write_deck(setup, fixture, name, saves=SAVED, control=()):
     return deck
 
 
+def with_step_fallback(run, report):
+    """run(step) at the first maximum step, and once more at the next on a retried error.
+
+    The kit's MOS models stop now and then with a timestep too small. Such a
+    run is rerun with a smaller maximum step, which changes the step sequence,
+    and stops if that fails too. Every run also checks the control's outputs
+    and the latch clock: an earlier socket (the RTL in Icarus under d_cosim)
+    dropped output events without a message, and a run that lost an edge is
+    rerun the same way.
+    """
+    for step, retry in zip(TRAN_STEPS, TRAN_STEPS[1:] + (None,)):
+        try:
+            return run(step)
+        except SimulationError as error:
+            if not any(cause in str(error) for cause in RETRIED) or retry is None:
+                raise
+            report(f"  {error}; rerun with a {retry * 1e9:g} ns maximum step")
+
+
 class Converter:
     """First decisions and conversions of one sample at any supply and temperature."""
 
@@ -203,24 +222,15 @@ class Converter:
 
     def simulate(self, word, vdiff, point, stop, measures, extra=None):
         params = {"vdd": point.vdd, "vddd": point.vddd, "vdiff": vdiff, TRIM_PARAM: word, **(extra or {})}
-
-        # The kit's MOS models stop now and then with a timestep too small.
-        # Rerun such a run with a smaller maximum step, which changes the
-        # step sequence, and stop if that fails too. Every run also checks
-        # the control's outputs and the latch clock: an earlier socket (the
-        # RTL in Icarus under d_cosim) dropped output events without a
-        # message, and a run that lost an edge is rerun the same way.
         measures = {**measures, **control_measures(stop)}
-        for step, retry in zip(TRAN_STEPS, TRAN_STEPS[1:] + (None,)):
-            try:
-                values = self.session.run(params, point.temp, f"tran {step:.6g} {stop:.6g}", measures,
-                                          before=operating_point(point.temp))
-                check_control(values, stop, point.vdd, point.vddd)
-                return values
-            except SimulationError as error:
-                if not any(cause in str(error) for cause in RETRIED) or retry is None:
-                    raise
-                self.report(f"  {error}; rerun with a {retry * 1e9:g} ns maximum step")
+
+        def run(step):
+            values = self.session.run(params, point.temp, f"tran {step:.6g} {stop:.6g}", measures,
+                                      before=operating_point(point.temp))
+            check_control(values, stop, point.vdd, point.vddd)
+            return values
+
+        return with_step_fallback(run, self.report)
 
     def first_decision(self, word, vdiff, point, extra=None):
         values = self.simulate(word, vdiff, point, FIRST_DECISION_STOP,

@@ -146,15 +146,7 @@ def measure(converter_run, setup, args):
     converter.progress(f"stress: {len(devices)} MOS devices, {len(nets)} nets saved")
 
     # simulate, with the converter runs' fallback to a smaller step
-    steps = converter.TRAN_STEPS
-    for step, retry in zip(steps, steps[1:] + (None,)):
-        try:
-            vectors = simulate(setup, nets, step)
-            break
-        except SimulationError as error:
-            if not any(cause in str(error) for cause in converter.RETRIED) or retry is None:
-                raise
-            converter.progress(f"  {error}; rerun with a {retry * 1e9:g} ns maximum step")
+    vectors = converter.with_step_fallback(lambda step: simulate(setup, nets, step), converter.progress)
 
     # judge every device
     ratio, where, gate_bulk = peaks(devices, vectors, vectors[SUPPLY])
