@@ -46,13 +46,15 @@ signoff/comparator.toml (doc/layout.rst gives its figures).
 | logic_bench, logic_reset, flow_* | | not built | | | pending |
 
 The last line of that run is `SIGNOFF OPEN`: every failing item is on the pending list,
-so the macro is not signed off. The overstress row and its three recorded attempts are
+so the macro is not signed off. The overstress row and its four recorded attempts are
 described in the design note Voltage stress in doc/. Since that run the comparator's
 load regulator, a feedback amplifier, has its own rows (regulator_phase_margin,
 regulator_step), and the converter benches simulate the drawn comparator core extracted;
 the design notes Crossings and Comparator core hold figures of the extracted core, each
-naming its run. With the extracted core, dc_corners is not measured at ff_cold (no
-operating point at −40 °C), and that row stands in signoff/pending.
+naming its run. With the extracted core, the operating point at −40 °C now comes from a
+transient from zero (design note Operating point of the converter testbench), and the
+eight conversions at ff_cold gave 0 LSB at 1.32 V and at 1.08 V (`signoff sim
+signoff/sar10.toml conversions --corner ff_cold` on commit 7f55ad6).
 
 ## Getting started
 
