@@ -49,35 +49,42 @@ which fails least: dc_corners is not measured at ff_cold and stands in signoff/p
 The schematic comparator core converged at the same ff_cold point, so the extracted
 core's netlist is involved; the device or node that first turns NaN is not found yet.
 
-Fix (fourth attempt): at −40 °C every converter run now finds its operating point by
-ngspice's transient operating point (optran) alone: a transient from zero with the sources
-on, 1 ns steps over 1 µs, in place of Newton, gmin stepping and source stepping. Two
-findings led there (decks of the failing runs, run by hand with ngspice 45):
+Fix (fourth attempt): below 0 °C every converter run now finds its operating point by
+ngspice's transient operating point (optran) alone, a transient from zero with the
+sources on, 1 ns steps over 1 µs, in place of Newton, gmin stepping and source stepping;
+and it solves the analog side once for the XSPICE gates (option noopalter) in place of
+ngspice's rounds of analog and event solutions. The gates hold every output at 0 V until
+0.1 ns into the transient, so a second round cannot change what the analog side sees.
+Three findings led there (decks of the failing runs, run by hand with ngspice 45):
 
 - The failure is not the extracted core's. The schematic comparator core failed in the
   same way for mismatch seed 6 at 1.08 V and −40 °C, and so did the sampler and the two
   arrays with no comparator at all, while the sampler alone and the arrays alone
-  converged at once. With rshunt at 1e9 in place of 1e12 the whole converter converged
-  at once, so the cause is nodes that only leakage and the 1 Tohm shunt hold in DC,
-  and leakage falls steeply with temperature. One such node is the top-plate switch gate, which
-  the pull-up pulse leaves floating high; a 1 Gohm keeper on it alone did not help, so
-  it is not the only one.
+  converged at once. With rshunt at 1e9 in place of 1e12 the whole converter converged.
+  A 1 Gohm shunt on the internal nodes of any one of the sampler's NAND, NOR or delay
+  cells alone also made it converge, while one on the top-plate switch gate alone did
+  not: no single node is to blame, and the operating point at −40 °C is numerically
+  marginal, so that any small change decides whether the stepping succeeds.
 - When the stepping failed, ngspice fell back to its transient operating point with its
-  default of 100 ns steps over 10 µs, which stopped with "timestep too small". With the
-  XSPICE gates of the SAR control, ngspice also asks for the analog operating point once
-  for each round of its event iteration, so a run that needs the fallback needs it many
-  times, and each time the stepping runs first: the ripple run at ff, 1.2 V, −40 °C with a
-  trim word of 31 took 717 s for 39 of them and then stopped with "Too many iterations
-  without convergence".
+  default of 100 ns steps over 10 µs, which stopped with "timestep too small".
+- With the XSPICE gates of the SAR control, ngspice asks for the analog operating point
+  once for each round of its event iteration, so a run that needs the fallback needs it
+  many times, and each time the stepping runs first: the ripple run at ff, 1.2 V, −40 °C
+  with a trim word of 31 took 717 s for 39 transients from zero and then stopped with
+  "Too many iterations without convergence". With optran alone but with the rounds, the
+  first timepoint after the operating point still failed in two cases ("trouble with
+  node" xtrim_topp2 with a trim word of 63 and ripple on, and vref for mismatch seed 5
+  at 1.32 V), and both passed with noopalter.
 
-With optran alone, 1 ns steps over 1 µs, that ripple run converged in 37 s, and the
-mismatch seed 6 at 1.08 V and −40 °C converged too. 1, 2, 5 and 10 µs gave the same node
-voltages within 50 µV (of the nine nodes compared, the bias, the load rail, both top
-plates, both preamplifier outputs, a bottom-switch gate, its boost capacitor and the
-top-plate switch gate, only the last moved), so
-1 µs is settled. At 27 and 85 °C both ways give the same first decision (v(cmp) within 1 nV at
-the decision instant, ff), so the warmer corners keep Newton, which is 5 to 8 s a run
-cheaper. The choice is by temperature alone (converter.operating_point), so all runs of a
-threshold search at one point use the same method. The top-plate .ic stays, as the
-initial value of that transient.
-
+Optran alone with noopalter converged on all five failing cases run by hand: the ripple
+runs with trim words 31 and 63, mismatch seeds 5 (1.32 V) and 6 (1.08 V) at −40 °C, and
+the first conversion at ff_cold (−968 mV). 1, 2, 5 and 10 µs gave the same node
+voltages within 50 µV for seed 6 (of the nine nodes compared, the bias, the load rail,
+both top plates, both preamplifier outputs, a bottom-switch gate, its boost capacitor
+and the top-plate switch gate, only the last moved), so 1 µs is settled. A finer
+transient from zero (0.1 ns steps) gave the same decision at the trim word of 63
+(v(cmp) within 1 nV at the decision instant). At 27 and 85 °C Newton and the transient
+give the same first decision (within 1 nV, ff), so the warmer corners keep Newton, which
+is 5 to 8 s a run cheaper. The choice is by temperature alone (converter.operating_point),
+so all runs of a threshold search at one point use the same method. The top-plate .ic
+stays, as the initial value of that transient.

@@ -27,15 +27,16 @@ SAVED = ["cmp", "xsar.clkc", "preset", "track", "eval", *(f"dac_{side}{bit}" for
          *(f"code{bit}" for bit in range(9, -1, -1)), "valid"]
 
 # Operating point below 0 C: a transient from zero with the sources on (ngspice's
-# optran), 1 ns steps over 1 us, in place of Newton, gmin and source stepping.
-# At -40 C, where dynamic nodes such as the top-plate switch gate are held by
-# leakage alone, the stepping often fails, and the XSPICE gates then ask for the
-# operating point again and again until one of them stops the run (a run at ff,
-# 1.2 V with a trim word of 31 took 717 s for 39 of them and failed). At 27 and
-# 85 C both ways give the same first decision (cmp within 1 nV). The length
-# does not matter: 1, 2, 5 and 10 us give the same node voltages within 50 uV
-# (mismatch seed 6 at tt, 1.08 V, -40 C).
-COLD_OPERATING_POINT = ("optran 0 0 0 1n 1u 0",)
+# optran), 1 ns steps over 1 us, in place of Newton, gmin and source stepping,
+# and one analog solution for the XSPICE gates in place of ngspice's rounds of
+# analog and event solutions (noopalter). The gates hold every output at 0 V
+# until 0.1 ns into the transient, so a second round cannot change the analog
+# side. At -40 C the stepping often fails, and with the rounds ngspice stepped
+# again and again: a ripple run at ff, 1.2 V with a trim word of 31 took 717 s for
+# 39 transients from zero and failed. At 27 and 85 C both ways give the same first
+# decision (cmp within 1 nV). 1, 2, 5 and 10 us give the same node voltages
+# within 50 uV (mismatch seed 6 at tt, 1.08 V, -40 C).
+COLD_OPERATING_POINT = ("option noopalter", "optran 0 0 0 1n 1u 0")
 COLD_BELOW = 0.0
 
 
