@@ -61,9 +61,10 @@ Three findings led there (decks of the failing runs, run by hand with ngspice 45
   same way for mismatch seed 6 at 1.08 V and −40 °C, and so did the sampler and the two
   arrays with no comparator at all, while the sampler alone and the arrays alone
   converged at once. With rshunt at 1e9 in place of 1e12 the whole converter converged.
-  A 1 Gohm shunt on the internal nodes of any one of the sampler's NAND, NOR or delay
-  cells alone also made it converge, while one on the top-plate switch gate alone did
-  not: no single node is to blame, and the operating point at −40 °C is numerically
+  A 1 Gohm shunt to ground on the internal nodes of one kind of the sampler's cells
+  alone (every NAND, or every NOR, or every delay line) also made it converge, while
+  shunts on the top-plate gate cell's nodes, or on the comparator's, did not: no single
+  node is to blame, and the operating point at −40 °C is numerically
   marginal, so that any small change decides whether the stepping succeeds.
 - When the stepping failed, ngspice fell back to its transient operating point with its
   default of 100 ns steps over 10 µs, which stopped with "timestep too small".
