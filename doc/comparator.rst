@@ -292,8 +292,8 @@ Seed Before   After   1.2 V      1.08 V      1.08 V     1.32 V      1.32 V
 3    +0.094   0.406   +0.094     −0.031      +0.156     +0.031      +0.406
 4    −0.219   0.531   −0.219     −0.344      −0.531     −0.031      −0.156
 5    +0.844   1.156   +0.844     +0.969      +0.469     +1.156      +0.719
-6    no figure: the operating point at 1.08 V and −40 °C failed
-7    no figure: the operating point at 1.08 V and −40 °C failed
+6    +3.656   0.719   +0.406     +0.531      +0.719     +0.031      +0.656
+7    −0.469   0.719   −0.531     −0.656      −0.281     −0.719      −0.281
 8    +0.219   0.344   +0.219     +0.094      +0.281     +0.094      +0.344
 9    −0.844   1.031   −0.844     −1.031      −0.844     −0.844      −0.594
 10   +6.531   0.344   +0.094     +0.344      +0.219     −0.156      +0.219
@@ -304,15 +304,21 @@ Seed Before   After   1.2 V      1.08 V      1.08 V     1.32 V      1.32 V
 15   +3.094   0.594   +0.469     +0.531      +0.469     +0.469      +0.594
 ==== ======== ======= ========== =========== ========== =========== ==========
 
-"After" is the largest magnitude over the five held points. No measured seed goes
-above 1.344 mV, against the 3 mV limit of offset_trimmed. The untrimmed offsets of the
-thirteen measured seeds have a sample σ of 2.25 mV (the stretch row asks under 5 mV).
+"After" is the largest magnitude over the five held points. No seed goes above
+1.344 mV, against the 3 mV limit of offset_trimmed. The untrimmed offsets of the fifteen
+seeds have a sample σ of 2.23 mV (the stretch row asks under 5 mV).
 
-Seeds 6 and 7 are misses of the bench: at 1.08 V and −40 °C ngspice found no operating
-point for them, at either maximum step, with every node voltage NaN after gmin and
-source stepping; the same seeds ran at 27 °C and 1.2 V. An operating point with more
-gmin or source steps, or at −39 °C, failed too (ngspice op on the session's deck). The
-cause is not found, and the miss stands in signoff/pending.
+In that run seeds 6 and 7 gave no figure: at 1.08 V and −40 °C ngspice found no
+operating point for them, at either maximum step, with every node voltage NaN after gmin
+and source stepping. Their rows above come from a second run, ``signoff sim
+signoff/sar10.toml offset --corner tt --samples 7`` on the tree of commit 2bd8b73
+(2026-12-24), after the operating point below 0 °C changed to a transient from zero
+(design note Operating point of the converter testbench), printed by ``python3 -m
+sar10.runs offset``. That run used the transient from zero with ngspice's rounds of
+analog and event solutions still on; its seeds 1 to 4 repeated the first run's figures
+at every point, and its seed 5 stopped at 1.32 V and −40 °C in the first timepoint after
+the operating point, one of the two cases that led to solving the analog side once
+(noopalter). Seed 5 is one of CI's five seeds, which run with the final setting.
 
 Start-up
 --------
