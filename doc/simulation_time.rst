@@ -39,27 +39,30 @@ costs 0.92 CPU-minutes, below the 1.1 at which the plan's budget breaks.
 Extracted core
 --------------
 
-The table above is of the schematic converter. With the comparator core extracted and the
-SAR control as XSPICE gates, the CI run on commit ce6373e (clean clone, eight cores) spent
-these CPU-minutes in its spec check, from the age of each run folder, read 47 minutes
-after the run started, while the ripple bench and the second configuration were still
-running, so the ripple figure is a lower bound:
+The table above is of the schematic converter. With the comparator core extracted, the
+SAR control as XSPICE gates and the operating point below 0 °C found by a transient from
+zero, the CI run on commit 400c753 (clean clone with ../shared beside it, eight cores,
+2026-12-24) took 53.1 minutes of wall time and 328 CPU-minutes in all; its spec check of
+signoff/sar10.toml took 2891 s. The spec check spent these minutes, each run's from its
+header to its last file:
 
-============================ ========= ========
-Bench                        Runs      CPU-min
-============================ ========= ========
-offset                       5 seeds   104.0
-conversions                  6         62.7
-ripple (still running)       5         57.9
-trim                         5         20.2
-stress                       5         6.6
-tracking                     5         2.6
-power                        1         2.0
-headroom, startup, noise,    21        2.4
+============================ ========= ========= ===========
+Bench                        Runs      CPU-min   Longest run
+============================ ========= ========= ===========
+ripple                       5         128.0     31.0
+offset                       5 seeds   88.9      19.5
+conversions                  6         64.3      11.7
+trim                         5         16.9      3.5
+stress                       5         6.3       1.4
+tracking                     5         1.9       0.4
+power                        1         1.7       1.7
+headroom, startup, noise,    21        1.8       0.1
 stability, supply_step
-============================ ========= ========
+============================ ========= ========= ===========
 
-That is 258 CPU-minutes and more, against 174 for the schematic converter, so on eight
-cores the spec check alone takes over 30 minutes of wall time. The last complete CI run on
-record took 2614 s. The longest single runs are one offset seed (about 20 minutes) and
-one ripple corner, which bound the wall time from below whatever the core count.
+That is 310 CPU-minutes, against 174 for the schematic converter, so on eight cores the
+spec check alone cannot finish in under 39 minutes, and the whole CI run is over its 30
+minutes. The ripple runs took 21 to 31 minutes each, the longest at ss_cold and ff_cold
+(31 and 28), where every run adds its transient from zero. The longest single runs, one ripple corner and one offset seed, bound the
+wall time from below whatever the core count.
+

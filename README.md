@@ -21,40 +21,39 @@ procedure ships with the macro (sar10/trim.py). A conversion takes twelve cycles
 
 ## Results
 
-The table below comes from the last whole `signoff run signoff/sar10.toml`, made on the
-tree of commit b0bc095 (2026-12-23), before the top-plate window, the single reference
-with its load regulator and the drawn comparator core. It is kept until the next whole
-run replaces it. Figures of single bench runs on the present tree are in the design notes
-in doc/, each naming its run. The drawn core's own row is judged extracted in
-signoff/comparator.toml (doc/layout.rst gives its figures).
+The table below comes from the sign-off run inside the CI run on commit 400c753
+(2026-12-24, a clean clone with ../shared beside it): `signoff run signoff/sar10.toml`,
+with the comparator core drawn and extracted and the sampler and arrays as schematics.
+The drawn core's own row is judged extracted in signoff/comparator.toml, which passed in
+the same CI run (doc/layout.rst gives its figures).
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
 | dc_typical | at most 1.5 LSB | 0 LSB | tt | conversions | met |
 | dc_corners | at most 3 LSB | 0 LSB | all five corners | conversions | met |
-| offset_trimmed | at most 3 mV | 0.906 mV | tt, 5 mismatch seeds, 4 supply-temperature points each | offset | met |
-| offset_sigma_untrimmed (stretch) | under 5 mV | 3.31 mV | tt, 5 mismatch seeds | offset | met |
-| trim_span | at least 20 mV | 21.33 mV | ss_cold | trim | met |
-| supply_ripple | at most 1 LSB | 1 LSB | tt, ff_cold, ff_hot, ss_hot at 1.2 V | ripple | met |
+| dc_ff_hot_low_supply | at most 3 LSB | 0 LSB | ff_hot at 1.08 V | conversions | met |
+| offset_trimmed | at most 3 mV | 1.156 mV | tt, 5 mismatch seeds, trim point and 4 supply-temperature points each | offset | met |
+| trim_span | at least 20 mV | 24.795 mV | ss_cold | trim | met |
+| supply_ripple | at most 1 LSB | 1 LSB | all five corners at 1.2 V | ripple | met, no margin |
+| ripple_threshold_shift (stretch) | at most 0.5 LSB | 1.1875 LSB | ss_cold at 1.2 V | ripple | not met, pending |
 | track_settling | at most 0.5 LSB | 0.016 LSB | ff_hot | tracking | met |
-| overstress | at most 1.0 | 1.333 | ss_cold | stress | not met, pending |
+| overstress | at most 1.0 | 1.192 | ss_cold | stress | not met, pending |
 | bias_startup | 0.95 to 1.05 | 1.000 | all five corners | startup | met |
-| headroom | at least 0 mV | 14.1 mV | ss_cold | headroom | met |
-| preamp_noise | at most 0.4 mV | 0.299 mV, an estimate from .noise | tt | noise | met |
-| power | at most 200 uW | 79.2 uW | tt | power | met |
+| headroom | at least 0 mV | 58.8 mV | ss_cold | headroom | met |
+| regulator_phase_margin | at least 60° | 64.7° | ff_cold | stability | met |
+| regulator_step | at most 12 mV | 6.83 mV | ss_hot | supply_step | met |
+| preamp_noise | at most 0.4 mV | 0.314 mV, an estimate from .noise | tt | noise | met |
+| power | at most 200 uW | 84.3 uW | tt | power | met |
 | model_agreement, model_sndr | | not built | | | pending |
 | logic_bench, logic_reset, flow_* | | not built | | | pending |
 
 The last line of that run is `SIGNOFF OPEN`: every failing item is on the pending list,
 so the macro is not signed off. The overstress row and its four recorded attempts are
-described in the design note Voltage stress in doc/. Since that run the comparator's
-load regulator, a feedback amplifier, has its own rows (regulator_phase_margin,
-regulator_step), and the converter benches simulate the drawn comparator core extracted;
-the design notes Crossings and Comparator core hold figures of the extracted core, each
-naming its run. With the extracted core, the operating point at −40 °C now comes from a
-transient from zero (design note Operating point of the converter testbench), and the
-eight conversions at ff_cold gave 0 LSB at 1.32 V and at 1.08 V (`signoff sim
-signoff/sar10.toml conversions --corner ff_cold` on commit 7f55ad6).
+described in the design note Voltage stress in doc/. Below 0 °C the converter runs find
+their operating point by a transient from zero (design note Operating point of the
+converter testbench). The supply ripple moves the first-decision threshold by up to
+1.19 LSB when vdda falls 3 ns ahead of the decision's clock edge, so the 1 LSB code
+shift has no margin left; that stands in signoff/pending.
 
 ## Getting started
 
