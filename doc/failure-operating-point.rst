@@ -45,7 +45,7 @@ the input of +466 mV) and for seeds 2 to 4 at 1.08 V and −40 °C, so the loose
 only moved the failures. Three attempts are now recorded: the .ic (fails at ff_cold,
 first conversion), no .ic (fails at ff_cold and for seeds 1 to 3), no .ic with vntol =
 1e-5 (fails at ff_cold and for seeds 2 to 4). The fixture is back at the first of them,
-which fails least: dc_corners is not measured at ff_cold and stands in signoff/pending.
+which fails least: dc_corners was then not measured at ff_cold and stood in signoff/pending.
 The schematic comparator core converged at the same ff_cold point, so the extracted
 core's netlist is involved; the device or node that first turns NaN is not found yet.
 
