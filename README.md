@@ -141,9 +141,10 @@ the SAR control as XSPICE gates) takes about a CPU-minute at tt, and a first-dec
 of 3.45 clock periods about a quarter of that. Every transient is a fresh ngspice process
 on the same netlist and seed, which keeps the mismatch draws.
 
-The last sign-off run took 22.5 minutes for its spec check (174 CPU-minutes over 8
-cores) and 1.2 minutes for its faults. The design note Simulation time in doc/ breaks it
-down by bench.
+In the CI run on commit 400c753 (clean clone, eight cores) the sign-off of
+signoff/sar10.toml took 48 minutes for its spec check (about 310 CPU-minutes) and the
+whole CI run 53 minutes, over the 30 minutes it should take. The design note Simulation
+time in doc/ breaks it down by bench.
 
 ## Files
 
