@@ -88,8 +88,8 @@ which runs `signoff sim signoff/sar10.toml offset --corner tt --samples 15 -j 2`
 to 15, of which 1 to 5 are CI's) and prints each seed's untrimmed and trimmed offset and
 the trimmed threshold at each held point. Each seed makes about 45 first decisions. With
 `CORES=5` the fifteen seeds took about an hour on the extracted core (commit d1b69de); the
-table is in the design note Comparator core, section Offset, with the two seeds that gave
-no figure.
+table is in the design note Comparator core, section Offset; its seeds 6 and 7 come from
+a later run of seeds 1 to 7, after the operating point below 0 °C changed.
 
 Run the tests and the whole sign-off:
 
