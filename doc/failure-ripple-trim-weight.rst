@@ -19,7 +19,9 @@ netlist), each a threshold search of first decisions to 1/16 LSB, with the rippl
 the bench's phase 2 (vdda up 3 ns ahead of the sampling instant, down 3 ns ahead of the
 decision edge). The supplies were split with a second source so that one part of the
 macro sees the ripple and the rest a quiet 1.2 V. Shifts in LSB at the converter input,
-against the quiet threshold of the same deck:
+against the quiet threshold of the same deck (a capacitor on a bias node does not move
+the quiet threshold: with 1 pF on pbias or on nbias it stayed within 1/16 LSB, so the
+rows with capacitors use the quiet threshold without them):
 
 =============================================== ================ ===========
 Ripple on                                       Comparator core  Shift
@@ -36,6 +38,9 @@ its load regulator only                         schematic        −0.13
 its latch and trim array only                   schematic        −0.06
 comparator core, 1 pF from pbias to vdda        schematic        −0.15
 comparator core, 1 pF from nbias to vssa        schematic        −0.20
+comparator core, 200 fF from pbias to vdda      schematic        0.0
+comparator core, 500 fF from pbias to vdda      schematic        −0.14
+comparator core, 300 fF on pbias and on nbias   schematic        −0.14
 =============================================== ================ ===========
 
 Cause
@@ -53,8 +58,9 @@ its parasitics adds the rest was not separated.
 Fix (not made yet)
 ------------------
 
-Decoupling the bias against fast supply steps: an ideal 1 pF from pbias to vdda, or from
-nbias to vssa, took the schematic's shift from +0.51 to −0.15 or −0.20 LSB. The
+Decoupling the bias against fast supply steps: an ideal 200 fF from pbias to vdda took
+the schematic's shift from +0.51 to 0.0 LSB, and larger capacitors overshoot to about
+−0.15 LSB. The extracted core, with twice the shift, will want its own value. The
 capacitor must be drawn in the comparator core and checked against bias_startup (the
 start-up kick must still pull pbias down), the trim span, headroom and the regulator's
 stability, and the ripple bench then run on the extracted core. Until then the margin
