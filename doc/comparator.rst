@@ -74,6 +74,12 @@ long-channel pull-up senses a dead loop and switches on a device that pulls the
 PMOS gate down. Once the loop runs, a mirror of the bias holds the sense node
 near ground and the start-up device carries no current.
 
+A 4 µm × 12 µm PMOS from the mirror gate to vdda (about 550 fF) holds the mirror's
+gate-source voltage through a fast vdda step. Without it, a 100 mV step on vdda moves
+the bias current for some nanoseconds, and with it the preamplifier gain and the
+weight of the trim, which acts behind the preamplifier (see the design note Supply
+ripple moves the trim weight).
+
 Load regulator
 --------------
 

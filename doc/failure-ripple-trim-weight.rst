@@ -55,13 +55,44 @@ and with it the input-referred weight of a trim that acts behind the preamplifie
 the latch nodes. The extracted core shows about twice the schematic's shift; which of
 its parasitics adds the rest was not separated.
 
-Fix (not made yet)
-------------------
+Fix
+---
 
-Decoupling the bias against fast supply steps: an ideal 200 fF from pbias to vdda took
-the schematic's shift from +0.51 to 0.0 LSB, and larger capacitors overshoot to about
-−0.15 LSB. The extracted core, with twice the shift, will want its own value. The
-capacitor must be drawn in the comparator core and checked against bias_startup (the
-start-up kick must still pull pbias down), the trim span, headroom and the regulator's
-stability, and the ripple bench then run on the extracted core. Until then the margin
-stands in signoff/pending as ripple_margin.
+A PMOS gate capacitor from pbias to vdda (xmdec, 4 µm × 12 µm, about 550 fF in
+inversion) now holds the mirror's gate-source voltage through the step. It sits at the
+end of the bias mirror row in the drawn core, which stays clean in DRC and LVS.
+
+The value was chosen on the extracted core with the same threshold search as the
+ripple bench (quiet threshold, then the threshold with vdda falling 3 ns ahead of the
+decision's rising clock edge and ahead of the sampling instant), trim word 63, from
+decks made by hand from the ripple bench's header and netlist, with an ideal capacitor
+added to the extracted netlist. Shifts in LSB at the converter input, resolution 1/8 LSB:
+
+===================================== ======== ============ ==============
+Capacitor from pbias                  Corner   Decision     Sampling
+                                               edge         instant
+===================================== ======== ============ ==============
+none                                  tt       +1.06        +0.06
+200 fF to vdda                        tt       +0.44        +0.06
+400 fF to vdda                        tt       +0.31        −0.06
+700 fF to vdda                        tt       +0.19        −0.06
+1 pF to vdda                          tt       +0.19        −0.19
+1.5 pF to vdda                        tt       +0.19        −0.31
+700 fF to vdda, 300 fF nbias to vssa  tt       +0.06        −0.19
+none                                  ss_cold  +1.19        −0.19
+700 fF to vdda                        ss_cold  +0.06        not run
+the drawn PMOS, 48 µm²                tt       +0.19        −0.06
+the drawn PMOS, 48 µm²                ss_cold  +0.06        not run
+the drawn PMOS, trim word 31          tt       −0.19        not run
+===================================== ======== ============ ==============
+
+Above about 700 fF the shift at the decision edge stops falling and the one at the
+sampling instant grows with the opposite sign, so a larger capacitor buys nothing.
+The rest of the shift at tt comes from a path that was not separated.
+
+With the capacitor drawn, the start-up, headroom, stability, supply-step and trim
+testbenches at ss_cold on the extracted core (``signoff sim signoff/sar10.toml BENCH
+--corner ss_cold``) gave bias_startup 1.000, headroom 58.2 mV, phase margin 80.0°,
+regulator step 4.4 mV and trim span 24.80 mV. Without the capacitor the CI run on
+commit 400c753 gave the worst headroom as 58.8 mV and the worst trim span as 24.795 mV,
+both at ss_cold.

@@ -12,6 +12,7 @@ BIAS_L = 0.6
 REF_W, REF_NG = 4.0, 1
 WIDE_W, WIDE_NG = 16.0, 4
 MIRROR_W, MIRROR_L, MIRROR_NG = 2.0, 2.0, 1
+DEC_W, DEC_L = 4.0, 12.0
 PULL_W, PULL_L = 0.15, 10.0
 SENSE_W, KICK_W, STARTUP_L = 2.0, 0.5, 0.5
 RES_W, RES_L = 1.0, 7.5
@@ -160,6 +161,7 @@ def bias_preamp_rows():
         pmos("xmpull", PULL_W, PULL_L, "sense", "vssa", "vdda"),
         pmos("xmdiode", MIRROR_W, MIRROR_L, "pbias", "pbias", "vdda", MIRROR_NG),
         pmos("xmmirror", MIRROR_W, MIRROR_L, "nbias", "pbias", "vdda", MIRROR_NG, mirror=True),
+        pmos("xmdec", DEC_W, DEC_L, "vdda", "pbias", "vdda"),
     ]
 
     # Interleave the loads (a, b) with the bias units (r). Each b unit mirrors the a unit of
