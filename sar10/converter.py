@@ -15,8 +15,9 @@ FIXTURE = ROOT / "benches" / "fixture.spice"
 
 TCLK = 83.333e-9
 LSB = 2.0 / 1024
-TRAN_STEPS = (0.5e-9, 0.25e-9)
-RETRIED = ("Timestep too small", "control edge was lost")
+TRAN_STEPS = (0.5e-9, 0.25e-9, 0.125e-9)
+# Convergence failures and lost control edges, each rerun at the next smaller step
+RETRIED = ("Timestep too small", "iteration limit", "simulation(s) aborted", "control edge was lost")
 FIRST_DECISION_AT = 3.4 * TCLK
 FIRST_DECISION_STOP = 3.45 * TCLK
 CODE_AT = 13.3 * TCLK
@@ -196,14 +197,19 @@ def write_deck(setup, fixture, name, saves=SAVED, control=()):
 
 
 def with_step_fallback(run, report):
-    """run(step) at the first maximum step, and once more at the next on a retried error.
+    """run(step) at the first maximum step, and again at each smaller one on a retried error.
 
     The kit's MOS models stop now and then with a timestep too small. Such a
     run is rerun with a smaller maximum step, which changes the step sequence,
-    and stops if that fails too. Every run also checks the control's outputs
-    and the latch clock: an earlier socket (the RTL in Icarus under d_cosim)
-    dropped output events without a message, and a run that lost an edge is
-    rerun the same way.
+    and stops if the smallest step fails too. Every run also checks the
+    control's outputs and the latch clock: an earlier socket (the RTL in Icarus
+    under d_cosim) dropped output events without a message, and a run that lost
+    an edge is rerun the same way.
+
+    The third step came after one CI run's ripple bench at ff, -40 C stopped at
+    the quiet conversion of trim word 31, whose log is lost; the same bench on
+    this machine passed it, with its word-63 threshold 1/16 LSB from the CI
+    run's. That a convergence failure stopped it is a guess, not a finding.
     """
     for step, retry in zip(TRAN_STEPS, TRAN_STEPS[1:] + (None,)):
         try:

@@ -9,6 +9,7 @@ import pytest
 
 from sar10.converter import (COLD_OPERATING_POINT, ROOT, Point, Setup, SetupError, operating_point,
                              setup_from_environment, write_deck)
+from sar10 import converter
 from sar10.session import Session, SimulationError
 
 CASES = ROOT / "tests" / "cases"
@@ -232,3 +233,33 @@ def test_deck_reads_in_the_project_includes(tmp_path):
     assert (tmp_path / "run" / "root").resolve() == ROOT
     assert deck.startswith("* sar10 check session\n")
     assert deck.rstrip().endswith(".end")
+
+
+def test_step_fallback_reruns_convergence_failures_at_each_smaller_step():
+    steps = []
+
+    def run(step):
+        steps.append(step)
+        if len(steps) < len(converter.TRAN_STEPS):
+            raise SimulationError("ngspice: doAnalyses: TRAN:  Timestep too small")
+        return step
+
+    assert converter.with_step_fallback(run, report=lambda text: None) == converter.TRAN_STEPS[-1]
+    assert steps == list(converter.TRAN_STEPS)
+
+
+def test_step_fallback_stops_after_the_smallest_step_and_on_other_errors():
+    def always(message):
+        def run(step):
+            always.calls += 1
+            raise SimulationError(message)
+        return run
+
+    always.calls = 0
+    with pytest.raises(SimulationError, match="Timestep"):
+        converter.with_step_fallback(always("Timestep too small"), report=lambda text: None)
+    assert always.calls == len(converter.TRAN_STEPS)
+    always.calls = 0
+    with pytest.raises(SimulationError, match="no value"):
+        converter.with_step_fallback(always("ngspice printed no value for decision"), report=lambda text: None)
+    assert always.calls == 1
