@@ -36,6 +36,12 @@ signoff: all layout
 
 check: test signoff
 
+# SAR control testbench and reset test in Icarus
+.PHONY: logic
+
+logic:
+	bash logic/run.sh
+
 # Converter runs through signoff sim, two cores at most
 CORES ?= 2
 OFFSET_SAMPLES ?= 15
