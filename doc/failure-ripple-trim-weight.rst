@@ -96,3 +96,10 @@ testbenches at ss_cold on the extracted core (``signoff sim signoff/sar10.toml B
 regulator step 4.4 mV and trim span 24.80 mV. Without the capacitor the CI run on
 commit 400c753 gave the worst headroom as 58.8 mV and the worst trim span as 24.795 mV,
 both at ss_cold.
+
+The ripple bench at ss_cold on the extracted core with the drawn capacitor
+(``signoff sim signoff/sar10.toml ripple --corner ss_cold``, tree of commit 675ab1b)
+gave a code shift of 0 LSB at all eight phases, against 1 LSB without it, and a
+threshold shift of at most 0.4375 LSB. The largest shift is now the one with vdda
+falling 3 ns ahead of the sampling instant at trim word 63 (−0.44 LSB), and the one
+ahead of the decision edge is +0.19 LSB. The other corners are in the CI run's figures.
