@@ -42,6 +42,12 @@ check: test signoff
 logic:
 	bash logic/run.sh
 
+# SAR control through the OpenROAD flow, two cores
+.PHONY: flow
+
+flow:
+	bash flow/run.sh build/flow
+
 # Converter runs through signoff sim, two cores at most
 CORES ?= 2
 OFFSET_SAMPLES ?= 15
