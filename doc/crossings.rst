@@ -58,3 +58,25 @@ Two things are tighter here than at the corners:
 No block stopped or missed a binding row other than overstress, so no new row was added
 to the project's configuration. The fast-hot-low crossing with the corner list's own
 passives is a row of signoff/sar10.toml already (dc_ff_hot_low_supply).
+
+Bias capacitor
+--------------
+
+The PMOS capacitor from pbias to vdda (design note Supply ripple moves the trim weight)
+came after the run above. The comparator's short testbenches were run again at the
+three crossings on the extracted core with it (``signoff sim crossings/crossings.toml
+BENCH --corner CROSSING`` for startup, headroom, trim and stability, on the tree of
+commit 675ab1b):
+
+================================ ============ ============ ============
+Bench and figure                 ss_cold_bcs  ff_hot_low   tt_hot_low
+================================ ============ ============ ============
+startup: bias_ratio              1.000        1.000        1.000
+headroom: margin_mv              37.6         122.2        149.2
+trim: span_mv                    26.20        25.77        27.76
+trim: weight_drift_pct           −8.5         +3.5         +3.9
+stability: phase_margin_deg      78.8         152.0        136.5
+================================ ============ ============ ============
+
+Every figure is within 2 mV or 0.1 % of the run before. The conversions, tracking and
+stress testbenches were not run again at the crossings.
