@@ -51,9 +51,10 @@ times the holding device's resistance. It shrinks with slower edges and heavier 
 is never zero, and a gate-drain voltage of vdda plus any excess is a ratio above 1. Every
 gate on vdda that switches during a conversion therefore gives a figure of 1 plus a
 margin, and the row's bound of 1.0 cannot be met exactly by any CMOS logic on the analog
-supply. The logic edges are those of the kit's cells (0.11 ns rising and 0.09 ns falling
-from rail to rail, sg13g2_dfrbp_1 in the fast library at 23.4 fF), and internal gates
-switch with edges of the same order.
+supply. The logic edges are those of the kit's cells (0.23 ns rising and 0.18 ns falling
+from rail to rail, the routed control's sg13g2_buf_1 output buffers in the fast library
+at about 52 fF, design note SAR control place and route; the four attempts ran with 0.11 and 0.09 ns
+from sg13g2_dfrbp_1 at 23.4 fF), and internal gates switch with edges of the same order.
 
 The analysis and the four attempts are the record for the row, which stays in
 signoff/pending with its best figure.

@@ -56,11 +56,13 @@ abridge_ready [ready] [d_ready] sar_ctrl_in
 
 FOOTER = """
 * Drive the outputs at the logic supply levels
-* The edges are those of the kit's sg13g2_dfrbp_1 in its fast library (1.32 V, -40 C) with
-* an input transition of 0.0966 ns and 23.4 fF of pin and wire load: 0.0666 ns rising and
-* 0.0542 ns falling between 20 % and 80 %, so 111 ps and 90 ps from rail to rail.
+* The edges are the fastest that the routed control's output buffers give: sg13g2_buf_1
+* at about 52 fF in the fast library (1.32 V, -40 C), 0.138 ns rising and 0.110 ns
+* falling between 20 % and 80 %, so 230 ps and 183 ps from rail to rail (design note SAR
+* control place and route). Every corner takes them, because the fastest edge pumps the
+* receivers most.
 abridge_out [{digital}] [{analog}] sar_ctrl_out
-.model sar_ctrl_out dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} t_rise=111p t_fall=90p
+.model sar_ctrl_out dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} t_rise=230p t_fall=183p
 
 .ends sar_ctrl_gates
 """
