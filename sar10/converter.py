@@ -16,8 +16,12 @@ FIXTURE = ROOT / "benches" / "fixture.spice"
 TCLK = 83.333e-9
 LSB = 2.0 / 1024
 TRAN_STEPS = (0.5e-9, 0.25e-9, 0.125e-9)
-# Convergence failures and lost control edges, each rerun at the next smaller step
-RETRIED = ("Timestep too small", "iteration limit", "simulation(s) aborted", "control edge was lost")
+# Convergence failures and lost control edges, each rerun at the next smaller step, with
+# the words that the progress report gives for each
+RETRIED = {"Timestep too small": "the time step fell below its minimum",
+           "iteration limit": "the iteration limit was reached",
+           "simulation(s) aborted": "ngspice gave up the analysis",
+           "control edge was lost": "a control edge was lost"}
 FIRST_DECISION_AT = 3.4 * TCLK
 FIRST_DECISION_STOP = 3.45 * TCLK
 CODE_AT = 13.3 * TCLK
@@ -210,14 +214,19 @@ def with_step_fallback(run, report):
     the quiet conversion of trim word 31, whose log is lost; the same bench on
     this machine passed it, with its word-63 threshold 1/16 LSB from the CI
     run's. That a convergence failure stopped it is a guess, not a finding.
+
+    The report names the cause in its own words: signoff voids a command run whose
+    output holds ngspice's error text, even for a run that the smaller step rescued.
+    The session's log keeps ngspice's own lines.
     """
     for step, retry in zip(TRAN_STEPS, TRAN_STEPS[1:] + (None,)):
         try:
             return run(step)
         except SimulationError as error:
-            if not any(cause in str(error) for cause in RETRIED) or retry is None:
+            causes = [words for cause, words in RETRIED.items() if cause in str(error)]
+            if not causes or retry is None:
                 raise
-            report(f"  {error}; rerun with a {retry * 1e9:g} ns maximum step")
+            report(f"  {causes[0]} at a {step * 1e9:g} ns maximum step; rerun with a {retry * 1e9:g} ns maximum step")
 
 
 class Converter:
