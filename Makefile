@@ -48,6 +48,13 @@ logic:
 flow:
 	bash flow/run.sh build/flow
 
+# Model figures at one corner, parameters measured on the blocks
+CORNER ?= tt
+.PHONY: model
+
+model: all layout
+	signoff sim signoff/sar10.toml model --corner $(CORNER)
+
 # Converter runs through signoff sim, two cores at most
 CORES ?= 2
 OFFSET_SAMPLES ?= 15

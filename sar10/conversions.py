@@ -4,6 +4,7 @@ import math
 import sys
 
 from .converter import LSB, ROOT, command
+from .model import model_conversions
 
 CODES = ROOT / "tests" / "cases" / "dc_codes.txt"
 
@@ -49,6 +50,10 @@ def code_errors(codes, expected):
     return errors
 
 
+def largest_error(codes, expected):
+    return max(abs(error) for error in code_errors(codes, expected))
+
+
 def measure(converter, setup, args):
     report = converter.report
     codes = read_codes()
@@ -67,13 +72,30 @@ def measure(converter, setup, args):
         report(f"input {vdiff * 1e3:+9.3f} mV expects code {code:4d} and gives {found[-1]:4d}, error {error:+d} LSB")
 
     # Keep the codes beside the log
-    lines = ["input_mv,expected,code"]
-    lines += [f"{input_for_code(code) * 1e3:.4f},{code},{got}" for code, got in zip(codes, found)]
-    (setup.folder / "dc_codes.csv").write_text("\n".join(lines) + "\n")
+    write_codes(setup.folder / "dc_codes.csv", codes, found)
 
-    errors = code_errors(found, [ideal_code(input_for_code(code)) for code in codes])
-    print(f"dc_error_lsb = {max(map(abs, errors))}", flush=True)
+    expected = [ideal_code(input_for_code(code)) for code in codes]
+    print(f"dc_error_lsb = {largest_error(found, expected)}", flush=True)
+    return result.word, codes, found
+
+
+def measure_with_model(converter, setup, args):
+    """The conversions, then the model, noise off, on the same inputs with the same trim word."""
+    word, codes, found = measure(converter, setup, args)
+    model = model_conversions(setup, word, [input_for_code(code) for code in codes], converter.report)
+    error = largest_error(model, found)
+    write_codes(setup.folder / "dc_codes.csv", codes, found, model)
+    for code, got, modelled in zip(codes, found, model):
+        converter.report(f"code {code:4d}: transistors {got:4d}, model {modelled:4d}")
+    print(f"model_error_lsb = {error}", flush=True)
+
+
+def write_codes(path, codes, found, model=None):
+    lines = ["input_mv,expected,code" + (",model" if model else "")]
+    for index, (code, got) in enumerate(zip(codes, found)):
+        lines.append(f"{input_for_code(code) * 1e3:.4f},{code},{got}" + (f",{model[index]}" if model else ""))
+    path.write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
-    sys.exit(command("conversions", measure))
+    sys.exit(command("conversions", measure_with_model))

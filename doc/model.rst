@@ -1,0 +1,203 @@
+Real-number model
+=================
+
+The real-number model (model/sar10_model.sv) stands for the macro's analog side in
+Icarus, where the SAR control (rtl/sar_ctrl.sv) drives it as it drives the transistors. It
+runs the records that are too long for ngspice: a spectrum near Nyquist and a linearity
+ramp over all 1024 codes. Its parameters are not typed in. The model bench measures every
+one of them again at each corner, on the blocks alone, and hands them to ``iverilog -P``, so
+no file carries them from one run to the next. In these runs the comparator core is the
+extracted layout and the arrays and the sampler are schematics, as the configuration's
+library sets them.
+
+You run the bench at one corner with::
+
+    signoff sim signoff/sar10.toml model --corner CORNER
+
+It prints every parameter under the model's own name in SI units (``VOS_V = 0.000564124``),
+then ``sndr_db``, ``enob``, ``inl_lsb`` and ``dnl_lsb``. The Python is sar10/model.py, with
+the block measurements in sar10/model_blocks.py, the Icarus runs in sar10/model_icarus.py
+and the figures in sar10/model_figures.py.
+
+Figures
+-------
+
+Every figure below comes from the model with parameters measured at that corner, one run of
+the command above a corner, on the tree described above (comparator core extracted, arrays
+and sampler schematic). No corner has mismatch, so the bit capacitances are exact binary
+multiples of the corner's unit.
+
+=========== ========= ====== ======= ======= ========= =========== ============
+Corner      SNDR dB   ENOB   INL LSB DNL LSB VOS_V mV  NOISE_V mV  CPU-min
+=========== ========= ====== ======= ======= ========= =========== ============
+tt          59.71     9.63   0.17    0.22    +0.564    0.397       3.0
+ss_cold     59.59     9.61   0.16    0.22    +0.815    0.397       4.5
+ss_hot      58.94     9.50   0.20    0.23    +0.690    0.492       2.7
+ff_cold     60.35     9.73   0.15    0.16    +0.563    0.309       4.6
+ff_hot      59.74     9.63   0.16    0.22    +0.564    0.393       2.9
+=========== ========= ====== ======= ======= ========= =========== ============
+
+The specification's stretch row asks for at least 59 dB near Nyquist at the worst corner.
+The model misses it at ss_hot by 0.06 dB, where the comparator's noise estimate is largest.
+Without noise an ideal 10-bit converter gives 61.45 dB on this -0.5 dBFS sine.
+
+The trim weights at the converter input, in mV:
+
+=========== ======= ======= ======= ======= ======= ===============
+Corner      W0      W1      W2      W3      W4      SUPPLY_SENS mV/V
+=========== ======= ======= ======= ======= ======= ===============
+tt          1.592   2.620   4.425   7.910   14.128  -1.0
+ss_cold     1.090   1.554   2.858   5.527   10.615  -3.1
+ss_hot      1.594   2.623   4.555   8.232   14.707  +1.0
+ff_cold     1.338   2.113   3.663   6.514   11.528  +1.0
+ff_hot      1.653   2.680   4.484   8.028   14.178  -1.0
+=========== ======= ======= ======= ======= ======= ===============
+
+How each parameter is measured
+------------------------------
+
+Two testbenches serve every parameter. Both include the corner's header and netlist from
+signoff, so they simulate the same cells as the other benches.
+
+benches/model_blocks.sp holds both CDAC halves, the sampler and the comparator core in the
+state of the first trial: the sampler in hold, the P array's bit 9 on vref and the N
+array's bits 8 to 0 and terminating unit on vref, the reference, the common mode and the
+inputs each behind the fixture's 100 ohm. Every bottom plate is held at its driver's level
+by its own 0 V source, and the top plates and the comparator inputs are driven from
+sources at vcm, the P side and the N side in opposite phase. A .op and a single-point .ac
+at 1 MHz then give:
+
+=================== ==========================================================================
+Parameter           Measurement
+=================== ==========================================================================
+BIT_P0_F..BIT_N9_F  the current of each plate's source against the voltage across its bit
+TERM_P_F, TERM_N_F  the same for the terminating units
+UNIT_F              both arrays' total over 2048
+ATTEN_F             the rest of each top plate's current (attenuation capacitor, wiring, top-
+                    plate switch) plus the comparator input that the plate drives, the mean
+                    of both sides
+VREF_V              the reference node in the .op, which carries only leakage at the first
+                    trial: 1.4 nA at ss_cold to 133 nA at ff_hot, at most 13 uV of drop
+NOISE_V             .noise of the core, latch in reset, input-referred from 1 Hz to 1 GHz,
+                    divided by the attenuation: an estimate, as for the preamp_noise row
+=================== ==========================================================================
+
+The opposite phases matter, because a capacitance between the top plates counts twice on
+each side under a differential signal. The .op leaves the top-plate switches' gate at its
+floating level rather than boosted, so the switches are on. With the gate held at 1.44 V
+in one trial run at tt, ATTEN_F came out 6 fF (0.6 %) lower. Below 0 C the operating point
+is found by ngspice's transient from zero, as in the converter runs.
+
+benches/model_comparator.sp drives the core through one cap_cmim plate for each array, the
+attenuation capacitor and the top-plate wiring, as the trim testbench does, with a buffered
+clock and the top plates starting at vcm. A differential staircase makes one first decision
+a clock. The staircase is cut into segments of three levels, one segment for each trim
+word, and the trim pins change 2 ns after the falling edge that starts a segment. Each
+transient narrows every segment's bracket fourfold, and four transients bring each bracket
+to 0.125 mV at the testbench input. Its middle is taken as the threshold. The words are 0,
+the five magnitude bits with the sign set (33, 34, 36, 40, 48) and the same bits with the
+sign clear (1, 2, 4, 8, 16).
+
+================ ==============================================================================
+Parameter        Measurement
+================ ==============================================================================
+VOS_V            the threshold at word 0
+TRIM_Wk_V        half the threshold at 32 + 2^k less the threshold at 2^k
+SUPPLY_SENS      the threshold at word 0 once more with vdda 60 mV toward 1.2 V (60 mV below at
+                 1.2 V), over the 60 mV. The threshold resolution makes this good to about
+                 2 mV/V.
+================ ==============================================================================
+
+Each of these is referred to the converter input by the ratio of the testbench's
+attenuation to the arrays', both from the .ac, because the stand-in plate (3.68 pF at tt)
+is not the array (3.70 pF). A transient that stops on convergence is rerun at a 1 ns and then
+a 0.5 ns maximum step. At ff_cold one transient needed the 1 ns step.
+
+TEMP_C and VDDA_V are the corner's temperature and analog supply, and VCM_V is the
+fixture's 0.65 V.
+
+The model runs
+--------------
+
+Each run compiles the model, the SAR control and a testbench that the bench writes into its
+run folder. The testbench reads each conversion's input and supply as 64-bit words, so that
+Icarus gets exactly the values that Python wrote.
+
+1. The production trim runs on the model with noise off: the sign from the untrimmed first
+   decision at zero input, then the magnitude from the MSB down (sar10/trim.py). At every
+   corner above it keeps word 0.
+2. With noise on (seed 1), 4096 conversions of a -0.5 dBFS sine with 2039 cycles in the
+   record, 497.8 kHz at 1 MS/s. The SNDR counts every bin except DC against the sine's bin.
+   ENOB is (SNDR - 1.76) / 6.02.
+3. With noise on, a ramp from 4 LSB below to 4 LSB above full scale, 64 conversions an LSB
+   (66048 in all). DNL and INL come from the code histogram, codes 0 and 1023 left out, on
+   the line through the first and last transitions.
+
+The analog supply of every conversion is the corner's supply 50 mV above or below it, drawn
+from a fixed seed: the specification's 100 mV p-p ripple, reaching each conversion at a
+random phase. Note that the histogram has a floor of its own. The noise dithers the
+conversions near each transition, so the binary arrays of the corners, with 0.3 to 0.5 mV of
+comparator noise, show a DNL of 0.16 to 0.23 LSB at 64 conversions an LSB.
+
+Agreement with the transistors
+------------------------------
+
+The conversions bench runs the model after its eight conversions on transistors, at the same
+corner and in the same run. It measures the parameters with the same code, takes the trim
+word that the transistors' trim found, and converts the same eight inputs with noise off at
+the corner's supply. It measures only the thresholds that this word uses (word 0 and both
+signs of each magnitude bit it sets), leaves out .noise and the supply point, and passes the
+rest as 0, which cannot move these codes. The bench prints ``model_error_lsb``, the largest
+magnitude of model code less transistor code, for the row model_agreement.
+
+=========================== ============== ============== ================ ================
+Run                         Trim word      dc_error_lsb   model_error_lsb  Model's own time
+=========================== ============== ============== ================ ================
+tt, vdda and vddd 1.08 V    0              0              0                20 s
+tt                          0              0              0                18 s
+ss_cold                     0              0              0                43 s
+=========================== ============== ============== ================ ================
+
+They come from ``signoff sim signoff/sar10.toml conversions --corner tt`` and ``--corner
+ss_cold`` (comparator core extracted). At tt the bench runs at 1.2 V and, for the row
+dc_ff_hot_low_supply, at 1.08 V. At ss_cold it runs the same point twice, and the second run
+was stopped. The other three corners were not run with the model.
+
+Cost
+----
+
+The model bench takes 2.7 to 4.6 CPU-minutes a corner, 17.7 in all over the five corners
+(the table above, ngspice and Icarus together). At 27 C and 85 C about 2.2 minutes go to
+ngspice and 0.7 to Icarus. At -40 C the operating points by transient add about 1.6
+minutes. The model's part of the conversions bench took 18 to 20 s at tt and 43 s at
+ss_cold, against about 17 minutes for the transistor conversions of one point.
+
+Planted fault
+-------------
+
+tests/faults/double_lsb.patch gives bit 0 of the CDAC the two-unit group of bit 1, a slip of
+one word when the line is copied. Both arrays then hold 1025 units and every other code is
+missing. The model bench measures the doubled bit (BIT_P0_F = 7.23 fF, equal to bit 1). At
+tt (``signoff sim signoff/sar10.toml model --corner tt`` on a copy with the patch applied)
+the DNL rose from 0.22 to 1.11 LSB, the INL from 0.17 to 1.16 LSB and the SNDR fell from
+59.71 to 55.67 dB. The project's row model_dnl holds the model's DNL to 0.5 LSB at every
+corner and catches it. The specification sets no DNL, so this row is the model bench's own
+gate.
+
+What the model leaves out
+-------------------------
+
+- Every dynamic error of the transistors: DAC and reference settling, the tracking and the
+  bootstrapped switch's nonlinearity, charge injection and kickback, and aperture jitter.
+- The supply ripple's path within a conversion. The model takes one vdda a conversion and
+  the static slope, while the ripple bench shows the first-decision threshold moving by
+  about 1 LSB when vdda falls 3 ns ahead of a decision.
+- Noise other than the sampled kT/C and the comparator's .noise estimate, which counts the
+  preamplifier with the latch in reset and applies independently to each decision.
+- The bend of the trim. Each magnitude bit is measured alone and the model adds the bits
+  that a word sets, while the capacitive trim's shift does not grow exactly in proportion
+  to its capacitance. No word with more than one bit set was compared with the sum.
+- Mismatch at the corners, which carry none. In a run with a seed the block testbenches
+  draw their own mismatch, because the kit's draws follow the netlist, so the model's
+  arrays and offset would then be another sample than the converter's.
+- The top-plate switch's leakage, and the drift of any parameter during a run.

@@ -1,0 +1,107 @@
+# Model figures from block parameters
+
+import resource
+import sys
+
+import numpy as np
+
+from .converter import progress, setup_from_environment
+from .model_blocks import MeasurementError, measure_parameters, words_for
+from .model_figures import enob, largest, linearity, ramp_inputs, sine_inputs, sndr
+from .model_icarus import ModelRun
+from .trim import trim
+
+SINE_COUNT = 4096
+SINE_CYCLES = 2039
+SINE_DBFS = -0.5
+RAMP_PER_CODE = 64
+NOISE_SEED = 1
+SUPPLY_SEED = 7
+
+# The specification's ripple, 100 mV p-p, reaches each conversion at a random phase, so
+# each conversion sees vdda 50 mV above or below the corner's supply. The model holds
+# vdda through a conversion, so only this static share of the ripple acts.
+RIPPLE = 0.1
+
+
+def supplies(count, vdd, seed=SUPPLY_SEED):
+    signs = np.random.default_rng(seed).integers(0, 2, count) * 2 - 1
+    return vdd + signs * RIPPLE / 2
+
+
+def model_trim(run, vdd, report):
+    """The production trim on the model, noise off: one first decision a step at zero input."""
+    def decide(word):
+        return run.convert([0.0], [vdd], word)[0] >> 9
+
+    return trim(decide, report=report)
+
+
+def model_conversions(setup, word, inputs, report=print):
+    """Codes of the model, noise off, at the corner's supply and trim word, with parameters measured at this corner.
+
+    Only the trim bits that the word sets are measured, so the other weights, the
+    noise and the supply slope, which cannot move these codes, pass as 0.
+    """
+    report(f"model: parameters for trim word {word}")
+    parameters = measure_parameters(setup, words=words_for(word), with_noise=False, with_supply=False, report=report)
+    for line in parameters.lines():
+        report(f"model parameter {line}")
+    run = ModelRun(setup.folder / "icarus", "agreement", parameters.values, noise=False)
+    return run.convert(inputs, [setup.point.vdd] * len(inputs), word)
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    try:
+        setup = setup_from_environment()
+        progress(f"model: corner {setup.corner}" + (f", seed {setup.seed}" if setup.seed else "")
+                 + f", {setup.point}, work folder {setup.folder}")
+        setup.folder.mkdir(parents=True, exist_ok=True)
+
+        # Measure every parameter on the blocks
+        parameters = measure_parameters(setup, report=progress)
+        spice_seconds = child_cpu_seconds()
+        for line in parameters.lines():
+            print(line, flush=True)
+        if parameters.unmeasured:
+            raise MeasurementError("unmeasured parameters: " + " ".join(parameters.unmeasured))
+        progress("model: NOISE_V is an estimate from .noise, 1 Hz to 1 GHz, latch in reset")
+
+        # Trim the model as production trims the macro
+        vdd = setup.point.vdd
+        quiet = ModelRun(setup.folder / "icarus", "quiet", parameters.values, noise=False)
+        result = model_trim(quiet, vdd, progress)
+        progress(f"model: trim word {result.word}" + (" (out of range)" if result.out_of_range else ""))
+
+        # Sine near Nyquist, noise on
+        noisy = ModelRun(setup.folder / "icarus", "noisy", parameters.values, noise=True, seed=NOISE_SEED)
+        progress(f"model: {SINE_COUNT} conversions of a {SINE_DBFS:g} dBFS sine, {SINE_CYCLES} cycles, "
+                 f"vdda {vdd:g} V with {RIPPLE * 1e3:g} mV p-p ripple")
+        codes = noisy.convert(sine_inputs(SINE_COUNT, SINE_CYCLES, SINE_DBFS), supplies(SINE_COUNT, vdd), result.word)
+        sndr_db = sndr(codes, SINE_CYCLES)
+
+        # Ramp over full scale, noise on
+        inputs = ramp_inputs(RAMP_PER_CODE)
+        progress(f"model: {inputs.size} conversions of a ramp, {RAMP_PER_CODE} an LSB")
+        codes = noisy.convert(inputs, supplies(inputs.size, vdd), result.word)
+        dnl, inl = linearity(codes)
+
+        model_seconds = child_cpu_seconds() - spice_seconds
+        progress(f"model: {spice_seconds / 60:.1f} CPU-minutes in ngspice, {model_seconds / 60:.1f} in Icarus")
+        print(f"sndr_db = {sndr_db:.3f}")
+        print(f"enob = {enob(sndr_db):.3f}")
+        print(f"inl_lsb = {largest(inl):.4f}")
+        print(f"dnl_lsb = {largest(dnl):.4f}", flush=True)
+    except (RuntimeError, OSError, ValueError, KeyError) as error:
+        print(f"model: stopped: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
