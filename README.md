@@ -91,6 +91,22 @@ the trimmed threshold at each held point. Each seed makes about 45 first decisio
 table is in the design note Comparator core, section Offset; its seeds 6 and 7 come from
 a later run of seeds 1 to 7, after the operating point below 0 °C changed.
 
+The real-number model, the SAR control's testbench and its place and route each have a
+target of their own:
+
+```
+make model CORNER=ss_hot
+make logic
+make flow
+```
+
+`make model` measures the model's parameters on the blocks at one corner and prints the
+model's SNDR, ENOB, INL and DNL (`signoff sim signoff/sar10.toml model --corner
+ss_hot`; see the design note Real-number model). `make logic` runs the self-checking
+testbench and reset test of the control around the model in Icarus (design note
+Real-number model and SAR control testbench). `make flow` runs the control through the
+kit's stock OpenROAD flow into build/flow (design note SAR control place and route).
+
 Run the tests and the whole sign-off:
 
 ```
@@ -152,6 +168,9 @@ time in doc/ breaks it down by bench.
 |---|---|
 | circuits/ | one block a file: sampler, cdac, bias, regulator, preamp, latch, trim, comparator, sar10 |
 | rtl/ | SAR control, and the Yosys script that turns it into gates for the benches |
+| model/ | real-number SystemVerilog model of the analog side |
+| logic/ | self-checking testbench and reset test of the SAR control in Icarus |
+| flow/ | the control's OpenROAD flow: configuration, constraints, run script and report reader |
 | benches/ | ngspice testbenches and the converter testbench body |
 | sar10/ | trim procedure, ngspice session driver, the measurements run as sign-off commands, the writer of the SAR control's XSPICE socket |
 | layout/ | the comparator core's layout script and its plot |
