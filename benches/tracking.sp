@@ -1,26 +1,25 @@
 sar10 tracking after a full-scale input step
 
-* The input steps from +1 V to -1 V differential as tracking starts at R0 = tclk,
-* the worst case for the P plates, which the preset leaves at vref and must
-* discharge to 0 V. The sampled voltage is read 1 ns before the sampling instant
-* F1 = 2.5 tclk, across every bottom plate group against its own top plate.
-
 .include fixture.spice
 
 .control
+* Step from +1 V to -1 V as tracking starts at R0 = tclk
+* This is the worst case for the P plates, which the preset leaves at vref.
 alterparam vdiff=-1.0
 alterparam vstep=-2.0
 alterparam tstep=83.333n
 reset
 
-* save the inputs, the top plates and every plate group
+* Save the inputs, top plates and plate groups
 save vinp_source vinn_source xsar.topp xsar.topn
 foreach group 9 8 7 6 5 4 3 2 1 0 t
   save xsar.pp$group xsar.pn$group
 end
 tran 0.1n 207.5n
 
-* judge each group against the ideal sample
+* Judge each group against the ideal sample
+* Each group is read against its own top plate 1 ns before the sampling
+* instant F1 = 2.5 tclk.
 let lsb = 2.0/1024
 let ideal = v(vinp_source) - v(vinn_source)
 let settle_error_lsb = 0

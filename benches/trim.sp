@@ -23,11 +23,9 @@ xbufn2 clkc clkmid 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 xbufp2 clkc clkmid vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Differential staircase at the converter input
-* The staircase starts from zero, where the top plates are set to vcm. Each trim code then
-* holds for 11 clocks, one to settle and then 10 rising levels, one decision a clock. The levels are base + step * k, and the control block sets base and step for a
-* coarse pass and then a fine pass inside the bracket that the coarse pass found. The
-* staircase moves at falling clock edges, and the 2 ns output grid reads cmp 35 ns after
-* each rising edge.
+* Each trim code holds for 11 clocks, one to settle and then ten levels base + step * k,
+* one decision a clock. The levels move at falling clock edges, and cmp is read on the
+* 2 ns output grid 35 ns after each rising edge.
 vstair stair 0 pwl(
 + 0 0
 + 83.333n 0 84.333n {base0}
@@ -78,9 +76,8 @@ rinp inps botp 100
 rinn inns botn 100
 
 * Array, attenuation capacitor and top-plate wiring
-* One plate stands for the 1024 units of each array between the source and the top
-* plate, so every threshold is referred to the converter input. The top plates start at
-* vcm, as the top-plate switches leave them at the sampling instant.
+* One plate stands for the 1024 units of each array, so every threshold is referred
+* to the converter input. The top plates start at vcm, as at the sampling instant.
 xarrayp botp inp cap_cmim w=49.5u l=49.5u
 xattp inp 0 cap_cmim w=23u l=23u
 cwtopp inp 0 80f
@@ -135,6 +132,8 @@ acmp [cmp] [cmpd] bridge
 set noaskquit
 
 * Set the coarse ranges of codes 0, +1, +31 and -31
+* Each search runs a coarse pass and then a pass ten times finer inside the bracket
+* that the coarse pass found.
 let coarse_base = vector(4)
 let coarse_step = vector(4)
 let coarse_base[0] = -0.002

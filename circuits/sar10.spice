@@ -1,9 +1,5 @@
 * sar10 analog macro
 
-* The leaf cells (sampler, cdac, comparator) are not included here, because the
-* testbench supplies them. The SAR control connects at the socket pins
-* preset, track, eval, dac_p9..dac_p0, dac_n9..dac_n0 and cmp.
-
 * Latch clock gate on vdda
 .subckt sar10_clockgate vdda vssa clk eval clkc
 xna clkn clk mid vssa sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -19,7 +15,8 @@ cw_clkc clkc vssa 10f
 .ends sar10_clockgate
 
 * Macro
-* The comparator's positive input takes the N array's top plate: the top plates move
+* The sampler, cdac and comparator cells are not included here, because the
+* testbench supplies them. The comparator's positive input takes the N array's top plate: the top plates move
 * opposite to their inputs, so cmp is high when the input lies above the trial level.
 .subckt sar10_core vdda vssa vref vcm vinp vinn clk preset track eval
 + dac_p9 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0

@@ -10,24 +10,6 @@ a rail that a small regulator holds near vref. The core is one subcircuit,
 ``comparator`` in circuits/comparator.spice, built from five blocks with one file
 each (bias, regulator, preamp, latch and trim).
 
-The figures in this document come from schematic simulations in ngspice with the
-kit's models and junction areas, made while the core was designed, unless a table
-says that it comes from the extracted core (the drawn layout, see the design note
-Comparator core layout). The benches that read a device's own figures (the
-headroom bench's vsat, the start-up bench's tail current, the supply-step bench's
-branch currents) read them from a replica: a copy of the device at its own size,
-placed in the bench on the terminal voltages of the original through unity VCVS,
-because an extracted core renames its devices. On the schematic the replica gives
-the device's own figure (headroom at tt: 186.16 mV by replica, 186.16 mV from the
-devices, ``signoff sim signoff/sar10.toml headroom --corner tt --schematic``). The
-noise bench finds the preamplifier's load units by their nets in the run's netlist. Each table names the
-testbench that made it. You run a testbench at one corner with::
-
-    signoff sim signoff/sar10.toml BENCH --corner CORNER
-
-and at another supply or temperature with ``--at vdd=1.32 --at temp=-40``. The
-corners are those of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot).
-
 Ports
 -----
 
@@ -185,8 +167,8 @@ The table comes from the extracted core (``signoff sim signoff/sar10.toml headro
 --corner X``, one run a corner, on the tree of commit d1b69de). Every device keeps at
 least 59 mV, so the 30 mV margin holds at every corner. The latch pair is tightest at
 ss_cold. With the drawn wiring (about 22 fF on each latch output and 26 fF on each
-integration node) and the first 1 µm cross-coupled NMOS it fell to −12.7 mV there;
-the pair is now 2 µm (see the note "Latch pair out of saturation with the drawn
+integration node) and the first 1 µm cross-coupled NMOS it fell to −12.7 mV there.
+The pair is now 2 µm (see the note "Latch pair out of saturation with the drawn
 wiring"). On the schematic, before the wiring was drawn, raising vcm to 0.70 V left the
 preamplifier pair at ff_hot with 26.9 mV (``--corner ff_hot --at vcm=0.70``), so
 0.65 V is the setting to use.
@@ -220,8 +202,9 @@ then repeats the search at the trim point (27 °C, 1.2 V, same process) in the
 same session and prints the drift of the weight, taken as the range from −31 to
 +31 over 62.
 
-Extracted core (``signoff sim signoff/sar10.toml trim --corner X --at vdd=1.08,1.32``,
-on the tree of commit d1b69de; the tt row is its trim point):
+The table below comes from the extracted core (``signoff sim signoff/sar10.toml trim
+--corner X --at vdd=1.08,1.32``) on the tree of commit d1b69de. The tt row is its trim
+point.
 
 ======== ======== ============= ============ ============= ================
 Corner   span_mv  step_code1_mv mean_step_mv Step at 27 °C weight_drift_pct
@@ -233,13 +216,13 @@ ff_cold  25.50    1.52          0.82         1.60          −5.8
 ff_hot   27.06    1.64          0.87         1.60          0.0
 ======== ======== ============= ============ ============= ================
 
-The specification asks for at least 20 mV of span at every corner; ss_cold gives
-24.8 mV, inside the 24 mV margin. The step of the first code at 27 °C and 1.2 V is
-1.56 mV (tt), 1.48 mV (ss) and 1.60 mV (ff), above the plan's window of 0.75 to
+The specification asks for at least 20 mV of span at every corner, and ss_cold
+gives 24.8 mV, inside the 24 mV margin. The step of the first code at 27 °C and 1.2 V
+is 1.56 mV (tt), 1.48 mV (ss) and 1.60 mV (ff), above the target window of 0.75 to
 1.1 mV. On the schematic, before the core was drawn, it was 1.00, 0.96 and 1.08 mV.
 About 1 fF of top-plate wiring to ground adds to the 2.1 fF unit of bit 0 (see the
 design note Comparator core layout). Scaling the integration capacitors cannot
-restore the window alone: the span falls with the step, and the span-to-step ratio of
+restore the window alone, because the span falls with the step. The span-to-step ratio of
 17 at tt is below the 18.2 that 20 mV of span with a 1.1 mV step needs. The step
 stays open in signoff/pending. The trimmed offset of 13 mismatch seeds is at most
 1.34 mV against the 3 mV limit (see Offset).
@@ -248,10 +231,10 @@ Trim drift
 ~~~~~~~~~~
 
 The four crossings of 1.08 and 1.32 V with −40 and 85 °C were run on each
-process with the same testbench on the extracted core (``--corner tt --at
-vdd=1.08,1.32 --at temp=-40,85``; ss and ff take their two corners with
-``--at vdd=1.08,1.32``), on the tree of commit d1b69de. The drift is against the
-trim point of the same process.
+process with the same testbench on the extracted core, on the tree of commit
+d1b69de. The tt process takes ``--corner tt --at vdd=1.08,1.32 --at temp=-40,85``,
+and ss and ff take their two corners with ``--at vdd=1.08,1.32``. The drift is taken
+against the trim point of the same process.
 
 ======= ========= ========= ========= =========
 Process 1.08 V,   1.08 V,   1.32 V,   1.32 V,
@@ -267,7 +250,7 @@ All twelve points stay within the 12 % budget, and the crossing ss_cold_bcs give
 range moved equally within the testbench's resolution. On the schematic the slow
 process at 1.08 V and −40 °C drifted −14.3 %, because the latch input pair works in
 moderate inversion there. The extracted core, with the drawn wiring and the 2 µm
-cross-coupled pair, drifts less at that point; which of the two changes does it was
+cross-coupled pair, drifts less at that point. Which of the two changes does it was
 not separated. The extracted figures are the ones that the macro is signed off on.
 
 Offset
@@ -282,9 +265,9 @@ divided by α ≈ 0.8 again. These are estimates from the kit's coefficient.
 Mismatch runs
 ~~~~~~~~~~~~~
 
-``make offset-seeds CORES=5`` runs the offset bench on fifteen seeds at tt (``signoff
-sim signoff/sar10.toml offset --corner tt --samples 15``; seeds 1 to 5 are CI's) and
-prints the table below from the logs. It ran once, on the tree of commit d1b69de
+You run the offset bench on fifteen seeds at tt with ``make offset-seeds CORES=5``
+(``signoff sim signoff/sar10.toml offset --corner tt --samples 15``), which prints the
+table below from the logs. Seeds 1 to 5 are the ones that CI runs. It ran once, on the tree of commit d1b69de
 (2026-12-23), with the extracted core, in about an hour on five cores. Each seed is
 trimmed at 27 °C and 1.2 V, and its code is then held at the four crossings of 1.08
 and 1.32 V with −40 and 85 °C. Thresholds are in mV at the converter input.
@@ -314,17 +297,17 @@ Seed Before   After   1.2 V      1.08 V      1.08 V     1.32 V      1.32 V
 1.344 mV, against the 3 mV limit of offset_trimmed. The untrimmed offsets of the fifteen
 seeds have a sample σ of 2.23 mV (the stretch row asks under 5 mV).
 
-In that run seeds 6 and 7 gave no figure: at 1.08 V and −40 °C ngspice found no
-operating point for them, at either maximum step, with every node voltage NaN after gmin
-and source stepping. Their rows above come from a second run, ``signoff sim
+In that run seeds 6 and 7 gave no figure. At 1.08 V and −40 °C ngspice found no
+operating point for them at either maximum step, and every node voltage was NaN after
+gmin and source stepping. Their rows above come from a second run, ``signoff sim
 signoff/sar10.toml offset --corner tt --samples 7`` on the tree of commit 2bd8b73
-(2026-12-24), after the operating point below 0 °C changed to a transient from zero
-(design note Operating point of the converter testbench), printed by ``python3 -m
-sar10.runs offset``. That run used the transient from zero with ngspice's rounds of
-analog and event solutions still on; its seeds 1 to 4 repeated the first run's figures
-at every point, and its seed 5 stopped at 1.32 V and −40 °C in the first timepoint after
-the operating point, one of the two cases that led to solving the analog side once
-(noopalter). Seed 5 is one of CI's five seeds, which run with the final setting.
+(2026-12-24), printed by ``python3 -m sar10.runs offset``. By then the operating point
+below 0 °C was found by a transient from zero (design note Operating point of the
+converter testbench), but ngspice's rounds of analog and event solutions were still on.
+Seeds 1 to 4 of that run repeated the first run's figures at every point. Seed 5 stopped
+at 1.32 V and −40 °C in the first timepoint after the operating point, one of the two
+cases that led to solving the analog side once (noopalter). Seed 5 is one of CI's five
+seeds, which run with the final setting.
 
 Start-up
 --------
@@ -342,6 +325,30 @@ The planted fault tests/faults/startup_cut.patch ties the gate of the kick
 device to vssa. With it applied to a copy of the tree, the held case and the fast
 ramp give 1.5·10⁻⁴ (tt) and 5.5·10⁻⁷ (ss_cold), and the row fails. At
 ff_hot leakage alone starts the loop.
+
+Running the testbenches
+-----------------------
+
+The figures in this document come from schematic simulations in ngspice with the
+kit's models and junction areas, made while the core was designed. A table that
+comes from the extracted core (the drawn layout, see the design note Comparator
+core layout) says so, and each table names the testbench that made it. You run a
+testbench at one corner with::
+
+    signoff sim signoff/sar10.toml BENCH --corner CORNER
+
+and at another supply or temperature with ``--at vdd=1.32 --at temp=-40``. The
+corners are those of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot).
+
+An extracted core renames its devices. The benches that read a device's own
+figures (the headroom bench's vsat, the start-up bench's tail current and the
+supply-step bench's branch currents) therefore read them from a replica. A
+replica is a copy of the device at its own size, placed in the bench on the
+terminal voltages of the original through unity VCVS. On the schematic the
+replica gives the device's own figure. At tt the headroom is 186.16 mV by replica
+and 186.16 mV from the devices (``signoff sim signoff/sar10.toml headroom --corner
+tt --schematic``). The noise bench finds the preamplifier's load units by their
+nets in the run's netlist.
 
 Simulation time
 ---------------

@@ -6,12 +6,13 @@ while the top plates sit on vcm. The top plates open first, so the sampled charg
 not depend on the input-dependent charge of the bottom switches. The bottom plates are
 then driven to vref or ground by the trial code, and the comparator compares the two top
 plates. Each top plate also carries a 0.80 pF attenuation capacitor, so the top plates
-swing at most about 0.4 V from vcm (see Top-plate window). The sampler is circuits/sampler.spice, one half of the DAC is
-circuits/cdac.spice, and circuits/sar10.spice connects them to the comparator core.
+swing at most about 0.4 V from vcm (see Top-plate window). The sampler is
+circuits/sampler.spice, one half of the DAC is circuits/cdac.spice, and
+circuits/sar10.spice connects them to the comparator core.
 
 Every figure below comes from a schematic simulation with the kit's models, junction
 areas and estimated wire loads, made by `signoff sim` or `signoff run`. The run that made
-it is named beside it.
+each figure is named beside it.
 
 Conversion sequence
 -------------------
@@ -128,16 +129,16 @@ Budgets
 Quantity                 Value
 ======================== ================================================================
 kT/C noise               sqrt(2kT/C) on the 4.6 pF top plate, divided by 0.8 at the
-                         input: 53 uV rms differential at 27 C, against 564 uV of
-                         quantisation noise
+                         input, gives 53 uV rms differential at 27 C, against 564 uV
+                         of quantisation noise
 Unit matching            the kit's 1 % / sqrt(area in um^2) gives 0.67 % for the unit
 MSB transition           DNL sigma about 0.15 LSB for the two arrays together
 Tracking                 (100 ohm + 50 ohm + 400 ohm) x 5.0 pF (wcs) = 2.8 ns in a 125 ns
                          window, so the kick recovery, not the time constant, sets the
                          error
 Top-plate attenuation    about 0.8, from the 0.80 pF capacitor, the comparator input and
-                         wire estimates; it scales the input and the DAC alike, so it is
-                         no gain error
+                         wire estimates. It scales the input and the DAC alike, so it
+                         is no gain error
 ======================== ================================================================
 
 Measured figures
@@ -172,17 +173,17 @@ change of the comparator core).
 Testbench conventions
 ---------------------
 
-The SAR control runs as XSPICE gates that Yosys synthesises from rtl/sar_ctrl.sv
-(sar10/gates.py writes the socket; the note "Control edges lost in the co-simulation" says
-why it no longer runs in Icarus). Every transient of a measurement is a fresh ngspice
+The SAR control runs as XSPICE gates that Yosys synthesises from rtl/sar_ctrl.sv, and
+sar10/gates.py writes the socket. The note "Control edges lost in the co-simulation" says
+why it no longer runs in Icarus. Every transient of a measurement is a fresh ngspice
 process on the same netlist. The same netlist and seed give the same mismatch draws, and
 the offset bench repeats its first untrimmed decision at the end to show it. Every run
 checks the control's outputs and the latch clock, and reruns at a smaller step where one
 was off.
 
 In the operating point the socket holds every output at 0 V, so the top-plate switches
-are open, and it releases the outputs to their reset values 0.1 ns into the transient; the
-operating point with preset high did not converge. The testbench sets both top plates to
+are open. It releases the outputs to their reset values 0.1 ns into the transient,
+because the operating point with preset high did not converge. The testbench sets both top plates to
 vcm with .ic, and every run carries rshunt = 1e12 (a 1 Tohm resistor from every node to
 ground) as an operating-point aid. Below 0 °C a run finds its operating point by
 ngspice's transient from zero (optran, 1 ns steps over 1 µs) in place of Newton and

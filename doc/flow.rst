@@ -25,7 +25,7 @@ on two cores (``NUM_CORES=2``) and takes about 3.5 minutes. Its whole output goe
 to flow.log in the folder, and its reports to
 reports/ihp-sg13g2/sar_ctrl/base/.
 
-The script then reads two reports of the run and prints:
+The script then reads two reports of the run and prints these figures:
 
 =================== ==========================================================
 Figure              Source

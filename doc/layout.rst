@@ -8,10 +8,10 @@ SG13_dev library (nmos, pmos, rppd, cmim, ptap1, ntap1 and via_stack) one at a
 time and wires them with straight Metal2, Metal3 and Metal4 rectangles and via
 stacks of its own. Once drawn, the core is simulated from its extracted netlist
 (capacitance only), so the circuit files no longer carry estimated wire loads. Both
-configurations give the comparator its layout: signoff/comparator.toml judges the trim
+configurations give the comparator its layout. signoff/comparator.toml judges the trim
 span on it, and signoff/sar10.toml simulates it in every converter bench, so
 offset_trimmed, preamp_noise and the converter rows are figures of the extracted core.
-The regulator's stability bench is the exception: it opens the loop at the sense gate,
+The exception is the regulator's stability bench. It opens the loop at the sense gate,
 which a flat extraction has no place for, so it runs the schematic's blocks (see the
 design note Comparator core).
 
@@ -109,7 +109,7 @@ schematic devices. These points differ on purpose:
 Building and checking
 ---------------------
 
-You need the kit (PDK_ROOT) and KLayout on the path. These commands run from the
+You need the kit (PDK_ROOT) and KLayout on the path. You run these commands from the
 project's root:
 
 =============================================================== ==============================================
@@ -189,7 +189,7 @@ Limitations
   its TopMetal1 sheet and tab, its via stack and its short Metal2 and Metal3
   wires, and this adds to the 2.1 fF unit of bit 0. The larger groups are
   affected less (bit 4 has 7.0 fF of wiring on 33.6 fF). The step therefore lies
-  above the plan's window of 0.75 to 1.1 mV, and the item trim_step stands in
+  above the target window of 0.75 to 1.1 mV, and the item trim_step stands in
   signoff/pending (see the design note Comparator core, section Trim).
 - The wiring channels take about half of the height, so the core is tall and
   narrow. The rail capacitor alone takes 47 µm at the bottom.

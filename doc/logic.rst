@@ -109,23 +109,23 @@ What the model leaves out
 
 The model is static within a conversion. It leaves out:
 
-- settling of the arrays, the reference and the top plates, so the reference drop is
-  the constant that VREF_V carries;
-- the tracking bandwidth, so the sampled input equals vin exactly;
-- charge injection, the leakage of the top-plate switches and the voltage coefficient
-  and bottom-plate parasitics of the capacitors;
-- the comparator's kickback, metastability, and any dependence of its offset, trim
-  weight or noise on the input common mode, the code or the previous decision;
-- a supply that moves during the conversion, since the supply term reads vdda once per
-  decision and the supply ripple rows stay on transistors;
-- the noise of the reference and of the input source.
+- Settling of the arrays, the reference and the top plates. The reference drop is
+  the constant that VREF_V carries.
+- The tracking bandwidth. The sampled input equals vin exactly.
+- Charge injection, the leakage of the top-plate switches and the voltage coefficient
+  and bottom-plate parasitics of the capacitors.
+- The comparator's kickback and metastability, and any dependence of its offset, trim
+  weight or noise on the input common mode, the code or the previous decision.
+- A supply that moves during the conversion. The supply term reads vdda once per
+  decision, and the supply ripple rows stay on transistors.
+- The noise of the reference and of the input source.
 
 Testbench
 ---------
 
 The testbench (logic/sar_ctrl_tb.sv) connects the control to the model with ideal
 parameters (binary capacitors, 1.0 V reference, no offset, trim, supply term or noise)
-and compares every code with the ideal transfer. It checks:
+and compares every code with the ideal transfer. It runs these groups of conversions:
 
 ==================================== ============ ===================================================
 Group                                Conversions  Inputs
@@ -158,7 +158,7 @@ one.
 Running it
 ----------
 
-The testbench and the reset test run in one command from the project's root::
+You run the testbench and the reset test with one command from the project's root::
 
     bash logic/run.sh
 

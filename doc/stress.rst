@@ -1,16 +1,19 @@
 Voltage stress
 ==============
 
-The stress bench (sar10/stress.py) simulates one run at each corner: the input sits at
--1 V differential while the plates track it down, steps to +1 V 80 ns into tracking, is
-sampled and converted (code 1023), and the macro presets and tracks again. Every MOS of
-the macro is found in the flattened netlist, and the largest of its gate-source, gate-drain
-and drain-source voltages over the run is divided by vdda. The first 20 ns, until reset is
-released, are left out, because the co-simulated control holds every output at 0 V in the
-operating point and jumps to its reset state 0.15 ns later. The bench also prints the
-largest gate-bulk ratio, which the specification does not bound (a bootstrapped gate sits
-up to vin + vdda above the substrate while its channel is inverted), and the largest
-excursion of a bottom plate beyond 0 V and vref.
+Every MOS of the macro must keep its gate-source, gate-drain and drain-source voltages
+within vdda. The stress bench (sar10/stress.py) checks this with one run at each corner.
+The input sits at -1 V differential while the plates track it down and steps to +1 V
+80 ns into tracking. It is then sampled and converted (code 1023), and the macro presets
+and tracks again. The bench finds every MOS of the macro in the flattened netlist and
+divides the largest of the three voltages over the run by vdda.
+
+The first 20 ns, until reset is released, are left out, because the SAR control's gates
+hold every output at 0 V in the operating point and release them to their reset state
+0.1 ns later. The bench also prints the largest gate-bulk ratio, which the specification does
+not bound, because a bootstrapped gate sits up to vin + vdda above the substrate while
+its channel is inverted. It also prints the largest excursion of a bottom plate beyond
+0 V and vref.
 
 The row is not met. Its records follow, each a schematic simulation.
 
@@ -53,8 +56,9 @@ gate on vdda that switches during a conversion therefore gives a figure of 1 plu
 margin, and the row's bound of 1.0 cannot be met exactly by any CMOS logic on the analog
 supply. The logic edges are those of the kit's cells (0.23 ns rising and 0.18 ns falling
 from rail to rail, the routed control's sg13g2_buf_1 output buffers in the fast library
-at about 52 fF, design note SAR control place and route; the four attempts ran with 0.11 and 0.09 ns
-from sg13g2_dfrbp_1 at 23.4 fF), and internal gates switch with edges of the same order.
+at about 52 fF, design note SAR control place and route), and internal gates switch with
+edges of the same order. The four attempts ran with 0.11 and 0.09 ns from sg13g2_dfrbp_1
+at 23.4 fF.
 
 The analysis and the four attempts are the record for the row, which stays in
 signoff/pending with its best figure.

@@ -16,8 +16,7 @@ FIXTURE = ROOT / "benches" / "fixture.spice"
 TCLK = 83.333e-9
 LSB = 2.0 / 1024
 TRAN_STEPS = (0.5e-9, 0.25e-9, 0.125e-9)
-# Convergence failures and lost control edges, each rerun at the next smaller step, with
-# the words that the progress report gives for each
+# Errors rerun at the next smaller step, with their words in the progress report
 RETRIED = {"Timestep too small": "the time step fell below its minimum",
            "iteration limit": "the iteration limit was reached",
            "simulation(s) aborted": "ngspice gave up the analysis",
@@ -31,16 +30,11 @@ CLOCK_NODE = "xsar.clkc"
 SAVED = ["cmp", "xsar.clkc", "preset", "track", "eval", *(f"dac_{side}{bit}" for side in "pn" for bit in range(10)),
          *(f"code{bit}" for bit in range(9, -1, -1)), "valid"]
 
-# Operating point below 0 C: a transient from zero with the sources on (ngspice's
-# optran), 1 ns steps over 1 us, in place of Newton, gmin and source stepping,
-# and one analog solution for the XSPICE gates in place of ngspice's rounds of
-# analog and event solutions (noopalter). The gates hold every output at 0 V
-# until 0.1 ns into the transient, so a second round cannot change the analog
-# side. At -40 C the stepping often fails, and with the rounds ngspice stepped
-# again and again: a ripple run at ff, 1.2 V with a trim word of 31 took 717 s for
-# 39 transients from zero and failed. At 27 and 85 C both ways give the same first
-# decision (cmp within 1 nV). 1, 2, 5 and 10 us give the same node voltages
-# within 50 uV (mismatch seed 6 at tt, 1.08 V, -40 C).
+# Find the operating point below 0 C by a transient from zero (optran, 1 ns steps
+# over 1 us) with one analog solution for the gates (noopalter). Newton, gmin and
+# source stepping often fail at -40 C. The gates hold every output at 0 V until
+# 0.1 ns, so skipping the event rounds cannot change the analog side (design note
+# Operating point of the converter testbench).
 COLD_OPERATING_POINT = ("option noopalter", "optran 0 0 0 1n 1u 0")
 COLD_BELOW = 0.0
 
@@ -49,9 +43,8 @@ def operating_point(temp):
     """The commands that choose how ngspice finds the operating point at temp."""
     return COLD_OPERATING_POINT if temp < COLD_BELOW else ()
 
-# Every run starts a fresh ngspice on the same deck, so that nothing of one run
-# carries into the next. The same netlist and seed give the same mismatch draws,
-# so all runs still simulate one sample.
+# Start a fresh ngspice for every run, so nothing carries over. The same netlist
+# and seed give the same mismatch draws, so all runs still simulate one sample.
 FRESH_PROCESS_PER_RUN = True
 
 
@@ -203,21 +196,14 @@ def write_deck(setup, fixture, name, saves=SAVED, control=()):
 def with_step_fallback(run, report):
     """run(step) at the first maximum step, and again at each smaller one on a retried error.
 
-    The kit's MOS models stop now and then with a timestep too small. Such a
-    run is rerun with a smaller maximum step, which changes the step sequence,
-    and stops if the smallest step fails too. Every run also checks the
-    control's outputs and the latch clock: an earlier socket (the RTL in Icarus
-    under d_cosim) dropped output events without a message, and a run that lost
-    an edge is rerun the same way.
+    The kit's MOS models stop now and then with a timestep too small, and an
+    earlier socket (Icarus under d_cosim) dropped control edges without a
+    message. A smaller step changes the step sequence. The third step was added
+    after a CI ripple run at ff, -40 C stopped with its log lost, so its cause
+    is a guess.
 
-    The third step came after one CI run's ripple bench at ff, -40 C stopped at
-    the quiet conversion of trim word 31, whose log is lost; the same bench on
-    this machine passed it, with its word-63 threshold 1/16 LSB from the CI
-    run's. That a convergence failure stopped it is a guess, not a finding.
-
-    The report names the cause in its own words: signoff voids a command run whose
-    output holds ngspice's error text, even for a run that the smaller step rescued.
-    The session's log keeps ngspice's own lines.
+    The report gives the cause in its own words, because signoff voids a run whose
+    output holds ngspice's error text, even one that a smaller step rescued.
     """
     for step, retry in zip(TRAN_STEPS, TRAN_STEPS[1:] + (None,)):
         try:

@@ -1,15 +1,4 @@
-"""SPICE socket of the SAR control as XSPICE gates, from Yosys's netlist of rtl/sar_ctrl.sv.
-
-Writes a subcircuit with the SAR control's analog pins. Inside it, adc_bridge
-senses clk, rst_n and cmp, the synthesised logic runs as ngspice's own XSPICE
-digital models (d_and, d_or, d_inverter, d_dff), and dac_bridge drives the
-outputs. Event-driven XSPICE models are backed up with the analog solution when
-ngspice rejects a time step, which an external co-simulation (d_cosim) cannot
-do: it then drops the output events of the rejected step.
-
-    yosys -s rtl/sar_ctrl_gates.ys          (writes build/sar_ctrl.json)
-    python3 -m sar10.gates build/sar_ctrl.json build/sar_ctrl_gates.spice
-"""
+"""SAR control as XSPICE gates"""
 
 import argparse
 import json
@@ -21,6 +10,9 @@ PORTS = ["clk", "rst_n", "cmp", "preset", "track", "eval",
          *(f"code{bit}" for bit in range(9, -1, -1)), "valid"]
 INPUTS = ["clk", "rst_n", "cmp"]
 
+# Map onto ngspice's own XSPICE models rather than d_cosim. ngspice backs these up
+# with the analog solution when it rejects a time step, while d_cosim drops the
+# output events of the rejected step.
 # Yosys cell: (XSPICE model, clock inverted, reset value); reset is rst_n, active low
 FLOPS = {"$_DFF_PN0_": (False, 0), "$_DFF_PN1_": (False, 1), "$_DFF_NN0_": (True, 0), "$_DFF_NN1_": (True, 1)}
 GATES = {"$_AND_": "sar_and", "$_OR_": "sar_or"}

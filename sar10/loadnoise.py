@@ -1,10 +1,4 @@
-"""Share of the preamplifier's load resistors in its input-referred noise.
-
-Reads the netlist of a noise run and the listing of its noise terms. The load
-units are found by their nets, as the resistor strings that run from the
-regulated rail to either preamplifier output, so the schematic and an extracted
-core, whose devices are renamed, are read alike.
-"""
+"""Load resistor share of the preamplifier noise"""
 
 import argparse
 import re
@@ -17,7 +11,11 @@ TERM = re.compile(r"^inoise_total_n\.(\S+)\.nr1\s*=\s*(\S+)\s*$")
 
 
 def load_string(resistors, rail, end):
-    """The resistors of the unbranched string that runs from rail to end."""
+    """The resistors of the unbranched string that runs from rail to end.
+
+    The load units are found by their nets, so an extracted core, whose devices
+    are renamed, is read like the schematic.
+    """
 
     def touching(net):
         return [unit for unit in resistors if net in unit.ends]
