@@ -79,3 +79,10 @@ offset-seeds: all layout
 
 crossings: all layout
 	signoff run crossings/crossings.toml -j $(CORES)
+
+# Datasheet plots from the logs of a sign-off run
+RUN ?= build/signoff
+.PHONY: plots
+
+plots:
+	python3 -m sar10.plots $(RUN)

@@ -2,6 +2,7 @@
 
 import resource
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -9,7 +10,7 @@ from .converter import progress, setup_from_environment
 from .model_blocks import MeasurementError, measure_parameters, words_for
 from .model_figures import enob, largest, linearity, ramp_inputs, sine_inputs, sndr
 from .model_icarus import ModelRun
-from .trim import trim
+from .trim import TrimResult, trim
 
 SINE_COUNT = 4096
 SINE_CYCLES = 2039
@@ -51,6 +52,33 @@ def model_conversions(setup, word, inputs, report=print):
     return run.convert(inputs, [setup.point.vdd] * len(inputs), word)
 
 
+@dataclass(frozen=True)
+class Records:
+    trim: TrimResult
+    sine: list
+    ramp: list
+
+
+def model_records(values, vdd, folder, report=print):
+    """The trim word and the sine and ramp codes of the model bench, from one parameter set."""
+    # Trim the model as production trims the macro
+    quiet = ModelRun(folder, "quiet", values, noise=False)
+    result = model_trim(quiet, vdd, report)
+    report(f"model: trim word {result.word}" + (" (out of range)" if result.out_of_range else ""))
+
+    # Sine near Nyquist, noise on
+    noisy = ModelRun(folder, "noisy", values, noise=True, seed=NOISE_SEED)
+    report(f"model: {SINE_COUNT} conversions of a {SINE_DBFS:g} dBFS sine, {SINE_CYCLES} cycles, "
+           f"vdda {vdd:g} V with {RIPPLE * 1e3:g} mV p-p ripple")
+    sine = noisy.convert(sine_inputs(SINE_COUNT, SINE_CYCLES, SINE_DBFS), supplies(SINE_COUNT, vdd), result.word)
+
+    # Ramp over full scale, noise on
+    inputs = ramp_inputs(RAMP_PER_CODE)
+    report(f"model: {inputs.size} conversions of a ramp, {RAMP_PER_CODE} an LSB")
+    ramp = noisy.convert(inputs, supplies(inputs.size, vdd), result.word)
+    return Records(result, sine, ramp)
+
+
 def child_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -72,24 +100,10 @@ def main():
             raise MeasurementError("unmeasured parameters: " + " ".join(parameters.unmeasured))
         progress("model: NOISE_V is an estimate from .noise, 1 Hz to 1 GHz, latch in reset")
 
-        # Trim the model as production trims the macro
-        vdd = setup.point.vdd
-        quiet = ModelRun(setup.folder / "icarus", "quiet", parameters.values, noise=False)
-        result = model_trim(quiet, vdd, progress)
-        progress(f"model: trim word {result.word}" + (" (out of range)" if result.out_of_range else ""))
-
-        # Sine near Nyquist, noise on
-        noisy = ModelRun(setup.folder / "icarus", "noisy", parameters.values, noise=True, seed=NOISE_SEED)
-        progress(f"model: {SINE_COUNT} conversions of a {SINE_DBFS:g} dBFS sine, {SINE_CYCLES} cycles, "
-                 f"vdda {vdd:g} V with {RIPPLE * 1e3:g} mV p-p ripple")
-        codes = noisy.convert(sine_inputs(SINE_COUNT, SINE_CYCLES, SINE_DBFS), supplies(SINE_COUNT, vdd), result.word)
-        sndr_db = sndr(codes, SINE_CYCLES)
-
-        # Ramp over full scale, noise on
-        inputs = ramp_inputs(RAMP_PER_CODE)
-        progress(f"model: {inputs.size} conversions of a ramp, {RAMP_PER_CODE} an LSB")
-        codes = noisy.convert(inputs, supplies(inputs.size, vdd), result.word)
-        dnl, inl = linearity(codes)
+        # Trim, sine and ramp in Icarus
+        records = model_records(parameters.values, setup.point.vdd, setup.folder / "icarus", progress)
+        sndr_db = sndr(records.sine, SINE_CYCLES)
+        dnl, inl = linearity(records.ramp)
 
         model_seconds = child_cpu_seconds() - spice_seconds
         progress(f"model: {spice_seconds / 60:.1f} CPU-minutes in ngspice, {model_seconds / 60:.1f} in Icarus")
