@@ -41,6 +41,36 @@ The specification's stretch row asks for at least 59 dB near Nyquist at the wors
 The model misses it at ss_hot by 0.06 dB, where the comparator's noise estimate is largest.
 Without noise an ideal 10-bit converter gives 61.45 dB on this -0.5 dBFS sine.
 
+The comparator's noise at ss_hot is the channel noise of the preamplifier pair (about
+three quarters of the power) and its load resistors (the rest). Flicker noise is under
+1 % of the power from 1 Hz to 1 GHz, and the input-referred density stays flat at about
+12 nV/√Hz to 1 GHz, so neither a larger pair nor capacitance on the preamplifier outputs
+lowers the estimate. One output capacitor from 4.4 µm to 10 µm square moved the
+preamplifier's bandwidth from 267 to 70 MHz and the noise from 0.386 to 0.392 mV. Only
+more gm at the same gain helps. These figures come from .noise of the schematic core at
+ss_hot (``signoff sim`` of the noise testbench on a configuration without the core's
+layout, on the tree of commit 0f1c6e2).
+
+One attempt was made on the schematic. The preamplifier pair, tail and load units and the
+regulator were widened 1.5 times at the same current density, gain and load drop, with the
+regulator's tail set to one finger of the preamplifier tail and its rail capacitor raised
+from 45 to 55 µm square to keep 60° of phase margin at ff_cold. On the schematic the
+noise testbench then gave 0.314 mV at ss_hot (0.386 mV before) and NOISE_V came to 0.397
+mV (0.485 mV before). The other rows that were run stayed met: headroom 85.4 mV at
+ss_cold, trim span 20.66 mV at ss_cold, phase margin 63.3° at ff_cold, regulator step
+6.19 mV at ss_hot and tracking 0.016 LSB at ff_hot. Power at tt rose from 81.3 to
+104.7 µW, above the 100 µW that the design holds itself to. The model bench itself stops
+on the schematic core at ss_hot, with and without the change, because its threshold
+search finds a first decision of 1 below an input that decides 0 (at −4.0 and −2.0 mV
+before the change, −1.0 and −0.5 mV after). The transient has no noise, so the decision
+depends on the decisions before it by 0.5 to 2 mV. The extracted core passes the same
+search. This memory of the schematic core has not been traced yet. The model's SNDR for the attempt is therefore not measured. A
+rerun of the model's trim and sine with the parameters of the extracted run at ss_hot
+(58.94 dB, reproduced exactly by the rerun) and only NOISE_V
+replaced gives 59.67 dB, an estimate that mixes extracted and schematic figures. The
+attempt was not drawn, so the macro keeps the figures in the table, and model_sndr stays
+in signoff/pending.
+
 The trim weights at the converter input, in mV:
 
 =========== ======= ======= ======= ======= ======= ===============
@@ -77,9 +107,9 @@ ATTEN_F             the rest of each top plate's current (attenuation capacitor,
                     plate switch) plus the comparator input that the plate drives, the mean
                     of both sides
 VREF_V              the reference node in the .op, which carries only leakage at the first
-                    trial: 1.4 nA at ss_cold to 133 nA at ff_hot, at most 13 uV of drop
+                    trial (1.4 nA at ss_cold to 133 nA at ff_hot, at most 13 uV of drop)
 NOISE_V             .noise of the core, latch in reset, input-referred from 1 Hz to 1 GHz,
-                    divided by the attenuation: an estimate, as for the preamp_noise row
+                    divided by the attenuation, an estimate as for the preamp_noise row
 =================== ==========================================================================
 
 The opposite phases matter, because a capacitance between the top plates counts twice on
@@ -123,9 +153,9 @@ Each run compiles the model, the SAR control and a testbench that the bench writ
 run folder. The testbench reads each conversion's input and supply as 64-bit words, so that
 Icarus gets exactly the values that Python wrote.
 
-1. The production trim runs on the model with noise off: the sign from the untrimmed first
-   decision at zero input, then the magnitude from the MSB down (sar10/trim.py). At every
-   corner above it keeps word 0.
+1. The production trim runs on the model with noise off. It takes the sign from the
+   untrimmed first decision at zero input and then the magnitude from the MSB down
+   (sar10/trim.py). At every corner above it keeps word 0.
 2. With noise on (seed 1), 4096 conversions of a -0.5 dBFS sine with 2039 cycles in the
    record, 497.8 kHz at 1 MS/s. The SNDR counts every bin except DC against the sine's bin.
    ENOB is (SNDR - 1.76) / 6.02.
@@ -134,8 +164,8 @@ Icarus gets exactly the values that Python wrote.
    the line through the first and last transitions.
 
 The analog supply of every conversion is the corner's supply 50 mV above or below it, drawn
-from a fixed seed: the specification's 100 mV p-p ripple, reaching each conversion at a
-random phase. Note that the histogram has a floor of its own. The noise dithers the
+from a fixed seed. This stands for the specification's 100 mV p-p ripple, which reaches each
+conversion at a random phase. Note that the histogram has a floor of its own. The noise dithers the
 conversions near each transition, so the binary arrays of the corners, with 0.3 to 0.5 mV of
 comparator noise, show a DNL of 0.16 to 0.23 LSB at 64 conversions an LSB.
 
