@@ -309,6 +309,25 @@ at 1.32 V and −40 °C in the first timepoint after the operating point, one of
 cases that led to solving the analog side once (noopalter). Seed 5 is one of CI's five
 seeds, which run with the final setting.
 
+The bias capacitor xmdec was added to the core after that run. The kit draws its
+mismatch in the order of the netlist's devices, so since then each seed is another chip.
+CI's five seeds in the CI run on commit 0f1c6e2 (printed by ``python3 -m sar10.runs
+offset build/signoff/sar10 --samples 5``) gave:
+
+==== ======== ======= ========== =========== ========== =========== ==========
+Seed Before   After   1.2 V      1.08 V      1.08 V     1.32 V      1.32 V
+                      27 °C      −40 °C      85 °C      −40 °C      85 °C
+==== ======== ======= ========== =========== ========== =========== ==========
+1    −6.656   1.281   −0.781     −1.281      −0.906     −0.656      −0.781
+2    +4.156   0.344   +0.031     −0.031      +0.219     −0.219      +0.344
+3    +0.906   0.906   +0.906     +0.844      +0.844     +0.906      +0.906
+4    +0.844   0.969   +0.844     +0.719      +0.969     +0.719      +0.969
+5    −2.969   1.531   −1.094     −1.531      −0.969     −1.281      −0.781
+==== ======== ======= ========== =========== ========== =========== ==========
+
+No seed goes above 1.531 mV after trim. The untrimmed σ of these five is 4.158 mV. The
+fifteen seeds were not run again on this tree.
+
 Start-up
 --------
 
@@ -369,15 +388,13 @@ noise        2 s
 Limitations
 -----------
 
-- The trim weight drifts by −14.3 % on the slow process at 1.08 V and −40 °C,
-  against a budget of 12 %.
-- The trim span at ss_cold is 21.0 mV, above the specification's 20 mV but short
-  of a 24 mV target.
-- The preamplifier noise at tt is 0.311 mV, under the 0.4 mV limit and just above
-  the 0.3 mV target.
-- The regulator's loop gain falls to 3.8 dB at ss_hot, so the rail there is set
-  almost entirely by the matched tail.
-- The headroom, start-up, stability and supply step testbenches read device
-  quantities and inner nets by the schematic's instance names (for example
-  ``@n.xdut.xpreamp.xmtail.nsg13_lv_nmos``), which an extracted netlist renames.
-  The stability testbench instantiates the core's blocks itself to open the loop.
+- The first trim step at 27 °C and 1.2 V is 1.48 to 1.60 mV on the extracted core,
+  above the target window of 0.75 to 1.1 mV (design note Trim step widened by the group
+  wiring).
+- The regulator's loop gain falls to 3.8 dB at ss_hot (stability testbench, CI run on
+  commit 0f1c6e2), so the rail there is set almost entirely by the matched tail.
+- The stability testbench instantiates the core's blocks from their schematics to open
+  the loop, so the phase margin is a schematic figure.
+- At ss_hot the schematic core's first decision depends on the decisions before it by
+  0.5 to 2 mV in the model bench's threshold search. The extracted core passes the same
+  search. The cause has not been traced.

@@ -36,7 +36,7 @@ source stepping ended with every node at NaN, and inputs 1 µV away or 10 °C wa
 converged, so the failure is numerical. A node-voltage tolerance of 10 µV (vntol=1e-5 in
 the configurations' spice options, against ngspice's default of 1 µV) made all of those
 cases converge, with and without the .ic (operating point and a 2 ns transient of each
-failing deck, run by hand). Newton's test is reltol × |v| + vntol, and with reltol at
+failing deck, run by hand). Newton's test is reltol × abs(v) + vntol, and with reltol at
 3e-4 the first term is 195 µV at vcm, so the looser vntol does not coarsen the solution.
 The mismatch seeds 6 and 7 at 1.08 V and −40 °C still failed with it.
 

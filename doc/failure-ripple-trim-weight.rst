@@ -102,4 +102,27 @@ The ripple bench at ss_cold on the extracted core with the drawn capacitor
 gave a code shift of 0 LSB at all eight phases, against 1 LSB without it, and a
 threshold shift of at most 0.4375 LSB. The largest shift is now the one with vdda
 falling 3 ns ahead of the sampling instant at trim word 63 (−0.44 LSB), and the one
-ahead of the decision edge is +0.19 LSB. The other corners are in the CI run's figures.
+ahead of the decision edge is +0.19 LSB.
+
+The CI run on commit 0f1c6e2 ran the ripple bench at all five corners with the drawn
+capacitor. Threshold shifts in LSB, at trim words 63 and 31, with vdda falling 3 ns ahead
+of the sampling instant (phase 1) and of the decision's rising clock edge (phase 2):
+
+======== ========= ========= ========= ========= ==========
+Corner   63, ph. 1 63, ph. 2 31, ph. 1 31, ph. 2 Code shift
+======== ========= ========= ========= ========= ==========
+tt       −0.06     +0.19     +0.06     −0.19     0
+ss_cold  −0.44     +0.06     +0.31     −0.19     0
+ss_hot   −0.06     +0.44     +0.06     −0.44     1
+ff_cold  −0.06     +0.06     +0.06     −0.06     0
+ff_hot   −0.06     +0.06     +0.06     −0.06     0
+======== ========= ========= ========= ========= ==========
+
+The first-decision threshold now moves by at most 0.44 LSB, under the 0.5 LSB of the
+stretch row ripple_threshold_shift, at every corner. At ss_hot one of the eight phases
+(phase 6, ripple delay 247 ns, trim word 31) still gives code 511 instead of 512. With
+0.44 LSB of shift and at most 0.03 LSB of placement error, the input keeps only a few
+hundredths of an LSB from the threshold there, and a phase whose edges meet another
+decision of the conversion, or meet the first one at a slightly worse time, crosses it.
+supply_ripple is met at 1 LSB, but not with the 0 LSB margin that the design aims for.
+The capacitor is the first recorded attempt at that margin.

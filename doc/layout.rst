@@ -137,16 +137,17 @@ comparator gets no label. To draw only some blocks while you work, set BLOCKS
 Results
 -------
 
-All figures below come from the drawn layout and its extracted netlist.
+All figures below come from the drawn layout and its extracted netlist, in the CI run on
+commit 0f1c6e2 (2026-12-24), whose signoff/comparator.toml run ended ``SIGNOFF PASS``.
 
 ================================= =========================== ==========================================================
 Figure                            Value                       Command
 ================================= =========================== ==========================================================
-Size                              109.63 µm × 295.17 µm       ``make layout``
-Area (comparator.area_um2)        32,359 µm²                  ``signoff run signoff/comparator.toml --only drc,lvs``
+Size                              109.63 µm × 297.17 µm       ``make layout``
+Area (comparator.area_um2)        32,579 µm²                  ``signoff run signoff/comparator.toml --only drc,lvs``
 DRC                               0 errors                    ``signoff run signoff/comparator.toml --only drc``
-LVS                               match, 144 devices, 71 nets ``signoff run signoff/comparator.toml --only lvs``
-Wiring (comparator.wiring_fF)     805 fF                      ``signoff run signoff/comparator.toml --only pex``
+LVS                               match, 201 devices           ``signoff run signoff/comparator.toml --only lvs``
+Wiring (comparator.wiring_fF)     814 fF                      ``signoff run signoff/comparator.toml --only pex``
 Planted fault (crossed pair)      caught by LVS               ``signoff run signoff/comparator.toml --only faults``
 ================================= =========================== ==========================================================
 
@@ -163,21 +164,21 @@ top plate, bit 0 2.99      3.05      fF
 top plate, bit 4 7.02      7.02      fF
 ================ ========= ========= =================
 
-Trim testbench on the extracted netlist (``signoff run signoff/comparator.toml
---only spec -j 2``, one run a corner):
+Trim testbench on the extracted netlist (``signoff run signoff/comparator.toml``, one
+run a corner, CI run on commit 0f1c6e2):
 
 ======== ======== ============= ============
 Corner   span_mv  step_code1_mv mean_step_mv
 ======== ======== ============= ============
-tt       26.55    1.56          0.86
-ss_cold  24.10    1.24          0.78
-ss_hot   27.64    1.52          0.89
-ff_cold  25.46    1.56          0.82
-ff_hot   27.14    1.64          0.88
+tt       26.67    1.56          0.86
+ss_cold  24.80    1.28          0.80
+ss_hot   27.72    1.56          0.89
+ff_cold  25.50    1.52          0.82
+ff_hot   27.06    1.64          0.87
 ======== ======== ============= ============
 
 The trim_span row asks for at least 20 mV at every corner, so ss_cold has
-4.1 mV to spare. The same testbench on the schematic at tt
+4.8 mV to spare. The same testbench on the schematic at tt
 (``signoff sim signoff/comparator.toml trim --corner tt --schematic``) gives a span
 of 25.56 mV and a first step of 1.00 mV.
 
@@ -185,12 +186,13 @@ Limitations
 -----------
 
 - The first trim step is about 1.5 times the schematic's (1.56 mV against
-  1.00 mV at tt). Each top plate carries about 1 fF of wiring to ground, from
+  1.00 mV at tt). Each group's node carries 1.8 to 5.7 fF of wiring to ground, from
   its TopMetal1 sheet and tab, its via stack and its short Metal2 and Metal3
-  wires, and this adds to the 2.1 fF unit of bit 0. The larger groups are
+  wires, and 1.8 fF of it adds to the 2.1 fF unit of bit 0. The larger groups are
   affected less (bit 4 has 7.0 fF of wiring on 33.6 fF). The step therefore lies
   above the target window of 0.75 to 1.1 mV, and the item trim_step stands in
-  signoff/pending (see the design note Comparator core, section Trim).
+  signoff/pending (see the design note Trim step widened by the group wiring, which
+  gives the extracted wiring of each group and the attempts).
 - The wiring channels take about half of the height, so the core is tall and
   narrow. The rail capacitor alone takes 47 µm at the bottom.
 - No antenna check is run, and the layout has no fill.

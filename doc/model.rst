@@ -24,7 +24,8 @@ Figures
 
 Every figure below comes from the model with parameters measured at that corner, one run of
 the command above a corner, on the tree described above (comparator core extracted, arrays
-and sampler schematic). No corner has mismatch, so the bit capacitances are exact binary
+and sampler schematic). The CI run on commit 0f1c6e2 (2026-12-24) gave the same SNDR, INL
+and DNL at every corner. No corner has mismatch, so the bit capacitances are exact binary
 multiples of the corner's unit.
 
 =========== ========= ====== ======= ======= ========= =========== ============

@@ -14,10 +14,10 @@ tree, taken from the age of each run folder (one single-threaded process a folde
 a time on eight cores). The spec check took 22.5 minutes of wall time and the faults 1.2
 minutes.
 
-============================ ========= ============================================ ======== ========
+============================ ========= ============================================ ======== ==========
 Bench                        Runs      Work per run                                 Plan     Measured
                                                                                     CPU-min  CPU-min
-============================ ========= ============================================ ======== ========
+============================ ========= ============================================ ======== ==========
 conversions                  5 corners trim (6 first decisions), 8 conversions        48       48.0
 offset                       5 seeds   trim, untrimmed bisection, 4 held bisections   44       58.1
                                        and the repeat check: 39 first decisions
@@ -28,10 +28,10 @@ stress                       5 corners a full-scale conversion and the return to
                                        tracking, every MOS judged
 headroom, startup            5 each    short runs of the core                          11       0.8
 noise, power                 tt        .noise; 2 conversions                            2        1.8
-faults                       3         the tracking row at five corners and the trim   10       about 2.5
+faults                       3         the tracking row at five corners, the trim     10       about 2.5
                                        tests twice
 model, logic, flow           not built                                                 13
-============================ ========= ============================================ ======== ========
+============================ ========= ============================================ ======== ==========
 
 The transistor benches add up to 174 CPU-minutes, inside the plan's 200. One conversion
 costs 0.92 CPU-minutes, below the 1.1 at which the plan's budget breaks.
@@ -66,3 +66,39 @@ minutes. The ripple runs took 21 to 31 minutes each, the longest at ss_cold and 
 (31 and 28), where every run adds its transient from zero. The longest single runs, one ripple corner and one offset seed, bound the
 wall time from below whatever the core count.
 
+
+Model, logic and flow added
+---------------------------
+
+The CI run on commit 0f1c6e2 (clean clone with ../shared beside it, eight cores,
+2026-12-24) added the model, logic and flow benches and six faults. It took 83.2 minutes
+of wall time: 66.4 minutes (3981 s) for the spec check of signoff/sar10.toml, 12.4
+minutes for its faults and about 4 minutes for signoff/comparator.toml. The machine was
+not idle during that run. Up to four other single-threaded ngspice runs of trim and noise
+studies ran beside it, so the eight cores were shared by about twelve processes, and
+every run took longer than it would alone. The spec check spent these minutes of wall
+time, each run's from its first file to its last:
+
+============================ ========= ============ ===========
+Bench                        Runs      Run-minutes  Longest run
+============================ ========= ============ ===========
+ripple                       5         154.0        38.1
+offset                       5 seeds   142.7        32.4
+conversions                  6         120.4        23.1
+trim                         5         21.8         4.8
+model                        5         13.5         3.8
+stress                       5         8.5          2.1
+flow                         1         3.3          3.3
+tracking                     5         2.5          0.5
+power                        1         2.3          2.3
+supply_step, startup,        21        2.5          0.3
+headroom, stability, noise
+logic                        1         under 0.1
+============================ ========= ============ ===========
+
+These 472 run-minutes are not CPU-minutes, because the runs shared the cores. On an idle
+machine the benches of the earlier run take 310 CPU-minutes, and model, flow and logic
+add about 17, so the spec check needs about 41 minutes on eight cores at best and the
+whole CI run about 60. Either way it is over the 30 minutes it should take. The ripple,
+offset and conversion benches, which simulate the whole converter, take nine tenths of
+the time.

@@ -1,0 +1,287 @@
+sar10 datasheet
+===============
+
+sar10 is a 10-bit, 1 MS/s fully differential successive-approximation ADC for a
+microcontroller on IHP SG13G2. You place it as a hard macro beside the CPU's logic and
+feed it a 12 MHz clock. It samples the input on the bottom plates of two binary MIM
+capacitor arrays through clock-bootstrapped switches and resolves one bit a clock with a
+resistively loaded preamplifier and a StrongARM latch. Its comparator offset is removed
+once in production by a 6-bit capacitive trim, whose procedure ships with the macro. A
+conversion takes twelve clock cycles.
+
+Block diagram
+-------------
+
+::
+
+                sampler                   CDAC P / CDAC N              comparator core
+   vinp --[bootstrapped NMOS]--+-- bottom plates == cap_cmim == top P --+
+   vinn --[bootstrapped NMOS]--+   (drivers on vref)          == top N --+--[preamp]--[StrongARM + trim]-- cmp
+                               |                vcm --[PMOS top-plate switches]        ^ trim[5:0]
+   clk --[phase generator: preset, track, sampling order]   constant-gm bias, load regulator  |
+          ^ preset, track, eval        dac_p[9:0], dac_n[9:0]                            |
+          +---------------------- SAR control (rtl/sar_ctrl.sv) <-----------------------+
+                                    code[9:0], valid
+
+Each array holds 1024 unit capacitors of 3.6 fF behind an attenuation capacitor on its top
+plate. The comparator core (preamplifier, latch, trim array, bias and the preamplifier's
+load regulator) is drawn and extracted. The sampler and the arrays are schematics with
+estimated wire loads.
+
+Pins
+----
+
+=========== ========= ================================ ==============================================
+Pin         Direction Level                            Function
+=========== ========= ================================ ==============================================
+vinp, vinn  in        0 to 1.0 V, common mode 0.5 V    differential input, 2 V p-p full scale
+vref        in        1.0 V                            DAC reference, sensed at a gate by the comparator
+vcm         in        0.65 V                           top-plate common-mode voltage
+clk         in        12 MHz, vddd logic               conversion clock
+rst_n       in        vddd logic                       reset of the SAR control, active low
+trim[5:0]   in        vddd logic, static               trim[5] sign, trim[4:0] magnitude
+code[9:0]   out       vddd logic                       result, offset binary
+valid       out       vddd logic                       high for one cycle when code is new
+vdda, vssa  supply    1.08 to 1.32 V                   sampler, phase logic, comparator
+vddd, vssd  supply    1.08 to 1.32 V                   SAR control
+=========== ========= ================================ ==============================================
+
+The ideal transfer is code = floor((vinp − vinn) / 1.953 mV) + 512, clipped to 0 and 1023.
+vref carries only the DAC's switching charge and leakage, under 5 µA. You must feed vref,
+vcm and the inputs through at most 100 Ω each; every figure below was simulated with
+exactly that source impedance and 1 ns edges.
+
+Timing
+------
+
+The SAR control steps on the falling clock edge, except for the start of tracking, which
+takes a rising edge. Cycle k starts with rising edge Rk and its falling edge Fk follows
+41.7 ns later. One conversion runs from R0 to F11::
+
+    edge        R0  F0  R1  F1  R2  F2  R3  F3      R10 F10 R11 F11 R0
+    clk     ____----____----____----____----____ .. ----____----____----
+    track   ____------------____________________ .. ________________----
+    preset  ----________________________________ .. ____________----____
+    sample                  ^
+    decide                      b9      b8          b1      b0
+    code    ==================================== .. ============X=======
+    valid   --------____________________________ .. ____________--------
+
+============== ===================================================================
+Edge           Action
+============== ===================================================================
+F11            code and valid update, the top plates close to vcm and every bottom
+               plate is preset to vref
+R0             tracking starts, the bootstrapped gates rise 1.4 ns later
+F1             sampling instant: the top plates open, the bottom switches 1.4 ns
+               later, and the first trial is applied 1.4 ns after that
+R2 to R11      the latch evaluates bits 9 to 0
+F2 to F11      the decision is registered and the next trial applied
+============== ===================================================================
+
+Tracking lasts 125 ns. code holds its value for a whole conversion, and valid is high
+from F11 to the next F0.
+
+Production trim
+---------------
+
+Trim the comparator once per part at 27 °C and 1.2 V with zero differential input
+(vinp = vinn = 0.5 V). The procedure is sar10/trim.py:
+
+1. Convert with trim = 0 and read the first decision (code[9]). Set trim[5] to it.
+2. For each magnitude bit from trim[4] down to trim[0], set the bit and convert once. Keep
+   the bit while the first decision still equals the untrimmed one.
+3. Store the word. A magnitude of 31 means that the offset lies beyond the trim range;
+   report the part as out of range.
+
+On silicon each decision must be the majority of an odd number of conversions (the example takes five), because noise near the threshold can flip one. You call
+the procedure with your tester's decision function::
+
+    from sar10.trim import trim
+
+    def first_decision(word):
+        set_trim_pins(word)          # tester: drive trim[5:0]
+        return convert()[9]          # tester: one conversion, code[9]
+
+    result = trim(first_decision, votes=5)
+    store(result.word, result.out_of_range)
+
+The word is then held at every supply and temperature. The residual offset is at most one
+trim step plus the drift of the trim's weight over supply and temperature times the
+offset that it removes. The search stops on the last word that still leaves the offset's
+own sign, so the residual keeps that sign.
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from the sign-off run inside the CI run on commit 0f1c6e2 of
+2026-12-24 (``signoff run signoff/sar10.toml`` on a clean clone), unless its row names
+another run. The Source column says what was simulated:
+
+- *converter*: the whole converter on transistors in ngspice, with the comparator core
+  extracted from its layout, the sampler and the arrays as schematics with estimated wire
+  loads, and the SAR control as logic gates;
+- *core*: the extracted comparator core alone, in its testbench;
+- *blocks*: the comparator's block schematics, because the testbench opens the
+  regulator's loop inside the core;
+- *model*: the real-number model in Icarus, with parameters measured on the blocks at
+  the same corner;
+- *logic*: the SAR control in Icarus or in the OpenROAD flow.
+
+The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 85 °C),
+ff_cold (1.32 V, −40 °C) and ff_hot (1.32 V, 85 °C), with the kit's typical, slow or fast
+devices. Mismatch runs use the fixed seeds 1 to 5.
+
+Operating conditions
+~~~~~~~~~~~~~~~~~~~~
+
+=========================== ================================================
+Parameter                   Value
+=========================== ================================================
+Resolution                  10 bit, offset binary
+Conversion rate             1 MS/s with a 12 MHz clock, 12 cycles a conversion
+Supplies vdda and vddd      1.08 to 1.32 V
+Temperature                 −40 to 85 °C
+Input                       each side 0 to 1.0 V about 0.5 V, 2 V p-p differential
+LSB                         1.953 mV
+vref                        1.0 V through at most 100 Ω
+vcm                         0.65 V through at most 100 Ω
+=========================== ================================================
+
+Converter
+~~~~~~~~~
+
+=============================== ================ ====================== ==================== ==========
+Parameter                       Limit            Figure                 Where                Source
+=============================== ================ ====================== ==================== ==========
+DC error of eight conversions   at most 1.5 LSB  0 LSB                  tt                   converter
+over full scale, after trim
+The same at every corner        at most 3 LSB    0 LSB                  all five corners,    converter
+                                                                        and ff_hot at 1.08 V
+Code shift under 100 mV p-p,    at most 1 LSB    1 LSB                  ss_hot (0 LSB at the converter
+3 MHz supply ripple                                                     other four)
+First-decision threshold shift  at most 0.5 LSB  0.44 LSB               ss_cold, ss_hot      converter
+under the ripple (stretch)
+Sampling error after a          at most 0.5 LSB  0.016 LSB              ff_hot               converter
+full-scale step
+Largest device voltage over     at most 1.0      1.192, not met         ss_cold              converter
+vdda
+Power, vdda plus vref           at most 200 µW   84.3 µW                tt                   converter
+SNDR near Nyquist, −0.5 dBFS    at least 59 dB   58.94 dB, not met      ss_hot (59.59 to     model
+(stretch)                                                               60.35 dB elsewhere)
+ENOB                                             9.50 bit               ss_hot               model
+INL                                              0.20 LSB               ss_hot               model
+DNL                             at most 0.5 LSB  0.23 LSB               ss_hot               model
+Model against transistors,      at most 1 LSB    0 LSB                  all five corners     model and
+eight conversions                                                                            converter
+=============================== ================ ====================== ==================== ==========
+
+Comparator
+~~~~~~~~~~
+
+=============================== ================ ====================== ==================== ==========
+Parameter                       Limit            Figure                 Where                Source
+=============================== ================ ====================== ==================== ==========
+Offset after trim, held at      at most 3 mV     1.531 mV               tt, 5 seeds          converter
+1.08 and 1.32 V, −40 and 85 °C
+Untrimmed offset sigma          under 5 mV       4.16 mV                tt, 5 seeds          converter
+(stretch)
+Trim span, each sign            at least 20 mV   24.80 mV               ss_cold (26.67 mV    core
+                                                                        at tt)
+First trim step at 27 °C,       0.75 to 1.1 mV   1.56 mV, not met       tt (1.48 mV at ss,   core
+1.2 V (design target)                            (design note Trim step 1.60 mV at ff),
+                                                 widened by the group   commit d1b69de
+                                                 wiring)
+Preamplifier noise, 1 Hz to     at most 0.4 mV   0.314 mV, an estimate  tt                   core
+1 GHz, input-referred                            from .noise
+Headroom above saturation       at least 0 mV    58.2 mV                ss_cold              core
+through the latch integration
+Bias start-up, tail current     0.95 to 1.05     1.000                  all five corners     core
+over its operating value
+Regulator phase margin          at least 60°     64.7°                  ff_cold              blocks
+Regulator rail move after a     at most 12 mV    6.98 mV                ss_hot               core
+50 mV, 1 ns vdda step
+=============================== ================ ====================== ==================== ==========
+
+The offset figures are at the converter input. The trim span and the first step were
+measured on the core through stand-ins of the arrays and the attenuation capacitor, so
+they are at the converter input too.
+
+SAR control
+~~~~~~~~~~~
+
+=============================== ================ ====================== ==================== ==========
+Parameter                       Limit            Figure                 Where                Source
+=============================== ================ ====================== ==================== ==========
+Failed checks of the            0                0 of 2140              Icarus               logic
+self-checking testbench
+Unknown outputs after reset     0                0                      Icarus               logic
+Routing violations              0                0                      OpenROAD flow        logic
+Setup slack, 5 % derate         at least 0 ns    1.371 ns               slow corner          logic
+Hold slack, 5 % derate          at least 0 ns    0.098 ns               fast corner          logic
+=============================== ================ ====================== ==================== ==========
+
+Typical curves
+--------------
+
+The plots are made by sar10/plots.py (``make plots RUN=build/signoff``) from the logs of
+the CI run on commit 0f1c6e2. The model's plots rerun the model in Icarus with the
+parameters that the run's model bench printed at ss_hot, the worst corner, and stop if
+the rerun does not give the run's own SNDR, INL and DNL.
+
+.. figure:: datasheet-transfer.png
+
+   Transfer of the model at ss_hot, a ramp of 64 conversions an LSB with noise on.
+
+.. figure:: datasheet-linearity.png
+
+   DNL and INL of the model at ss_hot from the same ramp.
+
+.. figure:: datasheet-spectrum.png
+
+   Spectrum of 4096 conversions of a −0.5 dBFS sine near Nyquist, model at ss_hot with
+   noise on and the supply ripple's static share.
+
+.. figure:: datasheet-trim.png
+
+   Comparator threshold at the converter input against the trim code, extracted core at
+   the five corners. The trim testbench measures codes 0, +1, +31 and −31, and the model
+   bench code 0 and each magnitude bit with either sign.
+
+.. figure:: datasheet-offset.png
+
+   Offset of the five mismatch seeds before and after the production trim, the trimmed
+   code held at the trim point and at the four supply-temperature crossings.
+
+.. figure:: comparator-layout.png
+
+   Layout of the comparator core, 109.63 µm × 297.17 µm (layout/plot.py from ``make
+   layout``).
+
+Not yet met
+-----------
+
+These figures miss their limit or target. Each stands in signoff/pending with its
+attempts, so the macro is not signed off (the sign-off run ends ``SIGNOFF OPEN``).
+
+- Largest device voltage, 1.192 of vdda at ss_cold against 1.0. The Miller overshoot of
+  every CMOS gate on vdda puts exactly 1.0 out of reach; four attempts are in the design
+  note Voltage stress.
+- Code shift under the supply ripple, 1 LSB at ss_hot. The row's limit of 1 LSB is met,
+  but with no margin at that corner; the first-decision threshold moves by at most
+  0.44 LSB (design note Supply ripple moves the trim weight).
+- First trim step, 1.48 to 1.60 mV against the 0.75 to 1.1 mV target (design note Trim
+  step widened by the group wiring). The trimmed offset still stays at or under 1.53 mV
+  against 3 mV.
+- Model SNDR near Nyquist, 58.94 dB at ss_hot against 59 dB (stretch), set by the
+  preamplifier's noise (design note Real-number model).
+
+Running the checks
+------------------
+
+Every figure above comes from the project's sign-off command. You repeat one bench at one
+corner with ``signoff sim signoff/sar10.toml BENCH --corner CORNER`` and the whole
+sign-off with ``make check``. Only a run whose last line is ``SIGNOFF PASS`` is signed
+off. The targets ``make convert``, ``make model CORNER=ss_hot``, ``make logic``, ``make
+flow`` and ``make offset-seeds`` run the main job, the model, the SAR control's testbench,
+its place and route and fifteen mismatch seeds of the offset bench (see the README).

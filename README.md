@@ -19,41 +19,54 @@ procedure ships with the macro (sar10/trim.py). A conversion takes twelve cycles
                                   code[9:0], valid
 ```
 
+The datasheet in doc/datasheet.rst is the user guide to the macro: its pins, the timing
+of the twelve cycles, the production trim, the electrical characteristics and what is not
+yet met.
+
 ## Results
 
-The table below comes from the sign-off run inside the CI run on commit 400c753
+The table below comes from the sign-off run inside the CI run on commit 0f1c6e2
 (2026-12-24, a clean clone with ../shared beside it): `signoff run signoff/sar10.toml`,
 with the comparator core drawn and extracted and the sampler and arrays as schematics.
-The drawn core's own row is judged extracted in signoff/comparator.toml, which passed in
-the same CI run (doc/layout.rst gives its figures).
+The regulator's stability testbench opens the loop inside the core, so it simulates the
+core's block schematics. The drawn core's own rows are judged extracted in
+signoff/comparator.toml, in the same CI run (doc/layout.rst gives its figures).
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
 | dc_typical | at most 1.5 LSB | 0 LSB | tt | conversions | met |
 | dc_corners | at most 3 LSB | 0 LSB | all five corners | conversions | met |
 | dc_ff_hot_low_supply | at most 3 LSB | 0 LSB | ff_hot at 1.08 V | conversions | met |
-| offset_trimmed | at most 3 mV | 1.156 mV | tt, 5 mismatch seeds, trim point and 4 supply-temperature points each | offset | met |
+| offset_trimmed | at most 3 mV | 1.531 mV | tt, 5 mismatch seeds, trim point and 4 supply-temperature points each | offset | met |
+| offset_sigma_untrimmed (stretch) | under 5 mV | 4.158 mV | tt, 5 seeds | offset | met |
 | trim_span | at least 20 mV | 24.795 mV | ss_cold | trim | met |
-| supply_ripple | at most 1 LSB | 1 LSB | all five corners at 1.2 V | ripple | met, no margin |
-| ripple_threshold_shift (stretch) | at most 0.5 LSB | 1.1875 LSB | ss_cold at 1.2 V | ripple | not met, pending |
+| supply_ripple | at most 1 LSB | 1 LSB | ss_hot (0 LSB at the other four corners) | ripple | met, no margin at ss_hot, pending |
+| ripple_threshold_shift (stretch) | at most 0.5 LSB | 0.4375 LSB | ss_cold, ss_hot | ripple | met |
 | track_settling | at most 0.5 LSB | 0.016 LSB | ff_hot | tracking | met |
 | overstress | at most 1.0 | 1.192 | ss_cold | stress | not met, pending |
 | bias_startup | 0.95 to 1.05 | 1.000 | all five corners | startup | met |
-| headroom | at least 0 mV | 58.8 mV | ss_cold | headroom | met |
-| regulator_phase_margin | at least 60° | 64.7° | ff_cold | stability | met |
-| regulator_step | at most 12 mV | 6.83 mV | ss_hot | supply_step | met |
+| headroom | at least 0 mV | 58.2 mV | ss_cold | headroom | met |
+| regulator_phase_margin | at least 60° | 64.7°, block schematics | ff_cold | stability | met |
+| regulator_step | at most 12 mV | 6.98 mV | ss_hot | supply_step | met |
 | preamp_noise | at most 0.4 mV | 0.314 mV, an estimate from .noise | tt | noise | met |
 | power | at most 200 uW | 84.3 uW | tt | power | met |
-| model_agreement, model_sndr | | not built | | | pending |
-| logic_bench, logic_reset, flow_* | | not built | | | pending |
+| model_agreement | at most 1 LSB | 0 LSB | all five corners | conversions | met |
+| model_sndr (stretch) | at least 59 dB | 58.94 dB, model | ss_hot (59.59 to 60.35 dB elsewhere) | model | not met, pending |
+| model_dnl (project's gate) | at most 0.5 LSB | 0.234 LSB, model | ss_hot | model | met |
+| logic_bench | 0 failures | 0 of 2140 checks | Icarus | logic | met |
+| logic_reset | 0 unknown outputs | 0 | Icarus | logic | met |
+| flow_violations | 0 | 0 | OpenROAD flow | flow | met |
+| flow_setup_slack | at least 0 ns | 1.371 ns | slow corner, 5 % derate | flow | met |
+| flow_hold_slack | at least 0 ns | 0.098 ns | fast corner, 5 % derate | flow | met |
 
 The last line of that run is `SIGNOFF OPEN`: every failing item is on the pending list,
 so the macro is not signed off. The overstress row and its four recorded attempts are
-described in the design note Voltage stress in doc/. Below 0 °C the converter runs find
-their operating point by a transient from zero (design note Operating point of the
-converter testbench). The supply ripple moves the first-decision threshold by up to
-1.19 LSB when vdda falls 3 ns ahead of the decision's clock edge, so the 1 LSB code
-shift has no margin left; that stands in signoff/pending.
+described in the design note Voltage stress in doc/. The pending list also holds the first
+trim step, which is above its target window (design note Trim step widened by the group
+wiring), the ripple's missing margin at ss_hot, the model's SNDR at ss_hot, and a
+decision memory of the schematic comparator core at ss_hot that has not been traced.
+Below 0 °C the converter runs find their operating point by a transient from zero
+(design note Operating point of the converter testbench).
 
 ## Getting started
 
@@ -157,10 +170,12 @@ the SAR control as XSPICE gates) takes about a CPU-minute at tt, and a first-dec
 of 3.45 clock periods about a quarter of that. Every transient is a fresh ngspice process
 on the same netlist and seed, which keeps the mismatch draws.
 
-In the CI run on commit 400c753 (clean clone, eight cores) the sign-off of
+In the CI run on commit 400c753 (clean clone, eight cores, idle machine) the sign-off of
 signoff/sar10.toml took 48 minutes for its spec check (about 310 CPU-minutes) and the
-whole CI run 53 minutes, over the 30 minutes it should take. The design note Simulation
-time in doc/ breaks it down by bench.
+whole CI run 53 minutes. The CI run on commit 0f1c6e2, which adds the model, logic and
+flow benches and six faults, took 83 minutes, on a machine that ran up to four other
+simulations beside it. Both are over the 30 minutes that CI should take. The design note
+Simulation time in doc/ breaks them down by bench.
 
 ## Files
 
