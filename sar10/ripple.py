@@ -45,13 +45,17 @@ def ripple_edges(phase, stop):
     return edges
 
 
-def phase_ahead_of(edge):
-    """The first phase with a ripple edge LEAD ahead of a clock edge, and the direction of that step."""
+def phases_ahead_of(edge):
+    """(phase, direction) of every phase with a ripple edge LEAD ahead of a clock edge: one rising
+    and one falling step of vdda."""
+    found = []
     for phase in range(PHASES):
         for time, direction in ripple_edges(phase, edge):
             if math.isclose(time, edge - LEAD, abs_tol=1e-12):
-                return phase, direction
-    raise ValueError(f"no phase has a ripple edge {LEAD * 1e9:g} ns ahead of {edge * 1e9:.3f} ns")
+                found.append((phase, direction))
+    if not found:
+        raise ValueError(f"no phase has a ripple edge {LEAD * 1e9:g} ns ahead of {edge * 1e9:.3f} ns")
+    return found
 
 
 def trim_word(phase):
@@ -166,16 +170,16 @@ def measure(converter, setup, args):
     shifts = []
     for word in TRIM_WORDS:
         for name, edge in (("rising", DECISION_EDGE), ("falling", SAMPLING_EDGE)):
-            phase, direction = phase_ahead_of(edge)
-            extra = {"ripple": RIPPLE, "ripple_delay": ripple_delay(phase)}
-            report(f"trim word {word}: threshold with vdda {'rising' if direction > 0 else 'falling'} "
-                   f"{LEAD * 1e9:g} ns ahead of the {name} clock edge at {edge * 1e9:.2f} ns (phase {phase})")
-            low, high = locate(decisions(word, extra), threshold[word] - 0.5, threshold[word] + 0.5,
-                               RIPPLED_RESOLUTION_LSB, report=report)
-            moved = (low + high) / 2 - threshold[word]
-            shifts.append(moved)
-            report(f"trim word {word}, phase {phase}: threshold shift {moved:+.4f} LSB "
-                   f"within {(high - low) / 2 + QUIET_RESOLUTION_LSB / 2:.4f} LSB")
+            for phase, direction in phases_ahead_of(edge):
+                extra = {"ripple": RIPPLE, "ripple_delay": ripple_delay(phase)}
+                report(f"trim word {word}: threshold with vdda {'rising' if direction > 0 else 'falling'} "
+                       f"{LEAD * 1e9:g} ns ahead of the {name} clock edge at {edge * 1e9:.2f} ns (phase {phase})")
+                low, high = locate(decisions(word, extra), threshold[word] - 0.5, threshold[word] + 0.5,
+                                   RIPPLED_RESOLUTION_LSB, report=report)
+                moved = (low + high) / 2 - threshold[word]
+                shifts.append(moved)
+                report(f"trim word {word}, phase {phase}: threshold shift {moved:+.4f} LSB "
+                       f"within {(high - low) / 2 + QUIET_RESOLUTION_LSB / 2:.4f} LSB")
 
     print(f"code_shift_lsb = {shift(rippled, quiet)}")
     print(f"threshold_shift_lsb = {max(map(abs, shifts)):.4f}")

@@ -29,12 +29,13 @@ def test_ripple_edges_alternate():
 
 
 def test_phases_ahead_of_the_first_decision():
-    # Phase 2 starts its ripple at tclk - 3 ns and falls two cycles later, 3 ns
-    # ahead of the decision at 3 tclk; phase 1 falls 3 ns ahead of the sampling instant
-    assert ripple.phase_ahead_of(3 * TCLK) == (2, -1)
-    assert ripple.phase_ahead_of(2.5 * TCLK) == (1, -1)
+    # Phase 2 starts its ripple at tclk - 3 ns and falls two cycles later, 3 ns ahead of the
+    # decision at 3 tclk, and phase 6 rises there; phases 1 and 5 fall and rise 3 ns ahead
+    # of the sampling instant
+    assert ripple.phases_ahead_of(3 * TCLK) == [(2, -1), (6, 1)]
+    assert ripple.phases_ahead_of(2.5 * TCLK) == [(1, -1), (5, 1)]
     with pytest.raises(ValueError):
-        ripple.phase_ahead_of(2.7 * TCLK)
+        ripple.phases_ahead_of(2.7 * TCLK)
 
 
 def test_each_trim_word_meets_both_kinds_of_edge():
@@ -177,18 +178,20 @@ def run(converter, capsys):
     return found, shifts
 
 
-@pytest.mark.parametrize("moves", [
-    {(63, 2): -0.41, (63, 1): 0.2, (31, 2): 0.05, (31, 1): -0.1},
-    {(63, 2): 0.05, (63, 1): -0.1, (31, 2): -0.41, (31, 1): 0.2},
+@pytest.mark.parametrize("moves, largest", [
+    ({(63, 2): -0.41, (63, 1): 0.2, (31, 2): 0.05, (31, 1): -0.1}, 0.41),
+    ({(63, 2): 0.05, (63, 1): -0.1, (31, 2): -0.41, (31, 1): 0.2}, 0.41),
+    ({(63, 2): 0.2, (63, 6): -0.3, (31, 5): 0.45, (31, 1): -0.1}, 0.45),
+    ({(63, 5): -0.45, (63, 1): 0.1, (31, 6): 0.3, (31, 2): -0.2}, 0.45),
 ])
-def test_threshold_shift_known_answer(moves, capsys):
+def test_threshold_shift_known_answer(moves, largest, capsys):
     converter = RippleConverter(THRESHOLDS, moves)
     found, shifts = run(converter, capsys)
     print(found, shifts)
-    assert set(shifts) == set(moves)
-    for key, move in moves.items():
-        assert shifts[key] == pytest.approx(move, abs=3 / 32)
-    assert found["threshold_shift_lsb"] == pytest.approx(0.41, abs=3 / 32)
+    assert set(shifts) == {(word, phase) for word in ripple.TRIM_WORDS for phase in (1, 2, 5, 6)}
+    for key, shift in shifts.items():
+        assert shift == pytest.approx(moves.get(key, 0.0), abs=3 / 32)
+    assert found["threshold_shift_lsb"] == pytest.approx(largest, abs=3 / 32)
     assert found["code_shift_lsb"] == 0
     assert found["placement_error_lsb"] <= 1 / 32
 
