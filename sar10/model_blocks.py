@@ -25,9 +25,10 @@ READ_AFTER_EDGE = 35e-9
 EDGE = 1e-9
 TRIM_DELAY = 2e-9
 
-# A transient that stops on convergence is rerun at the next smaller maximum step. At
-# ff_cold one stopped at 2 ns on the reference node and ran through at 1 ns.
-MAX_STEPS = (2e-9, 1e-9, 0.5e-9)
+# Hold the maximum step at 0.5 ns, as the converter benches do. At 2 ns the latch
+# regenerated the wrong way at inputs up to 4 mV from the threshold (schematic core,
+# ss_hot). A transient that stops on convergence is rerun at the next smaller step.
+MAX_STEPS = (0.5e-9, 0.25e-9, 0.125e-9)
 
 # Expected trim weight per magnitude step at the testbench input, for the first brackets
 WEIGHT_GUESS = 0.9e-3

@@ -239,8 +239,8 @@ def test_nonconverging_transient_is_rerun_at_a_smaller_step():
     bench = ComparatorBench(session, Setup(None, None, None, "tt", POINT), [0], report=lines.append)
     result = bench.measure(with_supply=False)
     print(*session.analyses, *lines, sep="\n")
-    assert session.analyses[0].startswith("tran 2e-09 ") and session.analyses[1].startswith("tran 1e-09 ")
-    assert session.analyses[2].startswith("tran 2e-09 ")
+    assert session.analyses[0].startswith("tran 5e-10 ") and session.analyses[1].startswith("tran 2.5e-10 ")
+    assert session.analyses[2].startswith("tran 5e-10 ")
     assert not any("Timestep" in line for line in lines)
     assert result.untrimmed == pytest.approx(1e-3, abs=model_blocks.RESOLUTION / 2)
 

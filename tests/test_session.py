@@ -192,13 +192,14 @@ def test_conversions_run_at_the_supply_of_the_point(tmp_path):
 
 def test_ripple_bench_on_the_stand_in(tmp_path):
     # The stand-in moves its threshold by ripple x (4 mV + 20 mV x delay / 333.3 ns):
-    # 0.632 mV (0.324 LSB) at phase 1 and 0.882 mV (0.452 LSB) at phase 2. The
-    # input sits 0.5 LSB above the quiet threshold, so phases 3 to 7 and 0, which
-    # move it by more than 0.5 LSB, convert one code lower.
+    # 0.632 mV (0.324 LSB) at phase 1, 0.882 mV (0.452 LSB) at phase 2, 1.632 mV
+    # (0.836 LSB) at phase 5 and 1.882 mV (0.964 LSB) at phase 6. The input sits
+    # 0.5 LSB above the quiet threshold, so phases 3 to 7 and 0, which move it by
+    # more than 0.5 LSB, convert one code lower.
     code, figures = bench(tmp_path, "ripple", "tt", 1.2, 27)
     assert code == 0
     assert figures["code_shift_lsb"] == 1
-    assert figures["threshold_shift_lsb"] == pytest.approx(0.452, abs=0.1)
+    assert figures["threshold_shift_lsb"] == pytest.approx(0.964, abs=0.1)
     assert figures["placement_error_lsb"] <= 1 / 32
 
 
