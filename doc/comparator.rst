@@ -395,6 +395,6 @@ Limitations
   commit 0f1c6e2), so the rail there is set almost entirely by the matched tail.
 - The stability testbench instantiates the core's blocks from their schematics to open
   the loop, so the phase margin is a schematic figure.
-- At ss_hot the schematic core's first decision depends on the decisions before it by
-  0.5 to 2 mV in the model bench's threshold search. The extracted core passes the same
-  search. The cause has not been traced.
+- A transient of the core at a 2 ns maximum step can decide the wrong way within a few
+  mV of the threshold (design note Wrong first decisions at a 2 ns maximum step). Every
+  testbench of the core that reads decisions runs at 0.5 ns or less.

@@ -160,8 +160,9 @@ The same at every corner        at most 3 LSB    0 LSB                  all five
                                                                         and ff_hot at 1.08 V
 Code shift under 100 mV p-p,    at most 1 LSB    1 LSB                  ss_hot (0 LSB at the converter
 3 MHz supply ripple                                                     other four)
-First-decision threshold shift  at most 0.5 LSB  0.44 LSB               ss_cold, ss_hot      converter
-under the ripple (stretch)
+First-decision threshold shift  at most 0.5 LSB  0.44 LSB, vdda falling ss_cold, ss_hot      converter
+under the ripple (stretch)                       (0.56 LSB rising, see
+                                                 Not yet met)
 Sampling error after a          at most 0.5 LSB  0.016 LSB              ff_hot               converter
 full-scale step
 Largest device voltage over     at most 1.0      1.192, not met         ss_cold              converter
@@ -268,8 +269,10 @@ attempts, so the macro is not signed off (the sign-off run ends ``SIGNOFF OPEN``
   every CMOS gate on vdda puts exactly 1.0 out of reach; four attempts are in the design
   note Voltage stress.
 - Code shift under the supply ripple, 1 LSB at ss_hot. The row's limit of 1 LSB is met,
-  but with no margin at that corner; the first-decision threshold moves by at most
-  0.44 LSB (design note Supply ripple moves the trim weight).
+  but with no margin at that corner. The first-decision threshold moves by 0.44 LSB with
+  vdda falling ahead of the decision and by 0.56 LSB with vdda rising there, above the
+  0.5 LSB of the stretch row (``signoff sim signoff/sar10.toml ripple --corner ss_hot``
+  on commit ee9ce3d, design note Supply ripple moves the trim weight).
 - First trim step, 1.48 to 1.60 mV against the 0.75 to 1.1 mV target (design note Trim
   step widened by the group wiring). The trimmed offset still stays at or under 1.53 mV
   against 3 mV.

@@ -126,3 +126,13 @@ hundredths of an LSB from the threshold there, and a phase whose edges meet anot
 decision of the conversion, or meet the first one at a slightly worse time, crosses it.
 supply_ripple is met at 1 LSB, but not with the 0 LSB margin that the design aims for.
 The capacitor is the first recorded attempt at that margin.
+
+That run searched the threshold only with vdda falling ahead of each kind of clock edge.
+The bench now also searches it with vdda rising there (phases 5 and 6). At ss_hot
+(``signoff sim signoff/sar10.toml ripple --corner ss_hot``, commit ee9ce3d) vdda rising
+3 ns ahead of the decision's clock edge moves the threshold by +0.56 LSB at trim word 31
+and −0.44 LSB at word 63, against −0.44 and +0.44 LSB for the falling step. Phase 6 is
+that rising step, so its input, placed 0.5 LSB above the quiet threshold, converts one
+code lower. The stretch row ripple_threshold_shift is missed there (0.5625 LSB). The
+latch's integration nodes reset to vdda, which is a likely path for the trim weight to
+follow the supply, but that path has not been separated by simulation.

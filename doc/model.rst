@@ -60,12 +60,14 @@ noise testbench then gave 0.314 mV at ss_hot (0.386 mV before) and NOISE_V came 
 mV (0.485 mV before). The other rows that were run stayed met: headroom 85.4 mV at
 ss_cold, trim span 20.66 mV at ss_cold, phase margin 63.3° at ff_cold, regulator step
 6.19 mV at ss_hot and tracking 0.016 LSB at ff_hot. Power at tt rose from 81.3 to
-104.7 µW, above the 100 µW that the design holds itself to. The model bench itself stops
+104.7 µW, above the 100 µW that the design holds itself to. The model bench itself stopped
 on the schematic core at ss_hot, with and without the change, because its threshold
-search finds a first decision of 1 below an input that decides 0 (at −4.0 and −2.0 mV
-before the change, −1.0 and −0.5 mV after). The transient has no noise, so the decision
-depends on the decisions before it by 0.5 to 2 mV. The extracted core passes the same
-search. This memory of the schematic core has not been traced yet. The model's SNDR for the attempt is therefore not measured. A
+search found a first decision of 1 below an input that decided 0. At its 2 ns maximum
+step the latch regenerated the wrong way near the threshold (design note Wrong first
+decisions at a 2 ns maximum step). With the bench at 0.5 ns the changed schematic core
+still stops, with 1 at +7.45 mV and 0 at +7.575 mV (``signoff sim`` of the model bench
+at ss_hot on a configuration without the core's layout, tree of commit e0851ae with the change), so the
+model's SNDR for the attempt is not measured. A
 rerun of the model's trim and sine with the parameters of the extracted run at ss_hot
 (58.94 dB, reproduced exactly by the rerun) and only NOISE_V
 replaced gives 59.67 dB, an estimate that mixes extracted and schematic figures. The
@@ -141,8 +143,8 @@ SUPPLY_SENS      the threshold at word 0 once more with vdda 60 mV toward 1.2 V 
 
 Each of these is referred to the converter input by the ratio of the testbench's
 attenuation to the arrays', both from the .ac, because the stand-in plate (3.68 pF at tt)
-is not the array (3.70 pF). A transient that stops on convergence is rerun at a 1 ns and then
-a 0.5 ns maximum step. At ff_cold one transient needed the 1 ns step.
+is not the array (3.70 pF). The transients run at a 0.5 ns maximum step, and one that stops
+on convergence is rerun at 0.25 and then 0.125 ns.
 
 TEMP_C and VDDA_V are the corner's temperature and analog supply, and VCM_V is the
 fixture's 0.65 V.

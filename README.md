@@ -41,7 +41,7 @@ signoff/comparator.toml, in the same CI run (doc/layout.rst gives its figures).
 | offset_sigma_untrimmed (stretch) | under 5 mV | 4.158 mV | tt, 5 seeds | offset | met |
 | trim_span | at least 20 mV | 24.795 mV | ss_cold | trim | met |
 | supply_ripple | at most 1 LSB | 1 LSB | ss_hot (0 LSB at the other four corners) | ripple | met, no margin at ss_hot, pending |
-| ripple_threshold_shift (stretch) | at most 0.5 LSB | 0.4375 LSB | ss_cold, ss_hot | ripple | met |
+| ripple_threshold_shift (stretch) | at most 0.5 LSB | 0.4375 LSB with vdda falling; 0.5625 LSB with vdda rising (later run, commit ee9ce3d) | ss_cold, ss_hot | ripple | not met with vdda rising, pending |
 | track_settling | at most 0.5 LSB | 0.016 LSB | ff_hot | tracking | met |
 | overstress | at most 1.0 | 1.192 | ss_cold | stress | not met, pending |
 | bias_startup | 0.95 to 1.05 | 1.000 | all five corners | startup | met |
@@ -63,8 +63,10 @@ The last line of that run is `SIGNOFF OPEN`: every failing item is on the pendin
 so the macro is not signed off. The overstress row and its four recorded attempts are
 described in the design note Voltage stress in doc/. The pending list also holds the first
 trim step, which is above its target window (design note Trim step widened by the group
-wiring), the ripple's missing margin at ss_hot, the model's SNDR at ss_hot, and a
-decision memory of the schematic comparator core at ss_hot that has not been traced.
+wiring), the ripple's missing margin at ss_hot and the model's SNDR at ss_hot. That run
+searched the ripple's threshold shift only with vdda falling ahead of each clock edge;
+with vdda rising the bench now finds 0.5625 LSB at ss_hot (design note Supply ripple
+moves the trim weight).
 Below 0 °C the converter runs find their operating point by a transient from zero
 (design note Operating point of the converter testbench).
 
