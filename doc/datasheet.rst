@@ -272,7 +272,10 @@ attempts, so the macro is not signed off (the sign-off run ends ``SIGNOFF OPEN``
   but with no margin at that corner. The first-decision threshold moves by 0.44 LSB with
   vdda falling ahead of the decision and by 0.56 LSB with vdda rising there, above the
   0.5 LSB of the stretch row (``signoff sim signoff/sar10.toml ripple --corner ss_hot``
-  on commit ee9ce3d, design note Supply ripple moves the trim weight).
+  on commit ee9ce3d). Three attempts are recorded in the design note Supply ripple moves
+  the trim weight. A share of 0.45 to 0.6 LSB at trim word ±31 is the trim weight's own
+  supply sensitivity in the latch and the load regulator, which only a latch on a
+  regulated supply of its own would remove.
 - First trim step, 1.48 to 1.60 mV against the 0.75 to 1.1 mV target (design note Trim
   step widened by the group wiring). The trimmed offset still stays at or under 1.53 mV
   against 3 mV.

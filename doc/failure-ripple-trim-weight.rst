@@ -136,3 +136,88 @@ that rising step, so its input, placed 0.5 LSB above the quiet threshold, conver
 code lower. The stretch row ripple_threshold_shift is missed there (0.5625 LSB). The
 latch's integration nodes reset to vdda, which is a likely path for the trim weight to
 follow the supply, but that path has not been separated by simulation.
+
+Two parts of the shift
+----------------------
+
+The threshold was then searched on the comparator core alone, which gives the bench's
+figures to within 0.1 LSB. A deck made by hand holds the ss_hot header of the ripple
+bench at 1.2 V, the core, its clock buffer on vdda and the top-plate stand-ins of the
+model bench. vdda steps by 100 mV in 1 ns at a chosen lead ahead of the first decision's
+rising clock edge, and the threshold is bisected to 1/50 LSB. One ngspice run makes one
+decision. With the drawn core extracted (netlist of the ripple run on commit ee9ce3d)
+the search gives +0.56 and −0.48 LSB at trim word 31 for a rising and a falling step
+3 ns ahead, and −0.52 and +0.42 LSB at word 63. The bench gave +0.56 and −0.44 LSB at
+word 31.
+
+Moving the step's lead separates two parts. Shifts in LSB at the converter input for a
+rising step at trim word 31, ss_hot:
+
+===================================== ======= ======= ======= ======= =======
+Comparator core                       1 ns    3 ns    6 ns    12 ns   25 ns
+===================================== ======= ======= ======= ======= =======
+extracted                             +1.60   +0.56   −0.24   −0.46   −0.34
+schematic                             +0.84   +0.08   −0.50   −0.60   −0.46
+schematic, reset switches of intp and +0.20   −0.40   −0.56   −0.60   −0.44
+intn 2 µm wide
+===================================== ======= ======= ======= ======= =======
+
+The fast part has the sign of the trim word and decays within a few nanoseconds. It is
+the reset of the integration nodes. The 0.5 µm reset PMOS takes about 2 ns to pull
+intp and intn to the new vdda, and the node that carries the trim capacitors lags more.
+The extracted wiring on these nodes makes it about twice the schematic's. A wider
+reset switch removes it.
+
+The slow part has the opposite sign and stays for tens of nanoseconds, so it reaches
+every decision of a conversion that follows a ripple edge, not only the first one. It
+is the trim weight's own supply sensitivity, about 2.3 % for 100 mV at ss_hot. The
+schematic core with the wide reset switches was split onto a quiet and a stepped vdda,
+one block at a time on the stepped one (lead 12 ns, trim word 31, rising step):
+
+======================================================= =========
+Block on the stepped vdda                               Shift LSB
+======================================================= =========
+latch, all of it                                        −0.30
+latch, reset of outx and outy only                      −0.16
+latch, reset of intp and intn only                      −0.06
+latch, cross-coupled PMOS only                          −0.06
+latch, clock buffer only                                −0.04
+latch, output stage and SR latch only                   0.00
+load regulator                                          −0.24
+constant-gm bias                                        −0.08
+trim array and its gates                                +0.04
+======================================================= =========
+
+The latch's share follows from its reset level. The cross-coupled NMOS turn on once
+intp falls about one threshold below outy, which rests at vdda, and the trim's share of
+the imbalance grows with that fall. The regulator's share is the rail rising with vdda
+through the pass device's output conductance. The regulator's loop gain is only 3.8 dB
+at ss_hot (design note Comparator core). Neither is a settling error, so no capacitor or switch
+width removes it.
+
+Second and third attempts
+-------------------------
+
+The second attempt widened the reset switches of intp and intn from 0.5 to 2 µm on the
+schematic (table above). It removes the fast part, but the shift 3 ns after a rising
+step becomes −0.40 LSB and stays near −0.6 LSB for the later decisions, against +0.08
+and −0.60 LSB with the 0.5 µm switches. The largest shift does not fall, so it was not
+drawn.
+
+The third attempt reset intp and intn to the regulated rail instead of vdda (schematic,
+0.5 and 2 µm switches). The fast part goes (+0.08 LSB at a 1 ns lead), and the slow part
+is −0.44 LSB at 12 ns, because the reset level now follows the rail and the rail still
+follows vdda. The rail must then recharge both integration nodes at every reset. With
+a decision at the third clock edge, the rail dips to 0.933 V after each decision and is
+still 12 mV below its 1.003 V at the next rising clock edge. The preamplifier's output
+common mode, and with it the latch overdrive, would then depend on the previous
+decisions. It was not taken further.
+
+The stretch row ripple_threshold_shift and the 0 LSB margin of supply_ripple at ss_hot
+therefore stay out of reach on this core. The slow part alone is 0.45 to 0.6 LSB at
+trim word ±31. Reaching the margin needs the latch on a supply of its own, regulated
+against vdda, and a load regulator with more loop gain. The drawn core keeps the
+figures of the CI run above: supply_ripple 1 LSB at ss_hot and 0 LSB at the other four
+corners, and a threshold shift of 0.5625 LSB at ss_hot. These decks were run on the
+schematic and on the extracted netlist of commit ee9ce3d at ss_hot only. The other corners
+were not run this way.

@@ -102,3 +102,34 @@ add about 17, so the spec check needs about 41 minutes on eight cores at best an
 whole CI run about 60. Either way it is over the 30 minutes it should take. The ripple,
 offset and conversion benches, which simulate the whole converter, take nine tenths of
 the time.
+
+Rising ripple steps added
+-------------------------
+
+The CI run on commit 57f73f9 (clean clone with ../shared beside it, eight cores, idle
+machine, 2026-12-24) took 89.4 minutes of wall time: 69.1 minutes (4143 s) for the spec
+check of signoff/sar10.toml, 15.3 minutes (918 s) for its faults and about 4 minutes for
+signoff/comparator.toml. The ripple bench now searches its threshold with vdda rising as
+well as falling ahead of each kind of clock edge, which doubles its threshold searches.
+Each run's minutes from its first file to its last, read from the run's folders:
+
+============================ ========= ============ ===========
+Bench                        Runs      Run-minutes  Longest run
+============================ ========= ============ ===========
+ripple                       5         195.7        47.0
+offset                       5 seeds   126.8        30.8
+conversions                  6         90.1         17.2
+trim                         5         21.4         4.5
+model                        5         18.3         4.4
+stress                       5         9.1          2.1
+flow                         1         3.3          3.3
+tracking                     5         2.8          0.6
+power                        1         2.2          2.2
+supply_step, startup,        21        2.3          0.3
+headroom, stability, noise
+logic                        1         0.1          0.1
+============================ ========= ============ ===========
+
+The longest ripple run, 47 minutes, bounds the spec check's wall time whatever the number
+of cores, so the whole CI run cannot come under about 55 minutes without a shorter
+ripple bench. It stays over the 30 minutes that CI should take.

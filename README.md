@@ -65,8 +65,9 @@ described in the design note Voltage stress in doc/. The pending list also holds
 trim step, which is above its target window (design note Trim step widened by the group
 wiring), the ripple's missing margin at ss_hot and the model's SNDR at ss_hot. That run
 searched the ripple's threshold shift only with vdda falling ahead of each clock edge;
-with vdda rising the bench now finds 0.5625 LSB at ss_hot (design note Supply ripple
-moves the trim weight).
+with vdda rising the bench now finds 0.5625 LSB at ss_hot. After three recorded
+attempts the ripple's margin and the stretch row are out of reach on this core (design
+note Supply ripple moves the trim weight).
 Below 0 °C the converter runs find their operating point by a transient from zero
 (design note Operating point of the converter testbench).
 
@@ -176,7 +177,9 @@ In the CI run on commit 400c753 (clean clone, eight cores, idle machine) the sig
 signoff/sar10.toml took 48 minutes for its spec check (about 310 CPU-minutes) and the
 whole CI run 53 minutes. The CI run on commit 0f1c6e2, which adds the model, logic and
 flow benches and six faults, took 83 minutes, on a machine that ran up to four other
-simulations beside it. Both are over the 30 minutes that CI should take. The design note
+simulations beside it. The CI run on commit 57f73f9, whose ripple bench also searches
+with vdda rising, took 89 minutes on an idle machine, of which the longest ripple run
+took 47. All three are over the 30 minutes that CI should take. The design note
 Simulation time in doc/ breaks them down by bench.
 
 ## Files
