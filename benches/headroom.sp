@@ -43,8 +43,8 @@ eb br 0 b 0 1
 xm dr gr sr br sg13_lv_nmos w={w} l={l} ng={ng}
 .ends nreplica
 xrtail xdut.xpreamp.tail xdut.nbias 0 0 nreplica w=28.8u l=0.6u ng=8
-xrpairp xdut.outn inp xdut.xpreamp.tail 0 nreplica w=14.4u l=0.6u ng=4
-xrpairn xdut.outp inn xdut.xpreamp.tail 0 nreplica w=14.4u l=0.6u ng=4
+xrpairp xdut.outn inp xdut.xpreamp.tail 0 nreplica w=28.8u l=0.6u ng=8
+xrpairn xdut.outp inn xdut.xpreamp.tail 0 nreplica w=28.8u l=0.6u ng=8
 xrlatchp xdut.intp xdut.outp xdut.xlatch.foot 0 nreplica w=1.5u l=0.75u
 xrlatchn xdut.intn xdut.outn xdut.xlatch.foot 0 nreplica w=1.5u l=0.75u
 .save @n.xrtail.xm.nsg13_lv_nmos[vsat]

@@ -3,8 +3,8 @@
 .subckt preamp rail vssa inp inn nbias outp outn
 
 * Input pair and tail
-xmina outn inp tail vssa sg13_lv_nmos w=14.4u l=0.6u ng=4 as=3.816p ad=2.736p ps=23.72u pd=15.92u ; 3.6x the bias device at its L and current density, W*L = 8.6 um2 for offset
-xminb outp inn tail vssa sg13_lv_nmos w=14.4u l=0.6u ng=4 as=3.816p ad=2.736p ps=23.72u pd=15.92u ; as above
+xmina outn inp tail vssa sg13_lv_nmos w=28.8u l=0.6u ng=8 as=6.552p ad=5.472p ps=39.64u pd=31.84u ; half the bias device's current density at its L, for gm/Id and noise, W*L = 17.3 um2
+xminb outp inn tail vssa sg13_lv_nmos w=28.8u l=0.6u ng=8 as=6.552p ad=5.472p ps=39.64u pd=31.84u ; as above
 xmtail tail nbias vssa vssa sg13_lv_nmos w=28.8u l=0.6u ng=8 as=6.552p ad=5.472p ps=39.64u pd=31.84u ; 7.2x the bias reference, 37 uA at tt
 
 * Loads on the regulated rail

@@ -51,7 +51,7 @@ Bias
 The reference is a beta multiplier with K = 4 (4 µm and 16 µm NMOS at
 L = 0.6 µm), a PMOS mirror at L = 2 µm and a 12 kΩ rppd resistor made of six
 2 kΩ units. Each branch carries about 5 µA at tt. The preamplifier pair runs at
-the same L and current density as the diode device, so its gm tracks 1/R. A weak
+the same L as the diode device and half its current density, so its gm still tracks 1/R. A weak
 long-channel pull-up senses a dead loop and switches on a device that pulls the
 PMOS gate down. Once the loop runs, a mirror of the bias holds the sense node
 near ground and the start-up device carries no current.
@@ -106,8 +106,9 @@ loop gain is lowest at ss_hot.
 Preamplifier
 ------------
 
-The pair (14.4 µm × 0.6 µm each, W·L = 8.6 µm²) carries half of a 36 µA tail at
-tt. Its loads are seven 2 kΩ rppd units on each side, the same unit as the bias
+The pair (28.8 µm × 0.6 µm each in eight fingers, W·L = 17.3 µm²) carries half of a
+36 µA tail at tt. It runs at half the bias device's current density, which raises its
+gm at the same current and lowers the noise (design note Real-number model). Its loads are seven 2 kΩ rppd units on each side, the same unit as the bias
 resistor. Each output carries a 29 fF MIM capacitor that absorbs the kick of the
 latch's rising clock edge (see the failure note on the preamplifier pair at the
 latch clock edge).
@@ -257,8 +258,8 @@ Offset
 ------
 
 The kit gives 3.9 mV·µm over sqrt(W·L) for the threshold of one device. The
-preamplifier pair (8.64 µm² each) gives 1.88 mV σ for the pair at the core
-input. The latch pair (1.125 µm² each) gives 5.2 mV at the latch input, which the
+preamplifier pair (17.3 µm² each) gives 1.33 mV σ for the pair at the core
+input (1.88 mV with the 8.64 µm² devices of the earlier tree). The latch pair (1.125 µm² each) gives 5.2 mV at the latch input, which the
 preamplifier gain divides at the core input. At the converter input both are
 divided by α ≈ 0.8 again. These are estimates from the kit's coefficient.
 

@@ -71,8 +71,40 @@ model's SNDR for the attempt is not measured. A
 rerun of the model's trim and sine with the parameters of the extracted run at ss_hot
 (58.94 dB, reproduced exactly by the rerun) and only NOISE_V
 replaced gives 59.67 dB, an estimate that mixes extracted and schematic figures. The
-attempt was not drawn, so the macro keeps the figures in the table, and model_sndr stays
-in signoff/pending.
+attempt was not drawn.
+
+The second attempt is the one the macro now carries. It widens only the preamplifier
+pair, from 14.4 to 28.8 µm in eight fingers at L = 0.6 µm, on the same 37 µA tail. At half
+the bias device's current density the pair has more gm for the same current, so the gain
+rises and the input-referred noise falls with no power. It was drawn, and signoff/
+comparator.toml passed DRC, LVS and its fault on it. These figures come from ``signoff
+sim`` of each bench on that tree with the core extracted:
+
+======================== ======== ============ ============
+Figure                   Corner   Before       Second
+                                               attempt
+======================== ======== ============ ============
+model SNDR               ss_hot   58.94 dB     59.53 dB
+NOISE_V                  ss_hot   0.492 mV     0.423 mV
+preamp_noise             tt       0.314 mV     0.269 mV
+power                    tt       84.3 µW      85.2 µW
+trim_span                ss_cold  24.80 mV     20.98 mV
+headroom                 ss_cold  58.2 mV      49.4 mV
+phase margin             ff_cold  64.7°        65.0°
+regulator step           ss_hot   6.98 mV      6.49 mV
+======================== ======== ============ ============
+
+The price is the trim span. The higher gain divides the trim's weight at the converter
+input, so the span at ss_cold falls to 20.98 mV against the 20 mV of the trim_span row.
+The wider pair's gates also load the top plates (ATTEN_F 1.113 pF at ss_hot), which gives
+back part of the noise gain.
+
+The third attempt widened the whole preamplifier and the regulator 1.25 times at the same
+density (pair 18 µm, tail 46 µA at tt, load units 1.25 µm wide, pass device 90 µm). It
+gave 59.37 dB at ss_hot and kept the span at 24.96 mV, but raised power at tt to 96.5 µW
+and cut the headroom at ss_cold to 38.1 mV, the phase margin at ff_cold to 62.9° and the
+regulator step's margin (9.18 mV at ss_hot against 12 mV). It was drawn in a scratch copy
+of the tree only and is not carried.
 
 The trim weights at the converter input, in mV:
 

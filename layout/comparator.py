@@ -6,7 +6,7 @@ import sys
 import pya
 
 # Device sizes
-PAIR_W, PAIR_L, PAIR_NG = 14.4, 0.6, 4
+PAIR_W, PAIR_L, PAIR_NG = 28.8, 0.6, 8
 TAIL_W, TAIL_NG = 28.8, 8
 BIAS_L = 0.6
 REF_W, REF_NG = 4.0, 1
