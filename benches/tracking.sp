@@ -10,6 +10,13 @@ alterparam vstep=-2.0
 alterparam tstep=83.333n
 reset
 
+* Operating point by a transient from zero
+* Newton and its stepping fail at ff_cold on this deck, as on the converter runs below
+* 0 C (design note Operating point of the converter testbench). The transient gives the
+* same point where Newton converges, so every corner takes it.
+option noopalter
+optran 0 0 0 1n 1u 0
+
 * Save the inputs, top plates and plate groups
 save vinp_source vinn_source xsar.topp xsar.topn
 foreach group 9 8 7 6 5 4 3 2 1 0 t

@@ -89,3 +89,11 @@ give the same first decision (within 1 nV, ff), so the warmer corners keep Newto
 is 5 to 8 s a run cheaper. The choice is by temperature alone (converter.operating_point),
 so all runs of a threshold search at one point use the same method. The top-plate .ic
 stays, as the initial value of that transient.
+
+The tracking testbench, a plain deck, kept Newton at every corner. With the preamplifier
+pair twice as wide its operating point failed at ff_cold in the CI run on commit 78ab247
+(gmin and source stepping failed, then "timestep too small"), and track_settling was not
+measured there. The deck now finds its operating point by the same transient from zero
+with noopalter at every corner, because a plain deck has no simple test of its
+temperature. ``signoff sim signoff/sar10.toml tracking`` then gave 0.016 LSB at ff_hot,
+as Newton did before, and 0.00007 LSB at ff_cold.

@@ -213,11 +213,33 @@ still 12 mV below its 1.003 V at the next rising clock edge. The preamplifier's 
 common mode, and with it the latch overdrive, would then depend on the previous
 decisions. It was not taken further.
 
-The stretch row ripple_threshold_shift and the 0 LSB margin of supply_ripple at ss_hot
-therefore stay out of reach on this core. The slow part alone is 0.45 to 0.6 LSB at
-trim word ±31. Reaching the margin needs the latch on a supply of its own, regulated
-against vdda, and a load regulator with more loop gain. The drawn core keeps the
-figures of the CI run above: supply_ripple 1 LSB at ss_hot and 0 LSB at the other four
-corners, and a threshold shift of 0.5625 LSB at ss_hot. These decks were run on the
-schematic and on the extracted netlist of commit ee9ce3d at ss_hot only. The other corners
-were not run this way.
+On this core the slow part alone is 0.45 to 0.6 LSB at trim word ±31, so neither
+attempt brings the shift well under the 0.5 LSB of the stretch row. Removing the slow
+part needs the latch on a supply of its own, regulated against vdda, and a load
+regulator with more loop gain. These decks were run on the schematic and on the
+extracted netlist of commit ee9ce3d at ss_hot only. The other corners were not run this
+way.
+
+Fix
+---
+
+The fix came from the preamplifier. Its pair was widened to twice its width at the same
+tail current for the model's noise (design note Real-number model). The higher gain
+divides the trim's weight at the converter input by about 1.18, and both parts of the
+shift scale with that weight. In the CI run on commit 78ab247 (comparator core extracted)
+the code shift is 0 LSB at all five corners and all eight phases, and the largest
+threshold shifts are:
+
+======== ========== ========= ==========
+Corner   Threshold  Trim      Code shift
+         shift LSB  word
+======== ========== ========= ==========
+tt       0.3125     63, 31    0
+ss_cold  0.3125     63, 31    0
+ss_hot   0.4375     63, 31    0
+ff_cold  0.0625     both      0
+ff_hot   0.0625     both      0
+======== ========== ========= ==========
+
+ripple_threshold_shift is met with 0.0625 LSB to spare at ss_hot, and supply_ripple has
+its 0 LSB margin at every corner. The 2 µm reset switches were not carried over.

@@ -53,9 +53,15 @@ Attempt Change                                          Step at tt   Span       
 4       unit of three 2.1 fF MIM, integration           1.08 mV      24.2 mV at   −14.3 %
         capacitors 20 µm square                                      tt, 19.96 mV
                                                                      at ss_cold
+5       drawn core with the preamplifier pair twice as  1.32 mV      20.98 mV at  −6.2 %
+        wide (extracted, commit 78ab247)                             ss_cold
 ======= =============================================== ============ ============ ===============
 
-Attempt 4 is the best balance that the binary array allows. Its step meets the window at
+Attempt 5 was made for the model's noise (design note Real-number model), and the drawn
+core now carries it. The higher preamplifier gain divides the trim's weight at the converter
+input, so the step falls to 1.32 mV at tt, 1.28 mV at ss and 1.40 mV at ff, and the span at
+ss_cold to 20.98 mV (trim testbench in the CI run on commit 78ab247). Any further gain
+would take the span under 20 mV. Attempt 4 is the best balance that the binary array allows. Its step meets the window at
 tt, but its span at ss_cold misses the specification's 20 mV, and the larger integration
 capacitors slow the latch enough to push the trim weight's drift at ss_cold past the 12 %
 budget. Attempts 3 and 4 were not drawn.
@@ -63,9 +69,10 @@ budget. Attempts 3 and 4 were not drawn.
 Fix
 ---
 
-None is built. The drawn core keeps attempt 2, which meets the specification's rows
-(trim_span 24.80 mV at ss_cold, offset_trimmed at most 1.344 mV over fifteen seeds
-against 3 mV) and misses only the step window, which stays in signoff/pending. A design
+None is built. The drawn core carries attempt 5, which meets the specification's row
+trim_span (20.98 mV at ss_cold) and misses only the step window, which stays in
+signoff/pending. Attempt 2 gave a trimmed offset of at most 1.344 mV over fifteen seeds
+against 3 mV; CI's five seeds on attempt 5 are in the README. A design
 that meets both needs the group wiring well below a unit, for example a unit several
 times larger with a lower-gain trim point on the latch, or a segmented array whose
 lower bits act through a smaller series capacitor; neither has been tried.

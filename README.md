@@ -25,9 +25,12 @@ yet met.
 
 ## Results
 
-The table below comes from the sign-off run inside the CI run on commit 0f1c6e2
+The table below comes from the sign-off run inside the CI run on commit 78ab247
 (2026-12-24, a clean clone with ../shared beside it): `signoff run signoff/sar10.toml`,
 with the comparator core drawn and extracted and the sampler and arrays as schematics.
+In that run the tracking testbench's operating point failed at ff_cold. The testbench
+now finds it by a transient from zero, and its row comes from `signoff sim
+signoff/sar10.toml tracking` at ff_cold and ff_hot on that tree with the fix.
 The regulator's stability testbench opens the loop inside the core, so it simulates the
 core's block schematics. The drawn core's own rows are judged extracted in
 signoff/comparator.toml, in the same CI run (doc/layout.rst gives its figures).
@@ -37,37 +40,36 @@ signoff/comparator.toml, in the same CI run (doc/layout.rst gives its figures).
 | dc_typical | at most 1.5 LSB | 0 LSB | tt | conversions | met |
 | dc_corners | at most 3 LSB | 0 LSB | all five corners | conversions | met |
 | dc_ff_hot_low_supply | at most 3 LSB | 0 LSB | ff_hot at 1.08 V | conversions | met |
-| offset_trimmed | at most 3 mV | 1.531 mV | tt, 5 mismatch seeds, trim point and 4 supply-temperature points each | offset | met |
-| offset_sigma_untrimmed (stretch) | under 5 mV | 4.158 mV | tt, 5 seeds | offset | met |
-| trim_span | at least 20 mV | 24.795 mV | ss_cold | trim | met |
-| supply_ripple | at most 1 LSB | 1 LSB | ss_hot (0 LSB at the other four corners) | ripple | met, no margin at ss_hot, pending |
-| ripple_threshold_shift (stretch) | at most 0.5 LSB | 0.4375 LSB with vdda falling; 0.5625 LSB with vdda rising (later run, commit ee9ce3d) | ss_cold, ss_hot | ripple | not met with vdda rising, pending |
-| track_settling | at most 0.5 LSB | 0.016 LSB | ff_hot | tracking | met |
-| overstress | at most 1.0 | 1.192 | ss_cold | stress | not met, pending |
+| offset_trimmed | at most 3 mV | 1.094 mV | tt, 5 mismatch seeds, trim point and 4 supply-temperature points each | offset | met |
+| offset_sigma_untrimmed (stretch) | under 5 mV | 4.052 mV | tt, 5 seeds | offset | met |
+| trim_span | at least 20 mV | 20.975 mV | ss_cold | trim | met |
+| supply_ripple | at most 1 LSB | 0 LSB | all five corners | ripple | met |
+| ripple_threshold_shift (stretch) | at most 0.5 LSB | 0.4375 LSB | ss_hot | ripple | met |
+| track_settling | at most 0.5 LSB | 0.016 LSB | ff_hot (0.00007 LSB at ff_cold) | tracking | met |
+| overstress | at most 1.0 | 1.190 | ss_cold | stress | not met, pending |
 | bias_startup | 0.95 to 1.05 | 1.000 | all five corners | startup | met |
-| headroom | at least 0 mV | 58.2 mV | ss_cold | headroom | met |
-| regulator_phase_margin | at least 60° | 64.7°, block schematics | ff_cold | stability | met |
-| regulator_step | at most 12 mV | 6.98 mV | ss_hot | supply_step | met |
-| preamp_noise | at most 0.4 mV | 0.314 mV, an estimate from .noise | tt | noise | met |
-| power | at most 200 uW | 84.3 uW | tt | power | met |
+| headroom | at least 0 mV | 49.4 mV | ss_cold | headroom | met |
+| regulator_phase_margin | at least 60° | 65.0°, block schematics | ff_cold | stability | met |
+| regulator_step | at most 12 mV | 6.49 mV | ss_hot | supply_step | met |
+| preamp_noise | at most 0.4 mV | 0.269 mV, an estimate from .noise | tt | noise | met |
+| power | at most 200 uW | 85.2 uW | tt | power | met |
 | model_agreement | at most 1 LSB | 0 LSB | all five corners | conversions | met |
-| model_sndr (stretch) | at least 59 dB | 58.94 dB, model | ss_hot (59.59 to 60.35 dB elsewhere) | model | not met, pending |
-| model_dnl (project's gate) | at most 0.5 LSB | 0.234 LSB, model | ss_hot | model | met |
+| model_sndr (stretch) | at least 59 dB | 59.53 dB, model | ss_hot (60.08 to 60.54 dB elsewhere) | model | met |
+| model_dnl (project's gate) | at most 0.5 LSB | 0.219 LSB, model | ss_hot | model | met |
 | logic_bench | 0 failures | 0 of 2140 checks | Icarus | logic | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | logic | met |
 | flow_violations | 0 | 0 | OpenROAD flow | flow | met |
 | flow_setup_slack | at least 0 ns | 1.371 ns | slow corner, 5 % derate | flow | met |
 | flow_hold_slack | at least 0 ns | 0.098 ns | fast corner, 5 % derate | flow | met |
 
-The last line of that run is `SIGNOFF OPEN`: every failing item is on the pending list,
-so the macro is not signed off. The overstress row and its four recorded attempts are
-described in the design note Voltage stress in doc/. The pending list also holds the first
-trim step, which is above its target window (design note Trim step widened by the group
-wiring), the ripple's missing margin at ss_hot and the model's SNDR at ss_hot. That run
-searched the ripple's threshold shift only with vdda falling ahead of each clock edge;
-with vdda rising the bench now finds 0.5625 LSB at ss_hot. After three recorded
-attempts the ripple's margin and the stretch row are out of reach on this core (design
-note Supply ripple moves the trim weight).
+That run ended `SIGNOFF FAIL`, for the tracking testbench's operating point alone. With
+that fixed, every failing item is on the pending list, and the sign-off ends `SIGNOFF
+OPEN`, so the macro is not signed off. The overstress row and its four recorded attempts
+are described in the design note Voltage stress in doc/. The pending list also holds the
+first trim step, which is above its target window (design note Trim step widened by the
+group wiring). The wider preamplifier pair of commit 78ab247 brought the model's SNDR at
+ss_hot over 59 dB and the ripple's threshold shift under 0.5 LSB at every corner (design
+notes Real-number model and Supply ripple moves the trim weight).
 Below 0 °C the converter runs find their operating point by a transient from zero
 (design note Operating point of the converter testbench).
 
