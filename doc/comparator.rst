@@ -128,8 +128,13 @@ preamp_noise_mv               0.311   0.313   0.386   0.241   0.305
 load_noise_mv (rppd share)    0.145   0.159   0.189   0.108   0.137
 ============================= ======= ======= ======= ======= =======
 
+These figures are of the core with the earlier 14.4 µm pair. With the pair at 28.8 µm
+the testbench gives 0.269 mV at tt (load share 0.121 mV) and 0.332 mV at ss_hot (load
+share 0.157 mV), from ``signoff sim signoff/sar10.toml noise`` at those corners on the
+tree of commit 78ab247 with the core extracted. The other corners were not run on it.
+
 The specification's limit of 0.4 mV applies at tt. Referred to the converter
-input, divide by α ≈ 0.8 (0.39 mV at tt).
+input, divide by α ≈ 0.8 (0.34 mV at tt).
 
 Latch
 -----
@@ -389,7 +394,7 @@ noise        2 s
 Limitations
 -----------
 
-- The first trim step at 27 °C and 1.2 V is 1.48 to 1.60 mV on the extracted core,
+- The first trim step at 27 °C and 1.2 V is 1.28 to 1.40 mV on the extracted core,
   above the target window of 0.75 to 1.1 mV (design note Trim step widened by the group
   wiring).
 - The regulator's loop gain falls to 3.8 dB at ss_hot (stability testbench, CI run on

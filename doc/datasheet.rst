@@ -114,9 +114,10 @@ own sign, so the residual keeps that sign.
 Electrical characteristics
 --------------------------
 
-Every figure comes from the sign-off run inside the CI run on commit 0f1c6e2 of
+Every figure comes from the sign-off run inside the CI run on commit 78ab247 of
 2026-12-24 (``signoff run signoff/sar10.toml`` on a clean clone), unless its row names
-another run. The Source column says what was simulated:
+another run. The sampling error comes from ``signoff sim signoff/sar10.toml tracking``
+on that tree with the testbench's operating point found by a transient from zero. The Source column says what was simulated:
 
 - *converter*: the whole converter on transistors in ngspice, with the comparator core
   extracted from its layout, the sampler and the arrays as schematics with estimated wire
@@ -158,21 +159,20 @@ DC error of eight conversions   at most 1.5 LSB  0 LSB                  tt      
 over full scale, after trim
 The same at every corner        at most 3 LSB    0 LSB                  all five corners,    converter
                                                                         and ff_hot at 1.08 V
-Code shift under 100 mV p-p,    at most 1 LSB    1 LSB                  ss_hot (0 LSB at the converter
-3 MHz supply ripple                                                     other four)
-First-decision threshold shift  at most 0.5 LSB  0.44 LSB, vdda falling ss_cold, ss_hot      converter
-under the ripple (stretch)                       (0.56 LSB rising, see
-                                                 Not yet met)
+Code shift under 100 mV p-p,    at most 1 LSB    0 LSB                  all five corners     converter
+3 MHz supply ripple
+First-decision threshold shift  at most 0.5 LSB  0.44 LSB               ss_hot               converter
+under the ripple (stretch)
 Sampling error after a          at most 0.5 LSB  0.016 LSB              ff_hot               converter
 full-scale step
-Largest device voltage over     at most 1.0      1.192, not met         ss_cold              converter
+Largest device voltage over     at most 1.0      1.190, not met         ss_cold              converter
 vdda
-Power, vdda plus vref           at most 200 µW   84.3 µW                tt                   converter
-SNDR near Nyquist, −0.5 dBFS    at least 59 dB   58.94 dB, not met      ss_hot (59.59 to     model
-(stretch)                                                               60.35 dB elsewhere)
-ENOB                                             9.50 bit               ss_hot               model
-INL                                              0.20 LSB               ss_hot               model
-DNL                             at most 0.5 LSB  0.23 LSB               ss_hot               model
+Power, vdda plus vref           at most 200 µW   85.2 µW                tt                   converter
+SNDR near Nyquist, −0.5 dBFS    at least 59 dB   59.53 dB               ss_hot (60.08 to     model
+(stretch)                                                               60.54 dB elsewhere)
+ENOB                                             9.60 bit               ss_hot               model
+INL                                              0.21 LSB               ss_hot               model
+DNL                             at most 0.5 LSB  0.22 LSB               ss_hot               model
 Model against transistors,      at most 1 LSB    0 LSB                  all five corners     model and
 eight conversions                                                                            converter
 =============================== ================ ====================== ==================== ==========
@@ -183,24 +183,24 @@ Comparator
 =============================== ================ ====================== ==================== ==========
 Parameter                       Limit            Figure                 Where                Source
 =============================== ================ ====================== ==================== ==========
-Offset after trim, held at      at most 3 mV     1.531 mV               tt, 5 seeds          converter
+Offset after trim, held at      at most 3 mV     1.094 mV               tt, 5 seeds          converter
 1.08 and 1.32 V, −40 and 85 °C
-Untrimmed offset sigma          under 5 mV       4.16 mV                tt, 5 seeds          converter
+Untrimmed offset sigma          under 5 mV       4.05 mV                tt, 5 seeds          converter
 (stretch)
-Trim span, each sign            at least 20 mV   24.80 mV               ss_cold (26.67 mV    core
+Trim span, each sign            at least 20 mV   20.98 mV               ss_cold (22.40 mV    core
                                                                         at tt)
-First trim step at 27 °C,       0.75 to 1.1 mV   1.56 mV, not met       tt (1.48 mV at ss,   core
-1.2 V (design target)                            (design note Trim step 1.60 mV at ff),
-                                                 widened by the group   commit d1b69de
+First trim step at 27 °C,       0.75 to 1.1 mV   1.32 mV, not met       tt (1.28 mV at ss,   core
+1.2 V (design target)                            (design note Trim step 1.40 mV at ff)
+                                                 widened by the group
                                                  wiring)
-Preamplifier noise, 1 Hz to     at most 0.4 mV   0.314 mV, an estimate  tt                   core
+Preamplifier noise, 1 Hz to     at most 0.4 mV   0.269 mV, an estimate  tt                   core
 1 GHz, input-referred                            from .noise
-Headroom above saturation       at least 0 mV    58.2 mV                ss_cold              core
+Headroom above saturation       at least 0 mV    49.4 mV                ss_cold              core
 through the latch integration
 Bias start-up, tail current     0.95 to 1.05     1.000                  all five corners     core
 over its operating value
-Regulator phase margin          at least 60°     64.7°                  ff_cold              blocks
-Regulator rail move after a     at most 12 mV    6.98 mV                ss_hot               core
+Regulator phase margin          at least 60°     65.0°                  ff_cold              blocks
+Regulator rail move after a     at most 12 mV    6.49 mV                ss_hot               core
 50 mV, 1 ns vdda step
 =============================== ================ ====================== ==================== ==========
 
@@ -265,22 +265,12 @@ Not yet met
 These figures miss their limit or target. Each stands in signoff/pending with its
 attempts, so the macro is not signed off (the sign-off run ends ``SIGNOFF OPEN``).
 
-- Largest device voltage, 1.192 of vdda at ss_cold against 1.0. The Miller overshoot of
+- Largest device voltage, 1.190 of vdda at ss_cold against 1.0. The Miller overshoot of
   every CMOS gate on vdda puts exactly 1.0 out of reach; four attempts are in the design
   note Voltage stress.
-- Code shift under the supply ripple, 1 LSB at ss_hot. The row's limit of 1 LSB is met,
-  but with no margin at that corner. The first-decision threshold moves by 0.44 LSB with
-  vdda falling ahead of the decision and by 0.56 LSB with vdda rising there, above the
-  0.5 LSB of the stretch row (``signoff sim signoff/sar10.toml ripple --corner ss_hot``
-  on commit ee9ce3d). Three attempts are recorded in the design note Supply ripple moves
-  the trim weight. A share of 0.45 to 0.6 LSB at trim word ±31 is the trim weight's own
-  supply sensitivity in the latch and the load regulator, which only a latch on a
-  regulated supply of its own would remove.
-- First trim step, 1.48 to 1.60 mV against the 0.75 to 1.1 mV target (design note Trim
-  step widened by the group wiring). The trimmed offset still stays at or under 1.53 mV
+- First trim step, 1.28 to 1.40 mV against the 0.75 to 1.1 mV target (design note Trim
+  step widened by the group wiring). The trimmed offset still stays at or under 1.09 mV
   against 3 mV.
-- Model SNDR near Nyquist, 58.94 dB at ss_hot against 59 dB (stretch), set by the
-  preamplifier's noise (design note Real-number model).
 
 Running the checks
 ------------------

@@ -23,29 +23,32 @@ Figures
 -------
 
 Every figure below comes from the model with parameters measured at that corner, one run of
-the command above a corner, on the tree described above (comparator core extracted, arrays
-and sampler schematic). The CI run on commit 0f1c6e2 (2026-12-24) gave the same SNDR, INL
-and DNL at every corner. No corner has mismatch, so the bit capacitances are exact binary
-multiples of the corner's unit.
+the command above a corner, in the CI run on commit 78ab247 (2026-12-24), on the tree
+described above (comparator core extracted, arrays and sampler schematic). No corner has
+mismatch, so the bit capacitances are exact binary multiples of the corner's unit. Each
+run takes 3 to 5 CPU-minutes.
 
-=========== ========= ====== ======= ======= ========= =========== ============
-Corner      SNDR dB   ENOB   INL LSB DNL LSB VOS_V mV  NOISE_V mV  CPU-min
-=========== ========= ====== ======= ======= ========= =========== ============
-tt          59.71     9.63   0.17    0.22    +0.564    0.397       3.0
-ss_cold     59.59     9.61   0.16    0.22    +0.815    0.397       4.5
-ss_hot      58.94     9.50   0.20    0.23    +0.690    0.492       2.7
-ff_cold     60.35     9.73   0.15    0.16    +0.563    0.309       4.6
-ff_hot      59.74     9.63   0.16    0.22    +0.564    0.393       2.9
-=========== ========= ====== ======= ======= ========= =========== ============
+=========== ========= ====== ======= ======= ========= ===========
+Corner      SNDR dB   ENOB   INL LSB DNL LSB VOS_V mV  NOISE_V mV
+=========== ========= ====== ======= ======= ========= ===========
+tt          60.08     9.69   0.14    0.19    −0.313    0.344
+ss_cold     60.08     9.69   0.15    0.20    −0.188    0.347
+ss_hot      59.53     9.60   0.21    0.22    −0.314    0.423
+ff_cold     60.54     9.76   0.20    0.20    −0.312    0.270
+ff_hot      60.15     9.70   0.17    0.17    −0.438    0.340
+=========== ========= ====== ======= ======= ========= ===========
 
 The specification's stretch row asks for at least 59 dB near Nyquist at the worst corner.
-The model misses it at ss_hot by 0.06 dB, where the comparator's noise estimate is largest.
+The model meets it at ss_hot, where the comparator's noise estimate is largest, by
+0.53 dB. Before the preamplifier pair was widened it missed there by 0.06 dB (58.94 dB
+with NOISE_V 0.492 mV, CI run on commit 0f1c6e2); the attempts follow.
+
 Without noise an ideal 10-bit converter gives 61.45 dB on this -0.5 dBFS sine.
 
 The comparator's noise at ss_hot is the channel noise of the preamplifier pair (about
 three quarters of the power) and its load resistors (the rest). Flicker noise is under
 1 % of the power from 1 Hz to 1 GHz, and the input-referred density stays flat at about
-12 nV/√Hz to 1 GHz, so neither a larger pair nor capacitance on the preamplifier outputs
+12 nV/√Hz to 1 GHz, so neither more gate area against flicker nor capacitance on the preamplifier outputs
 lowers the estimate. One output capacitor from 4.4 µm to 10 µm square moved the
 preamplifier's bandwidth from 267 to 70 MHz and the noise from 0.386 to 0.392 mV. Only
 more gm at the same gain helps. These figures come from .noise of the schematic core at
@@ -106,16 +109,16 @@ and cut the headroom at ss_cold to 38.1 mV, the phase margin at ff_cold to 62.9�
 regulator step's margin (9.18 mV at ss_hot against 12 mV). It was drawn in a scratch copy
 of the tree only and is not carried.
 
-The trim weights at the converter input, in mV:
+The trim weights at the converter input, in mV, from the same runs:
 
 =========== ======= ======= ======= ======= ======= ===============
 Corner      W0      W1      W2      W3      W4      SUPPLY_SENS mV/V
 =========== ======= ======= ======= ======= ======= ===============
-tt          1.592   2.620   4.425   7.910   14.128  -1.0
-ss_cold     1.090   1.554   2.858   5.527   10.615  -3.1
-ss_hot      1.594   2.623   4.555   8.232   14.707  +1.0
-ff_cold     1.338   2.113   3.663   6.514   11.528  +1.0
-ff_hot      1.653   2.680   4.484   8.028   14.178  -1.0
+tt          1.341   2.118   3.673   6.656   11.745  +1.0
+ss_cold     0.965   1.554   2.732   5.026   9.049   −1.0
+ss_hot      1.343   2.246   3.802   6.914   12.385  −1.0
+ff_cold     1.150   1.925   3.225   5.700   10.275  −1.0
+ff_hot      1.465   2.241   3.794   6.774   11.983  +1.0
 =========== ======= ======= ======= ======= ======= ===============
 
 How each parameter is measured
