@@ -222,9 +222,26 @@ ff_cold  25.50    1.52          0.82         1.60          −5.8
 ff_hot   27.06    1.64          0.87         1.60          0.0
 ======== ======== ============= ============ ============= ================
 
+With the preamplifier pair widened to 28.8 µm (commit 78ab247) the higher gain divides
+every trim figure at the converter input by about 1.18. The trim testbench in the CI
+run on that commit gave:
+
+======== ======== ============= ============= ================
+Corner   span_mv  step_code1_mv Step at 27 °C weight_drift_pct
+======== ======== ============= ============= ================
+tt       22.40    1.32          1.32          0.0
+ss_cold  20.98    1.08          1.28          −6.2
+ss_hot   23.45    1.36          1.28          +4.7
+ff_cold  21.06    1.28          1.40          −6.9
+ff_hot   22.89    1.40          1.40          +0.8
+======== ======== ============= ============= ================
+
 The specification asks for at least 20 mV of span at every corner, and ss_cold
-gives 24.8 mV, inside the 24 mV margin. The step of the first code at 27 °C and 1.2 V
-is 1.56 mV (tt), 1.48 mV (ss) and 1.60 mV (ff), above the target window of 0.75 to
+gives 20.98 mV. Before the pair was widened it gave 24.8 mV, inside the 24 mV margin
+that the design first aimed for; the wider pair's noise and ripple gains were taken
+at the cost of that margin (design note Real-number model). The step of the first code at 27 °C and 1.2 V
+was 1.56 mV (tt), 1.48 mV (ss) and 1.60 mV (ff) with the earlier pair and is now 1.32,
+1.28 and 1.40 mV, above the target window of 0.75 to
 1.1 mV. On the schematic, before the core was drawn, it was 1.00, 0.96 and 1.08 mV.
 About 1 fF of top-plate wiring to ground adds to the 2.1 fF unit of bit 0 (see the
 design note Comparator core layout). Scaling the integration capacitors cannot

@@ -45,8 +45,8 @@ Attempt Change                                          Step at tt   Span       
 ======= =============================================== ============ ============ ===============
 1       schematic core, 2.1 fF unit, 180 fF integration 1.00 mV      21.0 mV at   −14.3 %
         capacitors, no group wiring (commit ed717b4)                 ss_cold
-2       drawn core as it stands (extracted, commit      1.56 mV      24.80 mV at  −6.6 %
-        d1b69de)                                                     ss_cold
+2       drawn core with the earlier 14.4 µm pair        1.56 mV      24.80 mV at  −6.6 %
+        (extracted, commit d1b69de)                                  ss_cold
 3       unit of three 2.1 fF MIM, integration           0.92 mV      21.0 mV at   −14.6 %
         capacitors 21.8 µm square                                    tt, 17.2 mV
                                                                      at ss_cold
