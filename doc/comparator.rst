@@ -351,6 +351,23 @@ Seed Before   After   1.2 V      1.08 V      1.08 V     1.32 V      1.32 V
 No seed goes above 1.531 mV after trim. The untrimmed σ of these five is 4.158 mV. The
 fifteen seeds were not run again on this tree.
 
+The wider preamplifier pair changed the netlist again, so each seed is once more another
+chip. CI's five seeds in the CI run on commit 3cd2912 gave:
+
+==== ======== ======= ========== =========== ========== =========== ==========
+Seed Before   After   1.2 V      1.08 V      1.08 V     1.32 V      1.32 V
+                      27 °C      −40 °C      85 °C      −40 °C      85 °C
+==== ======== ======= ========== =========== ========== =========== ==========
+1    −7.094   0.406   −0.156     −0.406      −0.219     −0.094      −0.406
+2    +2.344   0.281   +0.094     +0.281      −0.031     +0.156      +0.031
+3    −2.156   0.344   −0.156     −0.281      +0.031     −0.344      −0.094
+4    −1.969   1.094   −0.719     −1.094      −0.406     −1.031      −0.469
+5    +2.906   0.844   +0.656     +0.844      +0.781     +0.594      +0.781
+==== ======== ======= ========== =========== ========== =========== ==========
+
+No seed goes above 1.094 mV after trim, and the untrimmed σ of these five is 4.052 mV.
+The fifteen seeds were not run on this tree.
+
 Start-up
 --------
 

@@ -138,7 +138,9 @@ Results
 -------
 
 All figures below come from the drawn layout and its extracted netlist, in the CI run on
-commit 0f1c6e2 (2026-12-24), whose signoff/comparator.toml run ended ``SIGNOFF PASS``.
+commit 3cd2912 (2026-12-24), whose signoff/comparator.toml run ended ``SIGNOFF PASS``,
+except the wiring of single nets, which is of the tree of commit 0f1c6e2 before the
+preamplifier pair was widened.
 
 ================================= =========================== ==========================================================
 Figure                            Value                       Command
@@ -147,7 +149,7 @@ Size                              109.63 µm × 297.17 µm       ``make layout``
 Area (comparator.area_um2)        32,579 µm²                  ``signoff run signoff/comparator.toml --only drc,lvs``
 DRC                               0 errors                    ``signoff run signoff/comparator.toml --only drc``
 LVS                               match, 201 devices           ``signoff run signoff/comparator.toml --only lvs``
-Wiring (comparator.wiring_fF)     814 fF                      ``signoff run signoff/comparator.toml --only pex``
+Wiring (comparator.wiring_fF)     824 fF                      ``signoff run signoff/comparator.toml --only pex``
 Planted fault (crossed pair)      caught by LVS               ``signoff run signoff/comparator.toml --only faults``
 ================================= =========================== ==========================================================
 
@@ -165,22 +167,23 @@ top plate, bit 4 7.02      7.02      fF
 ================ ========= ========= =================
 
 Trim testbench on the extracted netlist (``signoff run signoff/comparator.toml``, one
-run a corner, CI run on commit 0f1c6e2):
+run a corner, CI run on commit 3cd2912):
 
 ======== ======== ============= ============
 Corner   span_mv  step_code1_mv mean_step_mv
 ======== ======== ============= ============
-tt       26.67    1.56          0.86
-ss_cold  24.80    1.28          0.80
-ss_hot   27.72    1.56          0.89
-ff_cold  25.50    1.52          0.82
-ff_hot   27.06    1.64          0.87
+tt       22.40    1.32          0.72
+ss_cold  20.98    1.08          0.68
+ss_hot   23.45    1.36          0.76
+ff_cold  21.06    1.28          0.68
+ff_hot   22.89    1.40          0.74
 ======== ======== ============= ============
 
 The trim_span row asks for at least 20 mV at every corner, so ss_cold has
-4.8 mV to spare. The same testbench on the schematic at tt
-(``signoff sim signoff/comparator.toml trim --corner tt --schematic``) gives a span
-of 25.56 mV and a first step of 1.00 mV.
+0.98 mV to spare. With the earlier 14.4 µm preamplifier pair it had 4.8 mV (24.80 mV,
+CI run on commit 0f1c6e2). The schematic figure at tt (25.56 mV of span, a first
+step of 1.00 mV, ``signoff sim signoff/comparator.toml trim --corner tt --schematic``)
+is of that earlier pair and was not run again.
 
 Limitations
 -----------

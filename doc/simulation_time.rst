@@ -133,3 +133,8 @@ logic                        1         0.1          0.1
 The longest ripple run, 47 minutes, bounds the spec check's wall time whatever the number
 of cores, so the whole CI run cannot come under about 55 minutes without a shorter
 ripple bench. It stays over the 30 minutes that CI should take.
+
+The CI run on commit 3cd2912 (idle machine, 2026-12-24), with the wider preamplifier pair
+and the tracking testbench's transient operating point, took 93.3 minutes: 70.1 minutes
+(4206 s) for the spec check, 17.5 minutes (1052 s) for its faults and about 5 minutes for
+signoff/comparator.toml.

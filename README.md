@@ -25,12 +25,9 @@ yet met.
 
 ## Results
 
-The table below comes from the sign-off run inside the CI run on commit 78ab247
+The table below comes from the sign-off run inside the CI run on commit 3cd2912
 (2026-12-24, a clean clone with ../shared beside it): `signoff run signoff/sar10.toml`,
 with the comparator core drawn and extracted and the sampler and arrays as schematics.
-In that run the tracking testbench's operating point failed at ff_cold. The testbench
-now finds it by a transient from zero, and its row comes from `signoff sim
-signoff/sar10.toml tracking` at ff_cold and ff_hot on that tree with the fix.
 The regulator's stability testbench opens the loop inside the core, so it simulates the
 core's block schematics. The drawn core's own rows are judged extracted in
 signoff/comparator.toml, in the same CI run (doc/layout.rst gives its figures).
@@ -62,9 +59,11 @@ signoff/comparator.toml, in the same CI run (doc/layout.rst gives its figures).
 | flow_setup_slack | at least 0 ns | 1.371 ns | slow corner, 5 % derate | flow | met |
 | flow_hold_slack | at least 0 ns | 0.098 ns | fast corner, 5 % derate | flow | met |
 
-That run ended `SIGNOFF FAIL`, for the tracking testbench's operating point alone. With
-that fixed, every failing item is on the pending list, and the sign-off ends `SIGNOFF
-OPEN`, so the macro is not signed off. The overstress row and its four recorded attempts
+The last line of that run is `SIGNOFF OPEN`: every failing item is on the pending list,
+so the macro is not signed off. The run before it, on commit 78ab247, ended `SIGNOFF
+FAIL` because the tracking testbench found no operating point at ff_cold; the testbench
+now finds it by a transient from zero (design note Operating point of the converter
+testbench). The overstress row and its four recorded attempts
 are described in the design note Voltage stress in doc/. The pending list also holds the
 first trim step, which is above its target window (design note Trim step widened by the
 group wiring). The wider preamplifier pair of commit 78ab247 brought the model's SNDR at
@@ -181,7 +180,8 @@ whole CI run 53 minutes. The CI run on commit 0f1c6e2, which adds the model, log
 flow benches and six faults, took 83 minutes, on a machine that ran up to four other
 simulations beside it. The CI run on commit 57f73f9, whose ripple bench also searches
 with vdda rising, took 89 minutes on an idle machine, of which the longest ripple run
-took 47. All three are over the 30 minutes that CI should take. The design note
+took 47, and the CI run on commit 3cd2912 93 minutes. All are over the 30 minutes that
+CI should take. The design note
 Simulation time in doc/ breaks them down by bench.
 
 ## Files
