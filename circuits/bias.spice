@@ -3,7 +3,7 @@
 .subckt bias vdda vssa nbias
 
 * Beta multiplier
-xmref nbias nbias vssa vssa sg13_lv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; pair's L at twice its current density, so pair gm tracks 1/R
+xmref nbias nbias vssa vssa sg13_lv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; pair's L, twice the pair's current density, so pair gm tracks 1/R
 xmwide pbias nbias source vssa sg13_lv_nmos w=16u l=0.6u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; K = 4 sets gm = 1/R in strong inversion
 xmdiode pbias pbias vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long L keeps the current steady against the supply
 xmmirror nbias pbias vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; copy of the diode

@@ -95,5 +95,6 @@ pair twice as wide its operating point failed at ff_cold in the CI run on commit
 (gmin and source stepping failed, then "timestep too small"), and track_settling was not
 measured there. The deck now finds its operating point by the same transient from zero
 with noopalter at every corner, because a plain deck has no simple test of its
-temperature. ``signoff sim signoff/sar10.toml tracking`` then gave 0.016 LSB at ff_hot,
-as Newton did before, and 0.00007 LSB at ff_cold.
+temperature. ``signoff sim signoff/sar10.toml tracking`` on the tree of commit 78ab247
+with this change (comparator core extracted) then gave 0.016 LSB at ff_hot, as Newton did
+before, and 0.00007 LSB at ff_cold. The CI run on commit 3cd2912 gave the same figures.
