@@ -391,7 +391,8 @@ class Parameters:
     stand_in_alpha: float
 
     def lines(self):
-        lines = [f"{name} = {value:.6g}" for name, value in self.values.items() if name not in self.unmeasured]
+        # Shortest exact form, so that a rerun from the log runs the same model
+        lines = [f"{name} = {float(value)!r}" for name, value in self.values.items() if name not in self.unmeasured]
         lines += [f"{name} not measured in this run, passed as {self.values[name]:g}" for name in self.unmeasured]
         return lines
 

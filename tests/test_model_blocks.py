@@ -9,6 +9,7 @@ from sar10.converter import ROOT, TCLK, Point, Setup
 from sar10.model_blocks import (Arrays, Comparator, ComparatorBench, MeasurementError, Search, arrays_from_values,
                                 blocks_commands, decision_clocks, model_parameters, read_time, segment_words,
                                 stimulus_lines, stop_time, words_for)
+from sar10.runs import figure
 from sar10.session import Session, SimulationError, parse_values
 
 CASES = ROOT / "tests" / "cases"
@@ -207,6 +208,14 @@ def test_parameters_are_referred_to_the_converter_input():
     assert values["VREF_V"] == 0.9999 and values["TEMP_C"] == 85.0 and values["VDDA_V"] == 1.32
     assert parameters.unmeasured == ["TRIM_W1_V", "TRIM_W3_V", "TRIM_W4_V"]
     assert values["TRIM_W1_V"] == 0.0
+
+
+def test_logged_parameters_read_back_exactly():
+    parameters = model_parameters(known_arrays(), Comparator({0: 1.234567891e-3}), POINT)
+    text = "\n".join(parameters.lines())
+    for name, value in parameters.values.items():
+        if name not in parameters.unmeasured:
+            assert figure(text, name) == value, name
 
 
 def test_unmeasured_noise_and_supply_are_listed():
