@@ -352,7 +352,8 @@ No seed goes above 1.531 mV after trim. The untrimmed σ of these five is 4.158 
 fifteen seeds were not run again on this tree.
 
 The wider preamplifier pair changed the netlist again, so each seed is once more another
-chip. CI's five seeds in the CI run on commit 3cd2912 gave:
+chip. CI's five seeds gave the same figures in the CI runs on commits 3cd2912 and
+6d74bd1:
 
 ==== ======== ======= ========== =========== ========== =========== ==========
 Seed Before   After   1.2 V      1.08 V      1.08 V     1.32 V      1.32 V

@@ -114,9 +114,10 @@ own sign, so the residual keeps that sign.
 Electrical characteristics
 --------------------------
 
-Every figure comes from the sign-off run inside the CI run on commit 3cd2912 of
+Every figure comes from the sign-off run inside the CI run on commit 6d74bd1 of
 2026-12-24 (``signoff run signoff/sar10.toml`` on a clean clone), unless its row names
-another run. The Source column says what was simulated:
+another run. The CI run on commit 3cd2912, with the same circuits and benches, gave the
+same figures. The Source column says what was simulated:
 
 - *converter*: the whole converter on transistors in ngspice, with the comparator core
   extracted from its layout, the sampler and the arrays as schematics with estimated wire
@@ -225,13 +226,12 @@ Typical curves
 --------------
 
 The plots are made by sar10/plots.py (``make plots RUN=build/signoff``) from the logs of
-the CI run on commit 0f1c6e2, before the preamplifier pair was widened, so they show the
-earlier core (SNDR 58.94 dB at ss_hot, trim span 24.80 mV at ss_cold). The model's plots
-rerun the model in Icarus with the parameters that the run's model bench printed at
-ss_hot, the worst corner, and stop if the rerun does not give the run's own SNDR, INL and
-DNL. On the CI run on commit 3cd2912 that check stopped them: the rerun gave 59.542 dB
-and an ENOB of 9.598 against the run's 59.534 dB and 9.597, so the plots were not
-replaced. The cause was not traced.
+the CI run on commit 6d74bd1 (2026-12-24). The model's plots rerun the model in Icarus
+with the parameters that the run's model bench printed at ss_hot, the worst corner, and
+stop if the rerun does not give the run's own SNDR, INL and DNL. On this run the rerun
+gave the run's 59.534 dB, 9.597 bit, 0.2068 LSB and 0.2186 LSB. (On the run on commit
+3cd2912 it did not, because the model bench then printed its parameters to six
+significant digits; it now prints each in its shortest exact form.)
 
 .. figure:: datasheet-transfer.png
 

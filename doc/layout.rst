@@ -137,9 +137,9 @@ comparator gets no label. To draw only some blocks while you work, set BLOCKS
 Results
 -------
 
-All figures below come from the drawn layout and its extracted netlist, in the CI run on
-commit 3cd2912 (2026-12-24), whose signoff/comparator.toml run ended ``SIGNOFF PASS``,
-except the wiring of single nets, which is of the tree of commit 0f1c6e2 before the
+All figures below come from the drawn layout and its extracted netlist, in the CI runs on
+commits 3cd2912 and 6d74bd1 (2026-12-24), which gave the same figures and whose
+signoff/comparator.toml runs ended ``SIGNOFF PASS``, except the wiring of single nets, which is of the tree of commit 0f1c6e2 before the
 preamplifier pair was widened.
 
 ================================= =========================== ==========================================================
@@ -167,7 +167,7 @@ top plate, bit 4 7.02      7.02      fF
 ================ ========= ========= =================
 
 Trim testbench on the extracted netlist (``signoff run signoff/comparator.toml``, one
-run a corner, CI run on commit 3cd2912):
+run a corner, CI runs on commits 3cd2912 and 6d74bd1, the same figures in both):
 
 ======== ======== ============= ============
 Corner   span_mv  step_code1_mv mean_step_mv

@@ -138,3 +138,31 @@ The CI run on commit 3cd2912 (idle machine, 2026-12-24), with the wider preampli
 and the tracking testbench's transient operating point, took 93.3 minutes: 70.1 minutes
 (4206 s) for the spec check, 17.5 minutes (1052 s) for its faults and about 5 minutes for
 signoff/comparator.toml.
+
+The CI run on commit 6d74bd1 (clean clone with ../shared beside it, eight cores, idle
+machine, 2026-12-24), whose circuits and benches are those of commit 3cd2912, took 87.5
+minutes (23:07:41 to 00:35:09): 63.8 minutes (3830 s) for the spec check, 17.9 minutes
+(1072 s) for its faults and about 5 minutes for signoff/comparator.toml. Each run's
+minutes from its first file to its last, read from the run's folders:
+
+============================ ========= ============ ===========
+Bench                        Runs      Run-minutes  Longest run
+============================ ========= ============ ===========
+ripple                       5         180.1        41.4
+offset                       5 seeds   114.7        25.3
+conversions                  6         90.7         17.1
+trim                         5         20.9         4.5
+model                        5         18.0         4.3
+stress                       5         9.2          2.2
+tracking                     5         3.4          0.8
+flow                         1         3.2          3.2
+power                        1         2.7          2.7
+supply_step, startup,        21        2.8          0.3
+headroom, stability, noise
+logic                        1         0.1          0.1
+============================ ========= ============ ===========
+
+The 446 run-minutes are CPU-minutes here, as nothing else ran. The three benches that
+simulate the whole converter take 86 % of them, and the longest ripple run, 41 minutes,
+bounds the spec check's wall time. The run is 57.5 minutes over the 30 minutes that CI
+should take.

@@ -25,8 +25,9 @@ yet met.
 
 ## Results
 
-The table below comes from the sign-off run inside the CI run on commit 3cd2912
-(2026-12-24, a clean clone with ../shared beside it): `signoff run signoff/sar10.toml`,
+The table below comes from the sign-off run inside the CI run on commit 6d74bd1
+(2026-12-24, a clean clone with ../shared beside it; the CI run on commit 3cd2912 gave
+the same figures): `signoff run signoff/sar10.toml`,
 with the comparator core drawn and extracted and the sampler and arrays as schematics.
 The regulator's stability testbench opens the loop inside the core, so it simulates the
 core's block schematics. The drawn core's own rows are judged extracted in
@@ -60,7 +61,7 @@ signoff/comparator.toml, in the same CI run (doc/layout.rst gives its figures).
 | flow_hold_slack | at least 0 ns | 0.098 ns | fast corner, 5 % derate | flow | met |
 
 The last line of that run is `SIGNOFF OPEN`: every failing item is on the pending list,
-so the macro is not signed off. The run before it, on commit 78ab247, ended `SIGNOFF
+so the macro is not signed off. The run on commit 78ab247 ended `SIGNOFF
 FAIL` because the tracking testbench found no operating point at ff_cold; the testbench
 now finds it by a transient from zero (design note Operating point of the converter
 testbench). The overstress row and its four recorded attempts
@@ -180,7 +181,8 @@ whole CI run 53 minutes. The CI run on commit 0f1c6e2, which adds the model, log
 flow benches and six faults, took 83 minutes, on a machine that ran up to four other
 simulations beside it. The CI run on commit 57f73f9, whose ripple bench also searches
 with vdda rising, took 89 minutes on an idle machine, of which the longest ripple run
-took 47, and the CI run on commit 3cd2912 93 minutes. All are over the 30 minutes that
+took 47, the CI run on commit 3cd2912 93 minutes and the CI run on commit 6d74bd1, on an
+idle machine, 87.5 minutes. All are over the 30 minutes that
 CI should take. The design note
 Simulation time in doc/ breaks them down by bench.
 
