@@ -367,7 +367,37 @@ Seed Before   After   1.2 V      1.08 V      1.08 V     1.32 V      1.32 V
 ==== ======== ======= ========== =========== ========== =========== ==========
 
 No seed goes above 1.094 mV after trim, and the untrimmed σ of these five is 4.052 mV.
-The fifteen seeds were not run on this tree.
+
+The fifteen seeds ran on the tree of commit a9b7b05, whose circuits are those of commit
+3cd2912, with the extracted core (``make offset-seeds CORES=8``, 2026-12-25, 59 minutes
+on eight cores, 01:58 to 02:57). Seeds 1 to 5 repeat CI's figures above at every point:
+
+==== ======== ======= ========== =========== ========== =========== ==========
+Seed Before   After   1.2 V      1.08 V      1.08 V     1.32 V      1.32 V
+                      27 °C      −40 °C      85 °C      −40 °C      85 °C
+==== ======== ======= ========== =========== ========== =========== ==========
+1    −7.094   0.406   −0.156     −0.406      −0.219     −0.094      −0.406
+2    +2.344   0.281   +0.094     +0.281      −0.031     +0.156      +0.031
+3    −2.156   0.344   −0.156     −0.281      +0.031     −0.344      −0.094
+4    −1.969   1.094   −0.719     −1.094      −0.406     −1.031      −0.469
+5    +2.906   0.844   +0.656     +0.844      +0.781     +0.594      +0.781
+6    −0.969   1.156   −1.031     −0.906      −1.094     −0.906      −1.156
+7    −2.031   0.281   −0.031     +0.031      −0.219     +0.094      −0.281
+8    −3.594   0.219   −0.031     −0.094      −0.219     +0.219      −0.094
+9    −3.469   0.344   −0.031     −0.094      −0.031     −0.094      −0.344
+10   −1.406   0.594   −0.219     −0.094      −0.594     +0.156      −0.469
+11   +0.719   0.844   +0.719     +0.656      +0.844     +0.594      +0.781
+12   −3.469   0.406   −0.156     −0.219      −0.406     +0.031      −0.406
+13   −1.844   0.969   −0.656     −0.969      −0.531     −0.781      −0.469
+14   −3.156   1.344   −1.094     −1.344      −0.969     −1.219      −1.094
+15   −2.781   1.219   −0.719     −0.531      −1.094     −0.344      −1.219
+==== ======== ======= ========== =========== ========== =========== ==========
+
+No seed goes above 1.344 mV after trim (seed 14), against the 3 mV limit of
+offset_trimmed. The untrimmed offsets of the fifteen seeds have a sample σ of 2.48 mV
+(the stretch row asks under 5 mV); CI's five seeds, with seed 1 at −7.094 mV, give the
+larger σ of 4.052 mV. The trim magnitudes the production procedure chose run from 0 to
+9 of 31 (read from each seed's log), so no seed comes near the end of the trim range.
 
 Start-up
 --------

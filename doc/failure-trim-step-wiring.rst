@@ -72,7 +72,9 @@ Fix
 None is built. The drawn core carries attempt 5, which meets the specification's row
 trim_span (20.98 mV at ss_cold) and misses only the step window, which stays in
 signoff/pending. Attempt 2 gave a trimmed offset of at most 1.344 mV over fifteen seeds
-against 3 mV; CI's five seeds on attempt 5 are in the README. A design
+against 3 mV; on attempt 5, the drawn core, the fifteen seeds give at most 1.344 mV
+too (``make offset-seeds CORES=8`` on the tree of commit a9b7b05, 2026-12-25, extracted
+core; design note Comparator core, section Offset). A design
 that meets both needs the group wiring well below a unit, for example a unit several
 times larger with a lower-gain trim point on the latch, or a segmented array whose
 lower bits act through a smaller series capacitor; neither has been tried.

@@ -105,9 +105,8 @@ make offset-seeds
 which runs `signoff sim signoff/sar10.toml offset --corner tt --samples 15 -j 2` (seeds 1
 to 15, of which 1 to 5 are CI's) and prints each seed's untrimmed and trimmed offset and
 the trimmed threshold at each held point. Each seed makes about 45 first decisions. With
-`CORES=5` the fifteen seeds took about an hour on the extracted core (commit d1b69de); the
-table is in the design note Comparator core, section Offset; its seeds 6 and 7 come from
-a later run of seeds 1 to 7, after the operating point below 0 °C changed.
+`CORES=8` the fifteen seeds took 59 minutes on the extracted core (tree of commit
+a9b7b05, 2026-12-25); the table is in the design note Comparator core, section Offset.
 
 The real-number model, the SAR control's testbench and its place and route each have a
 target of their own:
