@@ -166,3 +166,12 @@ The 446 run-minutes are CPU-minutes here, as nothing else ran. The three benches
 simulate the whole converter take 86 % of them, and the longest ripple run, 41 minutes,
 bounds the spec check's wall time. The run is 57.5 minutes over the 30 minutes that CI
 should take.
+
+The CI run on commit d948f7d (clean clone with ../shared beside it, eight cores, idle
+machine, 2026-12-25), whose circuits and benches are those of commit 3cd2912, took 84.7
+minutes (03:03:43 to 04:28:28): 64.1 minutes (3846 s) for the spec check, 15.5 minutes
+(932 s) for its faults and about 5 minutes for signoff/comparator.toml. It gave every
+figure of the run on commit 6d74bd1. Read from the file times in its run folders, ripple
+took 184.3 run-minutes (longest run 42.3), offset 116.4 (25.7) and conversions 85.7
+(15.8) of 448 in all, again 86 % for the three whole-converter benches. The run is 54.7
+minutes over the 30 minutes that CI should take.

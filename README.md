@@ -180,9 +180,9 @@ whole CI run 53 minutes. The CI run on commit 0f1c6e2, which adds the model, log
 flow benches and six faults, took 83 minutes, on a machine that ran up to four other
 simulations beside it. The CI run on commit 57f73f9, whose ripple bench also searches
 with vdda rising, took 89 minutes on an idle machine, of which the longest ripple run
-took 47, the CI run on commit 3cd2912 93 minutes and the CI run on commit 6d74bd1, on an
-idle machine, 87.5 minutes. All are over the 30 minutes that
-CI should take. The design note
+took 47, the CI run on commit 3cd2912 93 minutes, and the CI runs on commits 6d74bd1 and
+d948f7d, on an idle machine, 87.5 and 84.7 minutes. All are over the 30 minutes that CI
+should take. The design note
 Simulation time in doc/ breaks them down by bench.
 
 ## Files
