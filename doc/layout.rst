@@ -139,8 +139,8 @@ Results
 
 All figures below come from the drawn layout and its extracted netlist, in the CI runs on
 commits 3cd2912 and 6d74bd1 (2026-12-24), which gave the same figures and whose
-signoff/comparator.toml runs ended ``SIGNOFF PASS``, except the wiring of single nets, which is of the tree of commit 0f1c6e2 before the
-preamplifier pair was widened.
+signoff/comparator.toml runs ended ``SIGNOFF PASS``, except the wiring of single nets,
+which is of the tree of commit 0f1c6e2 before the preamplifier pair was widened.
 
 ================================= =========================== ==========================================================
 Figure                            Value                       Command
