@@ -25,17 +25,20 @@ FIRST_DECISION_AT = 3.4 * TCLK
 FIRST_DECISION_STOP = 3.45 * TCLK
 CODE_AT = 13.3 * TCLK
 CONVERSION_STOP = 13.35 * TCLK
+RESIDUE_LEAD = 1e-9
 TRIM_PARAM = "trimword"
 CLOCK_NODE = "xsar.clkc"
 SAVED = ["cmp", "xsar.clkc", "preset", "track", "eval", *(f"dac_{side}{bit}" for side in "pn" for bit in range(10)),
-         *(f"code{bit}" for bit in range(9, -1, -1)), "valid"]
+         *(f"code{bit}" for bit in range(9, -1, -1)), "valid", "xsar.topp", "xsar.topn"]
 
 # Find the operating point below 0 C by a transient from zero (optran, 1 ns steps
-# over 1 us) with one analog solution for the gates (noopalter). Newton, gmin and
+# over 300 ns) with one analog solution for the gates (noopalter). Newton, gmin and
 # source stepping often fail at -40 C. The gates hold every output at 0 V until
 # 0.1 ns, so skipping the event rounds cannot change the analog side (design note
-# Operating point of the converter testbench).
-COLD_OPERATING_POINT = ("option noopalter", "optran 0 0 0 1n 1u 0")
+# Operating point of the converter testbench). 300 ns leaves the regulated rail at
+# 200 ns within 1 uV of a 1 us transient at ss_cold and ff_cold and saves about 9 s
+# of every run (design note Simulation time).
+COLD_OPERATING_POINT = ("option noopalter", "optran 0 0 0 1n 300n 0")
 COLD_BELOW = 0.0
 
 
@@ -43,9 +46,17 @@ def operating_point(temp):
     """The commands that choose how ngspice finds the operating point at temp."""
     return COLD_OPERATING_POINT if temp < COLD_BELOW else ()
 
-# Start a fresh ngspice for every run, so nothing carries over. The same netlist
-# and seed give the same mismatch draws, so all runs still simulate one sample.
-FRESH_PROCESS_PER_RUN = True
+# Keep one ngspice process for the whole bench. Every run resets, which reparses the
+# netlist and starts the control's gates from their initial state, and the same
+# netlist and seed give the same mismatch draws, so a run gives the same values as in
+# a fresh process (to the last printed digit at tt, design note Simulation time). A
+# run without the reset keeps the gates' state from the run before and decides wrong.
+FRESH_PROCESS_PER_RUN = False
+
+# Integration of the whole-converter runs, set after every reset because the reset
+# reloads the header's options. The comparison with the reference settings (gear,
+# reltol 3e-4) is in the design note Simulation time.
+INTEGRATION = ("option method=trap", "option reltol=1e-3")
 
 
 class SetupError(RuntimeError):
@@ -73,6 +84,11 @@ class Setup:
     corner: str
     point: Point
     seed: str = ""
+
+
+def decision_edge(bit):
+    """The rising clock edge at which the latch takes a bit: bit 9 at 3 tclk, bit 0 at 12."""
+    return (12 - bit) * TCLK
 
 
 def logic_level(volts, supply, node):
@@ -228,7 +244,7 @@ class Converter:
 
         def run(step):
             values = self.session.run(params, point.temp, f"tran {step:.6g} {stop:.6g}", measures,
-                                      before=operating_point(point.temp))
+                                      before=INTEGRATION + operating_point(point.temp))
             check_control(values, stop, point.vdd, point.vddd)
             return values
 
@@ -240,9 +256,17 @@ class Converter:
         return logic_level(values["decision"], point.vdd, "cmp")
 
     def convert(self, word, vdiff, point, extra=None):
+        return self.convert_with_residues(word, vdiff, point, extra, bits=())[0]
+
+    def convert_with_residues(self, word, vdiff, point, extra=None, bits=(1, 0)):
+        """The code, and the comparator's input (top N less top P) just ahead of each listed bit's decision."""
         measures = {f"code{bit}": f"find v(code{bit}) at={CODE_AT:.6g}" for bit in range(10)}
+        for bit in bits:
+            at = decision_edge(bit) - RESIDUE_LEAD
+            measures |= {f"topp{bit}": f"find v(xsar.topp) at={at:.6g}", f"topn{bit}": f"find v(xsar.topn) at={at:.6g}"}
         values = self.simulate(word, vdiff, point, CONVERSION_STOP, measures, extra)
-        return sum(logic_level(values[f"code{bit}"], point.vddd, f"code{bit}") << bit for bit in range(10))
+        code = sum(logic_level(values[f"code{bit}"], point.vddd, f"code{bit}") << bit for bit in range(10))
+        return code, {bit: values[f"topn{bit}"] - values[f"topp{bit}"] for bit in bits}
 
     def trim(self, votes=1):
         """Trim at zero input, 27 C and 1.2 V. One vote: transients in ngspice have no device noise."""

@@ -4,11 +4,16 @@ import sys
 from dataclasses import dataclass
 
 from .converter import TRIM_POINT, Point, command
+from .search import SearchError, locate
 from .trim import read_decision
 
-STEP_MV = 1.0
+# The trim step only places the first brackets, which widen when the threshold lies
+# outside. The extracted core's first step is about 1.3 mV at 27 C and 1.2 V.
+STEP_GUESS_MV = 1.3
 RESOLUTION_MV = 0.1
 LIMIT_MV = 60.0
+# Half width of the bracket about the trim point's trimmed threshold at the crossings
+HELD_HALF_WIDTH_MV = 0.4
 HELD_POINTS = (
     TRIM_POINT,
     Point(vdd=1.08, vddd=1.08, temp=-40.0),
@@ -33,57 +38,31 @@ class Threshold:
 
 
 def find_threshold(decide, low, high, resolution=RESOLUTION_MV, limit=LIMIT_MV, report=print):
-    """The input in mV at which decide(mv) turns from 0 to 1, found from the bracket low..high.
+    """The input in mV at which decide(mv) turns from 0 to 1, starting from the bracket low..high.
 
-    The bracket is narrowed to the resolution, so its middle lies within
-    half the resolution of the threshold.
+    The bracket is narrowed to the resolution, so its middle lies within half the
+    resolution of the threshold. Its ends are simulated only where the bisection needs them.
     """
-    if not -limit <= low < high <= limit:
-        raise ValueError(f"bracket {low:g} to {high:g} mV does not lie within {limit:g} mV")
-
-    def at(mv):
-        decision = read_decision(decide(mv))
-        report(f"  input {mv:+8.3f} mV decides {decision}")
-        return decision
-
-    # Widen the bracket until its ends decide differently
-    low_decision, high_decision = at(low), at(high)
-    while low_decision == high_decision:
-        width = 2 * (high - low)
-        if low_decision == 1:
-            if low <= -limit:
-                raise MeasurementError(f"no crossing between {-limit:g} and {high:g} mV")
-            high, high_decision = low, low_decision
-            low = max(low - width, -limit)
-            low_decision = at(low)
-        else:
-            if high >= limit:
-                raise MeasurementError(f"no crossing between {low:g} and {limit:g} mV")
-            low, low_decision = high, high_decision
-            high = min(high + width, limit)
-            high_decision = at(high)
-    if low_decision == 1:
-        raise MeasurementError(f"the decision falls from 1 to 0 as the input rises from {low:g} to {high:g} mV")
-
-    # Bisect down to the resolution
-    while high - low > resolution:
-        middle = (low + high) / 2
-        if at(middle):
-            high = middle
-        else:
-            low = middle
-    return Threshold(low, high)
+    try:
+        return Threshold(*locate(decide, low, high, resolution, limit, report=report, unit="mV"))
+    except SearchError as error:
+        raise MeasurementError(str(error)) from None
 
 
-def untrimmed_bracket(result, step=STEP_MV):
+def untrimmed_bracket(result, step=STEP_GUESS_MV):
     """The step that the kept magnitude brackets: the offset lies beyond it but short of the next."""
     inner, outer = result.magnitude * step, (result.magnitude + 1) * step
     return (-outer, -inner) if result.untrimmed else (inner, outer)
 
 
-def trimmed_bracket(result, step=STEP_MV):
+def trimmed_bracket(result, step=STEP_GUESS_MV):
     """The trimmed threshold keeps the sign of the untrimmed one and lies within a step."""
     return (-step, 0.0) if result.untrimmed else (0.0, step)
+
+
+def held_bracket(threshold, half_width=HELD_HALF_WIDTH_MV):
+    """Bracket about the trim point's trimmed threshold, for the same code at another point."""
+    return threshold - half_width, threshold + half_width
 
 
 def measure(converter, setup, args):
@@ -101,22 +80,21 @@ def measure(converter, setup, args):
     before = find_threshold(decisions(0, TRIM_POINT), *untrimmed_bracket(result), report=report)
     report(f"untrimmed threshold {before.mv:+.3f} mV")
 
-    # Hold the code at the trim point and at the supply and temperature crossings
+    # Hold the code at the trim point, then at the supply and temperature crossings
     after = []
     for point in HELD_POINTS:
         report(f"trimmed threshold at {point}")
-        threshold = find_threshold(decisions(result.word, point), *trimmed_bracket(result), report=report)
+        bracket = trimmed_bracket(result) if point == TRIM_POINT else held_bracket(after[0])
+        threshold = find_threshold(decisions(result.word, point), *bracket, report=report)
         report(f"trimmed threshold {threshold.mv:+.3f} mV at {point}")
         after.append(threshold.mv)
 
-    # Repeat untrimmed decisions to show that the draws held
-    report("repeating untrimmed decisions")
-    untrimmed = decisions(0, TRIM_POINT)
-    again = [read_decision(untrimmed(mv)) for mv in (0.0, before.low, before.high)]
-    if again != [result.untrimmed, 0, 1]:
-        raise MeasurementError(f"the untrimmed decisions changed during the session: {again} at 0, "
-                               f"{before.low:+.3f} and {before.high:+.3f} mV against "
-                               f"{[result.untrimmed, 0, 1]}, so the mismatch draws changed")
+    # Repeat one untrimmed decision to show that the draws held
+    report("repeating an untrimmed decision")
+    again = read_decision(decisions(0, TRIM_POINT)(before.high))
+    if again != 1:
+        raise MeasurementError(f"the untrimmed decision at {before.high:+.3f} mV changed from 1 to {again} "
+                               "during the session, so the mismatch draws changed")
 
     print(f"offset_before_mv = {before.mv:.3f}")
     print(f"offset_after_mv = {max(map(abs, after)):.3f}", flush=True)

@@ -3,16 +3,22 @@
 import math
 import sys
 
+from . import search
 from .converter import LSB, TCLK, command
-from .trim import read_decision
 
 RIPPLE = 0.1
 PERIOD = 4 * TCLK
 LEAD = 3e-9
 PHASES = 8
-CODE = 512
-NOMINAL_LSB = CODE - 512 + 0.5
 TRIM_WORDS = (32 + 31, 31)
+# Mid-scale code of each trim word's conversions. The two differ by more than the
+# 1 LSB that a quiet code may miss by, so a converter with a stuck code stops the bench.
+CODES = {32 + 31: 512, 31: 515}
+# Threshold of the positive trim word, before any decision: the trim moves the
+# threshold by 12 to 17 LSB. The negative word's threshold lies near its mirror.
+FIRST_BRACKET_LSB = (9.0, 19.0)
+MIRROR_HALF_WIDTH_LSB = 1.0
+END_BITS = (1, 0)
 QUIET = {"ripple": 0.0, "ripple_delay": 0.0}
 
 # The latch takes bit 9 on the rising edge of cycle 2, and the sampling instant is
@@ -64,48 +70,11 @@ def trim_word(phase):
 
 
 def locate(decide, low, high, resolution, limit=LIMIT_LSB, report=print):
-    """Bracket of at most resolution in which decide(x) turns from 0 to 1, starting from low..high.
-
-    The ends of the starting bracket are simulated only when the bisection ends next to one
-    of them. An end that decides like its other side moves the bracket outward, doubling the
-    step each time, as far as the limit.
-    """
-    if not -limit <= low < high <= limit:
-        raise ValueError(f"bracket {low:g} to {high:g} LSB does not lie within {limit:g} LSB")
-    known = {}
-
-    def at(x):
-        if x not in known:
-            known[x] = read_decision(decide(x))
-            report(f"  input {x:+8.4f} LSB decides {known[x]}")
-        return known[x]
-
-    step = high - low
-    while True:
-        # Bisect inside the bracket
-        while high - low > resolution:
-            middle = (low + high) / 2
-            if at(middle):
-                high = middle
-            else:
-                low = middle
-
-        # Check the ends and widen outward where they agree
-        if at(low) == 1:
-            while at(low) == 1:
-                if low <= -limit:
-                    raise RippleError(f"no crossing between {-limit:g} and {high:g} LSB")
-                high, low = low, max(low - step, -limit)
-                step *= 2
-            continue
-        if at(high) == 0:
-            while at(high) == 0:
-                if high >= limit:
-                    raise RippleError(f"no crossing between {low:g} and {limit:g} LSB")
-                low, high = high, min(high + step, limit)
-                step *= 2
-            continue
-        return low, high
+    """Bracket of at most resolution in which decide(x) turns from 0 to 1, starting from low..high."""
+    try:
+        return search.locate(decide, low, high, resolution, limit, report=report, unit="LSB")
+    except search.SearchError as error:
+        raise RippleError(str(error)) from None
 
 
 def check_code(code, expected, what):
@@ -125,6 +94,28 @@ def shift(rippled, quiet):
     return max(abs(code - quiet[word]) for word, code in rippled)
 
 
+def trial(code, bit):
+    """Trial level of a bit's decision: the code's higher bits with this bit set."""
+    return (code >> (bit + 1) << (bit + 1)) | (1 << bit)
+
+
+def residue_gain(code, residues):
+    """Comparator input per LSB of trial level, from the last two trials of one conversion."""
+    high, low = END_BITS
+    step = trial(code, low) - trial(code, high)
+    gain = (residues[high] - residues[low]) / step
+    if not gain > 0:
+        raise RippleError(f"the comparator input moved {residues[high] - residues[low]:+.4g} V between the "
+                          f"last two trials of code {code}, against their order")
+    return gain
+
+
+def end_shifts(code, residues, quiet_code, quiet_residues, gain):
+    """Input shift in LSB that each of the last decisions sees against the quiet conversion."""
+    return [(residues[bit] - quiet_residues[bit]) / gain + trial(code, bit) - trial(quiet_code, bit)
+            for bit in END_BITS]
+
+
 def measure(converter, setup, args):
     report = converter.report
     point = setup.point
@@ -132,42 +123,45 @@ def measure(converter, setup, args):
     def decisions(word, extra):
         return lambda lsb: converter.first_decision(word, lsb * LSB, point, extra=extra)
 
-    # Find the first-decision threshold at each trim word inside the step of its quiet code
+    # Find the first-decision threshold at each trim word
     threshold, placed, quiet, placement = {}, {}, {}, 0.0
     for word in TRIM_WORDS:
-        nominal = converter.convert(word, NOMINAL_LSB * LSB, point, extra=QUIET)
-        report(f"trim word {word}: input {NOMINAL_LSB:+.2f} LSB converts quietly to code {nominal}")
-        check_code(nominal, None, f"trim word {word}, quiet conversion at {NOMINAL_LSB:+.2f} LSB")
-        low, high = NOMINAL_LSB + 511 - nominal, NOMINAL_LSB + 512 - nominal
+        if threshold:
+            mirror = -next(iter(threshold.values()))
+            low, high = mirror - MIRROR_HALF_WIDTH_LSB, mirror + MIRROR_HALF_WIDTH_LSB
+        else:
+            low, high = FIRST_BRACKET_LSB if word & 32 else (-FIRST_BRACKET_LSB[1], -FIRST_BRACKET_LSB[0])
         report(f"trim word {word}: threshold bracket {low:+.3f} to {high:+.3f} LSB")
         low, high = locate(decisions(word, QUIET), low, high, QUIET_RESOLUTION_LSB, report=report)
         threshold[word] = (low + high) / 2
         error = (high - low) / 2
+        placement = max(placement, error)
         report(f"trim word {word}: quiet threshold {threshold[word]:+.4f} LSB "
                f"({threshold[word] * LSB * 1e3:+.3f} mV) within {error:.4f} LSB")
-        expected = math.floor(NOMINAL_LSB - threshold[word]) + 512
-        check_code(nominal, expected, f"trim word {word}, quiet conversion at {NOMINAL_LSB:+.2f} LSB")
 
-        # Place the input at the centre of code 512 as this trim word sees it
-        placed[word] = threshold[word] + 0.5
-        quiet[word] = converter.convert(word, placed[word] * LSB, point, extra=QUIET)
+        # Place the input at the centre of the word's code as this trim word sees it
+        placed[word] = threshold[word] + 0.5 + CODES[word] - 512
+        quiet[word] = converter.convert_with_residues(word, placed[word] * LSB, point, extra=QUIET)
         report(f"trim word {word}: input placed at {placed[word]:+.4f} LSB, placement error at most "
-               f"{error:.4f} LSB, quiet code {quiet[word]}")
-        check_code(quiet[word], CODE, f"trim word {word}, quiet conversion at the placed input")
-        placement = max(placement, error)
+               f"{error:.4f} LSB, quiet code {quiet[word][0]}")
+        check_code(quiet[word][0], CODES[word], f"trim word {word}, quiet conversion at the placed input")
 
     # Convert with the ripple at eight phases
-    rippled = []
+    rippled, ends = [], []
     for phase in range(PHASES):
         word = trim_word(phase)
         delay = ripple_delay(phase)
-        code = converter.convert(word, placed[word] * LSB, point, extra={"ripple": RIPPLE, "ripple_delay": delay})
+        code, residues = converter.convert_with_residues(word, placed[word] * LSB, point,
+                                                         extra={"ripple": RIPPLE, "ripple_delay": delay})
         rippled.append((word, code))
+        quiet_code, quiet_residues = quiet[word]
+        moved = end_shifts(code, residues, quiet_code, quiet_residues, residue_gain(quiet_code, quiet_residues))
+        ends.append((word, moved))
         report(f"ripple phase {phase} (delay {delay * 1e9:.2f} ns), trim word {word}: code {code}, "
-               f"shift {code - quiet[word]:+d}")
+               f"shift {code - quiet_code:+d}, input shift at bits 1 and 0 " + " and ".join(f"{x:+.4f}" for x in moved) + " LSB")
 
     # Shift the first-decision threshold under the ripple
-    shifts = []
+    shifts = {word: [] for word in TRIM_WORDS}
     for word in TRIM_WORDS:
         for name, edge in (("rising", DECISION_EDGE), ("falling", SAMPLING_EDGE)):
             for phase, direction in phases_ahead_of(edge):
@@ -177,12 +171,18 @@ def measure(converter, setup, args):
                 low, high = locate(decisions(word, extra), threshold[word] - 0.5, threshold[word] + 0.5,
                                    RIPPLED_RESOLUTION_LSB, report=report)
                 moved = (low + high) / 2 - threshold[word]
-                shifts.append(moved)
+                shifts[word].append(moved)
                 report(f"trim word {word}, phase {phase}: threshold shift {moved:+.4f} LSB "
                        f"within {(high - low) / 2 + QUIET_RESOLUTION_LSB / 2:.4f} LSB")
 
-    print(f"code_shift_lsb = {shift(rippled, quiet)}")
-    print(f"threshold_shift_lsb = {max(map(abs, shifts)):.4f}")
+    # Add the comparator's own largest shift at the word to the end decisions' input shift
+    first = max(abs(moved) for moved in sum(shifts.values(), []))
+    end = max(max(map(abs, moved)) + max(map(abs, shifts[word])) for word, moved in ends)
+    report(f"first-decision threshold shift {first:.4f} LSB, end decisions {end:.4f} LSB")
+
+    print(f"code_shift_lsb = {shift(rippled, {word: result[0] for word, result in quiet.items()})}")
+    print(f"end_shift_lsb = {end:.4f}")
+    print(f"threshold_shift_lsb = {max(first, end):.4f}")
     print(f"placement_error_lsb = {placement:.4f}", flush=True)
 
 

@@ -61,7 +61,7 @@ def test_widening_doubles_the_bracket():
         return int(mv > 7.9)
 
     find_threshold(decide, 0.0, 1.0, report=quiet)
-    assert calls[:5] == [0.0, 1.0, 3.0, 7.0, 15.0]
+    assert calls[:8] == [0.5, 0.75, 0.875, 0.9375, 1.0, 2.0, 4.0, 8.0]
 
 
 @pytest.mark.parametrize("threshold", [60.5, -60.5, 75.0])
@@ -71,8 +71,10 @@ def test_no_crossing_within_the_limit(threshold):
 
 
 def test_falling_decision_is_refused():
-    with pytest.raises(MeasurementError, match="falls"):
+    with pytest.raises(MeasurementError, match="falls|no crossing"):
         find_threshold(lambda mv: int(mv < 0.3), 0.0, 1.0, report=quiet)
+    with pytest.raises(MeasurementError, match="falls|no crossing"):
+        find_threshold(lambda mv: int(mv < 0.3), -1.0, 0.0, report=quiet)
 
 
 @pytest.mark.parametrize("answer", [None, 0.5, "1", 3])
@@ -83,11 +85,14 @@ def test_garbled_decision_raises(answer):
 
 def test_brackets_from_the_trim_result():
     # Offset +3.4 mV with 1 mV steps keeps magnitude 3, sign 0
-    assert untrimmed_bracket(TrimResult(0, 0, 3)) == (3.0, 4.0)
-    assert trimmed_bracket(TrimResult(0, 0, 3)) == (0.0, 1.0)
+    assert untrimmed_bracket(TrimResult(0, 0, 3), step=1.0) == (3.0, 4.0)
+    assert trimmed_bracket(TrimResult(0, 0, 3), step=1.0) == (0.0, 1.0)
     # Offset -3.4 mV keeps magnitude 3, sign 1
-    assert untrimmed_bracket(TrimResult(1, 1, 3)) == (-4.0, -3.0)
-    assert trimmed_bracket(TrimResult(1, 1, 3)) == (-1.0, 0.0)
+    assert untrimmed_bracket(TrimResult(1, 1, 3), step=1.0) == (-4.0, -3.0)
+    assert trimmed_bracket(TrimResult(1, 1, 3), step=1.0) == (-1.0, 0.0)
+    # The guessed step scales both
+    assert untrimmed_bracket(TrimResult(0, 0, 3)) == pytest.approx((3 * offset.STEP_GUESS_MV, 4 * offset.STEP_GUESS_MV))
+    assert offset.held_bracket(-0.6) == pytest.approx((-0.6 - offset.HELD_HALF_WIDTH_MV, -0.6 + offset.HELD_HALF_WIDTH_MV))
 
 
 # Offset measurement against a converter with known thresholds
@@ -169,7 +174,11 @@ def test_offset_positive_untrimmed(capsys):
 
 
 def test_changed_draws_stop_the_offset_bench(capsys):
-    converter = ThresholdConverter(-5.45, 1.1, drifts([0.1, -1.9, 0.9, 0.4]), shift_after=48)
+    # Count the decisions of an intact session, then move the threshold for the last one alone
+    intact = ThresholdConverter(-5.45, 1.1, drifts([0.1, -1.9, 0.9, 0.4]))
+    offset.measure(intact, None, None)
+    capsys.readouterr()
+    converter = ThresholdConverter(-5.45, 1.1, drifts([0.1, -1.9, 0.9, 0.4]), shift_after=intact.calls - 1)
     with pytest.raises(MeasurementError, match="changed"):
         offset.measure(converter, None, None)
     assert "offset_after_mv" not in capsys.readouterr().out

@@ -128,36 +128,44 @@ def test_quiet_code_within_one_lsb_passes():
 class RippleConverter:
     """Converter whose threshold sits at a known input in LSB for each trim word, moved by the ripple.
 
-    moves maps (word, phase) to the threshold move in LSB under the ripple of that phase.
+    moves maps (word, phase) to the first-decision threshold move in LSB under the ripple
+    of that phase, and end_moves to the input shift that the last two decisions see.
     """
 
-    def __init__(self, thresholds, moves, code=None, decision=None):
+    GAIN = 1.4e-3
+
+    def __init__(self, thresholds, moves, code=None, decision=None, end_moves=None):
         self.thresholds = thresholds
         self.moves = moves
+        self.end_moves = end_moves or {}
         self.code = code
         self.decision = decision
         self.lines = []
         self.report = self.lines.append
         self.placed = {}
 
-    def threshold(self, word, extra):
+    def phase(self, extra):
         if not extra["ripple"]:
-            return self.thresholds[word]
-        phase = next(phase for phase in range(ripple.PHASES)
-                     if math.isclose(ripple.ripple_delay(phase), extra["ripple_delay"]))
-        return self.thresholds[word] + self.moves.get((word, phase), 0.0)
+            return None
+        return next(phase for phase in range(ripple.PHASES)
+                    if math.isclose(ripple.ripple_delay(phase), extra["ripple_delay"]))
+
+    def threshold(self, word, extra):
+        phase = self.phase(extra)
+        return self.thresholds[word] + (0.0 if phase is None else self.moves.get((word, phase), 0.0))
 
     def first_decision(self, word, vdiff, point, extra=None):
         if self.decision is not None:
             return self.decision
         return int(vdiff / LSB > self.threshold(word, extra))
 
-    def convert(self, word, vdiff, point, extra=None):
-        if not extra["ripple"] and vdiff != 0.5 * LSB:
+    def convert_with_residues(self, word, vdiff, point, extra=None, bits=(1, 0)):
+        phase = self.phase(extra)
+        if phase is None:
             self.placed[word] = vdiff / LSB
-        if self.code is not None:
-            return self.code
-        return min(max(math.floor(vdiff / LSB - self.threshold(word, extra)) + 512, 0), 1023)
+        level = vdiff / LSB - self.thresholds[word] + 512 + (0.0 if phase is None else self.end_moves.get((word, phase), 0.0))
+        code = min(max(math.floor(level), 0), 1023) if self.code is None else self.code
+        return code, {bit: self.GAIN * (level - ripple.trial(code, bit)) for bit in bits}
 
 
 SETUP = Setup(None, None, None, "tt", Point(1.2, 1.2, 27.0))
@@ -196,20 +204,57 @@ def test_threshold_shift_known_answer(moves, largest, capsys):
     assert found["placement_error_lsb"] <= 1 / 32
 
 
+@pytest.mark.parametrize("end_moves, moves, end", [
+    ({(63, 4): 0.3, (31, 3): -0.1}, {(63, 2): 0.2, (31, 1): -0.15}, 0.5),
+    ({(63, 4): 0.1, (31, 3): -0.3}, {(63, 2): 0.2, (31, 1): -0.15}, 0.45),
+    ({(31, 3): -0.3, (63, 4): 0.1}, {(31, 1): -0.15, (63, 2): 0.2}, 0.45),
+])
+def test_end_decisions_add_the_comparator_shift(end_moves, moves, end, capsys):
+    found, _ = run(RippleConverter(THRESHOLDS, moves, end_moves=end_moves), capsys)
+    print(found)
+    assert found["end_shift_lsb"] == pytest.approx(end, abs=3 / 32)
+    assert found["threshold_shift_lsb"] == pytest.approx(max(end, 0.2), abs=3 / 32)
+
+
+def test_trial_levels():
+    assert ripple.trial(512, 1) == 514
+    assert ripple.trial(512, 0) == 513
+    assert ripple.trial(515, 1) == 514
+    assert ripple.trial(515, 0) == 515
+
+
+@pytest.mark.parametrize("code", [512, 513, 514, 515])
+def test_end_shift_known_answer(code):
+    gain = 1.3e-3
+    quiet = {bit: gain * (code + 0.5 - ripple.trial(code, bit)) for bit in (1, 0)}
+    assert ripple.residue_gain(code, quiet) == pytest.approx(gain)
+    moved = {bit: gain * (code + 0.8 - ripple.trial(code, bit)) for bit in (1, 0)}
+    assert ripple.end_shifts(code, moved, code, quiet, gain) == pytest.approx([0.3, 0.3])
+    # A code one higher under the ripple: its trials are read against the quiet ones
+    higher = code + 1
+    moved = {bit: gain * (code + 1.1 - ripple.trial(higher, bit)) for bit in (1, 0)}
+    assert ripple.end_shifts(higher, moved, code, quiet, gain) == pytest.approx([0.6, 0.6])
+
+
+def test_residues_against_the_trial_order_stop_the_bench():
+    with pytest.raises(ripple.RippleError, match="against their order"):
+        ripple.residue_gain(512, {1: 2e-3, 0: 1e-3})
+
+
 def test_input_placed_half_an_lsb_above_the_threshold(capsys):
     converter = RippleConverter(THRESHOLDS, {})
     run(converter, capsys)
     for word, threshold in THRESHOLDS.items():
-        assert converter.placed[word] == pytest.approx(threshold + 0.5, abs=1 / 32)
+        assert converter.placed[word] == pytest.approx(threshold + 0.5 + ripple.CODES[word] - 512, abs=1 / 32)
 
 
-@pytest.mark.parametrize("moves, shift", [({(63, 4): 0.7}, 1), ({(31, 7): -1.6}, 2), ({(63, 0): -0.3, (31, 3): 0.2}, 0)])
-def test_code_shift_of_rippled_conversions(moves, shift, capsys):
-    found, _ = run(RippleConverter(THRESHOLDS, moves), capsys)
+@pytest.mark.parametrize("end_moves, shift", [({(63, 4): 0.7}, 1), ({(31, 7): -1.6}, 2), ({(63, 0): -0.3, (31, 3): 0.2}, 0)])
+def test_code_shift_of_rippled_conversions(end_moves, shift, capsys):
+    found, _ = run(RippleConverter(THRESHOLDS, {}, end_moves=end_moves), capsys)
     assert found["code_shift_lsb"] == shift
 
 
-@pytest.mark.parametrize("code", [512, 0, 1023, 499])
+@pytest.mark.parametrize("code", [512, 515, 0, 1023, 499])
 def test_constant_codes_stop_the_bench(code, capsys):
     with pytest.raises(ripple.RippleError):
         ripple.measure(RippleConverter(THRESHOLDS, {}, code=code), SETUP, None)
@@ -224,7 +269,7 @@ def test_stuck_decisions_stop_the_bench(decision, capsys):
 
 
 def test_codes_at_the_rail_stop_the_bench():
-    with pytest.raises(ripple.RippleError, match="rail"):
+    with pytest.raises(ripple.RippleError, match="no crossing|rail"):
         ripple.measure(RippleConverter({63: 600.0, 31: -12.37}, {}), SETUP, None)
 
 

@@ -27,11 +27,15 @@ bcode1 code1 0 v=vddd*(floor(v(codev)/2)-2*floor(v(codev)/4))
 bcode0 code0 0 v=vddd*(floor(v(codev))-2*floor(v(codev)/2))
 vvalid valid 0 0
 
-* Latch clock, ten pulses from the fourth clock period as in the macro
-.subckt standin_sar vss
+* Latch clock, ten pulses from the fourth clock period as in the macro. The top
+* plates carry the input less the trial level of bit 1, then of bit 0 from 11.5 tclk,
+* at 1.4 mV an LSB, with no ripple on them.
+.subckt standin_sar vss codev
 vclkc clkc vss pulse(0 {vdd} {3*tclk} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+btopn topn vss v=1.4m*(vdiff*1.002/1.953125m+512-(time < 11.5*tclk ? 4*floor(v(codev)/4)+2 : 2*floor(v(codev)/2)+1))
+btopp topp vss v=0
 .ends standin_sar
-xsar 0 standin_sar
+xsar 0 codev standin_sar
 
 * SAR control outputs at the levels that every run checks: preset until the first
 * rising edge, the first trial from the third falling edge to the twelfth, then tracking
