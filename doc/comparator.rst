@@ -467,5 +467,8 @@ Limitations
 - The stability testbench instantiates the core's blocks from their schematics to open
   the loop, so the phase margin is a schematic figure.
 - A transient of the core at a 2 ns maximum step can decide the wrong way within a few
-  mV of the threshold (design note Wrong first decisions at a 2 ns maximum step). Every
-  testbench of the core that reads decisions runs at 0.5 ns or less.
+  mV of the threshold (design note Wrong first decisions at a 2 ns maximum step). The
+  converter testbenches and the model testbench read their decisions at a 0.5 ns
+  maximum step. The trim testbench runs at a 2 ns maximum step. Its figures came out
+  the same at 0.5 ns in one comparison on the tree of the drawn core, which does not
+  cover later trees.

@@ -62,9 +62,12 @@ in signoff/pending with its figure.
      - The signoff run overran 30 minutes on 8 cores, with the offset bench repeating
        bisections on the whole converter.
      - serious
-     - One ngspice session per seed trims once and then bisects at the four
-       supply-temperature points. The trim span is measured on the core alone.
-     - the CPU time of one conversion and of the whole run, recorded in the README
+     - One ngspice process per seed trims once and then bisects at the trim point and
+       the four supply-temperature crossings, resetting between runs. The trim span is
+       measured on the core alone. Until the simulation budget work, every run of a seed
+       started its own process (47 a seed), which kept the draws but not the claim.
+     - the CPU time of one conversion and of the whole run, in the design note
+       Simulation time
    * - R7
      - With both terminating units grounded, every threshold sits half an LSB high.
      - minor
@@ -121,8 +124,9 @@ in signoff/pending with its figure.
        no crossing elsewhere and converges on the bracket's end, so a 4 mV offset reads
        as 1.1 mV.
      - serious
-     - At every point both ends of the bracket are simulated first, and the bracket is
-       doubled until the decisions differ. No crossing within 60 mV stops the bench.
+     - Both ends of the final bracket are simulated before it is accepted, and an end
+       that decides like its other side doubles the bracket outward until the decisions
+       differ. No crossing within 60 mV stops the bench.
      - bisection tests with a threshold outside the starting bracket
    * - D3
      - An input that steps from 0 V to 1.0 V late in tracking lifts the bootstrapped
@@ -279,3 +283,143 @@ in the tree, and the last column names the row, bench, test or fault that covers
      - serious
      - The threshold is found by first decisions in the same session.
      - supply_ripple row; ripple bench's placement error
+
+Review of the drawn core
+------------------------
+
+The tree that ends the model, control and datasheet work was read whole, with the
+waveforms of a clean-clone CI run and single-corner reruns, and the CPU time of the
+sign-off was timed one deck change at a time. The cases X1 to X12 came from that reading,
+and Y1 to Y5 from a reading of the plan that followed it. The last column names what
+covers each case in this tree, or the open item in signoff/pending where the cure is not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At each rising latch clock the latch's outputs float at vdda while the extracted
+       wiring couples 5.6 fF of the clock into each of their 22 fF, so the set and reset
+       inverters see 1.19 vdda at ss_cold.
+     - serious
+     - The latch clock is routed away from the outputs and integration nodes or
+       shielded, under 1 fF, with what is left cancelled from the opposite phase.
+     - not built: overstress stays in signoff/pending with its figure
+   * - X2
+     - The boosted off gate of the top-plate switch, enn_slow and clkb pass their rails.
+     - serious
+     - The boost is sized against the lowest first-trial plate, enn_slow gets a holding
+       capacitor and a stronger driver, and the clock buffers' wiring is separated.
+     - not built: overstress in signoff/pending
+   * - X3
+     - The regulator has 0.7 to 3.8 dB of loop gain at ss_hot and the crossings, and the
+       step row read only the first 3 ns after the supply step.
+     - serious
+     - The step row reads the rail from 0 to 100 ns after the step. The regulator's
+       gain stage is not built yet.
+     - regulator_step row over the new window, listed in signoff/pending with its
+       figure; regulator_phase_margin row
+   * - X4
+     - trim_span is 20.975 mV at ss_cold against 20 mV, less margin than one first step.
+     - serious
+     - At least 24 mV at the worst corner on the extracted core, with no jump larger
+       than the first step. Not built yet.
+     - trim_span row; the margin stands in signoff/pending as trim_span_margin
+   * - X5
+     - The model's bit weights were exact binary multiples of the unit.
+     - serious
+     - The model bench measures every bit of both arrays with the PDK's capacitor
+       mismatch library at five fixed seeds and prints the worst seed's figures.
+     - model_sndr and model_dnl rows; a test that refuses nominal weights
+   * - X6
+     - The eight DC codes were all even, so a stuck or doubled LSB converted with no
+       error.
+     - serious
+     - Codes in which every bit is both 1 and 0, spread over full scale.
+     - dc_typical, dc_corners, dc_ff_hot_low_supply and model_agreement rows; a test of
+       the code list; a planted fault that must fail dc_typical
+   * - X7
+     - The sign-off took 365 CPU-minutes in its spec check, about four hours on two
+       cores.
+     - serious
+     - One ngspice process per bench, corner and seed, trapezoidal integration on the
+       converter benches after a comparison with the reference settings, a 300 ns cold
+       operating-point transient, and searches that start in the trim's brackets.
+     - the design note Simulation time, with the CPU-minutes and wall time of the CI
+       runs on eight and on two cores
+   * - X8
+     - The tracking row stepped the input only at the start of tracking, while the
+       top-plate switch recovers slowly at ss_cold.
+     - serious
+     - The tracking bench adds a full-scale step late in the window. The switch is not
+       resized yet.
+     - track_settling row
+   * - X9
+     - The ripple's threshold shift was measured on the first decision only, while a
+       mid-scale code converted 1 LSB off under the ripple at ss_hot.
+     - serious
+     - The bench reads the comparator's input ahead of the last two decisions of every
+       rippled and quiet conversion, turns the difference into an input shift with the
+       gain of the last two trials, and adds the comparator's own largest shift at that
+       trim word. The threshold-shift row takes the larger of the two shifts, printed
+       beside the code shift.
+     - ripple_threshold_shift and supply_ripple rows; tests of the residue arithmetic
+   * - X10
+     - The crossings were run on a tree before the preamplifier pair was doubled.
+     - minor
+     - Run them again on the current tree.
+     - not run on this tree; the design note Crossings names the tree it ran on
+   * - X11
+     - Claims not true of the tree: the voltage stress law, the simulation-time note's
+       reasons, one session per seed, decisions at 0.5 ns in the trim bench, a 1 mV step
+       in the offset search, hand-copied replica sizes.
+     - minor
+     - The simulation-time note, the R6 case, the comparator note's step claim and the
+       offset search's first bracket are corrected, and a test ties the replica sizes to
+       the circuit. The voltage stress note is rewritten with the stress cures.
+     - a pytest case on the replica sizes
+   * - X12
+     - The datasheet cannot yet be integrated from.
+     - minor
+     - Input capacitance, kickback, reference and vcm currents, timing and the
+       fifteen-seed record in the datasheet. Not built yet.
+     - listed in signoff/pending as datasheet_integration
+   * - Y1
+     - 20 dB of loop gain from the pass device alone needs a rail near 0.9 V, which costs
+       the pair's headroom, the latch overdrive and the trim span.
+     - serious
+     - The rail stays at vref, and the gain comes from the error amplifier. Not built
+       yet.
+     - regulator rows; listed in signoff/pending
+   * - Y2
+     - A larger most-significant trim group reaches 24 mV but leaves a 2.3 mV jump at
+       code 16, a residual of 3.7 mV.
+     - serious
+     - No two adjacent codes differ by more than the first step, and a trim test has an
+       offset inside the largest jump. Not built yet.
+     - trim_span_margin in signoff/pending
+   * - Y3
+     - The listed means without the integration change leave 260 to 340 CPU-minutes, and
+       the change was to be accepted on thresholds alone.
+     - serious
+     - Each bench takes the change only after every figure it prints matches the
+       reference at two corners, and the budget is kept with and without it.
+     - the comparison table in the design note Simulation time
+   * - Y4
+     - A background trim from comparisons made during tracking settles off and walks.
+     - serious
+     - The background comparison repeats the production's first decision after the top
+       plates are released, in a slot of its own.
+     - not built: background trim is a later mode
+   * - Y5
+     - Power-down with the bias held fights the always-on start-up, and a release
+       without a preset brings back the bootstrapped switch's overstress.
+     - serious
+     - Power-down holds the start-up's sense node, and release begins with a preset.
+     - not built: power-down is a later mode
