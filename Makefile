@@ -61,18 +61,19 @@ OFFSET_SAMPLES ?= 15
 
 .PHONY: convert offset-seeds
 
-# Print the tables even where signoff sim reports a row that is still pending, such as
-# model_agreement. Remove the last run first, so that a run that never starts leaves no
-# old log to print; the tables fail on a missing or incomplete log.
+# Show each run's steps from its log while signoff sim runs, then print the tables even
+# where signoff sim reports a row that is still pending, such as model_agreement. Remove
+# the last run first, so that a run that never starts leaves no old log to print; the
+# tables fail on a missing or incomplete log.
 convert: all layout
 	rm -rf build/signoff/sar10.sim.conversions
-	-signoff sim signoff/sar10.toml conversions --corner tt -j $(CORES)
-	python3 -m sar10.runs conversions build/signoff/sar10.sim.conversions --corner tt
+	python3 -m sar10.runs conversions build/signoff/sar10.sim.conversions --corner tt \
+		-- signoff sim signoff/sar10.toml conversions --corner tt -j $(CORES)
 
 offset-seeds: all layout
 	rm -rf build/signoff/sar10.sim.offset
-	-signoff sim signoff/sar10.toml offset --corner tt --samples $(OFFSET_SAMPLES) -j $(CORES)
-	python3 -m sar10.runs offset build/signoff/sar10.sim.offset --samples $(OFFSET_SAMPLES)
+	python3 -m sar10.runs offset build/signoff/sar10.sim.offset --samples $(OFFSET_SAMPLES) \
+		-- signoff sim signoff/sar10.toml offset --corner tt --samples $(OFFSET_SAMPLES) -j $(CORES)
 
 # Crossings of the ranges, outside CI
 .PHONY: crossings

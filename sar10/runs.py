@@ -1,4 +1,4 @@
-"""Tables from the logs of a finished signoff sim run of the converter benches."""
+"""Tables and progress of signoff sim runs of the converter benches."""
 
 import argparse
 import re
@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from .conversions import read_codes
+from .follow import FollowError, run_and_follow
 from .offset import HELD_POINTS
 from .session import NUMBER
 
@@ -117,18 +118,29 @@ def report_offset(out, count=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m sar10.runs")
+    argv = list(sys.argv[1:] if argv is None else argv)
+    command = []
+    if "--" in argv:
+        argv, command = argv[:argv.index("--")], argv[argv.index("--") + 1:]
+    parser = argparse.ArgumentParser(prog="python3 -m sar10.runs", usage="%(prog)s BENCH OUT [options] [-- COMMAND ...]",
+                                     epilog="With a command after --, run it and show each run's steps as they end.")
     parser.add_argument("bench", choices=["conversions", "offset"])
     parser.add_argument("out", type=Path, help="output folder of signoff sim")
     parser.add_argument("--corner", default="tt", help="corner whose conversions must be there")
     parser.add_argument("--samples", type=int, help="number of offset seeds that must be there")
     args = parser.parse_args(argv)
     try:
+        # Follow the runs while the command runs, whatever its status
+        if command:
+            status = run_and_follow(command, args.out, args.bench)
+            if status:
+                print(f"runs: {command[0]} exited with status {status}; the tables below decide", flush=True)
+            print(flush=True)
         if args.bench == "conversions":
             report_conversions(args.out, args.corner)
         else:
             report_offset(args.out, args.samples)
-    except (LogError, OSError) as error:
+    except (LogError, FollowError, OSError) as error:
         print(f"runs: {error}", file=sys.stderr)
         return 1
     return 0
