@@ -94,7 +94,7 @@ def test_every_line_of_interest_of_the_case_log_is_shown(tmp_path):
     assert sum(line.startswith("input ") for line in lines) == 8
     assert "dc_error_lsb = 1" in lines and "model_error_lsb = 1" in lines
     assert any("rerun with a 0.25 ns" in line for line in lines)
-    assert not any(line.startswith(("code ", "model parameter")) for line in lines)
+    assert not any(line.startswith(("code ", "model parameter", "blocks:", "comparator:")) for line in lines)
 
 
 def test_whole_run_prints_steps_then_tables(tmp_path, capsys):

@@ -87,14 +87,23 @@ production trim:
 make convert
 ```
 
-It runs `signoff sim signoff/sar10.toml conversions --corner tt -j 2` and then prints each
-input, code and error from the bench's log in build/signoff/sar10.sim.conversions/spec/.
-Because --corner replaces the corners of every row of the bench, the row at 1.08 V
-(dc_ff_hot_low_supply) also runs at tt with both supplies at 1.08 V, and both runs are
-printed. signoff sim prints its verdict on each row of the bench first, and reports
-model_agreement as not measured until the model is built. The target itself fails only
-when a log is missing or incomplete. The converter benches run only through `signoff sim`
-and `signoff run`, which write the corner's header and the simulator's start-up file.
+It runs `signoff sim signoff/sar10.toml conversions --corner tt -j 2` under
+`python3 -m sar10.runs`, which shows each step as the bench logs it: the trim's decisions,
+then each input, code and error as its conversion ends. Because --corner replaces the
+corners of every row of the bench, the row at 1.08 V (dc_ff_hot_low_supply) also runs at tt
+with both supplies at 1.08 V, so two runs proceed side by side and each line is headed by
+its run (tt or tt_vdd_1.08_vddd_1.08). The lines are read from each run's command.log in
+build/signoff/sar10.sim.conversions/spec/conversions/, which holds the bench's whole output.
+Once signoff sim has exited, after its verdict on each row of the bench, the table of each
+run is printed. signoff sim reports model_agreement as not measured until the model is
+built. The target fails only when a log is missing or incomplete, whatever the status of
+signoff sim. With `CORES=2` on a shared eight-core machine the target took 16.3 minutes of
+wall time and 31.4 CPU-minutes (`/usr/bin/time -v make convert CORES=2`, tree of commit
+ac59958, corner tt, the comparator core extracted from its layout, the sampler and array
+as schematics). The first lines appeared within seconds and a conversion ended about every
+1.5 minutes. Every code was exact, so dc_error_lsb was 0 in both runs. The converter benches
+run only through `signoff sim` and `signoff run`, which write the corner's header and the
+simulator's start-up file.
 
 To see the offset bench on more mismatch samples than CI's five, run
 
