@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .converter import progress, setup_from_environment
-from .model_blocks import MeasurementError, measure_parameters, words_for
+from .model_blocks import MeasurementError, measure_parameters, measure_weights, words_for
 from .model_figures import enob, largest, linearity, ramp_inputs, sine_inputs, sndr
 from .model_icarus import ModelRun
 from .trim import TrimResult, trim
@@ -23,6 +23,10 @@ SUPPLY_SEED = 7
 # each conversion sees vdda 50 mV above or below the corner's supply. The model holds
 # vdda through a conversion, so only this static share of the ripple acts.
 RIPPLE = 0.1
+
+# Figures as printed, and which way each gets worse
+FIGURES = {"sndr_db": (".3f", min), "enob": (".3f", min), "inl_lsb": (".4f", max), "dnl_lsb": (".4f", max)}
+WEIGHT_NAMES = ("UNIT_F", *(f"BIT_{side}{bit}_F" for side in "PN" for bit in range(10)), "TERM_P_F", "TERM_N_F")
 
 
 def supplies(count, vdd, seed=SUPPLY_SEED):
@@ -79,6 +83,31 @@ def model_records(values, vdd, folder, report=print):
     return Records(result, sine, ramp)
 
 
+def record_figures(records):
+    sndr_db = sndr(records.sine, SINE_CYCLES)
+    dnl, inl = linearity(records.ramp)
+    return {"sndr_db": sndr_db, "enob": enob(sndr_db), "inl_lsb": largest(inl), "dnl_lsb": largest(dnl)}
+
+
+def describe(figures):
+    return ", ".join(f"{name} {figures[name]:{form}}" for name, (form, _) in FIGURES.items())
+
+
+def worst(by_seed):
+    """{figure: (seed, value)}, the worst of each figure over the seeds; the first seed wins a tie."""
+    if not by_seed:
+        raise ValueError("no seed to take the worst of")
+    found = {}
+    for name, (_, pick) in FIGURES.items():
+        value = pick(figures[name] for figures in by_seed.values())
+        found[name] = (next(seed for seed, figures in by_seed.items() if figures[name] == value), value)
+    return found
+
+
+def seed_report(seed, report):
+    return lambda line: report(line.replace("model: ", f"model: seed {seed}: ", 1))
+
+
 def child_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -91,26 +120,35 @@ def main():
                  + f", {setup.point}, work folder {setup.folder}")
         setup.folder.mkdir(parents=True, exist_ok=True)
 
-        # Measure every parameter on the blocks
+        # Measure every parameter on the blocks, the bit weights nominal
         parameters = measure_parameters(setup, report=progress)
-        spice_seconds = child_cpu_seconds()
         for line in parameters.lines():
-            print(line, flush=True)
+            print(("nominal: " if line.split()[0] in WEIGHT_NAMES else "") + line, flush=True)
         if parameters.unmeasured:
             raise MeasurementError("unmeasured parameters: " + " ".join(parameters.unmeasured))
         progress("model: NOISE_V is an estimate from .noise, 1 Hz to 1 GHz, latch in reset")
 
-        # Trim, sine and ramp in Icarus
-        records = model_records(parameters.values, setup.point.vdd, setup.folder / "icarus", progress)
-        sndr_db = sndr(records.sine, SINE_CYCLES)
-        dnl, inl = linearity(records.ramp)
+        # Bit weights again under each mismatch seed
+        weights = measure_weights(setup, report=progress)
+        spice_seconds = child_cpu_seconds()
+
+        # Trim, sine and ramp in Icarus for each seed
+        by_seed = {}
+        for item in weights:
+            for line in item.lines():
+                print(line, flush=True)
+            values = parameters.values | item.values()
+            records = model_records(values, setup.point.vdd, setup.folder / "icarus" / f"seed_{item.seed}",
+                                    seed_report(item.seed, progress))
+            by_seed[item.seed] = record_figures(records)
+            progress(f"model: seed {item.seed}: {describe(by_seed[item.seed])}")
 
         model_seconds = child_cpu_seconds() - spice_seconds
         progress(f"model: {spice_seconds / 60:.1f} CPU-minutes in ngspice, {model_seconds / 60:.1f} in Icarus")
-        print(f"sndr_db = {sndr_db:.3f}")
-        print(f"enob = {enob(sndr_db):.3f}")
-        print(f"inl_lsb = {largest(inl):.4f}")
-        print(f"dnl_lsb = {largest(dnl):.4f}", flush=True)
+        found = worst(by_seed)
+        progress("model: worst seeds: " + ", ".join(f"{name} seed {seed}" for name, (seed, _) in found.items()))
+        for name, (form, _) in FIGURES.items():
+            print(f"{name} = {found[name][1]:{form}}", flush=True)
     except (RuntimeError, OSError, ValueError, KeyError) as error:
         print(f"model: stopped: {error}", file=sys.stderr, flush=True)
         return 1

@@ -1,12 +1,16 @@
 # Model parameters from block simulations
 
+import dataclasses
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
-from .converter import RETRIED, ROOT, TCLK, logic_level, operating_point, write_deck
+from .converter import RETRIED, ROOT, TCLK, SetupError, logic_level, operating_point, write_deck
 from .session import Session, SimulationError, check_temperature, parse_values
 
 BLOCKS = ROOT / "benches" / "model_blocks.sp"
 COMPARATOR = ROOT / "benches" / "model_comparator.sp"
+WEIGHTS = ROOT / "benches" / "model_weights.sp"
 
 VCM = 0.65
 FREQUENCY = 1e6
@@ -37,6 +41,15 @@ RESOLUTION = 0.13e-3
 LIMIT = 0.2
 MAX_PASSES = 10
 SUPPLY_STEP = 0.06
+
+# Capacitor mismatch comes from the kit's mismatch twin of the corner's capacitor
+# section, one draw a seed. An array whose every weight lies within NOMINAL_TOLERANCE of
+# its binary share is nominal. The kit's unit sigma is 0.67 %, and the AC reads nominal
+# units back to about 1e-11.
+MISMATCH_SEEDS = (1, 2, 3, 4, 5)
+NOMINAL_TOLERANCE = 1e-6
+CAP_SECTION = re.compile(r"(?im)^(\.lib\s+['\"]?\S*cornerCAP\.lib['\"]?\s+)(cap_[a-z]+?)(_mismatch)?[ \t]*$")
+SEED_OPTION = re.compile(r"(?im)^(\.options?\b.*?\bseed\s*=\s*)\S+")
 
 
 class MeasurementError(RuntimeError):
@@ -267,6 +280,105 @@ def measure_arrays(setup, with_noise=True, report=print):
         text = session.batch(commands)
     check_temperature(text, setup.point.temp)
     return arrays_from_values(parse_values(text, names))
+
+
+def mismatch_header(text, seed):
+    """The corner's header with its capacitor section switched to the kit's mismatch twin and the seed set."""
+    sections = CAP_SECTION.findall(text)
+    if len(sections) != 1:
+        raise SetupError(f"the header holds {len(sections)} cornerCAP.lib lines of a known section, not one")
+    text = CAP_SECTION.sub(lambda match: f"{match[1]}{match[2]}_mismatch", text)
+
+    # Set the seed where the header gives one, else add it
+    text, count = SEED_OPTION.subn(lambda match: f"{match[1]}{int(seed)}", text)
+    if not count:
+        text = text.rstrip("\n") + f"\n.option seed={int(seed)}\n"
+    return text
+
+
+@dataclass(frozen=True)
+class Weights:
+    """Bit and terminating capacitances of both arrays under one mismatch seed."""
+    seed: int
+    bits_p: tuple
+    bits_n: tuple
+    term_p: float
+    term_n: float
+
+    def values(self):
+        values = {f"BIT_P{bit}_F": self.bits_p[bit] for bit in range(BITS)}
+        values |= {f"BIT_N{bit}_F": self.bits_n[bit] for bit in range(BITS)}
+        values |= {"TERM_P_F": self.term_p, "TERM_N_F": self.term_n,
+                   "UNIT_F": (sum(self.bits_p) + self.term_p + sum(self.bits_n) + self.term_n) / (2 * UNITS)}
+        return values
+
+    def lines(self):
+        return [f"seed {self.seed}: {name} = {float(value)!r}" for name, value in self.values().items()]
+
+    def deviation(self, side):
+        """Largest relative distance of a side's bits and terminating unit from their binary share of its array."""
+        bits, term = (self.bits_p, self.term_p) if side == "p" else (self.bits_n, self.term_n)
+        unit = (sum(bits) + term) / UNITS
+        shares = [(value, 2 ** bit) for bit, value in enumerate(bits)] + [(term, 1)]
+        return max(abs(value / (units * unit) - 1) for value, units in shares)
+
+
+def weights_from_values(seed, values):
+    for name, value in values.items():
+        if not value > 0:
+            raise MeasurementError(f"seed {seed}: {name} is {value:.4g} F, not a positive capacitance")
+    return Weights(seed, tuple(values[f"c_p{bit}"] for bit in range(BITS)),
+                   tuple(values[f"c_n{bit}"] for bit in range(BITS)), values["c_pt"], values["c_nt"])
+
+
+def check_mismatch(weights):
+    """Stop on a set of weights that carries no mismatch, or on two seeds that drew the same set."""
+    for item in weights:
+        for side in "pn":
+            if item.deviation(side) < NOMINAL_TOLERANCE:
+                raise MeasurementError(
+                    f"seed {item.seed}: every {side.upper()} bit weighs its binary share of the array to within "
+                    f"{item.deviation(side):.2g}, so these are nominal weights, not mismatch")
+    for index, item in enumerate(weights):
+        for other in weights[index + 1:]:
+            if dataclasses.astuple(item)[1:] == dataclasses.astuple(other)[1:]:
+                raise MeasurementError(f"seeds {item.seed} and {other.seed} gave the same weights, "
+                                       "so the seed does not reach the draws")
+
+
+def weights_commands():
+    omega = f"(2*pi*{FREQUENCY:g})"
+    commands = ["set numdgt=12", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
+    names = []
+    for side in "pn":
+        for plate in plate_names(side):
+            commands.append(f"let c_{plate} = imag(i(vp{plate})/(v(top{side})-v(p{plate})))/{omega}")
+            names.append(f"c_{plate}")
+    commands.append("print " + " ".join(names))
+    return commands, names
+
+
+def measure_weights(setup, seeds=MISMATCH_SEEDS, report=print):
+    """Bit capacitances of both arrays with the kit's capacitor mismatch, one ngspice run a seed."""
+    header_text = Path(setup.header).read_text()
+    commands, names = weights_commands()
+    found = []
+    for seed in seeds:
+        header = setup.folder / f"model_weights_header_{seed}.spice"
+        setup.folder.mkdir(parents=True, exist_ok=True)
+        header.write_text(mismatch_header(header_text, seed))
+        deck = write_deck(dataclasses.replace(setup, header=header), WEIGHTS, f"model_weights_{seed}", saves=[])
+        with Session(deck, cwd=setup.folder, log=setup.folder / f"model_weights_{seed}.log") as session:
+            session.start()
+            text = session.batch([*operating_point(setup.point.temp), *commands])
+        check_temperature(text, setup.point.temp)
+        weights = weights_from_values(seed, parse_values(text, names))
+        report(f"weights: seed {seed}, MSB P {weights.bits_p[-1] * 1e15:.3f} fF, N {weights.bits_n[-1] * 1e15:.3f} fF, "
+               f"largest departure from binary P {weights.deviation('p') * 100:.3f} %, "
+               f"N {weights.deviation('n') * 100:.3f} %")
+        found.append(weights)
+    check_mismatch(found)
+    return found
 
 
 @dataclass
