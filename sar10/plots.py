@@ -16,7 +16,8 @@ from matplotlib.ticker import MaxNLocator
 from PIL import Image
 
 from .converter import ROOT
-from .model import RAMP_PER_CODE, SINE_COUNT, SINE_CYCLES, SINE_DBFS, model_records
+from .model import FIGURES as MODEL_FORMS
+from .model import RAMP_PER_CODE, SINE_COUNT, SINE_CYCLES, SINE_DBFS, WEIGHT_NAMES, model_records
 from .model_blocks import SIGN, TRIM_BITS
 from .model_figures import CODES, FULL_SCALE, LSB, FigureError, enob, largest, linearity, ramp_inputs, sndr
 from .model_icarus import REAL_PARAMETERS, ModelError
@@ -43,7 +44,10 @@ FILES = {
 MODEL_FIGURES = ("sndr_db", "enob", "inl_lsb", "dnl_lsb")
 
 MODEL_HEADER = re.compile(rf"(?m)^model: corner (\S+?),(?: seed \S+,)? vdd ({NUMBER}) V")
-MODEL_TRIM = re.compile(r"(?m)^model: trim word (\d+)")
+MODEL_TRIM = re.compile(r"(?m)^model: seed (\d+): trim word (\d+)$")
+MODEL_SEED = re.compile(rf"(?m)^model: seed (\d+): sndr_db ({NUMBER}), enob ({NUMBER}), "
+                        rf"inl_lsb ({NUMBER}), dnl_lsb ({NUMBER})$")
+MODEL_WORST = re.compile(r"(?m)^model: worst seeds: (.+)$")
 STAND_INS = re.compile(rf"attenuation ({NUMBER}) \(stand-ins ({NUMBER})\)")
 WORDS = re.compile(r"(?m)^comparator: first decisions through the array stand-ins at trim words ([\d ]+)$")
 BRACKETS = re.compile(rf"(?m)^comparator: vdda ({NUMBER}) V, pass (\d+), brackets in mV: (.+)$")
@@ -66,6 +70,7 @@ class ModelLog:
     values: dict
     printed: dict
     trim_word: int
+    seed: int
 
 
 @dataclass
@@ -132,8 +137,13 @@ def corner_order(name):
 
 # Model bench logs
 
-def read_model_log(path, corner):
-    """Parameters and figures of a model bench log; a stopped, short or foreign log stops the plots."""
+def read_model_log(path, corner, seed=None):
+    """Parameters and figures of one mismatch seed in a model bench log, by default the seed of the largest DNL.
+
+    values holds the block parameters with that seed's bit weights, printed its
+    own figures as logged. A stopped, short or foreign log, or worst figures that
+    are not the worst of the seeds, stop the plots.
+    """
     path = Path(path)
     text = read_log(path)
     if "model: stopped" in text:
@@ -143,19 +153,46 @@ def read_model_log(path, corner):
         raise LogError(f"{path}: no line 'model: corner ...'")
     if header[1] != corner:
         raise LogError(f"{path} is a run at {header[1]}, not {corner}")
-    values = {name: logged(text, name, path) for name in REAL_PARAMETERS}
-    if values["VDDA_V"] != float(header[2]):
-        raise LogError(f"{path}: VDDA_V = {values['VDDA_V']:g} against vdd {header[2]} V of the run")
-    printed = {}
+
+    # Figures of each seed, and the worst over the seeds
+    by_seed = {int(match[1]): dict(zip(MODEL_FIGURES, match.groups()[1:])) for match in MODEL_SEED.finditer(text)}
+    if not by_seed:
+        raise LogError(f"{path}: no line 'model: seed N: sndr_db ...'")
+    worst = {}
     for name in MODEL_FIGURES:
         found = re.findall(rf"(?m)^{name}\s*=\s*({NUMBER})\s*$", text)
         if not found:
             raise LogError(f"{path}: no line '{name} = number'")
-        printed[name] = found[-1]
-    trim_word = MODEL_TRIM.findall(text)
+        pick = MODEL_FORMS[name][1]
+        if float(found[-1]) != pick(float(figures[name]) for figures in by_seed.values()):
+            raise LogError(f"{path}: {name} = {found[-1]} is not the worst of the seeds")
+        worst[name] = float(found[-1])
+    named = MODEL_WORST.findall(text)
+    if not named:
+        raise LogError(f"{path}: no line 'model: worst seeds: ...'")
+    worst_seeds = dict(re.findall(r"(\w+) seed (\d+)", named[-1]))
+    if seed is None:
+        if "dnl_lsb" not in worst_seeds:
+            raise LogError(f"{path}: the worst seeds name none for dnl_lsb")
+        seed = int(worst_seeds["dnl_lsb"])
+        if seed in by_seed and float(by_seed[seed]["dnl_lsb"]) != worst["dnl_lsb"]:
+            raise LogError(f"{path}: seed {seed}, named for dnl_lsb, has {by_seed[seed]['dnl_lsb']}")
+    if seed not in by_seed:
+        raise LogError(f"{path}: no figures of seed {seed}")
+
+    # Block parameters, then the seed's own weights
+    values = {name: logged(text, name, path) for name in REAL_PARAMETERS if name not in WEIGHT_NAMES}
+    for name in WEIGHT_NAMES:
+        found = re.findall(rf"(?m)^seed {seed}: {name}\s*=\s*({NUMBER})\s*$", text)
+        if not found:
+            raise LogError(f"{path}: no line 'seed {seed}: {name} = number'")
+        values[name] = float(found[-1])
+    if values["VDDA_V"] != float(header[2]):
+        raise LogError(f"{path}: VDDA_V = {values['VDDA_V']:g} against vdd {header[2]} V of the run")
+    trim_word = [word for number, word in MODEL_TRIM.findall(text) if int(number) == seed]
     if not trim_word:
-        raise LogError(f"{path}: no line 'model: trim word N'")
-    return ModelLog(path, corner, text, values, printed, int(trim_word[-1]))
+        raise LogError(f"{path}: no line 'model: seed {seed}: trim word N'")
+    return ModelLog(path, corner, text, values, by_seed[seed], int(trim_word[-1]), seed)
 
 
 def model_thresholds(path, name):
@@ -248,7 +285,8 @@ def save(figure_, path):
 
 
 def model_caption(log):
-    return (f"Real-number model (model/sar10_model.sv) in Icarus with the parameters measured at {log.corner}\n"
+    return (f"Real-number model (model/sar10_model.sv) in Icarus, parameters measured at {log.corner}, "
+            f"capacitor mismatch seed {log.seed}\n"
             f"on the blocks, {TREE}, from {Path(*log.path.parts[-3:])}")
 
 
@@ -379,7 +417,8 @@ def plot_offset(seeds, corner, limit_mv, path):
 def model_figures(out, corner, doc):
     log_path = out / "spec" / "model" / corner / "command.log"
     log = read_model_log(log_path, corner)
-    print(f"plots: model at {corner}, parameters from {log_path}, rerunning in Icarus", flush=True)
+    print(f"plots: model at {corner}, mismatch seed {log.seed}, parameters from {log_path}, rerunning in Icarus",
+          flush=True)
     records, found, dnl, inl = rerun_model(log)
     print("plots: model rerun matches the log: " + ", ".join(f"{name} = {log.printed[name]}" for name in MODEL_FIGURES),
           flush=True)

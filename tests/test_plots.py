@@ -16,7 +16,8 @@ from sar10.runs import LogError
 from sar10.trim import TrimResult
 
 CASES = ROOT / "tests" / "cases" / "plots"
-RATIO = 0.79732 / 0.79426
+LOG = CASES / "model_seeds_ss_hot.log"
+RATIO = 0.78732 / 0.78433
 
 
 def place(out, bench, run, source=None, text=None, name="command.log"):
@@ -52,23 +53,39 @@ def quantise(volts):
 # Known logs
 
 def test_model_log():
-    log = plots.read_model_log(CASES / "model_ss_hot.log", "ss_hot")
+    log = plots.read_model_log(LOG, "ss_hot")
     print(log.printed)
     assert set(log.values) == set(REAL_PARAMETERS)
-    assert log.values["VOS_V"] == 0.00069015
-    assert log.values["TRIM_W4_V"] == 0.0147065
+    assert log.values["VOS_V"] == -0.0003136928274852681
+    assert log.values["TRIM_W4_V"] == 0.012384592829118383
     assert log.values["VDDA_V"] == 1.08
-    assert log.printed == {"sndr_db": "58.940", "enob": "9.498", "inl_lsb": "0.1996", "dnl_lsb": "0.2344"}
-    assert log.trim_word == 0
+
+    # The seed of the largest DNL, with its own weights and figures
+    assert log.seed == 4
+    assert log.values["BIT_P9_F"] == 2.025062673805e-12
+    assert log.printed == {"sndr_db": "59.368", "enob": "9.569", "inl_lsb": "0.2832", "dnl_lsb": "0.2967"}
+    assert log.trim_word == 32
+
+
+@pytest.mark.parametrize("seed, msb", [(1, 2.024205058101e-12), (4, 2.025062673805e-12)])
+def test_model_log_of_a_chosen_seed(seed, msb):
+    log = plots.read_model_log(LOG, "ss_hot", seed=seed)
+    assert log.seed == seed and log.values["BIT_P9_F"] == msb
+    assert log.printed["dnl_lsb"] == {1: "0.2501", 4: "0.2967"}[seed]
+
+
+def test_model_log_without_seeds_fails():
+    with pytest.raises(LogError, match="no line 'model: seed N: sndr_db"):
+        plots.read_model_log(CASES / "model_ss_hot.log", "ss_hot")
 
 
 def test_model_comparator_thresholds():
-    found = plots.model_thresholds(CASES / "model_ss_hot.log", "ss_hot")
+    found = plots.model_thresholds(LOG, "ss_hot")
     print(list(zip(found.codes, found.mv)))
     assert found.codes == [-16, -8, -4, -2, -1, 0, 1, 2, 4, 8, 16]
-    assert found.mv[5] == pytest.approx(0.6875 * RATIO)
-    assert found.mv[-1] == pytest.approx((15.275 + 15.400) / 2 * RATIO)
-    assert found.mv[0] == pytest.approx((-14.025 - 13.900) / 2 * RATIO)
+    assert found.mv[5] == pytest.approx((-0.375 - 0.250) / 2 * RATIO)
+    assert found.mv[-1] == pytest.approx((11.900 + 12.025) / 2 * RATIO)
+    assert found.mv[0] == pytest.approx((-12.775 - 12.650) / 2 * RATIO)
 
 
 def test_trim_bench_thresholds():
@@ -96,11 +113,11 @@ def test_offset_seeds_and_plot(tmp_path, capsys):
 
 
 def test_rerun_must_give_the_logged_figures(monkeypatch):
-    records = Records(TrimResult(0, 0, 0), quantise(sine_inputs(SINE_COUNT, SINE_CYCLES, SINE_DBFS)),
+    records = Records(TrimResult(1, 1, 0), quantise(sine_inputs(SINE_COUNT, SINE_CYCLES, SINE_DBFS)),
                       quantise(ramp_inputs(RAMP_PER_CODE)))
     monkeypatch.setattr(plots, "model_records", lambda values, vdd, folder, report: records)
-    log = plots.read_model_log(CASES / "model_ss_hot.log", "ss_hot")
-    with pytest.raises(LogError, match="sndr_db = 61.447 against 58.940"):
+    log = plots.read_model_log(LOG, "ss_hot")
+    with pytest.raises(LogError, match="sndr_db = 61.447 against 59.368"):
         plots.rerun_model(log)
 
     # Pass the ideal quantiser's own figures
@@ -111,12 +128,15 @@ def test_rerun_must_give_the_logged_figures(monkeypatch):
 
 # Missing and garbled logs
 
-@pytest.mark.parametrize("damage", [("VOS_V = 0.00069015", "VOS_V = 0.0OO69015"), ("dnl_lsb = 0.2344\n", ""),
-                                    ("corner ss_hot", "corner tt"), ("model: trim word 0\n", ""),
-                                    ("VDDA_V = 1.08", "VDDA_V = 1.2"), ("+15.275..+15.400", "open"),
-                                    ("+0.625..+0.750", "+0.525..+0.650")])
+@pytest.mark.parametrize("damage", [("VOS_V = -0.000313692", "VOS_V = -0.0OO313692"), ("dnl_lsb = 0.2967\n", ""),
+                                    ("dnl_lsb = 0.2967\n", "dnl_lsb = 0.2501\n"),
+                                    ("dnl_lsb seed 4", "dnl_lsb seed 2"), ("model: worst seeds:", "model: worst:"),
+                                    ("seed 4: BIT_N3_F = ", "seed 4: BIT_N3_F: "),
+                                    ("corner ss_hot", "corner tt"), ("model: seed 4: trim word 32\n", ""),
+                                    ("VDDA_V = 1.08", "VDDA_V = 1.2"), ("+11.900..+12.025", "open"),
+                                    ("-0.375..-0.250", "-0.475..-0.350")])
 def test_garbled_model_log_fails(tmp_path, damage):
-    path = damaged(CASES / "model_ss_hot.log", *damage, tmp_path)
+    path = damaged(LOG, *damage, tmp_path)
     with pytest.raises(LogError, match=re.escape(str(path))):
         plots.model_thresholds(path, "ss_hot")
 
@@ -132,7 +152,7 @@ def test_garbled_trim_log_fails(tmp_path, damage):
 
 @pytest.mark.parametrize("figure", ["model", "trim", "offset"])
 def test_missing_log_stops_the_plots(tmp_path, figure, capsys):
-    place(tmp_path, "model", "ss_hot", CASES / "model_ss_hot.log")
+    place(tmp_path, "model", "ss_hot", LOG)
     place(tmp_path, "trim", "tt", CASES / "trim_tt.log", name="run.log")
     place(tmp_path, "offset", "tt_sample_1", text=offset_log(1.0, [0.1, 0.2, 0.3, 0.4, 0.5]))
     if figure == "model":
