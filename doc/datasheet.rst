@@ -171,8 +171,10 @@ Power, vdda plus vref           at most 200 µW   85.2 µW                tt    
 SNDR near Nyquist, −0.5 dBFS    at least 59 dB   59.53 dB               ss_hot (60.08 to     model
 (stretch)                                                               60.54 dB elsewhere)
 ENOB                                             9.60 bit               ss_hot               model
-INL                                              0.21 LSB               ss_hot               model
-DNL                             at most 0.5 LSB  0.22 LSB               ss_hot               model
+INL, worst of five capacitor                     0.28 LSB               ss_hot               model
+mismatch seeds
+DNL, worst of five capacitor    at most 0.5 LSB  0.30 LSB               ss_hot               model
+mismatch seeds
 Model against transistors,      at most 1 LSB    0 LSB                  all five corners     model and
 eight conversions                                                                            converter
 =============================== ================ ====================== ==================== ==========
@@ -239,7 +241,10 @@ significant digits; it now prints each in its shortest exact form.)
 
 .. figure:: datasheet-linearity.png
 
-   DNL and INL of the model at ss_hot from the same ramp.
+   DNL and INL of the model at ss_hot from a ramp of 64 conversions an LSB with noise on,
+   with the bit weights of capacitor mismatch seed 4, the seed of the largest DNL. Unlike
+   the other model plots it comes from ``signoff sim signoff/sar10.toml model --corner
+   ss_hot`` on commit 79a994e, whose log sar10/plots.py read to run that seed again.
 
 .. figure:: datasheet-spectrum.png
 

@@ -6,42 +6,70 @@ Icarus, where the SAR control (rtl/sar_ctrl.sv) drives it as it drives the trans
 runs the records that are too long for ngspice: a spectrum near Nyquist and a linearity
 ramp over all 1024 codes. Its parameters are not typed in. The model bench measures every
 one of them again at each corner, on the blocks alone, and hands them to ``iverilog -P``, so
-no file carries them from one run to the next. In these runs the comparator core is the
-extracted layout and the arrays and the sampler are schematics, as the configuration's
-library sets them.
+no file carries them from one run to the next. The bit capacitances are measured once more
+under the kit's capacitor mismatch library at seeds 1 to 5, and the model runs once for each
+seed. In these runs the comparator core is the extracted layout and the arrays and the
+sampler are schematics, as the configuration's library sets them.
 
 You run the bench at one corner with::
 
     signoff sim signoff/sar10.toml model --corner CORNER
 
-It prints every parameter under the model's own name in SI units (``VOS_V = 0.000564124``),
-then ``sndr_db``, ``enob``, ``inl_lsb`` and ``dnl_lsb``. The Python is sar10/model.py, with
-the block measurements in sar10/model_blocks.py, the Icarus runs in sar10/model_icarus.py
-and the figures in sar10/model_figures.py.
+It prints every block parameter under the model's own name in SI units
+(``VOS_V = -0.00031369``). The nominal bit weights follow with ``nominal:`` in front, then
+each seed's weights (``seed 4: BIT_P9_F = 2.025062673805e-12``) and each seed's figures on
+a line of their own (``model: seed 4: sndr_db 59.368, ...``). Last come ``sndr_db``,
+``enob``, ``inl_lsb`` and ``dnl_lsb``, each the worst over the five seeds (the lowest SNDR
+and ENOB, the largest INL and DNL), and the line ``model: worst seeds`` names the seed of
+each. signoff takes a figure only from a line that begins with ``name =``, so the seed
+lines and the nominal weights are not figures. The Python is sar10/model.py, with the block measurements in sar10/model_blocks.py,
+the Icarus runs in sar10/model_icarus.py and the figures in sar10/model_figures.py.
 
 Figures
 -------
 
-Every figure below comes from the model with parameters measured at that corner, one run of
-the command above a corner, in the CI run on commit 78ab247 (2026-12-24), on the tree
-described above (comparator core extracted, arrays and sampler schematic). No corner has
-mismatch, so the bit capacitances are exact binary multiples of the corner's unit. Each
-run takes 3 to 5 CPU-minutes.
+Every figure below comes from the model with parameters measured at that corner on the
+blocks (comparator core extracted, arrays and sampler schematic), one run of the command
+above a corner on the tree of commit 79a994e, each with ``--out`` in a scratch folder. SNDR,
+ENOB, INL and DNL are the worst over the five capacitor mismatch seeds, and every one of
+them came from seed 4 except the DNL at ff_hot (seed 3, which ties seed 4 to four places).
+VOS_V and NOISE_V carry no mismatch.
 
 =========== ========= ====== ======= ======= ========= ===========
 Corner      SNDR dB   ENOB   INL LSB DNL LSB VOS_V mV  NOISE_V mV
 =========== ========= ====== ======= ======= ========= ===========
-tt          60.08     9.69   0.14    0.19    −0.313    0.344
-ss_cold     60.08     9.69   0.15    0.20    −0.188    0.347
-ss_hot      59.53     9.60   0.21    0.22    −0.314    0.423
-ff_cold     60.54     9.76   0.20    0.20    −0.312    0.270
-ff_hot      60.15     9.70   0.17    0.17    −0.438    0.340
+tt          59.87     9.65   0.26    0.27    −0.313    0.344
+ss_cold     59.81     9.64   0.27    0.27    −0.188    0.347
+ss_hot      59.37     9.57   0.28    0.30    −0.314    0.423
+ff_cold     60.33     9.73   0.24    0.27    −0.312    0.270
+ff_hot      59.95     9.67   0.26    0.23    −0.438    0.340
 =========== ========= ====== ======= ======= ========= ===========
+
+The DNL of each seed, in LSB, from the same runs:
+
+=========== ====== ====== ====== ====== ======
+Corner      Seed 1 Seed 2 Seed 3 Seed 4 Seed 5
+=========== ====== ====== ====== ====== ======
+tt          0.250  0.234  0.188  0.266  0.219
+ss_cold     0.219  0.219  0.235  0.266  0.234
+ss_hot      0.250  0.250  0.219  0.297  0.250
+ff_cold     0.172  0.188  0.187  0.266  0.187
+ff_hot      0.203  0.172  0.234  0.234  0.156
+=========== ====== ====== ====== ====== ======
+
+With nominal weights the same parameters gave 59.53 to 60.54 dB and a DNL of 0.17 to 0.22
+LSB (the CI run on commit 78ab247). A run at tt on commit 6d4b4be, the tree before the
+mismatch weights, repeats it with 60.08 dB, an INL of 0.136 LSB and a DNL of 0.187 LSB.
+Seed 4 draws the P array's MSB 0.047 % above its nominal value, and its INL shows the step
+at code 512 (see the datasheet's linearity plot). The kit's draws depend only on the
+netlist and the seed, so a seed gives the same relative deviations at every corner, and the
+corners differ in the unit's capacitance and in the other parameters.
 
 The specification's stretch row asks for at least 59 dB near Nyquist at the worst corner.
 The model meets it at ss_hot, where the comparator's noise estimate is largest, by
-0.53 dB. Before the preamplifier pair was widened it missed there by 0.06 dB (58.94 dB
-with NOISE_V 0.492 mV, CI run on commit 0f1c6e2); the attempts follow.
+0.37 dB at the worst seed (0.53 dB with nominal weights). Before the preamplifier pair was
+widened the nominal model missed there by 0.06 dB (58.94 dB with NOISE_V 0.492 mV, CI run
+on commit 0f1c6e2). The attempts follow.
 
 Without noise an ideal 10-bit converter gives 61.45 dB on this -0.5 dBFS sine.
 
@@ -124,8 +152,9 @@ ff_hot      1.465   2.241   3.794   6.774   11.983  +1.0
 How each parameter is measured
 ------------------------------
 
-Two testbenches serve every parameter. Both include the corner's header and netlist from
-signoff, so they simulate the same cells as the other benches.
+Two testbenches serve every parameter, and a third measures the bit weights under
+mismatch. All include the corner's netlist from signoff, so they simulate the same cells as
+the other benches.
 
 benches/model_blocks.sp holds both CDAC halves, the sampler and the comparator core in the
 state of the first trial: the sampler in hold, the P array's bit 9 on vref and the N
@@ -138,7 +167,8 @@ at 1 MHz then give:
 =================== ==========================================================================
 Parameter           Measurement
 =================== ==========================================================================
-BIT_P0_F..BIT_N9_F  the current of each plate's source against the voltage across its bit
+BIT_P0_F..BIT_N9_F  the current of each plate's source against the voltage across its bit,
+                    nominal (replaced by each seed's, below)
 TERM_P_F, TERM_N_F  the same for the terminating units
 UNIT_F              both arrays' total over 2048
 ATTEN_F             the rest of each top plate's current (attenuation capacitor, wiring, top-
@@ -155,6 +185,22 @@ each side under a differential signal. The .op leaves the top-plate switches' ga
 floating level rather than boosted, so the switches are on. With the gate held at 1.44 V
 in one trial run at tt, ATTEN_F came out 6 fF (0.6 %) lower. Below 0 C the operating point
 is found by ngspice's transient from zero, as in the converter runs.
+
+benches/model_weights.sp holds the two CDAC halves alone, with their drivers disabled,
+every bottom plate at ground through its own 0 V source and both top plates driven from vcm.
+Its header is the corner's header from signoff with two changes: the cornerCAP.lib section
+becomes its mismatch twin (cap_typ_mismatch, cap_wcs_mismatch or cap_bcs_mismatch) and the
+seed option is set to the seed. The bench stops when the header holds no such line. A
+single-point .ac at 1 MHz gives every bit's and terminating unit's capacitance as above, one
+ngspice run a seed (0.9 s at tt, timed by hand with ``ngspice -b`` on the deck). The kit
+draws each unit's area term with a sigma of 1 % over the square root of its area in µm²,
+0.67 % for the 1.5 µm unit, and the transistors keep their nominal models. Each seed's
+weights replace BIT_P0_F to TERM_N_F, and UNIT_F becomes their total over 2048. Every other
+parameter comes from the two nominal testbenches.
+
+The bench stops when either array of a seed has every weight within 1e-6 of its binary share
+of the array, because such weights are nominal and not drawn (a header that kept the nominal
+section, or a section that draws nothing), and when two seeds give the same weights.
 
 benches/model_comparator.sp drives the core through one cap_cmim plate for each array, the
 attenuation capacitor and the top-plate wiring, as the trim testbench does, with a buffered
@@ -191,9 +237,12 @@ Each run compiles the model, the SAR control and a testbench that the bench writ
 run folder. The testbench reads each conversion's input and supply as 64-bit words, so that
 Icarus gets exactly the values that Python wrote.
 
+Steps 1 to 3 run once for each of the five seeds, with that seed's weights.
+
 1. The production trim runs on the model with noise off. It takes the sign from the
    untrimmed first decision at zero input and then the magnitude from the MSB down
-   (sar10/trim.py). At every corner above it keeps word 0.
+   (sar10/trim.py). At every corner and seed above it keeps magnitude 0 (word 32, or word 0
+   for seed 4 at ss_cold).
 2. With noise on (seed 1), 4096 conversions of a -0.5 dBFS sine with 2039 cycles in the
    record, 497.8 kHz at 1 MS/s. The SNDR counts every bin except DC against the sine's bin.
    ENOB is (SNDR - 1.76) / 6.02.
@@ -204,7 +253,7 @@ Icarus gets exactly the values that Python wrote.
 The analog supply of every conversion is the corner's supply 50 mV above or below it, drawn
 from a fixed seed. This stands for the specification's 100 mV p-p ripple, which reaches each
 conversion at a random phase. Note that the histogram has a floor of its own. The noise dithers the
-conversions near each transition, so the binary arrays of the corners, with 0.3 to 0.5 mV of
+conversions near each transition, so nominal binary arrays, with 0.3 to 0.5 mV of
 comparator noise, show a DNL of 0.16 to 0.23 LSB at 64 conversions an LSB.
 
 Agreement with the transistors
@@ -215,7 +264,9 @@ corner and in the same run. It measures the parameters with the same code, takes
 word that the transistors' trim found, and converts the same eight inputs with noise off at
 the corner's supply. It measures only the thresholds that this word uses (word 0 and both
 signs of each magnitude bit it sets), leaves out .noise and the supply point, and passes the
-rest as 0, which cannot move these codes. The bench prints ``model_error_lsb``, the largest
+rest as 0, which cannot move these codes. It keeps the nominal weights of the blocks
+testbench and never measures the mismatch weights, because the transistor conversions it is
+compared with carry no mismatch either. The bench prints ``model_error_lsb``, the largest
 magnitude of model code less transistor code, for the row model_agreement.
 
 =========================== ============== ============== ================ ================
@@ -234,22 +285,25 @@ was stopped. The other three corners were not run with the model.
 Cost
 ----
 
-The model bench takes 2.7 to 4.6 CPU-minutes a corner, 17.7 in all over the five corners
-(the table above, ngspice and Icarus together). At 27 C and 85 C about 2.2 minutes go to
-ngspice and 0.7 to Icarus. At -40 C the operating points by transient add about 1.6
-minutes. The model's part of the conversions bench took 18 to 20 s at tt and 43 s at
-ss_cold, against about 17 minutes for the transistor conversions of one point.
+The model bench takes 5.3 to 7.0 CPU-minutes a corner, 30.6 in all over the five corners
+(the user and system time of ``signoff sim`` in the runs of the table above). About 3.0
+minutes go to Icarus, 0.6 a seed, and 2.2 to 3.8 to ngspice, where the operating points by
+transient at -40 C cost the most. With nominal weights the bench took 2.7 to 4.6 minutes a
+corner and 17.7 in all. The model's part of the conversions bench took 18 to 20 s at tt and
+43 s at ss_cold, against about 17 minutes for the transistor conversions of one point.
 
 Planted fault
 -------------
 
 tests/faults/double_lsb.patch gives bit 0 of the CDAC the two-unit group of bit 1, a slip of
 one word when the line is copied. Both arrays then hold 1025 units and every other code is
-missing. The model bench measures the doubled bit (BIT_P0_F = 7.23 fF, equal to bit 1). At
-tt (``signoff sim signoff/sar10.toml model --corner tt`` on a copy with the patch applied)
-the DNL rose from 0.22 to 1.11 LSB, the INL from 0.17 to 1.16 LSB and the SNDR fell from
-59.71 to 55.67 dB. The project's row model_dnl holds the model's DNL to 0.5 LSB at every
-corner and catches it. The specification sets no DNL, so this row is the model bench's own
+missing. The model bench measures the doubled bit (nominal BIT_P0_F = 7.23 fF, equal to
+bit 1, and 7.24 fF under seed 1). At tt (``signoff sim signoff/sar10.toml model --corner
+tt`` on a copy of commit 79a994e with the patch applied) the worst seed's DNL rose from
+0.27 to 1.11 LSB, its INL from 0.26 to 1.25 LSB and its SNDR fell from 59.87 to 55.67 dB,
+so model_dnl went from met to missed. The project's row model_dnl holds the model's DNL to
+0.5 LSB at every corner and catches it. The fault's own entry in the sign-off, which reruns
+the row at all five corners, was not run on this tree. The specification sets no DNL, so this row is the model bench's own
 gate.
 
 What the model leaves out
@@ -265,7 +319,9 @@ What the model leaves out
 - The bend of the trim. Each magnitude bit is measured alone and the model adds the bits
   that a word sets, while the capacitive trim's shift does not grow exactly in proportion
   to its capacitance. No word with more than one bit set was compared with the sum.
-- Mismatch at the corners, which carry none. In a run with a seed the block testbenches
-  draw their own mismatch, because the kit's draws follow the netlist, so the model's
-  arrays and offset would then be another sample than the converter's.
+- Transistor mismatch at the corners. Only the capacitors are drawn, so the offset, trim
+  weights, noise and supply slope are the corner's nominal ones. The weights of seed N are
+  another sample than the array of the offset bench's seed N, because the kit's draws follow
+  the netlist and the weights testbench holds the arrays alone. In a run with a seed the
+  other block testbenches draw their own mismatch for the same reason.
 - The top-plate switch's leakage, and the drift of any parameter during a run.
