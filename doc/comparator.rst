@@ -437,8 +437,10 @@ replica is a copy of the device at its own size, placed in the bench on the
 terminal voltages of the original through unity VCVS. On the schematic the
 replica gives the device's own figure. At tt the headroom is 186.16 mV by replica
 and 186.16 mV from the devices (``signoff sim signoff/sar10.toml headroom --corner
-tt --schematic``). The noise bench finds the preamplifier's load units by their
-nets in the run's netlist.
+tt --schematic``). A test (tests/test_replicas.py) finds every replica of the headroom
+and supply-step benches by the nets it sits on and fails when its width, length or
+finger count differs from the device of circuits/ on those nets. The noise bench finds
+the preamplifier's load units by their nets in the run's netlist.
 
 Simulation time
 ---------------

@@ -1,177 +1,103 @@
 Simulation time
 ===============
 
-Every transient of the converter runs the full netlist: 2 x 1024 unit capacitors, 451 MOS
-devices and the SAR control co-simulated in Icarus. On an idle machine one conversion
-(13.35 clock periods) takes 55 CPU-seconds at tt, and a first-decision run (3.45 clock
-periods) takes 14 CPU-seconds. The Icarus image runs once per ngspice process, so every
-transient starts a fresh process, which adds about 1.2 s. Each run uses one thread, with
-method=gear, reltol=3e-4 and a 0.5 ns maximum step, which falls back to 0.25 ns once when
-ngspice stops with a timestep too small or a co-simulation time reversal.
+The sign-off spends almost all of its time in the three testbenches that simulate the
+whole converter: conversions, offset and ripple. Each of their runs is a transient of the
+full netlist (2 x 1024 unit capacitors, about 580 MOS devices with the extracted
+comparator core, the sampler and arrays as schematics, and the SAR control as XSPICE
+gates), one thread a run. A first decision covers 3.45 clock periods and a conversion
+13.35. Device evaluation is about 85 % of the analysis, so the number of time points and
+Newton iterations sets the cost, not the matrix.
 
-The table gives the plan's estimate beside the CPU time of the last sign-off run of this
-tree, taken from the age of each run folder (one single-threaded process a folder, eight at
-a time on eight cores). The spec check took 22.5 minutes of wall time and the faults 1.2
-minutes.
+You can time any bench with ``python3 -m sar10.runtime build/signoff/sar10``, which prints
+the run-minutes of each bench of a sign-off folder from the file times of its run folders.
+Run-minutes equal CPU-minutes only on a machine that runs nothing else.
 
-============================ ========= ============================================ ======== ==========
-Bench                        Runs      Work per run                                 Plan     Measured
-                                                                                    CPU-min  CPU-min
-============================ ========= ============================================ ======== ==========
-conversions                  5 corners trim (6 first decisions), 8 conversions        48       48.0
-offset                       5 seeds   trim, untrimmed bisection, 4 held bisections   44       58.1
-                                       and the repeat check: 39 first decisions
-trim                         5 corners core staircases at codes 0, +31, -31, +1        3        6.0
-ripple                       5 corners 8 rippled and 2 quiet conversions               50       51.5
-tracking                     5 corners tracking to the sampling instant                         2.1
-stress                       5 corners a full-scale conversion and the return to                5.7
-                                       tracking, every MOS judged
-headroom, startup            5 each    short runs of the core                          11       0.8
-noise, power                 tt        .noise; 2 conversions                            2        1.8
-faults                       3         the tracking row at five corners, the trim     10       about 2.5
-                                       tests twice
-model, logic, flow           not built                                                 13
-============================ ========= ============================================ ======== ==========
+Cost of one run
+---------------
 
-The transistor benches add up to 174 CPU-minutes, inside the plan's 200. One conversion
-costs 0.92 CPU-minutes, below the 1.1 at which the plan's budget breaks.
+These figures were measured on single runs driven by sar10/session.py on the netlists of
+one ``signoff sim`` run (tree of commit 6d4b4be, 2026-12-25), with two to four other
+simulations on the eight cores. The analysis time is ngspice's own ``rusage`` figure.
 
-Extracted core
---------------
+=============================== ============== ============== =================================
+Run                             gear, 3e-4     trap, 1e-3     Of which
+=============================== ============== ============== =================================
+Load the deck (source)          1.5 to 2.5 s   same           once a process
+Reset (reparse the netlist)     1.3 to 1.9 s   same           every run
+First decision, tt              24.0 s         16.3 s         operating point 2.3 s and 1.9 s
+                                                              (Newton fails, gmin stepping);
+                                                              1668 and 1087 time points
+First decision, ss_cold         33.4 s         not timed      operating-point transient of
+                                                              1 us: 2971 of 8425 iterations
+Conversion, tt                  101 s          66 s           six other runs beside it
+=============================== ============== ============== =================================
 
-The table above is of the schematic converter. With the comparator core extracted, the
-SAR control as XSPICE gates and the operating point below 0 °C found by a transient from
-zero, the CI run on commit 400c753 (clean clone with ../shared beside it, eight cores,
-2026-12-24) took 53.1 minutes of wall time and 328 CPU-minutes in all; its spec check of
-signoff/sar10.toml took 2891 s. The spec check spent these minutes, each run's from its
-header to its last file:
+Below 0 °C the operating point comes from a transient from zero (``optran``). Its length
+was measured at ss_cold and ff_cold on one first decision, gear, against 1 µs:
 
-============================ ========= ========= ===========
-Bench                        Runs      CPU-min   Longest run
-============================ ========= ========= ===========
-ripple                       5         128.0     31.0
-offset                       5 seeds   88.9      19.5
-conversions                  6         64.3      11.7
-trim                         5         16.9      3.5
-stress                       5         6.3       1.4
-tracking                     5         1.9       0.4
-power                        1         1.7       1.7
-headroom, startup, noise,    21        1.8       0.1
-stability, supply_step
-============================ ========= ========= ===========
+========== ========================= ================================= ====================
+optran     Iterations of the         Regulated rail at 200 ns,         Bias node at 0.5 ns,
+           operating point (ss_cold) against 1 µs (ss_cold / ff_cold)  against 1 µs (ss_cold)
+========== ========================= ================================= ====================
+1 µs       2971                      0                                 0
+300 ns     1571                      +0.9 µV / 0                       +0.11 mV
+200 ns     1371                      +7.1 µV / +1.0 µV                 +0.97 mV
+150 ns     1271                      +21.6 µV / not run                +2.97 mV
+========== ========================= ================================= ====================
 
-That is 310 CPU-minutes, against 174 for the schematic converter, so on eight cores the
-spec check alone cannot finish in under 39 minutes, and the whole CI run is over its 30
-minutes. The ripple runs took 21 to 31 minutes each, the longest at ss_cold and ff_cold
-(31 and 28), where every run adds its transient from zero. The longest single runs, one ripple corner and one offset seed, bound the
-wall time from below whatever the core count.
+The converter benches take 300 ns, which leaves the rail within 1 µV (0.0005 LSB at the
+converter input) and saves about 9 s of every cold run. The top plates at the first
+decision agreed to 0.1 µV at 300 ns and 200 ns.
 
+One process a bench
+-------------------
 
-Model, logic and flow added
----------------------------
+Every bench keeps one ngspice process for all of its runs at one corner and seed, and
+every run resets. The reset reparses the netlist (about 1.5 s), which a run must do for
+two reasons. It restores the SAR control's XSPICE gates to their initial state: a run
+that only altered the input sources and ran the transient again decided 0 where a fresh
+run decided 1, with both top plates held at vcm, because the gates kept their state from
+the end of the run before. It also applies a new supply or temperature. With the reset,
+the same process gives the same values to the last printed digit as a fresh one (top
+plates at 2.9 clock periods, three first decisions at tt, gear and trap). A fresh process
+for every run, as before, also loaded the deck and cost 3 to 4.5 s a run.
 
-The CI run on commit 0f1c6e2 (clean clone with ../shared beside it, eight cores,
-2026-12-24) added the model, logic and flow benches and six faults. It took 83.2 minutes
-of wall time: 66.4 minutes (3981 s) for the spec check of signoff/sar10.toml, 12.4
-minutes for its faults and about 4 minutes for signoff/comparator.toml. The machine was
-not idle during that run. Up to four other single-threaded ngspice runs of trim and noise
-studies ran beside it, so the eight cores were shared by about twelve processes, and
-every run took longer than it would alone. The spec check spent these minutes of wall
-time, each run's from its first file to its last:
+Integration settings
+--------------------
 
-============================ ========= ============ ===========
-Bench                        Runs      Run-minutes  Longest run
-============================ ========= ============ ===========
-ripple                       5         154.0        38.1
-offset                       5 seeds   142.7        32.4
-conversions                  6         120.4        23.1
-trim                         5         21.8         4.8
-model                        5         13.5         3.8
-stress                       5         8.5          2.1
-flow                         1         3.3          3.3
-tracking                     5         2.5          0.5
-power                        1         2.3          2.3
-supply_step, startup,        21        2.5          0.3
-headroom, stability, noise
-logic                        1         under 0.1
-============================ ========= ============ ===========
+The conversions, offset and ripple benches integrate with the trapezoidal method at
+reltol 1e-3 (sar10/converter.py, INTEGRATION), set after every reset because the reset
+reloads the header's options. The stress, tracking, headroom and supply-step benches,
+which read peaks, keep the header's gear at reltol 3e-4, and so do the model, trim,
+noise, power, stability and start-up benches. Every bench keeps the 0.5 ns maximum step.
 
-These 472 run-minutes are not CPU-minutes, because the runs shared the cores. On an idle
-machine the benches of the earlier run take 310 CPU-minutes, and model, flow and logic
-add about 17, so the spec check needs about 41 minutes on eight cores at best and the
-whole CI run about 60. Either way it is over the 30 minutes it should take. The ripple,
-offset and conversion benches, which simulate the whole converter, take nine tenths of
-the time.
+The setting was compared with the reference (gear, reltol 3e-4, 0.5 ns) once, outside
+CI, by running each bench whole through ``signoff sim`` on two copies of the tree of
+commit 3615c98 that differ only in INTEGRATION (the reference copy sets it empty, so the
+header's options apply), with the DC codes of tests/cases/dc_codes.txt of this tree.
 
-Rising ripple steps added
--------------------------
+COMPARISON
 
-The CI run on commit 57f73f9 (clean clone with ../shared beside it, eight cores, idle
-machine, 2026-12-24) took 89.4 minutes of wall time: 69.1 minutes (4143 s) for the spec
-check of signoff/sar10.toml, 15.3 minutes (918 s) for its faults and about 4 minutes for
-signoff/comparator.toml. The ripple bench now searches its threshold with vdda rising as
-well as falling ahead of each kind of clock edge, which doubles its threshold searches.
-Each run's minutes from its first file to its last, read from the run's folders:
+Searches
+--------
 
-============================ ========= ============ ===========
-Bench                        Runs      Run-minutes  Longest run
-============================ ========= ============ ===========
-ripple                       5         195.7        47.0
-offset                       5 seeds   126.8        30.8
-conversions                  6         90.1         17.2
-trim                         5         21.4         4.5
-model                        5         18.3         4.4
-stress                       5         9.1          2.1
-flow                         1         3.3          3.3
-tracking                     5         2.8          0.6
-power                        1         2.2          2.2
-supply_step, startup,        21        2.3          0.3
-headroom, stability, noise
-logic                        1         0.1          0.1
-============================ ========= ============ ===========
+Every threshold search starts where the answer is and simulates a bracket end only when
+the bisection needs it (sar10/search.py). The offset bench brackets its untrimmed
+threshold from the trim code and a guessed 1.3 mV step, its trimmed threshold at the trim
+point within one such step of zero, and each of the four crossings within 0.4 mV of the
+trim point's threshold, and it repeats one untrimmed decision at the end to show that the
+mismatch draws held. The ripple bench finds the positive trim word's threshold from a
+bracket of 9 to 19 LSB and the negative word's within 1 LSB of its mirror, with no
+conversion to bracket it. A bracket whose ends decide alike doubles outward, so a wrong
+guess costs decisions, never a wrong figure.
 
-The longest ripple run, 47 minutes, bounds the spec check's wall time whatever the number
-of cores, so the whole CI run cannot come under about 55 minutes without a shorter
-ripple bench. It stays over the 30 minutes that CI should take.
+CI runs
+-------
 
-The CI run on commit 3cd2912 (idle machine, 2026-12-24), with the wider preamplifier pair
-and the tracking testbench's transient operating point, took 93.3 minutes: 70.1 minutes
-(4206 s) for the spec check, 17.5 minutes (1052 s) for its faults and about 5 minutes for
-signoff/comparator.toml.
+CIRUNS
 
-The CI run on commit 6d74bd1 (clean clone with ../shared beside it, eight cores, idle
-machine, 2026-12-24), whose circuits and benches are those of commit 3cd2912, took 87.5
-minutes (23:07:41 to 00:35:09): 63.8 minutes (3830 s) for the spec check, 17.9 minutes
-(1072 s) for its faults and about 5 minutes for signoff/comparator.toml. Each run's
-minutes from its first file to its last, read from the run's folders:
+Budget
+------
 
-============================ ========= ============ ===========
-Bench                        Runs      Run-minutes  Longest run
-============================ ========= ============ ===========
-ripple                       5         180.1        41.4
-offset                       5 seeds   114.7        25.3
-conversions                  6         90.7         17.1
-trim                         5         20.9         4.5
-model                        5         18.0         4.3
-stress                       5         9.2          2.2
-tracking                     5         3.4          0.8
-flow                         1         3.2          3.2
-power                        1         2.7          2.7
-supply_step, startup,        21        2.8          0.3
-headroom, stability, noise
-logic                        1         0.1          0.1
-============================ ========= ============ ===========
-
-The 446 run-minutes are CPU-minutes here, as nothing else ran. The three benches that
-simulate the whole converter take 86 % of them, and the longest ripple run, 41 minutes,
-bounds the spec check's wall time. The run is 57.5 minutes over the 30 minutes that CI
-should take.
-
-The CI run on commit d948f7d (clean clone with ../shared beside it, eight cores, idle
-machine, 2026-12-25), whose circuits and benches are those of commit 3cd2912, took 84.7
-minutes (03:03:43 to 04:28:28): 64.1 minutes (3846 s) for the spec check, 15.5 minutes
-(932 s) for its faults and about 5 minutes for signoff/comparator.toml. It gave every
-figure of the run on commit 6d74bd1. Read from the file times in its run folders, ripple
-took 184.3 run-minutes (longest run 42.3), offset 116.4 (25.7) and conversions 85.7
-(15.8) of 448 in all, again 86 % for the three whole-converter benches. The run is 54.7
-minutes over the 30 minutes that CI should take.
+BUDGET
