@@ -56,12 +56,14 @@ xrfsense xdut.xregulator.shsense xdut.rail vdda 0 nreplica w=4u l=0.5u ng=2
 .save @n.xrfref.xm.nsg13_lv_nmos[ids] @n.xrfsense.xm.nsg13_lv_nmos[ids]
 
 .control
-tran 0.05n 260n
+tran 0.05n 300n
 
-* Rail before the step and its largest move up to 3 ns after the edge
+* Rail before the step and its largest move over 100 ns from the edge
+* The window covers the loop's recovery and not only the rail capacitor's share of
+* the first nanoseconds.
 meas tran rail_before avg v(xdut.rail) from=150n to=200n
 let move = abs(v(xdut.rail) - rail_before)
-meas tran move_max max move from=200n to=204n
+meas tran move_max max move from=200n to=300n
 
 * Quiescent draw of the regulator from vdda, the load current aside
 let branch = @n.xrdiode.xm.nsg13_lv_pmos[ids] + @n.xrspare.xm.nsg13_lv_pmos[ids] + @n.xrfref.xm.nsg13_lv_nmos[ids] + @n.xrfsense.xm.nsg13_lv_nmos[ids]

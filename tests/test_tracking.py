@@ -10,6 +10,21 @@ from sar10.converter import LSB, ROOT
 
 GROUPS = [*map(str, range(9, -1, -1)), "t"]
 
+# Step cases of the deck, as (step time, final differential input)
+CASES = [("83.333n", -1), ("83.333n", 1), ("163.333n", -1), ("163.333n", 1)]
+
+
+def case_term(value):
+    """A plate error in volts, either the same in every case or given per case."""
+    if not isinstance(value, dict):
+        return f"{value:.6g}"
+    terms = []
+    for (edge, final), error in value.items():
+        when = "(tstep > 120n)" if edge == "163.333n" else "(tstep < 120n)"
+        sign = "(vdiff > 0)" if final > 0 else "(vdiff < 0)"
+        terms.append(f"{error:.6g}*{when}*{sign}")
+    return "(" + " + ".join(terms) + ")"
+
 
 def plates(errors):
     """Stand-in fixture: every plate group samples its input exactly, except for the given errors in volts."""
@@ -22,8 +37,8 @@ def plates(errors):
              "vtopn topn 0 0.68"]
     for side, input_node, top in (("p", "inp", "topp"), ("n", "inn", "topn")):
         for group in GROUPS:
-            error = errors.get(f"p{side}{group}", 0.0)
-            lines.append(f"bp{side}{group} p{side}{group} 0 v=v({top})+v({input_node})+{error:.6g}")
+            error = case_term(errors.get(f"p{side}{group}", 0.0))
+            lines.append(f"bp{side}{group} p{side}{group} 0 v={{v({top})+v({input_node})+{error}}}")
             lines.append(f"rp{side}{group} p{side}{group} 0 1meg")
     lines += [".ends standin_plates", "xsar vinp_source vinn_source standin_plates"]
     return "\n".join(lines) + "\n"
@@ -41,7 +56,11 @@ def settle(tmp_path, errors):
     assert done.returncode == 0
     assert not re.search(r"(?im)^error|failed", done.stdout + done.stderr)
     figures = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", done.stdout))
-    return {name: float(value) for name, value in figures.items()}
+    cases = re.findall(r"(?m)^step to (\S+) V at (\S+) leaves (\S+) LSB$", done.stdout)
+    assert [(edge, int(final)) for final, edge, _ in cases] == CASES
+    figures = {name: float(value) for name, value in figures.items()}
+    figures["cases"] = {(edge, int(final)): float(error) for final, edge, error in cases}
+    return figures
 
 
 @pytest.mark.parametrize("plate", ["pp9", "pp4", "pp0", "ppt", "pn8", "pn1", "pnt"])
@@ -58,3 +77,21 @@ def test_largest_magnitude_in_both_orders(tmp_path, order):
     assert figures["settle_error_lsb"] == pytest.approx(0.45, abs=1e-3)
     assert figures["settle7"] == pytest.approx(abs(order[0]), abs=1e-3)
     assert figures["settle2"] == pytest.approx(abs(order[1]), abs=1e-3)
+
+
+@pytest.mark.parametrize("worst", CASES)
+def test_largest_error_over_the_step_cases(tmp_path, worst):
+    # Give the chosen case the largest error and the others smaller, unequal ones
+    smaller = iter([0.05, 0.1, 0.15])
+    errors = {case: (0.4 if case == worst else next(smaller)) * LSB for case in CASES}
+    figures = settle(tmp_path, {"pn3": errors})
+    assert figures["settle_error_lsb"] == pytest.approx(0.4, abs=1e-3)
+    for case, error in errors.items():
+        assert figures["cases"][case] == pytest.approx(error / LSB, abs=1e-3)
+
+
+def test_late_step_error_is_not_hidden_by_an_early_one(tmp_path):
+    errors = {("83.333n", -1): 0.2 * LSB, ("163.333n", 1): -0.6 * LSB}
+    figures = settle(tmp_path, {"pp1": errors, "pn6": 0.1 * LSB})
+    assert figures["settle_error_lsb"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["cases"][("83.333n", 1)] == pytest.approx(0.1, abs=1e-3)
