@@ -84,8 +84,9 @@ The stability testbench (benches/stability.sp) opens the loop at the gate that
 senses the rail, with the preamplifier, latch and trim as load, and runs an AC
 analysis. The supply step testbench (benches/supply_step.sp) steps vdda by 50 mV in
 1 ns with the latch in reset and reports the largest move of the rail from the
-start of the step to 3 ns after its end, the rail level, the drop across the pass
-device and the regulator's own current from vdda.
+start of the step to 100 ns after it, the rail level, the drop across the pass
+device and the regulator's own current from vdda. The window is long enough for the
+loop's own recovery, because the first few nanoseconds show only the rail capacitor.
 
 ========= ========= ========= ============ ======= ========= ======= ===========
 Corner    Loop gain Unity     Phase margin Rail    Pass drop Step    Quiescent
@@ -97,10 +98,14 @@ ff_cold   28.0 dB   11.7 MHz  64.7°        1.005 V 315 mV    4.2 mV  5.6 µW
 ff_hot    25.3 dB   11.2 MHz  67.0°        1.024 V 296 mV    4.4 mV  9.1 µW
 ========= ========= ========= ============ ======= ========= ======= ===========
 
-The rows regulator_phase_margin (at least 60°) and regulator_step (at most
-12 mV) hold at every corner. At ss_cold with vdda lowered to 1.04 V the drop
-across the pass device is 71 mV, and the loop still has 6.1 dB of gain and 106°
-of phase margin (``--corner ss_cold --at vdd=1.04`` on both testbenches). The
+The Step column was read over the former window, which ended 3 ns after the
+step. Over the 100 ns window the rail moves 8.36 mV at tt, 9.49 mV at ss_cold,
+16.48 mV at ss_hot, 8.06 mV at ff_cold and 8.41 mV at ff_hot (``signoff sim
+signoff/sar10.toml supply_step --corner CORNER`` on the tree of commit 7add7f8,
+extracted comparator core), so regulator_step (at most 12 mV) is missed at ss_hot.
+The row regulator_phase_margin (at least 60°) holds at every corner. At ss_cold
+with vdda lowered to 1.04 V the drop across the pass device is 71 mV, and the loop
+still has 6.1 dB of gain and 106° of phase margin (``--corner ss_cold --at vdd=1.04`` on both testbenches). The
 loop gain is lowest at ss_hot.
 
 Preamplifier

@@ -145,16 +145,31 @@ Measured figures
 ----------------
 
 Each figure comes from one `signoff sim signoff/sar10.toml BENCH --corner CORNER` run on
-the schematic during design, not from a whole sign-off run.
+the schematic during design, not from a whole sign-off run. The runs of commits eb14d4c
+and 7add7f8 simulate the sampler and CDAC schematics with the extracted comparator core.
+
+The tracking bench steps the input full scale in both directions, once as tracking
+starts and once 45 ns before the sampling instant, and reports the largest error of the
+four cases. The late step sets the figure at every corner. At ss_cold it leaves the
+sampled voltage 69 LSB off (0.0045 LSB for the step at the start), so track_settling is
+missed there until the top-plate switch is resized.
+
+The eight DC codes are 16, 150, 300, 453, 601, 754, 899 and 1007. Every bit is 1 in some of
+them and 0 in others, and every two bits differ in at least one, so a stuck bit or two
+crossed bits show in the codes.
 
 =========================== =============== ========================================
 Figure                      Value           Run
 =========================== =============== ========================================
-sampled error, ss_cold      0.0037 LSB      tracking bench, ss_cold, vcm 0.65 V
-sampled error, ff_hot       0.017 LSB       tracking bench, ff_hot, vcm 0.70 V
-DC error, tt and ss_cold    0 LSB           conversions bench, vcm 0.70 V
+sampled error, ss_cold      69.1 LSB        tracking bench, ss_cold, commit 7add7f8
+sampled error, ss_hot       0.16 LSB        tracking bench, ss_hot, commit 7add7f8
+sampled error, ff_hot       0.017 LSB       tracking bench, ff_hot, commit 7add7f8
+DC error, tt                0 LSB           conversions bench, tt at 1.2 V and at
+                                            1.08 V, commit eb14d4c
+DC error, ss_cold           0 LSB           conversions bench, former even codes,
+                                            vcm 0.70 V
 DC error, ff, 85 C, 1.08 V  0 LSB           conversions bench, ff_hot at vdd and
-                                            vddd 1.08 V, vcm 0.70 V
+                                            vddd 1.08 V, former even codes, vcm 0.70 V
 power                       81.38 uW        power bench, tt, vcm 0.70 V
 =========================== =============== ========================================
 
