@@ -4,12 +4,14 @@ sar10 tracking after a full-scale input step
 
 .control
 * Step full scale at the start of tracking R0 = tclk and 45 ns before the sampling
-* instant F1 = 2.5 tclk, in both directions
-* The step to -1 V at R0 is the worst early case for the P plates, which the preset leaves
-* at vref. A late step leaves the top-plate switch a third of the window to recover.
+* instant F1 = 2.5 tclk
+* The step to -1 V is the worst early case for the P plates, which the preset leaves at
+* vref. A late step leaves the top-plate switch a third of the window to recover. Steps
+* to +1 V gave the same errors to 0.3 % at every corner early and late (design note
+* Sampler and capacitor DAC, Measured figures), so only the step to -1 V is run.
 let settle_error_lsb = 0
 foreach edge 83.333n 163.333n
-  foreach final -1 1
+  foreach final -1
     let step = 2 * $final
     alterparam vdiff=$final
     alterparam vstep=$&step
@@ -19,9 +21,10 @@ foreach edge 83.333n 163.333n
     * Operating point by a transient from zero
     * Newton and its stepping fail at ff_cold on this deck, as on the converter runs below
     * 0 C (design note Operating point of the converter testbench). The transient gives the
-    * same point where Newton converges, so every corner takes it.
+    * same point where Newton converges, so every corner takes it. 300 ns is as long as
+    * the converter benches take (design note Simulation time).
     option noopalter
-    optran 0 0 0 1n 1u 0
+    optran 0 0 0 1n 300n 0
 
     * Save the inputs, top plates and plate groups
     * Every reset drops the save list, so it is given again for each case.

@@ -148,11 +148,13 @@ Each figure comes from one `signoff sim signoff/sar10.toml BENCH --corner CORNER
 the schematic during design, not from a whole sign-off run. The runs of commits eb14d4c
 and 7add7f8 simulate the sampler and CDAC schematics with the extracted comparator core.
 
-The tracking bench steps the input full scale in both directions, once as tracking
-starts and once 45 ns before the sampling instant, and reports the largest error of the
-four cases. The late step sets the figure at every corner. At ss_cold it leaves the
-sampled voltage 69 LSB off (0.0045 LSB for the step at the start), so track_settling is
-missed there until the top-plate switch is resized.
+The tracking bench steps the input full scale to -1 V, once as tracking starts and once
+45 ns before the sampling instant, and reports the larger error of the two cases. On
+commit 7add7f8 it also stepped to +1 V at both times, and the errors of the two
+directions agreed to within 0.3 % at every corner, so the bench keeps one direction. The
+late step sets the figure at every corner. At ss_cold it leaves the sampled voltage 69 LSB
+off (0.0045 LSB for the step at the start), so track_settling is missed there until the
+top-plate switch is resized.
 
 The eight DC codes are 16, 150, 300, 453, 601, 754, 899 and 1007. Every bit is 1 in some of
 them and 0 in others, and every two bits differ in at least one, so a stuck bit or two
@@ -190,9 +192,10 @@ Testbench conventions
 
 The SAR control runs as XSPICE gates that Yosys synthesises from rtl/sar_ctrl.sv, and
 sar10/gates.py writes the socket. The note "Control edges lost in the co-simulation" says
-why it no longer runs in Icarus. Every transient of a measurement is a fresh ngspice
-process on the same netlist. The same netlist and seed give the same mismatch draws, and
-the offset bench repeats its first untrimmed decision at the end to show it. Every run
+why it no longer runs in Icarus. Every transient of a measurement resets one ngspice
+process, which reparses the same netlist. The same netlist and seed give the same
+mismatch draws, and the offset bench repeats one untrimmed decision at the end to show
+it. Every run
 checks the control's outputs and the latch clock, and reruns at a smaller step where one
 was off.
 

@@ -381,8 +381,9 @@ built yet.
        in the offset search, hand-copied replica sizes.
      - minor
      - The simulation-time note, the R6 case, the comparator note's step claim and the
-       offset search's first bracket are corrected, and a test ties the replica sizes to
-       the circuit. The voltage stress note is rewritten with the stress cures.
+       offset search's first bracket are corrected, a test ties the replica sizes to
+       the circuit, and the voltage stress note gives the measured causes in place of
+       the law. Its cures are not built yet.
      - a pytest case on the replica sizes
    * - X12
      - The datasheet cannot yet be integrated from.

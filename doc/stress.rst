@@ -44,27 +44,26 @@ Attempt      Change                                                      Peak ra
 What is left
 ------------
 
-After attempt 4 the preamplifier input and the top-plate switches no longer appear among
-the worst devices, and neither do the predriver stack nodes. What is left is the Miller
-overshoot of ordinary CMOS gates. When the input of a gate moves while its output sits at
-a rail, the input couples charge through the gate-drain capacitance into the output, and
-the output must rise above vdda (or fall below ground) for the device that holds it to
-return that charge. The excess is roughly the coupling capacitance times the input slew
-times the holding device's resistance. It shrinks with slower edges and heavier loads but
-is never zero, and a gate-drain voltage of vdda plus any excess is a ratio above 1. Every
-gate on vdda that switches during a conversion therefore gives a figure of 1 plus a
-margin, and the row's bound of 1.0 cannot be met exactly by any CMOS logic on the analog
-supply. The logic edges are those of the kit's cells (0.23 ns rising and 0.18 ns falling
-from rail to rail, the routed control's sg13g2_buf_1 output buffers in the fast library
-at about 52 fF, design note SAR control place and route), and internal gates switch with
-edges of the same order. The four attempts ran with 0.11 and 0.09 ns from sg13g2_dfrbp_1
-at 23.4 fF.
+The review of the drawn core measured the cause of what is left (design note Design
+review, cases X1 and X2), and it is not the Miller overshoot of ordinary gates that this
+note gave before as a law. An inverter's own gate-drain coupling moves its output towards
+the rail that the output already holds, so it cannot put its own gate-drain past vdda. It
+shows as the driving device's drain-source bump instead, bounded by Cgd/(Cgd + Cload) of
+the input swing, 5 to 9 % for the ordinary gates of the sampler and the arrays.
 
-The analysis and the four attempts are the record for the row, which stays in
-signoff/pending with its best figure.
+The worst devices are the latch's set and reset inverters. At each rising latch clock the
+latch's outputs float at vdda for 1 to 2 ns, while the extracted wiring couples 5.6 fF of
+the clock into each of their 22 fF, so they rise to 1.283 V at ss_cold (1.551 V at
+ff_cold) across the inverters' gate and drain. The boosted off gate of the top-plate
+switch (1.28 vdda), enn_slow (pumped to -0.141 V by the preset) and clkb (1.135 vdda)
+pass their rails as well. The cures are a latch clock routed away from those nodes or
+shielded, with what coupling is left cancelled from the opposite phase, a boost sized
+against the lowest first-trial plate, a holding capacitor and a stronger driver on
+enn_slow, and separated clock buffers. None is built yet, so the row stays in
+signoff/pending with its figure.
 
 With the comparator core drawn and extracted, the worst device is the PMOS of the
-latch's set inverter (gate-drain, the same Miller overshoot): 1.187 at tt (``signoff sim
+latch's set inverter (gate-drain): 1.187 at tt (``signoff sim
 signoff/sar10.toml stress --corner tt`` on the tree of commit f1c446d) and 1.172 to 1.192
 at the three crossings (design note Crossings, commit 84d0370).
 

@@ -208,7 +208,7 @@ def test_missing_or_garbled_code_raises(codes):
 
 
 def test_listed_codes():
-    assert conversions.read_codes() == [16, 150, 300, 450, 600, 750, 900, 1008]
+    assert conversions.read_codes() == [16, 150, 300, 453, 601, 754, 899, 1007]
 
 
 @pytest.mark.parametrize("text", ["16\n15O\n", "16\n1024\n", "# nothing\n"])

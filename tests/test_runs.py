@@ -55,7 +55,7 @@ def test_conversions_of_every_point_are_shown(tmp_path, capsys):
 def test_missing_or_garbled_conversions_fail(tmp_path, damage):
     text = conversions_log([0, 1, 0, -2, 1, 0, 0, 1])
     if damage == "one short":
-        text = "\n".join(line for line in text.splitlines() if "code 1008" not in line)
+        text = "\n".join(line for line in text.splitlines() if "code 1007" not in line)
     elif damage == "no figure":
         text = text.replace("dc_error_lsb = 2", "")
     elif damage == "wrong figure":
@@ -63,7 +63,7 @@ def test_missing_or_garbled_conversions_fail(tmp_path, damage):
     elif damage == "garbled code":
         text = text.replace("gives  300", "gives  3O0")
     elif damage == "inconsistent error":
-        text = text.replace("gives  448, error -2", "gives  448, error +2")
+        text = text.replace("gives  451, error -2", "gives  451, error +2")
     if damage != "no folder":
         write_run(tmp_path, "conversions", "ss_cold" if damage == "other corner" else "tt", text)
     if damage == "no log":

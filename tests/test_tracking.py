@@ -11,7 +11,7 @@ from sar10.converter import LSB, ROOT
 GROUPS = [*map(str, range(9, -1, -1)), "t"]
 
 # Step cases of the deck, as (step time, final differential input)
-CASES = [("83.333n", -1), ("83.333n", 1), ("163.333n", -1), ("163.333n", 1)]
+CASES = [("83.333n", -1), ("163.333n", -1)]
 
 
 def case_term(value):
@@ -82,7 +82,7 @@ def test_largest_magnitude_in_both_orders(tmp_path, order):
 @pytest.mark.parametrize("worst", CASES)
 def test_largest_error_over_the_step_cases(tmp_path, worst):
     # Give the chosen case the largest error and the others smaller, unequal ones
-    smaller = iter([0.05, 0.1, 0.15])
+    smaller = iter([0.05, 0.1])
     errors = {case: (0.4 if case == worst else next(smaller)) * LSB for case in CASES}
     figures = settle(tmp_path, {"pn3": errors})
     assert figures["settle_error_lsb"] == pytest.approx(0.4, abs=1e-3)
@@ -91,7 +91,7 @@ def test_largest_error_over_the_step_cases(tmp_path, worst):
 
 
 def test_late_step_error_is_not_hidden_by_an_early_one(tmp_path):
-    errors = {("83.333n", -1): 0.2 * LSB, ("163.333n", 1): -0.6 * LSB}
+    errors = {("83.333n", -1): 0.2 * LSB, ("163.333n", -1): -0.6 * LSB}
     figures = settle(tmp_path, {"pp1": errors, "pn6": 0.1 * LSB})
     assert figures["settle_error_lsb"] == pytest.approx(0.6, abs=1e-3)
-    assert figures["cases"][("83.333n", 1)] == pytest.approx(0.1, abs=1e-3)
+    assert figures["cases"][("83.333n", -1)] == pytest.approx(0.2, abs=1e-3)
