@@ -175,6 +175,30 @@ DC error, ff, 85 C, 1.08 V  0 LSB           conversions bench, ff_hot at vdd and
 power                       81.38 uW        power bench, tt, vcm 0.70 V
 =========================== =============== ========================================
 
+Supply ripple
+-------------
+
+The ripple testbench (sar10/ripple.py) first finds the comparator's first-decision
+threshold at trim words 63 and 31 with no ripple, then converts an input at the centre of
+code 512 (word 63) and of code 515 (word 31) as that threshold places it, once quietly and
+under the ripple at eight phases. Two different codes make a converter whose code is stuck
+stop the testbench. The code shift of the rippled conversions is the supply_ripple row.
+
+The threshold shift has two parts. The first-decision threshold is searched again under
+the ripple with its edges 3 ns ahead of the decision's rising clock edge and of the
+sampling instant, both directions, at each trim word. The decisions that end a conversion
+are read from the comparator's input (top N less top P) 1 ns ahead of the rising edges of
+bits 1 and 0 in every conversion: the rippled conversion's difference from the quiet one,
+divided by the quiet conversion's input step between its last two trials, is the input
+shift those decisions see. The comparator's own largest rippled shift at the trim word is
+added to it, because the testbench does not search the comparator's threshold at the end
+decisions themselves. ripple_threshold_shift takes the larger of the two parts.
+
+On commit 3615c98 (``signoff sim signoff/sar10.toml ripple --corner CORNER``, comparator core
+extracted, sampler and arrays as schematics) the end decisions' input shift was at most
+0.012 LSB at ss_hot and 0.007 LSB at ff_cold, so the end decisions' figure (0.450 and
+0.070 LSB) is set by the comparator's own shift (0.4375 and 0.0625 LSB) at both corners.
+
 Reference
 ---------
 

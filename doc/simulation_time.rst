@@ -77,7 +77,50 @@ CI, by running each bench whole through ``signoff sim`` on two copies of the tre
 commit 3615c98 that differ only in INTEGRATION (the reference copy sets it empty, so the
 header's options apply), with the DC codes of tests/cases/dc_codes.txt of this tree.
 
-COMPARISON
+The commands, on each copy, were ``signoff sim signoff/sar10.toml offset --corner tt
+--samples 5``, and ``signoff sim signoff/sar10.toml ripple --corner CORNER`` and
+``signoff sim signoff/sar10.toml conversions --corner CORNER`` at ss_hot and ff_cold, each
+with its own ``--out``, and ``python3 -m sar10.compare REFERENCE_LOG OTHER_LOG`` on each
+pair of command.log files. The reference copy's minutes limits were raised for the
+ripple and conversions runs, whose first reference runs ran past them on the crowded
+machine. Every threshold is within one step of its search, and every code is equal:
+
+=================== ========================================== ======================= ==================
+Bench, corner       Items compared                             Largest difference      Search step
+=================== ========================================== ======================= ==================
+offset, tt, seeds   5 trim codes; per seed the untrimmed and   thresholds 0.1 mV       0.08 to 0.1 mV
+1 to 5              five held thresholds; offset_before_mv     (seeds 1 and 2), 0.075
+                    and offset_after_mv                        (seed 4), 0 (seeds 3
+                                                               and 5); offset_after_mv
+                                                               0.378 against 0.428 mV
+                                                               (seed 1), equal
+                                                               elsewhere
+ripple, ss_hot      2 quiet thresholds, 2 quiet and 8 rippled  quiet 0.039 LSB,        1/16 and 1/8 LSB
+                    codes, 16 end-decision input shifts,       rippled 0.125 LSB,
+                    8 rippled threshold shifts, 4 figures      end shifts 0.0022 LSB,
+                                                               threshold_shift_lsb
+                                                               0.4476 against 0.4498
+ripple, ff_cold     as at ss_hot                               quiet 0.0625 LSB,       1/16 and 1/8 LSB
+                                                               rippled 0.125 LSB,
+                                                               end shifts 0.0003 LSB
+conversions, ss_hot trim code and 8 codes, dc_error_lsb and    0, every code equal     whole codes
+                    model_error_lsb
+conversions,        as at ss_hot                               0, every code equal     whole codes
+ff_cold
+=================== ========================================== ======================= ==================
+
+The reference run at ss_hot is the row at vdda and vddd 1.08 V, which at that corner is
+the corner's own point. On the same crowded machine, with both copies running side by
+side, the five offset seeds took 93.1 CPU-minutes with the reference settings and 63.8
+with the trapezoidal ones (0.69), close to the 0.68 of one first decision above.
+
+The trim testbench was compared the same way at ss_cold and ff_hot (its own options,
+gear at reltol 1e-4 and a 2 ns step, against trap at reltol 1e-3): with trap, the fine
+pass of its staircase found two and three changes of the decision for code 0 and code 1,
+so the testbench stopped with an error at both corners. A decision that changes more
+than once along a rising staircase is no threshold, so the trim testbench keeps gear.
+Whether the trapezoidal method at the 2 ns step or the looser reltol made it was not
+separated.
 
 Searches
 --------

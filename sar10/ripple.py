@@ -14,8 +14,8 @@ TRIM_WORDS = (32 + 31, 31)
 # Mid-scale code of each trim word's conversions. The two differ by more than the
 # 1 LSB that a quiet code may miss by, so a converter with a stuck code stops the bench.
 CODES = {32 + 31: 512, 31: 515}
-# Threshold of the positive trim word, before any decision: the trim moves the
-# threshold by 12 to 17 LSB. The negative word's threshold lies near its mirror.
+# First bracket of the positive trim word's threshold: the trim moves the threshold by
+# about 11 to 17 LSB over the corners. The negative word's threshold lies near its mirror.
 FIRST_BRACKET_LSB = (9.0, 19.0)
 MIRROR_HALF_WIDTH_LSB = 1.0
 END_BITS = (1, 0)

@@ -177,22 +177,15 @@ temperature.
 
 ## Simulation time
 
-On this machine (8 cores, one thread per ngspice run) one conversion of the full
-converter netlist (2048 unit capacitors, the extracted comparator core, the sampler and
-the SAR control as XSPICE gates) takes about a CPU-minute at tt, and a first-decision run
-of 3.45 clock periods about a quarter of that. Every transient is a fresh ngspice process
-on the same netlist and seed, which keeps the mismatch draws.
+One thread runs each ngspice simulation, and a bench keeps one ngspice process for all of
+its runs at a corner and seed, resetting between runs. The conversions, offset and ripple
+benches integrate with the trapezoidal method at reltol 1e-3, which reproduced the
+reference settings (gear, reltol 3e-4) on every figure of those benches at two corners
+and on the offset bench's five seeds. The design note Simulation time in doc/ gives the
+comparison, the cost of one run and the CI runs on eight and two cores with their
+CPU-minutes.
 
-In the CI run on commit 400c753 (clean clone, eight cores, idle machine) the sign-off of
-signoff/sar10.toml took 48 minutes for its spec check (about 310 CPU-minutes) and the
-whole CI run 53 minutes. The CI run on commit 0f1c6e2, which adds the model, logic and
-flow benches and six faults, took 83 minutes, on a machine that ran up to four other
-simulations beside it. The CI run on commit 57f73f9, whose ripple bench also searches
-with vdda rising, took 89 minutes on an idle machine, of which the longest ripple run
-took 47, the CI run on commit 3cd2912 93 minutes, and the CI runs on commits 6d74bd1 and
-d948f7d, on an idle machine, 87.5 and 84.7 minutes. All are over the 30 minutes that CI
-should take. The design note
-Simulation time in doc/ breaks them down by bench.
+CI_TIMES
 
 ## Files
 
