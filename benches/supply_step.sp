@@ -48,11 +48,16 @@ es sr 0 s 0 1
 eb br 0 b 0 1
 xm dr gr sr br sg13_lv_pmos w={w} l={l} ng={ng}
 .ends preplica
-xrdiode xdut.xregulator.drive xdut.xregulator.drive vdda vdda preplica w=3u l=0.5u
-xrspare xdut.xregulator.spare xdut.xregulator.spare vdda vdda preplica w=3u l=0.5u
+xrspare xdut.xregulator.spare xdut.xregulator.spare vdda vdda preplica w=18u l=0.6u ng=20
+xrcross xdut.xregulator.drive xdut.xregulator.spare vdda vdda preplica w=17.1u l=0.6u ng=19
+xrdiode xdut.xregulator.drive xdut.xregulator.drive vdda vdda preplica w=9u l=0.2u ng=5
+xrsdiode xdut.xregulator.sdiode xdut.xregulator.sdiode vdda vdda preplica w=1u l=2u
+xrsload xdut.xregulator.slow xdut.xregulator.sdiode vdda vdda preplica w=1u l=2u
+xrinject xdut.xregulator.spare xdut.xregulator.slow vdda vdda preplica w=8u l=1u ng=2
 xrfref xdut.xregulator.shref vref vdda 0 nreplica w=4u l=0.5u ng=2
 xrfsense xdut.xregulator.shsense xdut.rail vdda 0 nreplica w=4u l=0.5u ng=2
-.save @n.xrdiode.xm.nsg13_lv_pmos[ids] @n.xrspare.xm.nsg13_lv_pmos[ids]
+.save @n.xrspare.xm.nsg13_lv_pmos[ids] @n.xrcross.xm.nsg13_lv_pmos[ids] @n.xrdiode.xm.nsg13_lv_pmos[ids]
+.save @n.xrsdiode.xm.nsg13_lv_pmos[ids] @n.xrsload.xm.nsg13_lv_pmos[ids] @n.xrinject.xm.nsg13_lv_pmos[ids]
 .save @n.xrfref.xm.nsg13_lv_nmos[ids] @n.xrfsense.xm.nsg13_lv_nmos[ids]
 
 .control
@@ -66,7 +71,8 @@ let move = abs(v(xdut.rail) - rail_before)
 meas tran move_max max move from=200n to=300n
 
 * Quiescent draw of the regulator from vdda, the load current aside
-let branch = @n.xrdiode.xm.nsg13_lv_pmos[ids] + @n.xrspare.xm.nsg13_lv_pmos[ids] + @n.xrfref.xm.nsg13_lv_nmos[ids] + @n.xrfsense.xm.nsg13_lv_nmos[ids]
+let pbranch = @n.xrspare.xm.nsg13_lv_pmos[ids] + @n.xrcross.xm.nsg13_lv_pmos[ids] + @n.xrdiode.xm.nsg13_lv_pmos[ids] + @n.xrsdiode.xm.nsg13_lv_pmos[ids] + @n.xrsload.xm.nsg13_lv_pmos[ids] + @n.xrinject.xm.nsg13_lv_pmos[ids]
+let branch = pbranch + @n.xrfref.xm.nsg13_lv_nmos[ids] + @n.xrfsense.xm.nsg13_lv_nmos[ids]
 meas tran branch_avg avg branch from=150n to=200n
 
 * Report

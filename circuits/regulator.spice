@@ -1,30 +1,60 @@
 * Preamplifier load regulator
+*
+* The rail feeds the preamplifier's resistive loads and must sit at vref with 80 mV
+* across the pass device at 1.08 V. There the pass device is out of saturation at 85 C
+* (its own gain gm/gds falls to about 3), so the loop gain comes from the error amplifier:
+* - a fast path, a level-shifted pair whose sense side feeds most of its current across to
+*   the drive side, so that the drive diode carries only what the pass device needs and
+*   a small input moves it by a large fraction; the pass device mirrors the diode, so its
+*   gate follows vdda through a supply step;
+* - a slow path, a second pair integrating on a capacitor to vdda, which trims the spare
+*   node's current until the rail equals vref and brings the DC loop gain above 30 dB;
+* - a 20 pF rail capacitor, which sets the dominant pole, so the unity-gain frequency
+*   (6.4 to 13.2 MHz) stays below the drive node's pole at every corner.
+* The stability and supply-step testbenches on the block schematics gave a loop gain of
+* 30.5 to 58.1 dB, a phase margin of 69.8 to 87.0 degrees and a rail step of 1.4 to
+* 4.2 mV over the five corners and the three crossings.
 
 .subckt regulator vdda vssa vref nbias rail sense
 
 * Level shift
-* Both inputs sit near 1.0 V, too close to a 1.08 V supply for a pair with a diode load,
-* so each is moved down one VGS by an equal source follower first.
+* Both inputs sit near 1.0 V, too close to a 1.08 V supply for a pair, so each is moved
+* down one VGS by an equal source follower first.
 xmfref shref vref vdda vssa sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; wide, so the shift stays near one threshold
 xmfsense shsense sense vdda vssa sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xmsinkref shref nbias vssa vssa sg13_lv_nmos w=0.2u l=0.6u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; 1/20 of the bias reference
-xmsinksense shsense nbias vssa vssa sg13_lv_nmos w=0.2u l=0.6u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xmsinkref shref nbias vssa vssa sg13_lv_nmos w=0.8u l=0.6u ; 1 uA at tt: at a quarter of that the follower's pole cost about 10 degrees
+xmsinksense shsense nbias vssa vssa sg13_lv_nmos w=0.8u l=0.6u
 
-* Error pair and tail
-* The tail copies the preamplifier tail, so at balance each side carries the load
-* current over the mirror ratio at every corner and temperature, and the rail sits near
-* vref despite the low loop gain. The ratio is 21.3 rather than the drawn 24, because the
-* pass device sees less drain voltage than the diode.
-xmtail tail nbias vssa vssa sg13_lv_nmos w=2.7u l=0.6u as=0.918p ad=0.918p ps=6.08u pd=6.08u ; 2/21.3 of the preamplifier tail
-xmref drive shref tail vssa sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsense spare shsense tail vssa sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Fast path: error pair and its tail
+xmtail tail nbias vssa vssa sg13_lv_nmos w=16.2u l=0.6u ng=4 ; 21 uA at tt (11 to 35 uA over the corners): the drive diode's share sets the drive node's pole, the loop's second
+xmref drive shref tail vssa sg13_lv_nmos w=6u l=1u ng=2 ; wide, near weak inversion, for gm per current
+xmsense spare shsense tail vssa sg13_lv_nmos w=6u l=1u ng=2
 
-* Mirror into the pass device
-xmdiode drive drive vdda vdda sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmspare spare spare vdda vdda sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; equal drain voltage on both sides of the pair
-xmpass rail drive vdda vdda sg13_lv_pmos w=72u l=0.5u ng=24 as=14.58p ad=13.68p ps=87.72u pd=81.12u ; 24 times the diode, near weak inversion so 80 mV of drop still saturates it
+* Fast path: load
+* The spare diode's current is copied 19/20 onto the drive node, so the drive diode
+* carries a small share of a side's current at balance, while a change of the pair's
+* current reaches it from both sides. Long loads, so the copy holds its ratio.
+xmspare spare spare vdda vdda sg13_lv_pmos w=18u l=0.6u ng=20
+xmcross drive spare vdda vdda sg13_lv_pmos w=17.1u l=0.6u ng=19 ; 19 of the spare's 20 fingers
+xmdiode drive drive vdda vdda sg13_lv_pmos w=9u l=0.2u ng=5 ; fingers of the pass device, 1/12.8 of it
+xmpass rail drive vdda vdda sg13_lv_pmos w=115.2u l=0.2u ng=64 ; wide and short: near weak inversion for gm, small gate for the drive node's pole
 
-* Decoupling
-xcrail rail vssa cap_cmim w=45u l=45u ; about 3 pF, sets the dominant pole and holds the rail through a supply step
+* Rail capacitor
+* Gate oxide, about 12 fF/um2, with the channel in inversion at the rail's 1.0 V; 27 um
+* by 10 um fingers keep the channel's resistance near 30 ohms (estimated).
+xmcap vssa rail vssa vssa sg13_lv_nmos w=162u l=10u ng=6 ; 20 pF: the dominant pole
+
+* Slow path
+* A second pair on the shifted inputs integrates the error on a capacitor to vdda and
+* feeds the spare node through a PMOS, so a supply step moves the injector's gate with
+* its source. Its unity-gain frequency is far below the loop's, so it adds DC gain and
+* cancels the fast path's offset without touching the phase margin.
+xmstail stail nbias vssa vssa sg13_lv_nmos w=0.6u l=0.6u ; 0.2 to 1.3 uA over the corners
+xmsref slow shref stail vssa sg13_lv_nmos w=4u l=2u ; long, for the output resistance
+xmssense sdiode shsense stail vssa sg13_lv_nmos w=4u l=2u
+xmsdiode sdiode sdiode vdda vdda sg13_lv_pmos w=1u l=2u
+xmsload slow sdiode vdda vdda sg13_lv_pmos w=1u l=2u
+xmcslow vdda slow vdda vdda sg13_lv_pmos w=16u l=16u ; integrating capacitor to vdda
+xminject spare slow vdda vdda sg13_lv_pmos w=8u l=1u ng=2 ; wide, so slow sits high enough for the pair; 1.8 to 4.1 uA over the corners
 
 .ends regulator

@@ -19,12 +19,17 @@ RES_W, RES_L = 1.0, 7.5
 LOAD_UNITS, BIAS_UNITS = 7, 6
 OUT_CAP_SIDE = 4.4
 FOLLOWER_W, FOLLOWER_L, FOLLOWER_NG = 4.0, 0.5, 2
-SINK_W = 0.2
-REG_TAIL_W = 2.7
-REG_PAIR_W, REG_PAIR_L = 1.0, 1.0
-REG_MIRROR_W, REG_MIRROR_L = 3.0, 0.5
-PASS_W, PASS_NG = 72.0, 24
-RAIL_CAP_SIDE = 45.0
+SINK_W = 0.8
+REG_TAIL_W, REG_TAIL_NG = 16.2, 4
+REG_PAIR_W, REG_PAIR_L, REG_PAIR_NG = 6.0, 1.0, 2
+LOAD_FINGER_W, LOAD_L, SPARE_NG, CROSS_NG = 0.9, 0.6, 20, 19
+PASS_FINGER_W, PASS_L, DIODE_NG, PASS_NG = 1.8, 0.2, 5, 64
+RAIL_CAP_W, RAIL_CAP_L, RAIL_CAP_NG = 162.0, 10.0, 6
+SLOW_TAIL_W = 0.6
+SLOW_PAIR_W, SLOW_PAIR_L = 4.0, 2.0
+SLOW_LOAD_W, SLOW_LOAD_L = 1.0, 2.0
+SLOW_CAP_SIDE = 16.0
+INJECT_W, INJECT_L, INJECT_NG = 8.0, 1.0, 2
 LMIN = 0.13
 LATCH_IN_W, LATCH_IN_L = 1.5, 0.75
 FOOT_W = 4.0
@@ -91,25 +96,40 @@ def cap_group(name, net, columns, rows, size=TRIM_UNIT_DRAWN):
 # Blocks
 
 def regulator_rows():
-    """Load regulator: rail and output capacitors at the bottom, followers, pair and mirror."""
+    """Load regulator: output capacitors at the bottom, the rail's gate-oxide capacitor, the
+    fast path's loads and pass device, the slow path's loads, then the followers, pair and
+    tail, and the slow pair."""
     caps = [cap_group("xcoutp", "outp", 1, 1, (OUT_CAP_SIDE, OUT_CAP_SIDE)),
-            cap_group("xcrail", "rail", 1, 1, (RAIL_CAP_SIDE, RAIL_CAP_SIDE)),
             cap_group("xcoutn", "outn", 1, 1, (OUT_CAP_SIDE, OUT_CAP_SIDE))]
+    rail_cap = [nmos("xmcap", RAIL_CAP_W, RAIL_CAP_L, "vssa", "rail", "vssa", RAIL_CAP_NG)]
+    fast_loads = [
+        pmos("xmspare", LOAD_FINGER_W * SPARE_NG, LOAD_L, "spare", "spare", "vdda", SPARE_NG),
+        pmos("xmcross", LOAD_FINGER_W * CROSS_NG, LOAD_L, "drive", "spare", "vdda", CROSS_NG),
+        pmos("xmdiode", PASS_FINGER_W * DIODE_NG, PASS_L, "drive", "drive", "vdda", DIODE_NG),
+        pmos("xmpass", PASS_FINGER_W * PASS_NG, PASS_L, "rail", "drive", "vdda", PASS_NG),
+    ]
+    slow_loads = [
+        pmos("xmcslow", SLOW_CAP_SIDE, SLOW_CAP_SIDE, "vdda", "slow", "vdda"),
+        pmos("xmsdiode", SLOW_LOAD_W, SLOW_LOAD_L, "sdiode", "sdiode", "vdda"),
+        pmos("xmsload", SLOW_LOAD_W, SLOW_LOAD_L, "slow", "sdiode", "vdda", mirror=True),
+        pmos("xminject", INJECT_W, INJECT_L, "spare", "slow", "vdda", INJECT_NG, mirror=True),
+    ]
     n = [
         nmos("xmsinkref", SINK_W, BIAS_L, "shref", "nbias", "vssa"),
         nmos("xmfref", FOLLOWER_W, FOLLOWER_L, "shref", "vref", "vdda", FOLLOWER_NG),
-        nmos("xmrref", REG_PAIR_W, REG_PAIR_L, "drive", "shref", "rtail"),
-        nmos("xmrtail", REG_TAIL_W, BIAS_L, "rtail", "nbias", "vssa"),
-        nmos("xmrsense", REG_PAIR_W, REG_PAIR_L, "spare", "shsense", "rtail", mirror=True),
+        nmos("xmrref", REG_PAIR_W, REG_PAIR_L, "drive", "shref", "rtail", REG_PAIR_NG),
+        nmos("xmrtail", REG_TAIL_W, BIAS_L, "rtail", "nbias", "vssa", REG_TAIL_NG),
+        nmos("xmrsense", REG_PAIR_W, REG_PAIR_L, "spare", "shsense", "rtail", REG_PAIR_NG, mirror=True),
         nmos("xmfsense", FOLLOWER_W, FOLLOWER_L, "shsense", "rail", "vdda", FOLLOWER_NG, mirror=True),
         nmos("xmsinksense", SINK_W, BIAS_L, "shsense", "nbias", "vssa", mirror=True),
     ]
-    p = [
-        pmos("xmrdiode", REG_MIRROR_W, REG_MIRROR_L, "drive", "drive", "vdda"),
-        pmos("xmpass", PASS_W, REG_MIRROR_L, "rail", "drive", "vdda", PASS_NG),
-        pmos("xmspare", REG_MIRROR_W, REG_MIRROR_L, "spare", "spare", "vdda", mirror=True),
+    slow_pair = [
+        nmos("xmsref", SLOW_PAIR_W, SLOW_PAIR_L, "slow", "shref", "stail"),
+        nmos("xmstail", SLOW_TAIL_W, BIAS_L, "stail", "nbias", "vssa"),
+        nmos("xmssense", SLOW_PAIR_W, SLOW_PAIR_L, "sdiode", "shsense", "stail", mirror=True),
     ]
-    return [("cap_base", caps, None), ("pmos", p, 1), ("nmos", n, 3)]
+    return [("cap_base", caps, None), ("nmos", rail_cap, 0), ("pmos", fast_loads, 2.5),
+            ("pmos", slow_loads, 1.5), ("nmos", n, 3), ("nmos", slow_pair, 1)]
 
 
 def interleave(units_a, units_r):

@@ -7,7 +7,7 @@ import pytest
 from sar10 import netlist
 from sar10.converter import ROOT
 
-BENCHES = {"headroom.sp": 5, "supply_step.sp": 4}
+BENCHES = {"headroom.sp": 5, "supply_step.sp": 8}
 SIZES = ("w", "l", "ng")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
@@ -142,8 +142,10 @@ def test_every_bench_with_replicas_is_checked(tmp_path):
      "xrlatchn xdut.intn xdut.outn xdut.xlatch.foot 0 nreplica w=1.5u l=1.5u", "xrlatchn has l=1.5u"),
     ("headroom.sp", "xrlatchn xdut.intn xdut.outn xdut.xlatch.foot",
      "xrlatchn xdut.intn xdut.outp xdut.xlatch.foot", "xrlatchn on xdut.intn xdut.outp xdut.xlatch.foot 0 matches 0"),
-    ("supply_step.sp", "xrdiode xdut.xregulator.drive xdut.xregulator.drive vdda vdda preplica w=3u",
+    ("supply_step.sp", "xrdiode xdut.xregulator.drive xdut.xregulator.drive vdda vdda preplica w=9u",
      "xrdiode xdut.xregulator.drive xdut.xregulator.drive vdda vdda preplica w=6u", "xrdiode has w=6u"),
+    ("supply_step.sp", "xrcross xdut.xregulator.drive xdut.xregulator.spare vdda vdda preplica w=17.1u l=0.6u ng=19",
+     "xrcross xdut.xregulator.drive xdut.xregulator.spare vdda vdda preplica w=17.1u l=0.6u ng=20", "xrcross has ng=20"),
     ("supply_step.sp", "xrfsense xdut.xregulator.shsense xdut.rail vdda 0 nreplica w=4u l=0.5u ng=2",
      "xrfsense xdut.xregulator.shsense xdut.rail vdda 0 nreplica w=4u l=0.25u ng=2", "xrfsense has l=0.25u"),
     ("supply_step.sp", "xrspare xdut.xregulator.spare xdut.xregulator.spare vdda vdda preplica",
