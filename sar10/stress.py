@@ -49,6 +49,54 @@ def peaks(devices, vectors, supply):
     return worst, where, gate_bulk
 
 
+def above(devices, vectors, supply, time, limit=1.0, count=20):
+    """The worst devices whose gate-source, gate-drain or drain-source voltage passes limit x supply.
+
+    One row a device, at its worst pair: (ratio, device, pair, node pair, block, time of the
+    peak, time above the limit in all, longest stretch above it), largest ratio first.
+    """
+    check_supply(supply)
+    time = np.asarray(time)
+    if time.size != np.asarray(supply).size:
+        raise SimulationError(f"the time axis has {time.size} points against {np.asarray(supply).size} of the supply")
+    step = np.diff(time, append=time[-1])
+    rows = []
+    for device in devices:
+        nets = {"d": device.drain, "g": device.gate, "s": device.source}
+        best = None
+        for pair in ("gs", "gd", "ds"):
+            a, b = nets[pair[0]], nets[pair[1]]
+            ratio = np.abs((vector(vectors, a) - vector(vectors, b)) / supply)
+            peak = int(np.argmax(ratio))
+            if ratio[peak] > limit and (best is None or ratio[peak] > best[0]):
+                over = ratio > limit
+                best = (float(ratio[peak]), pair, f"{a} to {b}", float(time[peak]),
+                        float(np.sum(step[over])), longest(over, step))
+        if best:
+            ratio, pair, nodes, moment, total, stretch = best
+            block = device.path.rsplit(".", 1)[0] if "." in device.path else "top level"
+            rows.append((ratio, device.path, pair, nodes, block, moment, total, stretch))
+    rows.sort(key=lambda row: (-row[0], row[1]))
+    return rows[:count], len(rows)
+
+
+def longest(over, step):
+    """Longest run of consecutive samples marked in over, in seconds."""
+    best = run = 0.0
+    for flag, width in zip(over, step):
+        run = run + width if flag else 0.0
+        best = max(best, run)
+    return float(best)
+
+
+def vector(vectors, net):
+    if net == "0":
+        return 0.0
+    if net not in vectors:
+        raise SimulationError(f"net {net} was not saved")
+    return vectors[net]
+
+
 def check_supply(supply):
     supply = np.asarray(supply)
     if supply.size == 0 or not np.all(np.isfinite(supply)):
@@ -153,6 +201,13 @@ def measure(converter_run, setup, args):
     excursion = plate_excursion(vectors, vectors["vref"])
     lowest, highest = top_range(vectors)
     converter.progress(f"stress: largest ratio at {where}")
+    rows, number = above(devices, vectors, vectors[SUPPLY], vectors["time"])
+    converter.progress(f"stress: {number} devices pass 1.0 x vdda across gate-source, gate-drain or "
+                       f"drain-source; the worst {len(rows)}, each at its worst pair:")
+    converter.progress("stress:   ratio  device  pair  nodes  block  peak at (ns)  above 1.0 in all (ns)  longest (ns)")
+    for ratio_, path, pair, nodes, block, moment, total, stretch in rows:
+        converter.progress(f"stress:   {ratio_:.4f}  {path}  {pair}  {nodes}  {block}  {moment * 1e9:.2f}  "
+                           f"{total * 1e9:.2f}  {stretch * 1e9:.2f}")
     print(f"peak_ratio = {ratio:.5f}")
     print(f"gate_bulk_ratio = {gate_bulk:.5f}")
     print(f"plate_excursion_mv = {excursion * 1e3:.3f}")

@@ -394,3 +394,41 @@ def test_lost_latch_clock_pulses_fail(pulses):
 def test_lost_control_output_fails(lost):
     with pytest.raises(SimulationError, match="control edge was lost"):
         stress.check_control(control_trace(10, lost), 1.2, 1.2)
+
+
+def test_devices_above_the_supply_are_listed_worst_first():
+    time = np.arange(6) * 1e-9
+    vectors = {"vdda": np.full(6, 1.0), "time": time,
+               "a": np.array([0.0, 1.1, 1.2, 0.5, 1.05, 0.0]),
+               "g": np.array([0.0, 0.0, 0.0, 0.0, 0.0, 1.3]),
+               "c": np.full(6, 0.5)}
+    devices = [mos("xsar.xcomp.xm1", "a", "c", "0"), mos("xsar.xm2", "c", "g", "0"), mos("xm3", "c", "c", "0")]
+    rows, number = stress.above(devices, vectors, vectors["vdda"], time)
+    print(rows)
+    assert number == 2
+    assert [row[1] for row in rows] == ["xsar.xm2", "xsar.xcomp.xm1"]
+    ratio, path, pair, nodes, block, moment, total, stretch = rows[1]
+    assert (ratio, pair, nodes, block) == (pytest.approx(1.2), "ds", "a to 0", "xsar.xcomp")
+    assert moment == pytest.approx(2e-9)
+    # above 1.0 at 1, 2 and 4 ns, each sample weighted by the step to the next
+    assert total == pytest.approx(3e-9)
+    assert stretch == pytest.approx(2e-9)
+    assert rows[0][2] == "gs" and rows[0][4] == "xsar"
+
+
+def test_the_listing_agrees_with_the_peak():
+    time = np.arange(3) * 1e-9
+    vectors = {"vdda": np.full(3, 1.2), "time": time, "a": np.array([0.0, 1.2, 0.6]),
+               "b": np.array([0.0, -0.3, 0.0]), "g": np.array([0.0, 1.5, 0.0])}
+    devices = [mos("x1", "a", "g", "0"), mos("x2", "a", "g", "b")]
+    ratio, where, _ = stress.peaks(devices, vectors, vectors["vdda"])
+    rows, _ = stress.above(devices, vectors, vectors["vdda"], time)
+    assert rows[0][0] == pytest.approx(ratio)
+    assert f"{rows[0][1]} {rows[0][2]}" == where
+    assert rows[0][4] == "top level"
+
+
+def test_a_listing_without_its_time_axis_fails():
+    vectors = {"vdda": np.full(3, 1.2), "a": np.zeros(3), "g": np.zeros(3)}
+    with pytest.raises(SimulationError, match="time axis"):
+        stress.above([mos("x1", "a", "g", "0")], vectors, vectors["vdda"], np.zeros(2))

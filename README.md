@@ -75,10 +75,19 @@ Below 0 °C the converter runs find their operating point by a transient from ze
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Yosys with
-read_slang, KLayout, Magic and Netgen, Python 3.11 with numpy, pytest and matplotlib, and
-the sign-off command `signoff`, which judges every row of the specification. Only a run whose
-last line is `SIGNOFF PASS` is signed off. Every open item stands in signoff/pending.
+Clone the project with the shared folder of its requirements, `../shared`, beside the
+clone: the sign-off reads its locked limits from `../shared/lock`. You need:
+
+- the IHP SG13G2 PDK under `$PDK_ROOT`;
+- ngspice 45 with XSPICE, Icarus Verilog 13 (iverilog and vvp), Yosys with read_slang,
+  OpenROAD with the flow under `$FLOW_HOME`, KLayout, Magic and Netgen;
+- make, patch and rsync (.ci/run installs them with apt-get);
+- Python 3.11 with numpy, pytest, matplotlib and pillow (.ci/run installs them with pip);
+- the sign-off command `signoff`, which judges every row of the specification.
+
+.ci/run stops with a message when ngspice, iverilog, vvp, yosys, openroad, klayout, magic,
+netgen or signoff is missing. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Every open item stands in signoff/pending.
 
 Run the main job, eight DC conversions on transistors at the typical corner after the
 production trim:
