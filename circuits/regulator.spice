@@ -1,19 +1,8 @@
 * Preamplifier load regulator
-*
-* The rail feeds the preamplifier's resistive loads and must sit at vref with 80 mV
-* across the pass device at 1.08 V. There the pass device is out of saturation at 85 C
-* (its own gain gm/gds falls to about 3), so the loop gain comes from the error amplifier:
-* - a fast path, a level-shifted pair whose sense side feeds most of its current across to
-*   the drive side, so that the drive diode carries only what the pass device needs and
-*   a small input moves it by a large fraction; the pass device mirrors the diode, so its
-*   gate follows vdda through a supply step;
-* - a slow path, a second pair integrating on a capacitor to vdda, which trims the spare
-*   node's current until the rail equals vref and brings the DC loop gain above 30 dB;
-* - a 20 pF rail capacitor, which sets the dominant pole, so the unity-gain frequency
-*   (6.4 to 13.2 MHz) stays below the drive node's pole at every corner.
-* The stability and supply-step testbenches on the block schematics gave a loop gain of
-* 30.5 to 58.1 dB, a phase margin of 69.8 to 87.0 degrees and a rail step of 1.4 to
-* 4.2 mV over the five corners and the three crossings.
+
+* The pass device leaves saturation with 80 mV across it at 1.08 V and 85 C, so the
+* loop gain comes from the error amplifier: a fast pair with a cross-coupled load and
+* a slow integrating pair. The 20 pF rail capacitor sets the dominant pole.
 
 .subckt regulator vdda vssa vref nbias rail sense
 

@@ -68,45 +68,57 @@ Load regulator
 The preamplifier loads draw 19 to 58 µA over the corners. On vref that current
 would lower the shared reference across its 100 Ω source by up to 5.8 mV, and on
 vdda the latch overdrive would follow the supply. The loads therefore return to a
-rail made by circuits/regulator.spice.
+rail made by circuits/regulator.spice, which holds it at vref.
 
-A PMOS pass device from vdda feeds the rail, which carries a 3 pF MIM capacitor.
-The pass device is a 24:1 mirror of a diode-connected PMOS, so its gate sits one
-VSG below vdda and follows a supply step. An NMOS pair compares vref with the rail,
-each seen through an equal NMOS source follower, so that the pair stays saturated
-at 1.08 V. The pair's drain on the vref side is the diode. The pair's tail is a
-copy of the preamplifier tail (2/21.3 of it), so at balance the pass device
-carries exactly the load current, and the rail sits near vref at every corner
-although the loop gain is only 4 to 28 dB. The rail capacitor sets the dominant
-pole and the mirror the second one.
+A PMOS pass device (115.2 µm × 0.2 µm) feeds the rail from vdda and mirrors a
+diode-connected PMOS, so its gate follows vdda through a supply step. At 1.08 V
+only 80 mV is left across it, and at 85 °C it leaves saturation, so the loop gain
+must come from the error amplifier. The amplifier has two paths:
+
+- The fast path is an NMOS pair that sees vref and the rail through two equal
+  source followers, which move both inputs down one VGS so that the pair stays
+  saturated at 1.08 V. The sense side's PMOS diode is copied 19/20 onto the drive
+  side, so the drive diode carries only a small share of a side's current at
+  balance, while a change of the pair's current reaches it from both sides.
+- The slow path is a second, long-channel pair on the same shifted inputs. It
+  integrates the error on a PMOS capacitor to vdda and feeds the sense side's
+  diode through a PMOS, which cancels the fast path's offset and raises the DC
+  loop gain. Its capacitor returns to vdda, so a supply step moves the injector's
+  gate with its source. With the capacitor to vssa instead, a supply step reached
+  the rail as 17 to 22 mV (block schematics).
+
+The rail carries 20 pF of NMOS gate oxide, which sets the dominant pole, so the
+unity-gain frequency stays below the drive node's pole at every corner.
 
 The stability testbench (benches/stability.sp) opens the loop at the gate that
 senses the rail, with the preamplifier, latch and trim as load, and runs an AC
-analysis. The supply step testbench (benches/supply_step.sp) steps vdda by 50 mV in
-1 ns with the latch in reset and reports the largest move of the rail from the
-start of the step to 100 ns after it, the rail level, the drop across the pass
-device and the regulator's own current from vdda. The window is long enough for the
-loop's own recovery, because the first few nanoseconds show only the rail capacitor.
+analysis. The loop gain is read at 1 kHz. The supply step testbench
+(benches/supply_step.sp) steps vdda by 50 mV in 1 ns with the latch in reset and
+reports the largest move of the rail from the start of the step to 100 ns after it,
+the rail level, the drop across the pass device and the regulator's own power from
+vdda. Both ran with ``signoff sim signoff/sar10.toml BENCH --corner CORNER`` on the
+tree of commit 27f592b, the stability testbench on the block schematics and the
+supply step testbench on the extracted core:
 
 ========= ========= ========= ============ ======= ========= ======= ===========
 Corner    Loop gain Unity     Phase margin Rail    Pass drop Step    Quiescent
 ========= ========= ========= ============ ======= ========= ======= ===========
-tt        22.8 dB   8.3 MHz   70.6°        1.001 V 199 mV    3.7 mV  4.5 µW
-ss_cold   15.8 dB   4.9 MHz   80.0°        0.978 V 102 mV    3.3 mV  1.7 µW
-ss_hot    3.8 dB    3.6 MHz   119.4°       0.981 V 99 mV     6.0 mV  3.5 µW
-ff_cold   28.0 dB   11.7 MHz  64.7°        1.005 V 315 mV    4.2 mV  5.6 µW
-ff_hot    25.3 dB   11.2 MHz  67.0°        1.024 V 296 mV    4.4 mV  9.1 µW
+tt        52.2 dB   9.9 MHz   72.5°        1.001 V 199 mV    1.36 mV 28.4 µW
+ss_cold   46.2 dB   6.4 MHz   77.1°        0.999 V 81 mV     1.47 mV 12.5 µW
+ss_hot    33.3 dB   6.5 MHz   84.5°        1.001 V 79 mV     3.42 mV 23.0 µW
+ff_cold   58.1 dB   13.2 MHz  69.8°        1.001 V 319 mV    1.29 mV 32.4 µW
+ff_hot    51.3 dB   12.5 MHz  71.3°        1.003 V 317 mV    1.38 mV 52.3 µW
 ========= ========= ========= ============ ======= ========= ======= ===========
 
-The Step column was read over the former window, which ended 3 ns after the
-step. Over the 100 ns window the rail moves 8.36 mV at tt, 9.49 mV at ss_cold,
-16.48 mV at ss_hot, 8.06 mV at ff_cold and 8.41 mV at ff_hot (``signoff sim
-signoff/sar10.toml supply_step --corner CORNER`` on the tree of commit 7add7f8,
-extracted comparator core), so regulator_step (at most 12 mV) is missed at ss_hot.
-The row regulator_phase_margin (at least 60°) holds at every corner. At ss_cold
-with vdda lowered to 1.04 V the drop across the pass device is 71 mV, and the loop
-still has 6.1 dB of gain and 106° of phase margin (``--corner ss_cold --at vdd=1.04`` on both testbenches). The
-loop gain is lowest at ss_hot.
+The rows regulator_step (at most 12 mV), regulator_phase_margin (at least 60°) and
+regulator_loop_gain (at least 20 dB) hold at every corner. At the three crossings of
+the crossings configuration (``signoff sim crossings/crossings.toml stability
+--corner CROSSING``, same tree) the loop gain and phase margin are 45.3 dB and 77.8°
+at ss_cold_bcs, 30.6 dB and 87.0° at ff_hot_low and 31.7 dB and 86.3° at
+tt_hot_low. The loop gain is lowest hot at the low supply, where the pass device is
+furthest into its linear region. The planted fault regulator_sense_fixed, which
+wires the sense input to vref, leaves a rail step of 28.4 mV at tt and 26.0 mV at
+ss_hot.
 
 Preamplifier
 ------------
@@ -167,26 +179,30 @@ integration, from the rising clock edge until the first latch output falls below
 ============ ======= ======= ====== ======== ========== =========
 Corner       Tail    Pair    Latch  margin   Core power Unit
 ============ ======= ======= ====== ======== ========== =========
-tt           188     304     222    188      70.8       mV, µW
-ss_cold      167     473     59     59       38.0       mV, µW
-ss_hot       162     271     116    116      58.3       mV, µW
-ff_cold      218     344     294    218      80.3       mV, µW
-ff_hot       198     135     378    135      118.5      mV, µW
+tt           214     257     215    214      95.5       mV, µW
+ss_cold      186     454     21     21       49.0       mV, µW
+ss_hot       193     240     112    112      78.6       mV, µW
+ff_cold      240     295     295    240      108.2      mV, µW
+ff_hot       232     63      425    63       164.6      mV, µW
 ============ ======= ======= ====== ======== ========== =========
 
 The table comes from the extracted core (``signoff sim signoff/sar10.toml headroom
---corner X``, one run a corner, on the tree of commit d1b69de). Every device keeps at
-least 59 mV, so the 30 mV margin holds at every corner. The latch pair is tightest at
-ss_cold. With the drawn wiring (about 22 fF on each latch output and 26 fF on each
-integration node) and the first 1 µm cross-coupled NMOS it fell to −12.7 mV there.
-The pair is now 2 µm (see the note "Latch pair out of saturation with the drawn
-wiring"). On the schematic, before the wiring was drawn, raising vcm to 0.70 V left the
-preamplifier pair at ff_hot with 26.9 mV (``--corner ff_hot --at vcm=0.70``), so
-0.65 V is the setting to use.
+--corner X``, one run a corner, on the tree of commit 27f592b). Every device keeps a
+positive margin, so the headroom row holds at every corner. The latch pair is tightest
+at ss_cold, where it keeps 20.6 mV. It kept 49.4 mV there with the former regulator
+(same testbench, tree of commit 0c3c6e3), whose rail sat about 20 mV under vref at
+ss_cold. The rail now sits at vref, which raises the latch's input common mode by as
+much. With the drawn wiring (about 22 fF on each latch output and 26 fF on each
+integration node) and the first 1 µm cross-coupled NMOS the latch pair fell to
+−12.7 mV there. The pair is now 2 µm (see the note "Latch pair out of saturation with
+the drawn wiring"). On the schematic, before the wiring was drawn, raising vcm to
+0.70 V left the preamplifier pair at ff_hot with 26.9 mV (``--corner ff_hot --at
+vcm=0.70``), so 0.65 V is the setting to use. The preamplifier pair at ff_hot keeps
+63.4 mV.
 
 Core power is vdda times the average vdda current over one clock cycle of the
-same testbench. At tt it is 71 µW on the extracted core, of which the regulator takes
-4.5 µW (supply-step bench).
+same testbench. At tt it is 95.5 µW on the extracted core, of which the regulator takes
+28.4 µW (supply step testbench, commit 27f592b).
 
 Trim
 ----
@@ -469,8 +485,6 @@ Limitations
 - The first trim step at 27 °C and 1.2 V is 1.28 to 1.40 mV on the extracted core,
   above the target window of 0.75 to 1.1 mV (design note Trim step widened by the group
   wiring).
-- The regulator's loop gain falls to 3.8 dB at ss_hot (stability testbench, CI run on
-  commit 0f1c6e2), so the rail there is set almost entirely by the matched tail.
 - The stability testbench instantiates the core's blocks from their schematics to open
   the loop, so the phase margin is a schematic figure.
 - A transient of the core at a 2 ns maximum step can decide the wrong way within a few
