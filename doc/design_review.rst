@@ -321,10 +321,11 @@ built yet.
      - The regulator has 0.7 to 3.8 dB of loop gain at ss_hot and the crossings, and the
        step row read only the first 3 ns after the supply step.
      - serious
-     - The step row reads the rail from 0 to 100 ns after the step. The regulator's
-       gain stage is not built yet.
-     - regulator_step row over the new window, listed in signoff/pending with its
-       figure; regulator_phase_margin row
+     - The step row reads the rail from 0 to 100 ns after the step. The error amplifier
+       gains a cross-coupled load and a slow integrating pair, and a 20 pF rail
+       capacitor sets the dominant pole.
+     - regulator_step, regulator_phase_margin and regulator_loop_gain rows; the planted
+       fault regulator_sense_fixed must fail regulator_step
    * - X4
      - trim_span is 20.975 mV at ss_cold against 20 mV, less margin than one first step.
      - serious
@@ -395,9 +396,10 @@ built yet.
      - 20 dB of loop gain from the pass device alone needs a rail near 0.9 V, which costs
        the pair's headroom, the latch overdrive and the trim span.
      - serious
-     - The rail stays at vref, and the gain comes from the error amplifier. Not built
-       yet.
-     - regulator rows; listed in signoff/pending
+     - The rail stays at vref, and the gain comes from the error amplifier, with the
+       pass device allowed into its linear region.
+     - regulator_loop_gain and regulator_phase_margin rows at the corners; the
+       stability testbench at the three crossings (comparator note, Load regulator)
    * - Y2
      - A larger most-significant trim group reaches 24 mV but leaves a 2.3 mV jump at
        code 16, a residual of 3.7 mV.
