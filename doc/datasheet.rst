@@ -39,11 +39,11 @@ vref        in        1.0 V                            DAC reference, sensed at 
 vcm         in        0.65 V                           top-plate common-mode voltage
 clk         in        12 MHz, vddd logic               conversion clock
 rst_n       in        vddd logic                       reset of the SAR control, active low
-trim[5:0]   in        vddd logic, static               trim[5] sign, trim[4:0] magnitude
+trim[5:0]   in        vddd logic, held in a conversion trim[5] sign, trim[4:0] magnitude
 code[9:0]   out       vddd logic                       result, offset binary
 valid       out       vddd logic                       high for one cycle when code is new
 vdda, vssa  supply    1.08 to 1.32 V                   sampler, phase logic, comparator
-vddd, vssd  supply    1.08 to 1.32 V                   SAR control
+vddd, vssd  supply    tied to vdda and vssa            SAR control
 =========== ========= ================================ ==============================================
 
 The ideal transfer is code = floor((vinp − vinn) / 1.953 mV) + 512, clipped to 0 and 1023.
@@ -81,6 +81,28 @@ F2 to F11      the decision is registered and the next trial applied
 
 Tracking lasts 125 ns. code holds its value for a whole conversion, and valid is high
 from F11 to the next F0.
+
+vddd must be tied to vdda. The control has no level shifters towards the sampler
+and the comparator, and no split of the two supplies was simulated.
+
+=============================== ======================================================
+Timing figure                   Value
+=============================== ======================================================
+clk to code and valid           within 3 ns of F11 by constraint, 0.444 to 1.529 ns
+                                in the last routed run of the control (design note
+                                Flow, Results)
+First valid code after rst_n    at F11 of the first conversion, 11.5 cycles after the
+                                first rising clock edge that sees rst_n high
+Trim set-up                     change trim[5:0] only from F11 to the next F0, so that
+                                a new word has at least 125 ns before the first
+                                decision at R2
+=============================== ======================================================
+
+The release of rst_n is not timed, so the first conversion starts at the first or the
+second rising edge after it. The trim testbench changes the trim word 2 ns after a
+falling edge and reads the comparator from the second rising edge after the change on,
+which leaves the word 123 ns to settle, and its thresholds at every word are those of
+the trim span row.
 
 Production trim
 ---------------
