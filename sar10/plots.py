@@ -57,6 +57,7 @@ DECK_SPAN = re.compile(rf"(?m)^span_mv\s*=\s*({NUMBER})\s*$")
 
 # The trim testbench steps through these signed codes in this order
 DECK_CODES = (0, 1, 31, -31)
+STEP_WINDOW_MV = (0.75, 1.1)
 SPAN_TOLERANCE_MV = 0.01
 MODEL_TOLERANCE_MV = 0.005
 HELD_TOLERANCE_MV = 0.0015
@@ -302,7 +303,7 @@ def plot_transfer(log, records, path):
     axis.set_ylabel("output code")
     axis.set_title(f"Transfer at {log.corner}, ramp of {RAMP_PER_CODE} conversions an LSB, noise on", fontsize=10)
     axis.grid(lw=0.3)
-    axis.legend(loc="upper left", fontsize=8)
+    axis.legend(loc="upper left", fontsize=9)
 
     # Zoom on eight codes around mid-scale
     inset = axis.inset_axes([0.6, 0.14, 0.36, 0.36])
@@ -338,6 +339,15 @@ def plot_linearity(log, found, dnl, inl, path):
     save(figure_, path)
 
 
+def harmonic_bins(cycles, count, orders=range(2, 6)):
+    """Bins of the harmonics of a tone at bin cycles, folded into the first Nyquist zone."""
+    bins = {}
+    for order in orders:
+        folded = (order * cycles) % count
+        bins[order] = min(folded, count - folded)
+    return bins
+
+
 def plot_spectrum(log, found, records, path):
     codes = np.asarray(records.sine, dtype=float)
     count = codes.size
@@ -346,13 +356,27 @@ def plot_spectrum(log, found, records, path):
     kilohertz = np.arange(1, amplitude.size + 1) * SAMPLE_RATE / count / 1e3
     figure_, (axis,) = new_figure()
     axis.plot(kilohertz, dbfs, color="C0", lw=0.6)
-    axis.set_xlim(0, SAMPLE_RATE / 2e3)
-    axis.set_ylim(-140, 5)
+
+    # Keep the tone, 2 kHz below Nyquist, clear of the frame
+    axis.set_xlim(0, SAMPLE_RATE / 2e3 * 1.03)
+    axis.set_ylim(-140, 15)
+
+    # Mark the tone and its folded harmonics
+    tone = SINE_CYCLES - 1
+    axis.plot(kilohertz[tone], dbfs[tone], "v", color="C3", ms=6)
+    axis.annotate("tone", (kilohertz[tone], dbfs[tone]), xytext=(-4, 6), textcoords="offset points",
+                  ha="right", fontsize=8, color="C3")
+    for order, bin_ in harmonic_bins(SINE_CYCLES, count).items():
+        index = bin_ - 1
+        axis.plot(kilohertz[index], dbfs[index], "v", color="C1", ms=5)
+        axis.annotate(f"H{order}", (kilohertz[index], dbfs[index]), xytext=(0, 6), textcoords="offset points",
+                      ha="center", fontsize=8, color="C1")
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("dBFS")
     axis.set_title(f"Spectrum at {log.corner}, {SINE_DBFS:g} dBFS sine at "
                    f"{SINE_CYCLES * SAMPLE_RATE / SINE_COUNT / 1e3:.1f} kHz, {SAMPLE_RATE / 1e6:g} MS/s", fontsize=10)
-    axis.text(0.03, 0.93, f"SNDR {found['sndr_db']:.2f} dB\nENOB {found['enob']:.2f} bits",
+    axis.text(0.3, 0.93, f"SNDR {found['sndr_db']:.2f} dB\nENOB {found['enob']:.2f} bits\n"
+              "H2 to H5 folded below Nyquist",
               transform=axis.transAxes, va="top", fontsize=9, bbox={"facecolor": "white", "edgecolor": "0.7"})
     axis.grid(lw=0.3)
     figure_.subplots_adjust(bottom=BOTTOM)
@@ -379,11 +403,28 @@ def plot_trim(deck, model, path):
     axis.set_ylabel("threshold at the converter input (mV)")
     axis.set_title("Comparator threshold against the trim code, measured points only", fontsize=10)
     axis.grid(lw=0.3)
-    axis.legend(fontsize=7, loc="upper left", ncol=2)
-    figure_.subplots_adjust(bottom=BOTTOM)
+    axis.legend(fontsize=8, loc="center left", bbox_to_anchor=(1.01, 0.5))
+
+    # Zoom on the first step against its window
+    inset = axis.inset_axes([0.08, 0.56, 0.3, 0.38])
+    inset.axhspan(STEP_WINDOW_MV[0], STEP_WINDOW_MV[1], color="0.85", lw=0)
+    inset.text(0.05, 0.5 * sum(STEP_WINDOW_MV), "step window", fontsize=7, va="center", color="0.35")
+    for index, corner in enumerate(corners):
+        for item in (item for item in deck if item.corner == corner):
+            codes = dict(zip(item.codes, item.mv))
+            inset.plot([0, 1], [0, codes[1] - codes[0]], "o-", color=f"C{index}", lw=0.8, ms=4)
+    inset.set_xlim(-0.2, 1.2)
+    inset.set_xticks([0, 1])
+    inset.set_xlabel("trim code", fontsize=7, labelpad=1)
+    inset.set_ylabel("from code 0 (mV)", fontsize=7, labelpad=1)
+    inset.tick_params(labelsize=7)
+    inset.grid(lw=0.3)
+    figure_.subplots_adjust(right=0.7, bottom=BOTTOM)
     caption(figure_, f"Transistor testbenches at each corner, {TREE}.\n"
-            "Trim bench (benches/trim.sp) at codes 0, +1, +31 and -31, model bench at code 0 and at each "
-            "magnitude bit\nwith either sign, its thresholds referred from the array stand-ins to the arrays.")
+            "Trim bench (benches/trim.sp) at codes 0, +1, +31 and -31, model bench at code 0 and at each\n"
+            "magnitude bit with either sign, referred from the array stand-ins to the arrays. The step\n"
+            "window applies at 27 C and 1.2 V; the points are at each corner's own supply and temperature.")
+    figure_.subplots_adjust(bottom=BOTTOM + 0.06)
     save(figure_, path)
 
 
@@ -405,7 +446,7 @@ def plot_offset(seeds, corner, limit_mv, path):
     axis.set_ylabel("threshold at the converter input (mV)")
     axis.set_title("Comparator offset before and after the production trim", fontsize=10)
     axis.grid(lw=0.3)
-    axis.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
+    axis.legend(fontsize=8, loc="center left", bbox_to_anchor=(1.01, 0.5))
     figure_.subplots_adjust(right=0.7, bottom=BOTTOM)
     caption(figure_, f"Offset bench on transistors, {TREE}.\nTrimmed at 27 C and 1.2 V, "
             "the code then held at each supply and temperature.")

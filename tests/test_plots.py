@@ -175,3 +175,7 @@ def test_empty_or_foreign_folder_fails(tmp_path, capsys):
     place(tmp_path, "offset", "tt_sample_1", text="")
     assert plots.main([str(tmp_path), "--only", "offset"]) == 1
     assert "command.log is empty" in capsys.readouterr().err
+
+
+def test_harmonics_fold_below_nyquist():
+    assert plots.harmonic_bins(2039, 4096) == {2: 18, 3: 2021, 4: 36, 5: 2003}
