@@ -24,6 +24,13 @@ layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/comparator.py
 
+# Layout picture for the docs, blocks and ports named
+.PHONY: layout-plot
+
+layout-plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
+	python3 -m sar10.layout_plot
+
 # Tests and sign-off
 .PHONY: test signoff check
 

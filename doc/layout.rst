@@ -18,7 +18,8 @@ design note Comparator core).
 .. image:: comparator-layout.png
    :alt: Comparator core layout
 
-The picture is made by layout/plot.py from build/gds/comparator.gds.
+The picture is made by ``make layout-plot``: layout/plot.py renders build/gds/comparator.gds
+and finds the port labels, and sar10/layout_plot.py names the blocks and ports.
 
 Floorplan
 ---------
@@ -116,7 +117,7 @@ project's root:
 Command                                                         Result
 =============================================================== ==============================================
 ``make layout``                                                 build/gds/comparator.gds
-``klayout -zz -r layout/plot.py``                               doc/comparator-layout.png
+``make layout-plot``                                            doc/comparator-layout.png
 ``signoff run signoff/comparator.toml --only drc``              KLayout DRC with the kit's deck
 ``signoff run signoff/comparator.toml --only lvs``              Magic extraction and netgen match
 ``signoff extract signoff/comparator.toml comparator``          build/extracted/comparator.spice, in seconds

@@ -753,7 +753,8 @@ def assign_row(pins, kind, index):
 
 
 def build(blocks):
-    rows = [row for block in blocks for row in BLOCKS[block]()]
+    owners = [(block, row) for block in blocks for row in BLOCKS[block]()]
+    rows = [row for _, row in owners]
 
     # Place a trial at y = 0 to learn the pins' columns, the trunks and the channel depths
     trial = Core("trial")
@@ -777,6 +778,10 @@ def build(blocks):
         extents.append((bottom, top))
         y = top + depth.get((index, "up"), 0.0)
     wire(core, extents, trunk_x)
+    core.blocks = {}
+    for (block, _), (bottom, top) in zip(owners, extents):
+        low, high = core.blocks.get(block, (bottom, top))
+        core.blocks[block] = (min(low, bottom), max(high, top))
 
     # Label the ports on their first track
     for net, (x, y) in core.labels.items():
@@ -795,6 +800,11 @@ def main():
     core = build(blocks)
     os.makedirs(os.path.dirname(output), exist_ok=True)
     core.layout.write(output)
+
+    # List each block's rows for the layout picture
+    with open(os.path.splitext(output)[0] + ".blocks", "w") as listing:
+        for block, (bottom, top) in core.blocks.items():
+            listing.write(f"{block} {bottom:.3f} {top:.3f}\n")
     box = core.top.dbbox()
     print(f"wrote {output}: {box.width():.2f} um x {box.height():.2f} um, {len(core.pins)} pins")
 
