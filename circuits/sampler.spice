@@ -90,31 +90,39 @@ cw3 d3 vssa 2f
 .ends sampler_delay
 
 * Top-plate switch gate
-* The off level is boosted about 0.2 vdda above vdda, so an off PMOS top-plate switch
-* does not conduct from a plate that rises to vcm + 0.4 V at the first trial. Off: the
-* gate is pulled to vdda for 1.4 ns, the pull-up opens, then a capacitor kicks it up.
-* On: the kick is taken back first, and the cascoded pull-down closes right after.
+* The off level sits 0.13 to 0.18 vdda above vdda, so an off PMOS top-plate switch
+* does not conduct from a plate that rises to vcm + 0.4 V at the first trial, while
+* the gate stays within vdda of the lowest first-trial plate. Off: the gate is pulled
+* to vdda for 1.4 ns, the pull-up opens, then a capacitor kicks it up. On: the kick
+* is taken back first, and the cascoded pull-down closes right after.
 .subckt sampler_topgate vdda vssa on gate
 xoff vdda vssa on off sampler_inv
 xoff_delay vdda vssa off offd sampler_delay
 xoffd_inv vdda vssa offd offdn sampler_inv
 
 * pull-up pulse while off is new; the long channel limits the leak from the boosted gate
+* 6 um brings both 60 um switch gates to vdda within the pulse. Its release lifts the
+* gate by 0.07 to 0.11 V on its own, which the kick below does not take back.
 xpulse vdda vssa off offdn pullup sampler_nand2
-xup gate pullup vdda vdda sg13_lv_pmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xup gate pullup vdda vdda sg13_lv_pmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * kick once the pull-up is open, taken back at once when on rises
 xkick_nand vdda vssa off offd kickn sampler_nand2
 xkick_late1 vdda vssa kickn kickd1 sampler_slowinv
 xkick_late2 vdda vssa kickd1 kickd2 sampler_slowinv
 xkick_and vdda vssa kickn kickd2 kick sampler_nor2
-* 3 x 3 um, a quarter of the gate node, for a boost near 0.2 vdda
-xcboost gate kick cap_cmim w=3u l=3u
+* sized with the pull-up's lift against the lowest first-trial plate, about 0.25 V
+xcboost gate kick cap_cmim w=2.4u l=2.4u
 
 * pull-down once the kick is gone; the cascode holds the boosted gate off the lower device
 xdown_nor vdda vssa off kick pulldown sampler_nor2
-xdown_casc gate vdda casc vssa sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdown casc pulldown vssa vssa sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 4 um holds the gate near ground while both top plates fall through the on switches
+* at the start of tracking
+xdown_casc gate vdda casc vssa sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdown casc pulldown vssa vssa sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* cascode node capacitor, so the pull-down's rising gate cannot pump casc past vdda
+* while the gate still sits above vdda
+xcasc_cap vssa casc vssa vssa sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 cw_gate gate vssa 10f
 .ends sampler_topgate
 
@@ -158,10 +166,12 @@ xboost_n vdda vssa vinn phi_bot gate_n sampler_boost
 * PMOS, because the top plates swing 0.2 to 1.2 V at the first decision and an
 * NMOS gate held at 0 V would see 1.2 V against a 1.08 V supply. At the start of
 * tracking the plates fall from vref faster than the top plate can follow, so the
-* top plate is kicked by up to 1 V and recovers in saturation: 24 um carries about
-* 160 uA there at ss, 1.08 V, -40 C, and gives 0.4 kohm once settled.
-xtopsw_p topp phi_topn vcm vdda sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-xtopsw_n topn phi_topn vcm vdda sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+* top plate is kicked by up to 0.8 V and recovers in saturation with only vcm of
+* gate drive. At ss, 1.08 V, -40 C, 60 um carries 95 to 140 uA with the plate 0.15 to
+* 0.35 V below vcm, against 43 to 58 uA for 24 um, which left an input step 45 ns
+* before sampling 69 LSB short.
+xtopsw_p topp phi_topn vcm vdda sg13_lv_pmos w=60u l=0.13u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
+xtopsw_n topn phi_topn vcm vdda sg13_lv_pmos w=60u l=0.13u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
 
 * bottom-plate switches scaled with their bits, 48 um in all for about 50 ohm at
 * ss, 1.08 V, -40 C, a tenth of the tracking path with the top-plate switch in
