@@ -120,8 +120,10 @@ xdown_nor vdda vssa off kick pulldown sampler_nor2
 * at the start of tracking
 xdown_casc gate vdda casc vssa sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdown casc pulldown vssa vssa sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* cascode node capacitor, so the pull-down's rising gate cannot pump casc past vdda
-* while the gate still sits above vdda
+* keeper: feeds the lower device's leak from vdda while off. Without it the boosted gate
+* fed it through the cascode and lost 0.33 V over a conversion at ff, 85 C, 1.08 V.
+xkeep casc pulldown vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* cascode node capacitor, so the pull-down's rising gate cannot pump casc far past vdda
 xcasc_cap vssa casc vssa vssa sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 cw_gate gate vssa 10f
 .ends sampler_topgate
