@@ -90,9 +90,9 @@ cw3 d3 vssa 2f
 .ends sampler_delay
 
 * Top-plate switch gate
-* The off level sits 0.13 to 0.18 vdda above vdda, so an off PMOS top-plate switch
-* does not conduct from a plate that rises to vcm + 0.4 V at the first trial, while
-* the gate stays within vdda of the lowest first-trial plate. Off: the gate is pulled
+* The off level sits about 0.16 vdda above vdda, so an off PMOS top-plate switch does
+* not conduct from a plate that rises to vcm + 0.4 V at the first trial, while the gate
+* stays within vdda of the lowest first-trial plate, vcm - 0.4 V. Off: the gate is pulled
 * to vdda for 1.4 ns, the pull-up opens, then a capacitor kicks it up. On: the kick
 * is taken back first, and the cascoded pull-down closes right after.
 .subckt sampler_topgate vdda vssa on gate
@@ -102,7 +102,7 @@ xoffd_inv vdda vssa offd offdn sampler_inv
 
 * pull-up pulse while off is new; the long channel limits the leak from the boosted gate
 * 6 um brings both 60 um switch gates to vdda within the pulse. Its release lifts the
-* gate by 0.07 to 0.11 V on its own, which the kick below does not take back.
+* gate by 0.07 to 0.11 V, which the kick below does not take back.
 xpulse vdda vssa off offdn pullup sampler_nand2
 xup gate pullup vdda vdda sg13_lv_pmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
@@ -111,7 +111,7 @@ xkick_nand vdda vssa off offd kickn sampler_nand2
 xkick_late1 vdda vssa kickn kickd1 sampler_slowinv
 xkick_late2 vdda vssa kickd1 kickd2 sampler_slowinv
 xkick_and vdda vssa kickn kickd2 kick sampler_nor2
-* sized with the pull-up's lift against the lowest first-trial plate, about 0.25 V
+* sized with the pull-up's lift against the lowest first-trial plate
 xcboost gate kick cap_cmim w=2.4u l=2.4u
 
 * pull-down once the kick is gone; the cascode holds the boosted gate off the lower device

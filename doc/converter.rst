@@ -59,11 +59,13 @@ tracking adds little to the switch's gate-to-plate voltage. With 16 um (150 ohm)
 lagged a 0 to 1 V step by 0.19 V and the switch saw 1.03 vdda at ss_cold (stress bench,
 sign-off run before the change).
 
-The top-plate switches are 24 um PMOS devices with their wells on vdda. Their gates and
-the window they must keep are described in the next section. At the start of tracking the
-bottom plates fall from vref faster than the top plate can follow, so the top plate is
-kicked down and recovers through its switch in saturation. The first 6 um switch recovered
-too slowly (see the note "Top-plate switch too weak after the preset").
+The top-plate switches are 60 um PMOS devices (ten 6 um fingers) with their wells on
+vdda. Their gates and the window they must keep are described in the next two sections.
+At the start of tracking, and when the input steps during tracking, the top plate is
+kicked and recovers through its switch in saturation. The first 6 um switch recovered too
+slowly after the preset (see the note "Top-plate switch too weak after the preset"), and
+24 um too slowly after a late input step (see the note "Top-plate switch recovery current
+overstated").
 
 Top-plate window
 ----------------
@@ -83,15 +85,15 @@ Three measures together keep the plate inside the window:
   conduct at ss, 1.08 V, -40 C, so vcm cannot move further down to clear the plate's
   highest level.
 - A boosted off gate. When the switches open, the gate is pulled to vdda for 1.4 ns, the
-  pull-up opens, and a 3 x 3 um capacitor from a delayed logic edge kicks the gate about
-  0.2 vdda above vdda. The pull-down is cascoded with its gate on vdda, so neither
+  pull-up opens, and a 2.4 x 2.4 um capacitor from a delayed logic edge kicks the gate
+  about 0.16 vdda above vdda. The pull-down is cascoded with its gate on vdda, so neither
   pull-down device sees the boosted level. When the switches close, the kick is taken back
-  first and the pull-down follows one gate delay later, so the gate never goes below
-  ground and the top plate is held as soon as the preset ramps the bottom plates.
+  first and the pull-down follows one gate delay later, so the top plate is held as soon
+  as the preset ramps the bottom plates.
 
-The boosted gate droops through its pull-up and pull-down at ff and 85 C (see the note
-"Leak from the boosted top-plate gate"). The droop matters little, because the plates lie
-within about 0.2 V of vcm after the first trial.
+The boosted gate droops through its pull-up at ff and 85 C (see the note "Leak from the
+boosted top-plate gate"). The droop matters little, because the plates lie within about
+0.2 V of vcm after the first trial.
 
 A soft start of the bottom-plate switches, which would slow the plates' fall at the start
 of tracking, was tried by slowing the bootstrapped gate's rise and was not kept. The
@@ -100,6 +102,110 @@ threshold, and the slower gate lagged an input that steps down during tracking, 
 puts the boosted gate more than vdda above the plate. With the attenuation capacitor the
 kick at the start of tracking is bounded by the array's share of the top plate, and the
 stress bench prints the lowest top-plate voltage of its run (stress.top_min_v and stress.top_max_v).
+
+Top-plate switch
+----------------
+
+The switch is sized for an input that steps full scale late in tracking. With its gate at
+0 V it has only vcm of gate drive, close to its threshold at ss and -40 C, so it returns
+a kicked plate as a current source whose current falls as the plate nears vcm. The
+tracking testbench steps the input 45 ns before the sampling instant, and the P plate is
+kicked to about 0.1 V.
+
+The recovery current was measured in a copy of the tracking deck at ss_cold with a 0 V
+source in series with each switch, for the late step (24 um on commit 27f592b, 60 um on
+commit 30a01de).
+
+===================== ============= =============
+P plate below vcm     24 um         60 um
+===================== ============= =============
+0.35 V                58 uA         139 uA
+0.25 V                51 uA         112 uA
+0.15 V                43 uA         94 uA
+===================== ============= =============
+
+The last 14 mV settle with a time constant of 3.4 ns at 60 um. track_settling then
+reads, for the larger of the early and late steps (``signoff sim signoff/sar10.toml
+tracking --corner CORNER``, schematic, commit fa5f515):
+
+=========== ============
+Corner      Error
+=========== ============
+ss_cold     0.0090 LSB
+ss_hot      0.0005 LSB
+tt          0.0003 LSB
+ff_cold     0.0002 LSB
+ff_hot      0.017 LSB
+=========== ============
+
+With 24 um the same testbench read 69.08 LSB at ss_cold (commit 27f592b).
+
+The wider switch adds drain junction and overlap capacitance to each top plate. The
+first-trial plates of the early step (same copy of the deck, ss_cold, commits 27f592b and
+30a01de) moved from 1.0507 and 0.2547 V to 1.0523 and 0.2593 V, so the attenuation fell
+from 0.796 to 0.793. The top plate holds about 20 fF more on each side, and every offset
+and trim figure referred to the converter input grows by 0.4 %, about 0.005 mV on the
+first trim step. The lowest first-trial plate rose by 4.6 mV, which includes a common
+shift of both plates from the new off gate.
+
+The gate driver was resized for the 2.5 times larger gate load. A 6 um pull-up (2 um before) brings
+it to vdda within the 1.4 ns pulse, and its release alone lifts the gate by 0.07 to
+0.11 V. The 2.4 x 2.4 um kick capacitor adds the rest. The pull-down is 4 um with a 4 um
+cascode, so that it holds the gate near ground when both top plates fall at the start of
+tracking. A PMOS keeper holds the cascode node at vdda while the switch is off, so the
+pull-down's leak comes from vdda and not from the boosted gate. Without the keeper the
+gate lost 0.33 V over a conversion at ff, 85 C and 1.08 V, and the gate stood only 0.133 V
+above the highest plate at the first decision. A MOS capacitor on the cascode node keeps
+the pull-down's rising gate from pumping it far past vdda when the switch closes. The
+figures without the keeper come from the stress testbench at ff_hot with vdda and vddd at
+1.08 V on commit 30a01de.
+
+The stress testbench converts a full-scale input after an input step late in tracking
+(``signoff sim signoff/sar10.toml stress --corner CORNER``, schematic, commit fa5f515).
+The first-trial plates are read from 215 to 250 ns, and the gate at the end of the
+conversion at 999 ns.
+
+============================ ========== ========== ========== ========== ============
+Figure                       ss_cold    tt         ff_cold    ff_hot,    unit
+                                                              1.08 V
+============================ ========== ========== ========== ========== ============
+off gate                     1.160      1.165      1.167      1.153      vdda
+lowest first-trial plate     0.252      0.251      0.257      0.252      V
+highest first-trial plate    1.052      1.047      1.048      1.041      V
+gate minus lowest plate      0.924      0.953      0.971      0.918      vdda
+gate minus highest plate     0.200      0.346      0.486      0.177      V
+gate at 999 ns               1.244      1.342      1.486      1.128      V
+gate at start of tracking    -26        -42        -43        -61        mV
+============================ ========== ========== ========== ========== ============
+
+The ff_hot column is the stress testbench run with vdda and vddd at 1.08 V (``--at
+vdd=1.08 --at vddd=1.08``), where an off switch leaks most.
+
+Before the change the off gate reached 1.281 vdda at ss_cold, 1.054 vdda above the lowest
+plate (same testbench, commit 27f592b). The switches themselves now stay within vdda at every corner run, and
+stress.top_min_v and stress.top_max_v are -0.083 and 1.052 V at ss_cold, -0.020 and
+1.047 V at tt, -0.010 and 1.048 V at ff_cold, and 0.082 and 1.041 V at ff_hot with 1.08 V.
+
+Four devices of the gate driver still pass vdda, all from the gate's dip below ground at
+the start of tracking. The dip is charge from both top plates through the on switches'
+channels, and the 4 um pull-down holds it to -26 mV at ss_cold where 1 um let it reach
+-62 mV (commit 27f592b with only the switch widened). When the switch closes, the cascode
+node also rises to about 1.02 vdda for up to 1.5 ns.
+
+====================================== ========= ========= ========= ===============
+Device and pair                        ss_cold   tt        ff_cold   ff_hot, 1.08 V
+====================================== ========= ========= ========= ===============
+pull-up, drain-source                  1.024     1.035     1.033     1.057
+cascode, gate-drain                    1.024     1.035     1.033     1.057
+keeper, drain-source                   1.019     1.029     1.026     1.048
+pull-down, gate-drain                  1.017     1.025     1.022     1.041
+cascode node capacitor, gate-source    1.021     1.020     1.020     1.019
+====================================== ========= ========= ========= ===============
+
+The rest of the sampler's devices above 1.0 in the same runs are ordinary gates of the
+phase logic and the bootstrap generators, up to 1.093 at the inverter after phi_top at
+ss_cold. The tree before the change showed the same gates at ss_cold (141 devices of the
+sampler above 1.0 then, 143 now).
 
 Capacitor DAC
 -------------
@@ -133,9 +239,9 @@ kT/C noise               sqrt(2kT/C) on the 4.6 pF top plate, divided by 0.8 at 
                          of quantisation noise
 Unit matching            the kit's 1 % / sqrt(area in um^2) gives 0.67 % for the unit
 MSB transition           DNL sigma about 0.15 LSB for the two arrays together
-Tracking                 (100 ohm + 50 ohm + 400 ohm) x 5.0 pF (wcs) = 2.8 ns in a 125 ns
-                         window, so the kick recovery, not the time constant, sets the
-                         error
+Tracking                 3.4 ns measured over the last 14 mV at ss_cold, about 0.7 kohm
+                         with vcm's 100 ohm on 5.0 pF (wcs), in a 125 ns window, so the
+                         kick recovery, not the time constant, sets the error
 Top-plate attenuation    about 0.8, from the 0.80 pF capacitor, the comparator input and
                          wire estimates. It scales the input and the DAC alike, so it
                          is no gain error
@@ -152,9 +258,8 @@ The tracking bench steps the input full scale to -1 V, once as tracking starts a
 45 ns before the sampling instant, and reports the larger error of the two cases. On
 commit 7add7f8 it also stepped to +1 V at both times, and the errors of the two
 directions agreed to within 0.3 % at every corner, so the bench keeps one direction. The
-late step sets the figure at every corner. At ss_cold it leaves the sampled voltage 69 LSB
-off (0.0045 LSB for the step at the start), so track_settling is missed there until the
-top-plate switch is resized.
+late step sets the figure at every corner. With the 60 um top-plate switch it leaves
+0.0090 LSB at ss_cold, against 69 LSB with 24 um (see Top-plate switch).
 
 The eight DC codes are 16, 150, 300, 453, 601, 754, 899 and 1007. Every bit is 1 in some of
 them and 0 in others, and every two bits differ in at least one, so a stuck bit or two
@@ -163,9 +268,9 @@ crossed bits show in the codes.
 =========================== =============== ========================================
 Figure                      Value           Run
 =========================== =============== ========================================
-sampled error, ss_cold      69.1 LSB        tracking bench, ss_cold, commit 7add7f8
-sampled error, ss_hot       0.16 LSB        tracking bench, ss_hot, commit 7add7f8
-sampled error, ff_hot       0.017 LSB       tracking bench, ff_hot, commit 7add7f8
+sampled error, ss_cold      0.0090 LSB      tracking bench, ss_cold, commit fa5f515
+sampled error, ss_hot       0.0005 LSB      tracking bench, ss_hot, commit fa5f515
+sampled error, ff_hot       0.017 LSB       tracking bench, ff_hot, commit fa5f515
 DC error, tt                0 LSB           conversions bench, tt at 1.2 V and at
                                             1.08 V, commit eb14d4c
 DC error, ss_cold           0 LSB           conversions bench, former even codes,
