@@ -179,7 +179,10 @@ gate at start of tracking    -26        -42        -43        -61        mV
 ============================ ========== ========== ========== ========== ============
 
 The ff_hot column is the stress testbench run with vdda and vddd at 1.08 V (``--at
-vdd=1.08 --at vddd=1.08``), where an off switch leaks most.
+vdd=1.08 --at vddd=1.08``), where an off switch leaks most. At the same point the eight DC
+conversions all read 1 LSB low, in agreement with the model, so no code near full scale
+shows a leak (dc_ff_hot_low_supply, 1 LSB against 3, ``signoff sim signoff/sar10.toml
+conversions --corner ff_hot --at vdd=1.08 --at vddd=1.08``, commit fa5f515).
 
 Before the change the off gate reached 1.281 vdda at ss_cold, 1.054 vdda above the lowest
 plate (same testbench, commit 27f592b). The switches themselves now stay within vdda at every corner run, and
@@ -190,7 +193,9 @@ Four devices of the gate driver still pass vdda, all from the gate's dip below g
 the start of tracking. The dip is charge from both top plates through the on switches'
 channels, and the 4 um pull-down holds it to -26 mV at ss_cold where 1 um let it reach
 -62 mV (commit 27f592b with only the switch widened). When the switch closes, the cascode
-node also rises to about 1.02 vdda for up to 1.5 ns.
+node also rises to about 1.02 vdda for up to 1.5 ns. The dip is not new: with 24 um it
+was -33, -46 and -60 mV at ss_cold, tt and ff_hot with 1.08 V, and the pull-up and the
+cascode reached 1.031, 1.038 and 1.056 (same testbench, commit 27f592b).
 
 ====================================== ========= ========= ========= ===============
 Device and pair                        ss_cold   tt        ff_cold   ff_hot, 1.08 V
