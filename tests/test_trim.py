@@ -80,6 +80,75 @@ def test_offset_just_below_a_step_boundary(offset, word, residual):
     assert stub.threshold(result.word) == pytest.approx(residual, abs=1e-9)
 
 
+class ArrayStub(ComparatorStub):
+    """A comparator whose trim shifts follow a drawn capacitor array rather than equal steps.
+
+    Each magnitude bit switches its group of units plus a fixed wiring load onto one latch
+    node, and the threshold moves by Vov * x / (2 + x) for a capacitive imbalance x, scaled
+    here so that magnitude 1 moves it by first_step_mv.
+    """
+
+    def __init__(self, offset_mv, groups, wiring, first_step_mv, imbalance_per_unit=0.012):
+        super().__init__(offset_mv, first_step_mv)
+        loads = [imbalance_per_unit * (units + wiring) for units in groups]
+        imbalance = [sum(load for bit, load in enumerate(loads) if m >> bit & 1) for m in range(32)]
+        scale = first_step_mv / (imbalance[1] / (2 + imbalance[1]))
+        self.shifts = [scale * x / (2 + x) for x in imbalance]
+
+    def threshold(self, word):
+        sign = 1 if word & 32 else -1
+        return self.offset_mv + sign * self.shifts[word & 31]
+
+
+def largest_jump(shifts):
+    """The magnitude below the largest difference between adjacent codes, and that difference."""
+    jumps = [high - low for low, high in zip(shifts, shifts[1:])]
+    below = max(range(len(jumps)), key=jumps.__getitem__)
+    return below, jumps[below]
+
+
+# Binary groups with a quarter unit of wiring each, as drawn, and the 21-unit top group that
+# review case Y2 turned down, with 0.8 of a unit of wiring
+ARRAYS = {"binary": ([1, 2, 4, 8, 16], 0.25), "msb21": ([1, 2, 4, 8, 21], 0.8)}
+
+
+@pytest.mark.parametrize("array", ARRAYS)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_inside_the_largest_jump(array, sign):
+    # Place the offset in the middle of the largest jump: the search keeps the code below it
+    groups, wiring = ARRAYS[array]
+    shifts = ArrayStub(0.0, groups, wiring, 1.2).shifts
+    below, jump = largest_jump(shifts)
+    offset = sign * (shifts[below] + shifts[below + 1]) / 2
+    print(f"{array}: largest jump {jump:.3f} mV above magnitude {below}, offset {offset:+.3f} mV")
+    stub = ArrayStub(offset, groups, wiring, 1.2)
+    result = trim(stub, report=quiet)
+    assert result.magnitude == below
+    assert result.sign == (sign < 0)
+    assert stub.threshold(result.word) == pytest.approx(sign * jump / 2, abs=1e-9)
+
+
+def test_drawn_array_has_no_jump_above_its_first_step():
+    shifts = ArrayStub(0.0, *ARRAYS["binary"], 1.2).shifts
+    below, jump = largest_jump(shifts)
+    print(f"binary: first step {shifts[1]:.3f} mV, largest jump {jump:.3f} mV above magnitude {below}")
+    assert jump <= shifts[1] + 1e-9
+
+
+def test_wide_top_group_leaves_more_than_a_step():
+    # An offset just short of magnitude 16 keeps 15 and is left with almost the whole jump
+    shifts = ArrayStub(0.0, *ARRAYS["msb21"], 1.2).shifts
+    below, jump = largest_jump(shifts)
+    assert below == 15
+    offset = shifts[16] - 0.01
+    stub = ArrayStub(offset, *ARRAYS["msb21"], 1.2)
+    result = trim(stub, report=quiet)
+    residual = stub.threshold(result.word)
+    print(f"msb21: jump {jump:.3f} mV at magnitude 16, residual {residual:.3f} mV")
+    assert result.magnitude == 15
+    assert residual > shifts[1]
+
+
 def test_noisy_comparator_needs_a_majority():
     # Check that the stub flips near the threshold at all
     stub = ComparatorStub(-4.6, 1.0, noise_mv=0.3, seed=11)
