@@ -133,12 +133,13 @@ set noaskquit
 
 * Set the coarse ranges of codes 0, +1, +31 and -31
 * Each search runs a coarse pass and then a pass ten times finer inside the bracket
-* that the coarse pass found.
+* that the coarse pass found. Code +1 starts at -0.4 mV, because the drawn core puts
+* code 0 near +1.1 mV and code +1 one step of up to 1.4 mV above it.
 let coarse_base = vector(4)
 let coarse_step = vector(4)
 let coarse_base[0] = -0.002
 let coarse_step[0] = 0.0004
-let coarse_base[1] = -0.0012
+let coarse_base[1] = -0.0004
 let coarse_step[1] = 0.0004
 let coarse_base[2] = 0.010
 let coarse_step[2] = 0.0035

@@ -26,8 +26,8 @@ xmrp3 outx clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 xmrp4 outy clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Integration capacitors
-xcintp intp vssa cap_cmim w=11u l=11u ; about 180 fF, sets the converter-input trim step near 1 mV
-xcintn intn vssa cap_cmim w=11u l=11u
+xcintp intp vssa cap_cmim w=14u l=30.4u ; about 640 fF against the 11.4 fF trim unit, sets the first trim step
+xcintn intn vssa cap_cmim w=14u l=30.4u
 
 * Output inverters
 xmsetn set outx vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small, equal loads on outx and outy

@@ -1,10 +1,11 @@
 * Offset trim array
 
 * Unit capacitor groups
-* Every bit is built from repeated 1.14 x 1.14 um units (2.1 fF), the smallest MIM the
-* kit allows, so the bits keep their ratio at the capacitor corners.
+* Every bit is built from repeated 2.7 x 2.7 um units (11.4 fF), so the bits keep their
+* ratio at the capacitor corners. The unit is this large because each group's node carries
+* about 2.5 fF of drawn wiring whatever its size, which would dominate a small unit.
 .subckt trim_units1 top bot
-xc top bot cap_cmim w=1.14u l=1.14u
+xc top bot cap_cmim w=2.7u l=2.7u
 .ends trim_units1
 
 .subckt trim_units2 top bot
@@ -41,7 +42,7 @@ xpark top gate vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 * Trim array
 * trim5 selects the node, trim4 to trim0 the groups of 16 to 1 units. PMOS switches keep
 * every terminal within the rails as the node falls. Their width doubles with the group,
-* so Ron x C stays under 20 ps at ss, 1.08 V, -40 C.
+* so every bit settles with the same Ron x C, a small fraction of the latch's integration.
 .subckt trim vdda vssa intp intn trim5 trim4 trim3 trim2 trim1 trim0
 
 * Side select

@@ -33,11 +33,16 @@ INJECT_W, INJECT_L, INJECT_NG = 8.0, 1.0, 2
 LMIN = 0.13
 LATCH_IN_W, LATCH_IN_L = 1.5, 0.75
 FOOT_W = 4.0
-CINT_SIDE = 11.0
+CINT_SIZE = (14.0, 30.4)
 TRIM_BITS = 5
-# Draw the smallest MIM unit 5 nm wider than the schematic's 1.14 um square, because the
-# kit's deck wants 1.30 um2 a device (MIM.f) and 1.14 um squared is 1.2996 um2.
-TRIM_UNIT_DRAWN = (1.145, 1.14)
+# The wiring of a group's node (via stack, tab, stubs) is about 2.5 fF whatever the group's
+# size, so the unit is made large against it: a 2.7 um unit (11.4 fF) keeps it near 0.22
+# of a unit. The sheet is kept 1.64 um wide inside each MIM, and the groups stand
+# in columns of up to eight units, spaced so that the tall sheets couple little.
+TRIM_UNIT_DRAWN = (2.7, 2.7)
+TRIM_SHEET_INSET = 0.53
+TRIM_GROUP_ROWS = 8
+TRIM_GROUP_GAP = 4.0
 TRIM_LOGIC_W = 0.3
 SWITCH_W = [0.3, 0.6, 1.2, 2.4, 4.8]
 # The schematic gives bits 3 and 4 two fingers. Draw bit 4 with four: with two its n-well
@@ -88,8 +93,8 @@ def rppd(name, top, bottom):
             "nets": {"top": top, "bottom": bottom}}
 
 
-def cap_group(name, net, columns, rows, size=TRIM_UNIT_DRAWN):
-    return {"name": name, "pcell": "cmim", "net": net, "columns": columns, "rows": rows,
+def cap_group(name, net, columns, rows, size=TRIM_UNIT_DRAWN, inset=None, gap=CAP_GROUP_GAP):
+    return {"name": name, "pcell": "cmim", "net": net, "columns": columns, "rows": rows, "inset": inset, "gap": gap,
             "params": {"w": f"{size[0]}u", "l": f"{size[1]}u"}}
 
 
@@ -260,8 +265,8 @@ def trim_bit(bit, side, mirror):
     p = [pmos(f"xmnand{side}{bit}c", w, LMIN, off, f"trim{bit}", "vdda", mirror=mirror),
          pmos(f"xmnand{side}{bit}d", w, LMIN, off, sign, "vdda", mirror=mirror)]
     units = 2 ** bit
-    columns = max(1, 2 ** ((bit + 1) // 2))
-    group = cap_group(f"xc{side}{bit}", top, columns, units // columns)
+    columns = max(1, units // TRIM_GROUP_ROWS)
+    group = cap_group(f"xc{side}{bit}", top, columns, units // columns, inset=TRIM_SHEET_INSET, gap=TRIM_GROUP_GAP)
     cell = {"group": group["name"], "side": side,
             "switch": pmos(f"xmswitch{side}{bit}", SWITCH_W[bit], LMIN, node, off, top, SWITCH_FINGERS[bit]),
             "park": nmos(f"xmpark{side}{bit}", w, LMIN, top, off, "vssa")}
@@ -282,8 +287,8 @@ def trim_rows():
         cells.append(cell)
     n_row.append(nmos("xmsignn", TRIM_LOGIC_W, LMIN, "trim5b", "trim5", "vssa"))
     p_row.append(pmos("xmsignp", 2 * TRIM_LOGIC_W, LMIN, "trim5b", "trim5", "vdda"))
-    caps += [cap_group("xcintp", "intp", 1, 1, (CINT_SIDE, CINT_SIDE)),
-             cap_group("xcintn", "intn", 1, 1, (CINT_SIDE, CINT_SIDE))]
+    caps += [cap_group("xcintp", "intp", 1, 1, CINT_SIZE),
+             cap_group("xcintn", "intn", 1, 1, CINT_SIZE)]
     for bit in range(TRIM_BITS):
         n, p, group, cell = trim_bit(bit, "n", True)
         n_row += n
@@ -409,21 +414,35 @@ def draw_rppd(core, device, x, y):
 
 
 def cap_group_size(group):
-    side = max(float(group["params"]["w"][:-1]), float(group["params"]["l"][:-1]))
-    pitch = max(CAP_PITCH, side + 1.0)
-    return group["columns"] * pitch, group["rows"] * pitch, pitch, side
+    unit = (float(group["params"]["w"][:-1]), float(group["params"]["l"][:-1]))
+    pitch = (max(CAP_PITCH, unit[0] + 1.0), max(CAP_PITCH, unit[1] + 1.0))
+    return group["columns"] * pitch[0], group["rows"] * pitch[1], pitch, unit
+
+
+def sheet_box(group, left, bottom, pitch, unit):
+    """The TopMetal1 sheet that joins a group's top plates. A group with an inset keeps the sheet
+    that far inside its outer MIM edges, so the sheet's edges lie over its own top plate
+    rather than over the grounded Metal5."""
+    right = left + 0.6 + (group["columns"] - 1) * pitch[0] + unit[0]
+    top = bottom + 0.6 + (group["rows"] - 1) * pitch[1] + unit[1]
+    if group.get("inset") is None:
+        return (left + 0.54, bottom + 0.54,
+                max(right + 0.06, left + 0.54 + TM1_MIN), max(top + 0.06, bottom + 0.54 + TM1_MIN))
+    inset = group["inset"]
+    return left + 0.6 + inset, bottom + 0.6 + inset, right - inset, top - inset
 
 
 def cap_columns(groups):
     """Left edges and centres of the groups, packed about x = 0."""
     sizes = [cap_group_size(group) for group in groups]
-    width = sum(size[0] for size in sizes) + CAP_GROUP_GAP * (len(groups) - 1)
+    gaps = [max(a.get("gap", CAP_GROUP_GAP), b.get("gap", CAP_GROUP_GAP)) for a, b in zip(groups, groups[1:])]
+    width = sum(size[0] for size in sizes) + sum(gaps)
     lefts, centres, x = [], {}, -width / 2
-    for group, (w, _, pitch, side) in zip(groups, sizes):
+    for group, (w, _, pitch, side), gap in zip(groups, sizes, gaps + [0.0]):
         lefts.append(x)
-        sheet_right = max(x + (group["columns"] - 1) * pitch + side + 0.66, x + 0.54 + TM1_MIN)
-        centres[group["name"]] = snap((x + 0.54 + sheet_right) / 2)
-        x += w + CAP_GROUP_GAP
+        sheet_left, _, sheet_right, _ = sheet_box(group, x, 0.0, pitch, side)
+        centres[group["name"]] = snap((sheet_left + sheet_right) / 2)
+        x += w + gap
     return sizes, lefts, centres
 
 
@@ -443,17 +462,14 @@ def draw_cap_row(core, groups, y, side="down"):
         cell = core.pcell("cmim", group["params"])
         for column in range(group["columns"]):
             for row in range(group["rows"]):
-                core.place(cell, x + column * pitch + 0.6, plate_bottom + row * pitch + 0.6)
-        sheet_left = x + 0.54
-        sheet_right = max(x + (group["columns"] - 1) * pitch + unit + 0.66, sheet_left + TM1_MIN)
-        sheet_top = max(plate_bottom + (group["rows"] - 1) * pitch + unit + 0.66,
-                        plate_bottom + 0.54 + TM1_MIN)
-        core.box("TopMetal1", sheet_left, plate_bottom + 0.54, sheet_right, sheet_top)
+                core.place(cell, x + column * pitch[0] + 0.6, plate_bottom + row * pitch[1] + 0.6)
+        sheet_left, sheet_bottom, sheet_right, sheet_top = sheet_box(group, x, plate_bottom, pitch, unit)
+        core.box("TopMetal1", sheet_left, sheet_bottom, sheet_right, sheet_top)
 
         # Run a tab from the sheet to the via stack
         centre = centres[group["name"]]
         if side == "down":
-            core.box("TopMetal1", centre - TM1_MIN / 2, via_y - 0.82, centre + TM1_MIN / 2, plate_bottom + 1.0)
+            core.box("TopMetal1", centre - TM1_MIN / 2, via_y - 0.82, centre + TM1_MIN / 2, sheet_bottom + 0.46)
         else:
             core.box("TopMetal1", centre - TM1_MIN / 2, sheet_top - 1.0, centre + TM1_MIN / 2, via_y + 0.82)
         core.via("Metal2", "TopMetal1", centre, via_y)
