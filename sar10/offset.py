@@ -23,6 +23,12 @@ HELD_POINTS = (
 )
 
 
+# Capacitive imbalance that each magnitude bit, trim0 first, puts on its latch node: the
+# group's unit capacitors and extracted wiring (commit 992a11b) over a node capacitance
+# that fits the trim testbench's 1.24 mV first step and 28.5 mV span at tt
+BIT_IMBALANCE = (0.0135, 0.0253, 0.0489, 0.0959, 0.1858)
+
+
 class MeasurementError(RuntimeError):
     pass
 
@@ -58,6 +64,26 @@ def untrimmed_bracket(result, step=STEP_GUESS_MV):
 def trimmed_bracket(result, step=STEP_GUESS_MV):
     """The trimmed threshold keeps the sign of the untrimmed one and lies within a step."""
     return (-step, 0.0) if result.untrimmed else (0.0, step)
+
+
+def latch_shift(imbalance):
+    return imbalance / (2 + imbalance)
+
+
+def imbalance(magnitude):
+    return sum(share for bit, share in enumerate(BIT_IMBALANCE) if magnitude >> bit & 1)
+
+
+def span_estimate(shift_mv, magnitude):
+    """The shift of magnitude 31 in mV, from the measured shift of the kept magnitude.
+
+    A capacitive imbalance x moves the latch threshold by Vov * x / (2 + x), so the overdrive
+    and gain of the sample scale every code alike and only the array's shape is assumed.
+    Magnitude 0 moves nothing and gives no estimate.
+    """
+    if magnitude == 0:
+        return None
+    return abs(shift_mv) * latch_shift(imbalance(31)) / latch_shift(imbalance(magnitude))
 
 
 def held_bracket(threshold, half_width=HELD_HALF_WIDTH_MV):
@@ -98,6 +124,13 @@ def measure(converter, setup, args):
 
     print(f"offset_before_mv = {before.mv:.3f}")
     print(f"offset_after_mv = {max(map(abs, after)):.3f}", flush=True)
+
+    # Scale the kept magnitude's shift at the trim point to the whole range
+    span = span_estimate(after[0] - before.mv, result.magnitude)
+    if span is None:
+        report("no span estimate: the trim kept magnitude 0")
+    else:
+        print(f"span_estimate_mv = {span:.3f}", flush=True)
 
 
 if __name__ == "__main__":

@@ -104,15 +104,17 @@ def report_offset(out, count=None):
             before, after = figure(text, "offset_before_mv"), figure(text, "offset_after_mv")
             if abs(after - max(abs(mv) for _, mv in held)) > 0.0015:
                 raise LogError(f"offset_after_mv = {after:g} is not the largest held magnitude")
+            span = figure(text, "span_estimate_mv") if re.search(r"(?m)^span_estimate_mv\s*=", text) else None
         except LogError as error:
             failed.append(seed)
             print(f"seed {seed:3d}: {error}")
             continue
         if header is None:
             header = "".join(f" {label:>14}" for label, _ in held)
-            print(f"{'seed':>8} {'before mV':>10} {'after mV':>9}{header}")
+            print(f"{'seed':>8} {'before mV':>10} {'after mV':>9}{header} {'span mV':>8}")
         row = "".join(f" {mv:+14.3f}" for _, mv in held)
-        print(f"{seed:4d}{' CI' if seed <= CI_SAMPLES else '   '} {before:+10.3f} {after:9.3f}{row}")
+        span_text = "-" if span is None else f"{span:.3f}"
+        print(f"{seed:4d}{' CI' if seed <= CI_SAMPLES else '   '} {before:+10.3f} {after:9.3f}{row} {span_text:>8}")
     if failed:
         raise LogError(f"no figures for seeds {', '.join(map(str, failed))}")
 

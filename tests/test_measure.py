@@ -151,9 +151,10 @@ def test_offset_picks_the_largest_magnitude(order, capsys):
     converter = ThresholdConverter(-5.45, 1.1, drifts(order))
     offset.measure(converter, None, None)
     found = figures(capsys.readouterr().out)
-    assert set(found) == {"offset_before_mv", "offset_after_mv"}
+    assert set(found) == {"offset_before_mv", "offset_after_mv", "span_estimate_mv"}
     assert found["offset_before_mv"] == pytest.approx(-5.45, abs=0.05)
     assert found["offset_after_mv"] == pytest.approx(2.95, abs=0.05)
+    assert found["span_estimate_mv"] == pytest.approx(offset.span_estimate(4.4, 4), rel=0.03)
 
 
 @pytest.mark.parametrize("order", [[0.3, 0.5, 0.2, 0.6], [0.6, 0.2, 0.5, 0.3]])
@@ -171,6 +172,32 @@ def test_offset_positive_untrimmed(capsys):
     # 8.2 mV keeps ten 0.8 mV steps and leaves 0.2 mV; 0.2 + 2.4 is the worst
     assert found["offset_before_mv"] == pytest.approx(8.2, abs=0.05)
     assert found["offset_after_mv"] == pytest.approx(2.6, abs=0.05)
+
+
+def array_shift(magnitude, overdrive_mv):
+    return overdrive_mv * offset.latch_shift(offset.imbalance(magnitude))
+
+
+@pytest.mark.parametrize("magnitude", [1, 5, 16, 22, 31])
+def test_span_estimate_follows_the_array(magnitude):
+    # A sample whose shifts follow the array gives its own span back from any magnitude
+    for overdrive in (90.0, 110.0):
+        span = offset.span_estimate(-array_shift(magnitude, overdrive), magnitude)
+        print(f"magnitude {magnitude}, overdrive {overdrive} mV: span estimate {span:.3f} mV")
+        assert span == pytest.approx(array_shift(31, overdrive), rel=1e-9)
+
+
+def test_span_estimate_below_linear_scaling():
+    # Each group's wiring and the latch's compression make the low codes weigh more
+    for magnitude in range(1, 31):
+        assert offset.span_estimate(1.0, magnitude) < 31 / magnitude
+
+
+def test_no_span_estimate_at_magnitude_zero(capsys):
+    assert offset.span_estimate(0.3, 0) is None
+    converter = ThresholdConverter(0.4, 1.1, drifts([0.1, 0.1, 0.1, 0.1]))
+    offset.measure(converter, None, None)
+    assert "span_estimate_mv" not in figures(capsys.readouterr().out)
 
 
 def test_changed_draws_stop_the_offset_bench(capsys):

@@ -72,27 +72,31 @@ def test_missing_or_garbled_conversions_fail(tmp_path, damage):
         runs.report_conversions(tmp_path, "tt")
 
 
-def offset_log(before, held):
+def offset_log(before, held, span=None):
     lines = ["trim code 5 (sign 0, magnitude 5)", f"untrimmed threshold {before:+.3f} mV"]
     for point, mv in zip(HELD_POINTS, held):
         lines += [f"trimmed threshold at {point}", f"trimmed threshold {mv:+.3f} mV at {point}"]
     lines += [f"offset_before_mv = {before:.3f}", f"offset_after_mv = {max(map(abs, held)):.3f}"]
+    if span is not None:
+        lines.append(f"span_estimate_mv = {span:.3f}")
     return "\n".join(lines) + "\n"
 
 
 def test_offset_table_by_seed(tmp_path, capsys):
     for seed in (1, 2, 6, 15):
         held = [0.1 * seed, -0.2, 0.3, 0.05, -0.15]
-        write_run(tmp_path, "offset", f"tt_sample_{seed}", offset_log(seed - 3.5, held))
+        span = None if seed == 6 else 24.0 + seed / 10
+        write_run(tmp_path, "offset", f"tt_sample_{seed}", offset_log(seed - 3.5, held, span))
     runs.report_offset(tmp_path)
     lines = capsys.readouterr().out.splitlines()
     print("\n".join(lines))
     rows = [line.split() for line in lines[1:]]
     assert [row[0] for row in rows] == ["1", "2", "6", "15"]
     assert [row[1] for row in rows] == ["CI", "CI", "+2.500", "+11.500"]
-    assert rows[3][2:] == ["1.500", "+1.500", "-0.200", "+0.300", "+0.050", "-0.150"]
+    assert rows[3][2:] == ["1.500", "+1.500", "-0.200", "+0.300", "+0.050", "-0.150", "25.500"]
     assert rows[0][2:4] == ["-2.500", "0.300"]
-    assert "1.08 V -40 C" in lines[0]
+    assert rows[0][-1] == "24.100" and rows[2][-1] == "-"
+    assert "1.08 V -40 C" in lines[0] and lines[0].endswith("span mV")
 
 
 @pytest.mark.parametrize("damage", ["no after", "four points", "wrong after", "no log"])
