@@ -37,10 +37,9 @@ CINT_SIZE = (14.0, 30.4)
 TRIM_BITS = 5
 # The wiring of a group's node (via stack, tab, stubs) is about 2.5 fF whatever the group's
 # size, so the unit is made large against it: a 2.7 um unit (11.4 fF) keeps it near 0.22
-# of a unit. The sheet is kept 1.64 um wide inside each MIM, and the groups stand
-# in columns of up to eight units, spaced so that the tall sheets couple little.
+# of a unit. The groups stand in columns of up to eight units, spaced so that their tall
+# sheets couple little.
 TRIM_UNIT_DRAWN = (2.7, 2.7)
-TRIM_SHEET_INSET = 0.53
 TRIM_GROUP_ROWS = 8
 TRIM_GROUP_GAP = 4.0
 TRIM_LOGIC_W = 0.3
@@ -93,8 +92,8 @@ def rppd(name, top, bottom):
             "nets": {"top": top, "bottom": bottom}}
 
 
-def cap_group(name, net, columns, rows, size=TRIM_UNIT_DRAWN, inset=None, gap=CAP_GROUP_GAP):
-    return {"name": name, "pcell": "cmim", "net": net, "columns": columns, "rows": rows, "inset": inset, "gap": gap,
+def cap_group(name, net, columns, rows, size=TRIM_UNIT_DRAWN, gap=CAP_GROUP_GAP):
+    return {"name": name, "pcell": "cmim", "net": net, "columns": columns, "rows": rows, "gap": gap,
             "params": {"w": f"{size[0]}u", "l": f"{size[1]}u"}}
 
 
@@ -266,7 +265,7 @@ def trim_bit(bit, side, mirror):
          pmos(f"xmnand{side}{bit}d", w, LMIN, off, sign, "vdda", mirror=mirror)]
     units = 2 ** bit
     columns = max(1, units // TRIM_GROUP_ROWS)
-    group = cap_group(f"xc{side}{bit}", top, columns, units // columns, inset=TRIM_SHEET_INSET, gap=TRIM_GROUP_GAP)
+    group = cap_group(f"xc{side}{bit}", top, columns, units // columns, gap=TRIM_GROUP_GAP)
     cell = {"group": group["name"], "side": side,
             "switch": pmos(f"xmswitch{side}{bit}", SWITCH_W[bit], LMIN, node, off, top, SWITCH_FINGERS[bit]),
             "park": nmos(f"xmpark{side}{bit}", w, LMIN, top, off, "vssa")}
@@ -420,16 +419,11 @@ def cap_group_size(group):
 
 
 def sheet_box(group, left, bottom, pitch, unit):
-    """The TopMetal1 sheet that joins a group's top plates. A group with an inset keeps the sheet
-    that far inside its outer MIM edges, so the sheet's edges lie over its own top plate
-    rather than over the grounded Metal5."""
+    """The TopMetal1 sheet that joins a group's top plates, 0.06 um outside its MIMs."""
     right = left + 0.6 + (group["columns"] - 1) * pitch[0] + unit[0]
     top = bottom + 0.6 + (group["rows"] - 1) * pitch[1] + unit[1]
-    if group.get("inset") is None:
-        return (left + 0.54, bottom + 0.54,
-                max(right + 0.06, left + 0.54 + TM1_MIN), max(top + 0.06, bottom + 0.54 + TM1_MIN))
-    inset = group["inset"]
-    return left + 0.6 + inset, bottom + 0.6 + inset, right - inset, top - inset
+    return (left + 0.54, bottom + 0.54,
+            max(right + 0.06, left + 0.54 + TM1_MIN), max(top + 0.06, bottom + 0.54 + TM1_MIN))
 
 
 def cap_columns(groups):
