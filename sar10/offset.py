@@ -24,9 +24,9 @@ HELD_POINTS = (
 
 
 # Capacitive imbalance that each magnitude bit, trim0 first, puts on its latch node: the
-# group's unit capacitors and extracted wiring (commit 992a11b) over a node capacitance
-# that fits the trim testbench's 1.24 mV first step and 28.5 mV span at tt
-BIT_IMBALANCE = (0.0135, 0.0253, 0.0489, 0.0959, 0.1858)
+# group's unit capacitors and extracted wiring (commit 3802b3f) over the node capacitance
+# that fits the trim testbench's first step of 1.28 mV and span of 28.505 mV at tt
+BIT_IMBALANCE = (0.0182, 0.0343, 0.0666, 0.1307, 0.2528)
 
 
 class MeasurementError(RuntimeError):
