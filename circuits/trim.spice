@@ -3,7 +3,7 @@
 * Unit capacitor groups
 * Every bit is built from repeated 2.7 x 2.7 um units (11.4 fF), so the bits keep their
 * ratio at the capacitor corners. The unit is this large because each group's node carries
-* about 2.5 fF of drawn wiring whatever its size, which would dominate a small unit.
+* about 2.6 fF of drawn wiring whatever its size, which would dominate a small unit.
 .subckt trim_units1 top bot
 xc top bot cap_cmim w=2.7u l=2.7u
 .ends trim_units1

@@ -35,8 +35,8 @@ LATCH_IN_W, LATCH_IN_L = 1.5, 0.75
 FOOT_W = 4.0
 CINT_SIZE = (14.0, 30.4)
 TRIM_BITS = 5
-# The wiring of a group's node (via stack, tab, stubs) is about 2.5 fF whatever the group's
-# size, so the unit is made large against it: a 2.7 um unit (11.4 fF) keeps it near 0.22
+# The wiring of a group's node (via stack, tab, stubs) is about 2.6 fF whatever the group's
+# size, so the unit is made large against it: a 2.7 um unit (11.4 fF) keeps it near 0.23
 # of a unit. The groups stand in columns of up to eight units, spaced so that their tall
 # sheets couple little.
 TRIM_UNIT_DRAWN = (2.7, 2.7)
