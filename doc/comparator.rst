@@ -147,8 +147,8 @@ Latch
 The StrongARM latch has a 1.5 µm × 0.75 µm input pair. The long channel gives a
 low threshold, so the overdrive stays near 0.4 V with an input common mode near
 0.75 V, and the small gate limits the kick into the preamplifier. Each
-integration node carries a 180 fF MIM capacitor (11 µm × 11 µm), which sets the
-share of one trim unit. The outputs drive two equal inverters and a NOR SR latch,
+integration node carries a 640 fF MIM capacitor (14 µm × 30.4 µm), which sets the
+share of one trim unit (see Trim). The outputs drive two equal inverters and a NOR SR latch,
 followed by a buffer that drives the logic input and about 5 fF of wire. The
 cross-coupled NMOS are 2 µm wide, so that regeneration starts before the input pair
 leaves saturation with the wiring of the drawn core on the latch nodes.
@@ -191,14 +191,35 @@ same testbench. At tt it is 71 µW on the extracted core, of which the regulator
 Trim
 ----
 
-Each magnitude bit has a binary group of 2.1 fF MIM units on each integration
-node, 1 to 16 units. A select cell (a NAND of the magnitude bit and the sign or
-its complement) drives one PMOS switch between the node and the group, and an
-NMOS that grounds the group while it is idle, so no node floats.
+Each magnitude bit has a binary group of 2.7 µm × 2.7 µm MIM units (11.4 fF) on
+each integration node, 1 to 16 units, standing in columns of up to eight. A select
+cell (a NAND of the magnitude bit and the sign or its complement) drives one PMOS
+switch between the node and the group, and an NMOS that grounds the group while it
+is idle, so no node floats. Each integration node carries a 640 fF MIM capacitor
+(14 µm × 30.4 µm), which sets the share of one unit and with it the first step.
 
 A capacitive imbalance x shifts the threshold by about Vov·x/(2 + x) at the latch,
-divided by the preamplifier gain at the input. The step therefore shrinks as
-units are added, and code 31 reaches about 25 first steps instead of 31.
+divided by the preamplifier gain at the input. A bit switches its units together
+with the wiring of its group's node, which the extracted core puts at 3.2 fF for
+bit 0 to 11.2 fF for bit 4, of which 0.37 to 0.58 fF runs to the latch node itself.
+About 2.6 fF of it comes from the via stack, the TopMetal1 tab and the stubs to the
+switch and park device, and does not grow with the group. On the former 2.1 fF unit
+that fixed part was 0.8 of a unit, so code 31 switched only about 19 times the load
+of code 1. On the 11.4 fF unit it is about 0.23 of a unit, and code 31 switches 27
+times the load of code 1 before the latch compresses it. Keeping the sheet inside
+the MIM does not lower the extracted wiring, because the extraction counts the
+TopMetal1 over the Metal5 bottom plate as well, so the larger unit is the cure. The
+span in mV follows the total switched capacitance against the node, and the number
+of first steps in it follows the wiring, so the integration capacitor was sized
+after the unit to hold the first step where it was.
+
+Going from code m to m + 1 adds the group of the lowest clear bit and removes the
+groups below it. With the extracted loads no such change adds more than the first
+step's load: every even code to the next odd one adds bit 0 alone, and the change to
+code 16 adds the least, about a third of it. A scratch copy of the trim
+testbench that stepped codes +7, +8, +15 and +16 at tt instead (ngspice on the
+extracted netlist of commit 3802b3f) found 0.80 mV from code 7 to 8 and 0.33 mV from
+code 15 to 16, against the first step of 1.28 mV.
 
 The trim testbench drives each core input through a 3.69 pF MIM capacitor that
 stands for the array, with the attenuation capacitor and 80 fF of wiring at the
@@ -208,52 +229,54 @@ so every threshold is referred to the converter input. The testbench buffers the
 Each code gets a rising staircase of ten levels, one decision a clock, first
 coarse and then ten times finer inside the bracket that the coarse pass found. A
 code whose decisions do not change exactly once stops the run with an error. The
-fine resolution is 0.04 mV at codes 0 and +1 and 0.35 mV at ±31. The testbench
+fine resolution is 0.04 mV at codes 0 and +1 and 0.35 mV at ±31. The drawn core
+puts code 0 near +1.1 mV, so the range of code +1 starts at −0.4 mV. The testbench
 then repeats the search at the trim point (27 °C, 1.2 V, same process) in the
 same session and prints the drift of the weight, taken as the range from −31 to
 +31 over 62.
 
-The table below comes from the extracted core (``signoff sim signoff/sar10.toml trim
---corner X --at vdd=1.08,1.32``) on the tree of commit d1b69de. The tt row is its trim
-point.
+The table below comes from the extracted core (``signoff sim signoff/comparator.toml
+trim --corner X``) on the tree of commit 3802b3f. The tt row is its trim point.
 
 ======== ======== ============= ============ ============= ================
 Corner   span_mv  step_code1_mv mean_step_mv Step at 27 °C weight_drift_pct
 ======== ======== ============= ============ ============= ================
-tt       26.67    1.56          0.86         1.56          0.0
-ss_cold  24.80    1.28          0.80         1.48          −6.6
-ss_hot   27.72    1.56          0.89         1.48          +4.6
-ff_cold  25.50    1.52          0.82         1.60          −5.8
-ff_hot   27.06    1.64          0.87         1.60          0.0
+tt       28.505   1.28          0.92         1.28          0.0
+ss_cold  25.525   1.04          0.82         1.24          −9.9
+ss_hot   29.905   1.32          0.96         1.24          +5.6
+ff_cold  26.845   1.20          0.87         1.32          −6.7
+ff_hot   28.665   1.36          0.92         1.32          −0.6
 ======== ======== ============= ============ ============= ================
 
-With the preamplifier pair widened to 28.8 µm (commit 78ab247) the higher gain divides
-every trim figure at the converter input by about 1.18. The trim testbench in the CI
-run on that commit gave:
+The span is at least 24 mV at every corner, as the trim budget asks, and smallest at
+ss_cold. On the same tree before the array was changed (commit 27f592b, with the
+redrawn regulator) the testbench gave 18.915 mV at ss_cold, below the 20 mV of the
+row trim_span, with a first step of 1.20 mV at ss and 27 °C and a drift of −11.4 %
+(design note Trim span lost to the group wiring). The first step at 27 °C and 1.2 V
+is 1.28 mV at tt, 1.24 mV at ss and 1.32 mV at ff. It still lies above the target
+window of 0.75 to 1.1 mV, though below the 1.32 mV (tt), 1.28 mV (ss) and 1.40 mV
+(ff) that signoff/pending records for the former array. At ss it is one resolution
+step (0.04 mV) above the 1.20 mV of commit 27f592b. The step stays open in
+signoff/pending.
 
-======== ======== ============= ============= ================
-Corner   span_mv  step_code1_mv Step at 27 °C weight_drift_pct
-======== ======== ============= ============= ================
-tt       22.40    1.32          1.32          0.0
-ss_cold  20.98    1.08          1.28          −6.2
-ss_hot   23.45    1.36          1.28          +4.7
-ff_cold  21.06    1.28          1.40          −6.9
-ff_hot   22.89    1.40          1.40          +0.8
-======== ======== ============= ============= ================
+The larger node capacitance slows the latch. A scratch testbench that clocks the
+extracted core at ss_cold with 1 mV at its input, alternating in sign, found the
+decision 8.7 to 9.4 ns after the clock edge with the present array (commit 3802b3f),
+against 4.4 to 4.6 ns with the former one (commit 27f592b), and the latch nodes
+within 0.1 mV of vdda at the end of each reset phase in both.
 
-The specification asks for at least 20 mV of span at every corner, and ss_cold
-gives 20.98 mV. Before the pair was widened it gave 24.8 mV, inside the 24 mV margin
-that the design first aimed for; the wider pair's noise and ripple gains were taken
-at the cost of that margin (design note Real-number model). The step of the first code at 27 °C and 1.2 V
-was 1.56 mV (tt), 1.48 mV (ss) and 1.60 mV (ff) with the earlier pair and is now 1.32,
-1.28 and 1.40 mV, above the target window of 0.75 to
-1.1 mV. On the schematic, before the core was drawn, it was 1.00, 0.96 and 1.08 mV.
-About 1 fF of top-plate wiring to ground adds to the 2.1 fF unit of bit 0 (see the
-design note Comparator core layout). Scaling the integration capacitors cannot
-restore the window alone, because the span falls with the step. The span-to-step ratio of
-17 at tt is below the 18.2 that 20 mV of span with a 1.1 mV step needs. The step
-stays open in signoff/pending. The trimmed offset of 13 mismatch seeds is at most
-1.34 mV against the 3 mV limit (see Offset).
+The offset bench prints each seed's span as span_estimate_mv, on the side that its
+trim uses. It has the untrimmed threshold and the threshold at the kept magnitude m,
+both at the trim point, and scales their difference by the array's shape,
+f(x₃₁)/f(xₘ) with f(x) = x/(2 + x) and the imbalance of each bit taken from the
+extracted loads and fitted to the trim testbench at tt (sar10/offset.py). The
+sample's own overdrive and gain scale every code alike, so they cancel. The estimate
+costs no simulation, but it rests on the array's shape, and the 0.1 mV resolution of
+the two thresholds becomes about 2 mV at magnitude 1 and 0.2 mV at magnitude 16. A
+seed that keeps magnitude 0 gets no estimate. Measuring the span instead takes two
+more threshold searches at ±31, about eight first decisions each from a 6 mV bracket,
+against the 39 runs of a seed today (six trim decisions, six for each threshold at
+the trim point, five at each crossing and one repeat), so it adds about 40 %.
 
 Trim drift
 ~~~~~~~~~~
@@ -274,7 +297,9 @@ ff      −4.5 %    +3.9 %    −5.8 %    0.0 %
 ======= ========= ========= ========= =========
 
 All twelve points stay within the 12 % budget, and the crossing ss_cold_bcs gives
-−8.5 % (see the design note Crossings). A drift of 0.0 % means that the ends of the
+−8.5 % (see the design note Crossings). These crossings are of the former array and
+were not run on the present one, whose corners drift between −9.9 % and +5.6 %
+(table in Trim). A drift of 0.0 % means that the ends of the
 range moved equally within the testbench's resolution. On the schematic the slow
 process at 1.08 V and −40 °C drifted −14.3 %, because the latch input pair works in
 moderate inversion there. The extracted core, with the drawn wiring and the 2 µm
@@ -466,9 +491,9 @@ noise        2 s
 Limitations
 -----------
 
-- The first trim step at 27 °C and 1.2 V is 1.28 to 1.40 mV on the extracted core,
-  above the target window of 0.75 to 1.1 mV (design note Trim step widened by the group
-  wiring).
+- The first trim step at 27 °C and 1.2 V is 1.24 to 1.32 mV on the extracted core,
+  above the target window of 0.75 to 1.1 mV (design notes Trim step widened by the
+  group wiring and Trim span lost to the group wiring).
 - The regulator's loop gain falls to 3.8 dB at ss_hot (stability testbench, CI run on
   commit 0f1c6e2), so the rail there is set almost entirely by the matched tail.
 - The stability testbench instantiates the core's blocks from their schematics to open

@@ -78,3 +78,7 @@ core; design note Comparator core, section Offset). A design
 that meets both needs the group wiring well below a unit, for example a unit several
 times larger with a lower-gain trim point on the latch, or a segmented array whose
 lower bits act through a smaller series capacitor; neither has been tried.
+
+The span was later restored by a unit of 2.7 µm (11.4 fF), against which the fixed
+wiring is about 0.23 of a unit, with integration capacitors of 640 fF (design note
+Trim span lost to the group wiring). The step stays above the window.

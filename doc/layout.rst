@@ -84,7 +84,8 @@ apart rather than at the minimum pitch, to keep the coupling between the tracks
 of the clock and of the latch nodes small.
 
 The trim top plates are kept short, because their wiring adds to the weight of
-a 2.1 fF unit. Each switch and park device sits right under its group, the park
+an 11.4 fF unit. The groups stand in columns of up to eight units, 4 µm apart, so
+that their tall TopMetal1 sheets couple little. Each switch and park device sits right under its group, the park
 device's drain under the group's via stack, and the top-plate net stays in the
 one channel between the two rows. The switch drains (intp or intn) leave
 downwards and its sources upwards, so the node and the top plate never run side
@@ -97,9 +98,6 @@ Differences from the schematic
 LVS merges parallel devices, so the halves and fingers above match the
 schematic devices. These points differ on purpose:
 
-- The 1.14 µm trim unit is drawn 1.145 µm × 1.14 µm. The kit's deck asks for a
-  MIM area of at least 1.30 µm² (MIM.f), and 1.14 µm squared is 1.2996 µm².
-  The unit is 0.4 % larger than in the schematic.
 - The bit 4 switch is drawn with four fingers instead of two. With two, its
   n-well island is 3.02 µm tall, and the deck's generated buried layer then
   fails NBL.a against the tap's own nBuLay.
@@ -188,14 +186,13 @@ is of that earlier pair and was not run again.
 Limitations
 -----------
 
-- The first trim step is about 1.5 times the schematic's (1.56 mV against
-  1.00 mV at tt). Each group's node carries 1.8 to 5.7 fF of wiring to ground, from
-  its TopMetal1 sheet and tab, its via stack and its short Metal2 and Metal3
-  wires, and 1.8 fF of it adds to the 2.1 fF unit of bit 0. The larger groups are
-  affected less (bit 4 has 7.0 fF of wiring on 33.6 fF). The step therefore lies
-  above the target window of 0.75 to 1.1 mV, and the item trim_step stands in
-  signoff/pending (see the design note Trim step widened by the group wiring, which
-  gives the extracted wiring of each group and the attempts).
+- Each trim group's node carries 3.2 to 11.2 fF of wiring, from its TopMetal1
+  sheet and tab, its via stack and its short Metal2 and Metal3 wires, about 2.6 fF
+  of it whatever the group's size (extraction of commit 3802b3f). On the former
+  2.1 fF unit this wiring held the span to about 19 first steps, and the 11.4 fF
+  unit was chosen against it (design note Trim span lost to the group wiring). The
+  first step still lies above the target window of 0.75 to 1.1 mV, and the item
+  trim_step stands in signoff/pending.
 - The wiring channels take about half of the height, so the core is tall and
   narrow. The rail capacitor alone takes 47 µm at the bottom.
 - No antenna check is run, and the layout has no fill.
