@@ -31,6 +31,7 @@ SLOW_LOAD_W, SLOW_LOAD_L = 1.0, 2.0
 SLOW_CAP_SIDE = 16.0
 INJECT_W, INJECT_L, INJECT_NG = 8.0, 1.0, 2
 LMIN = 0.13
+CLOCK_SPACE = 1.5
 LATCH_IN_W, LATCH_IN_L = 1.5, 0.75
 FOOT_W = 4.0
 CINT_SIDE = 11.0
@@ -226,12 +227,12 @@ def latch_rows():
         nmos("xmq2", 0.5, LMIN, "q", "qb", "vssa", mirror=True),
         nmos("xmdumn", 1.0, LMIN, "qdum", "q", "vssa", mirror=True),
         nmos("xmck1n", 0.5, LMIN, "clkb", "clkc", "vssa"),
-        nmos("xmck2n", 1.5, LMIN, "clk", "clkb", "vssa"),
+        dict(nmos("xmck2n", 1.5, LMIN, "clk", "clkb", "vssa"), space=CLOCK_SPACE),
     ]
     p = [
         pmos("xmoutp", 2.0, LMIN, "cmp", "qb", "vdda"),
-        pmos("xmqb4", 2.0, LMIN, "qb", "q", "qbmid"),
-        pmos("xmqb3", 2.0, LMIN, "qbmid", "set", "vdda"),
+        pmos("xmqb4", 2.0, LMIN, "qb", "set", "qbmid"),
+        pmos("xmqb3", 2.0, LMIN, "qbmid", "q", "vdda"),
         pmos("xmsetp", 1.0, LMIN, "set", "outx", "vdda"),
         pmos("xmrp1", 0.5, LMIN, "intp", "clk", "vdda"),
         pmos("xmrp3", 0.5, LMIN, "outx", "clk", "vdda"),
@@ -240,11 +241,11 @@ def latch_rows():
         pmos("xmrp4", 0.5, LMIN, "outy", "clk", "vdda", mirror=True),
         pmos("xmrp2", 0.5, LMIN, "intn", "clk", "vdda", mirror=True),
         pmos("xmrstp", 1.0, LMIN, "rst", "outy", "vdda", mirror=True),
-        pmos("xmq3", 2.0, LMIN, "qmid", "rst", "vdda", mirror=True),
-        pmos("xmq4", 2.0, LMIN, "q", "qb", "qmid", mirror=True),
+        pmos("xmq3", 2.0, LMIN, "qmid", "qb", "vdda", mirror=True),
+        pmos("xmq4", 2.0, LMIN, "q", "rst", "qmid", mirror=True),
         pmos("xmdump", 2.0, LMIN, "qdum", "q", "vdda", mirror=True),
-        pmos("xmck1p", 1.0, LMIN, "clkb", "clkc", "vdda"),
         pmos("xmck2p", 3.0, LMIN, "clk", "clkb", "vdda"),
+        pmos("xmck1p", 1.0, LMIN, "clkb", "clkc", "vdda"),
     ]
     return [("nmos", n, 6.5), ("pmos", p, 6.5)]
 
@@ -562,7 +563,8 @@ def draw_row(core, kind, devices, axis, y):
     gap = RES_GAP if kind == "res" else DEVICE_GAP
     sizes = [element_size(core, device) for device in devices]
     lefts, x = [], 0.0
-    for w, _ in sizes:
+    for device, (w, _) in zip(devices, sizes):
+        x += device.get("space", 0.0)
         lefts.append(x)
         x += w + gap
     whole = int(axis)
@@ -607,6 +609,17 @@ TRUNK_PRIORITY = ["clk", "intp", "outx", "outp", "clkb", "foot", "inp", "set"]
 # Nets without a partner that switch during a decision, or feed every device: their tracks are
 # symmetric about the axis, and they get a trunk on the axis or a mirrored pair of trunks
 SYMMETRIC = {"clk", "clkb", "clkc", "foot", "tail", "rail", "vdda", "vssa"}
+
+# In a channel that carries the latch clock, the tracks are stacked outwards from the row
+# in these groups, with a grounded shield track between two groups, so that no clock or
+# logic track runs beside the latch's outputs and integration nodes and clkc never runs
+# beside clkb. The outputs float at vdda for a nanosecond or two after the rising clock,
+# and a femtofarad of clock wiring lifts them about 35 mV.
+LATCH_CLOCKS = ["clkc", "clk", "clkb"]
+QUIET = {"outx", "outy", "intp", "intn", "outp", "outn"}
+SHIELD = "vssa"
+LATE_TRUNKS = ["clk"]
+CLOCK_CLEARANCE = 3 * TRUNK_PITCH
 
 
 def pack(intervals):
@@ -671,9 +684,15 @@ def choose_trunks(pins, reserved):
         return (TRUNK_PRIORITY.index(key) if key in TRUNK_PRIORITY else len(TRUNK_PRIORITY),
                 -counts[net], net)
 
+    # Keep the axis empty, because in the latch it runs between the outputs' drains, and give
+    # the latch clock its trunks last, where no trunk or pin of a quiet net lies near
+    late = [net for net in LATE_TRUNKS if counts.get(net, 0) > 1]
+    if late:
+        taken.append(0.0)
+
     trunk_x = {}
     for net in sorted((n for n in counts if counts[n] > 1), key=rank):
-        if net in trunk_x:
+        if net in trunk_x or net in late:
             continue
         other = partner(net)
         if net in SYMMETRIC and free(0.0):
@@ -700,6 +719,17 @@ def choose_trunks(pins, reserved):
         else:
             trunk_x[net], trunk_x[other] = [x], [-x]
         taken += [x, -x]
+
+    for net in late:
+        rows = {pin["row"] for pin in pins if pin["net"] == net}
+        quiet = [pin["x"] for pin in pins if pin["net"] in QUIET and pin["row"] in rows]
+        quiet += [x for other, xs in trunk_x.items() if other in QUIET or other in LATCH_CLOCKS for x in xs]
+        for step in range(1, 200):
+            x = snap(TRUNK_PITCH * step)
+            if free(x) and free(-x) and all(abs(abs(x) - abs(q)) > CLOCK_CLEARANCE - 0.01 for q in quiet):
+                break
+        trunk_x[net] = [x, -x]
+        taken += [x, -x]
     return trunk_x
 
 
@@ -711,8 +741,38 @@ def track_plan(nets, trunk_x):
         if net in SYMMETRIC:
             left, right = min(left, -right), max(right, -left)
         intervals.append((snap(left), snap(max(right, left + 1.0)), net))
-    assignment, count = pack(intervals)
-    return intervals, assignment, count
+    if not any(net in nets for net in LATCH_CLOCKS):
+        assignment, count = pack(intervals)
+        return intervals, assignment, count
+    return shielded_plan(intervals)
+
+
+def shielded_plan(intervals):
+    """Packs the quiet nets, the other nets and each clock in groups of their own, outwards
+    from the row, with a shield track over the whole channel between two groups."""
+    def group_of(net):
+        if net in QUIET:
+            return 0
+        if net in LATCH_CLOCKS:
+            return 2 + LATCH_CLOCKS.index(net)
+        return 1
+
+    groups = [[item for item in intervals if group_of(item[2]) == index] for index in range(5)]
+    groups = [group for group in groups if group]
+    left = min(item[0] for item in intervals)
+    right = max(item[1] for item in intervals)
+    planned, assignment, count = [], {}, 0
+    for index, group in enumerate(groups):
+        if index:
+            shield = f"{SHIELD}:shield{index}"
+            planned.append((left, right, shield))
+            assignment[shield] = count
+            count += 1
+        tracks, used = pack(group)
+        planned += group
+        assignment.update({net: count + track for net, track in tracks.items()})
+        count += used
+    return planned, assignment, count
 
 
 def wire(core, extents, trunk_x):
@@ -722,13 +782,14 @@ def wire(core, extents, trunk_x):
     for (row, side), nets in sorted(channels_of(core.pins).items()):
         intervals, assignment, _ = track_plan(nets, trunk_x)
         bottom, top = extents[row]
-        for left, right, net in intervals:
+        for left, right, track in intervals:
+            net = track.split(":")[0]
             if side == "down":
-                track_y = snap(bottom - CHANNEL_MARGIN - assignment[net] * TRACK_PITCH)
+                track_y = snap(bottom - CHANNEL_MARGIN - assignment[track] * TRACK_PITCH)
             else:
-                track_y = snap(top + CHANNEL_MARGIN + assignment[net] * TRACK_PITCH)
+                track_y = snap(top + CHANNEL_MARGIN + assignment[track] * TRACK_PITCH)
             core.box("Metal3", left, track_y - TRACK / 2, right, track_y + TRACK / 2)
-            for pin in nets[net]:
+            for pin in nets.get(track, []):
                 core.box("Metal2", pin["x"] - WIRE / 2, pin["y"], pin["x"] + WIRE / 2, track_y)
                 core.via("Metal2", "Metal3", pin["x"], track_y)
             for x in trunk_x.get(net, []):
