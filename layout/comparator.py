@@ -231,8 +231,8 @@ def latch_rows():
     ]
     p = [
         pmos("xmoutp", 2.0, LMIN, "cmp", "qb", "vdda"),
-        pmos("xmqb4", 2.0, LMIN, "qb", "set", "qbmid"),
-        pmos("xmqb3", 2.0, LMIN, "qbmid", "q", "vdda"),
+        pmos("xmqb4", 2.0, LMIN, "qb", "q", "qbmid"),
+        pmos("xmqb3", 2.0, LMIN, "qbmid", "set", "vdda"),
         pmos("xmsetp", 1.0, LMIN, "set", "outx", "vdda"),
         pmos("xmrp1", 0.5, LMIN, "intp", "clk", "vdda"),
         pmos("xmrp3", 0.5, LMIN, "outx", "clk", "vdda"),
@@ -241,8 +241,8 @@ def latch_rows():
         pmos("xmrp4", 0.5, LMIN, "outy", "clk", "vdda", mirror=True),
         pmos("xmrp2", 0.5, LMIN, "intn", "clk", "vdda", mirror=True),
         pmos("xmrstp", 1.0, LMIN, "rst", "outy", "vdda", mirror=True),
-        pmos("xmq3", 2.0, LMIN, "qmid", "qb", "vdda", mirror=True),
-        pmos("xmq4", 2.0, LMIN, "q", "rst", "qmid", mirror=True),
+        pmos("xmq3", 2.0, LMIN, "qmid", "rst", "vdda", mirror=True),
+        pmos("xmq4", 2.0, LMIN, "q", "qb", "qmid", mirror=True),
         pmos("xmdump", 2.0, LMIN, "qdum", "q", "vdda", mirror=True),
         pmos("xmck2p", 3.0, LMIN, "clk", "clkb", "vdda"),
         pmos("xmck1p", 1.0, LMIN, "clkb", "clkc", "vdda"),
@@ -621,6 +621,11 @@ SHIELD = "vssa"
 LATE_TRUNKS = ["clk"]
 CLOCK_CLEARANCE = 3 * TRUNK_PITCH
 
+# What clock coupling is left on the outputs is cancelled by a clkb finger beside each
+# output trunk, where clkb falls while clk rises. The length is matched to the extraction.
+CANCEL = {"outx": "clkb", "outy": "clkb"}
+CANCEL_LENGTH = 12.0
+
 
 def pack(intervals):
     """Puts (left, right, net) intervals on tracks, a net and its partner on the same track
@@ -778,7 +783,7 @@ def shielded_plan(intervals):
 def wire(core, extents, trunk_x):
     """Runs a stub from every pin to its net's track in the channel beside its row, and joins
     the tracks of one net with its trunk."""
-    ends = {}
+    ends, levels = {}, {}
     for (row, side), nets in sorted(channels_of(core.pins).items()):
         intervals, assignment, _ = track_plan(nets, trunk_x)
         bottom, top = extents[row]
@@ -789,6 +794,7 @@ def wire(core, extents, trunk_x):
             else:
                 track_y = snap(top + CHANNEL_MARGIN + assignment[track] * TRACK_PITCH)
             core.box("Metal3", left, track_y - TRACK / 2, right, track_y + TRACK / 2)
+            levels.setdefault(track, []).append((track_y, left, right))
             for pin in nets.get(track, []):
                 core.box("Metal2", pin["x"] - WIRE / 2, pin["y"], pin["x"] + WIRE / 2, track_y)
                 core.via("Metal2", "Metal3", pin["x"], track_y)
@@ -801,6 +807,28 @@ def wire(core, extents, trunk_x):
     for net, (low, high) in ends.items():
         for x in trunk_x[net]:
             core.box("Metal4", x - WIRE / 2, low - 0.1, x + WIRE / 2, high + 0.1)
+    cancel(core, trunk_x, levels)
+
+
+def cancel(core, trunk_x, levels):
+    """Draws a Metal4 finger of the cancelling clock on the outer side of each output trunk,
+    centred between the clock's two closest tracks and joined to both."""
+    for net, clock in CANCEL.items():
+        if net not in trunk_x or len(levels.get(clock, [])) < 2:
+            continue
+        spans = sorted(levels[clock])
+        (low, *_), (high, *_) = min(zip(spans, spans[1:]), key=lambda pair: pair[1][0] - pair[0][0])
+        middle = (low + high) / 2
+        bottom, top = min(low, middle - CANCEL_LENGTH / 2), max(high, middle + CANCEL_LENGTH / 2)
+        for x in trunk_x[net]:
+            finger = snap(x + (TRUNK_PITCH if x > 0 else -TRUNK_PITCH))
+            if any(abs(finger - other) < TRUNK_PITCH - 0.01 for xs in trunk_x.values() for other in xs):
+                sys.exit(f"the {clock} finger beside {net} at x = {finger} meets a trunk")
+            if not all(left < finger < right for y, left, right in spans if y in (low, high)):
+                sys.exit(f"the {clock} tracks do not reach the finger beside {net}")
+            core.box("Metal4", finger - WIRE / 2, bottom, finger + WIRE / 2, top)
+            for y in (low, high):
+                core.via("Metal3", "Metal4", finger, y)
 
 
 def assign_row(pins, kind, index):
