@@ -101,11 +101,11 @@ xen_n enn en vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 
 * slow enable copies for the long predriver devices
 * At the preset the ngates fall under the on PMOS enable devices, and their channels pull
-* enn_slow down, to -0.12 V with a 0.3 um driver. Six times the driver and six times the
-* node's capacitance hold it near 0 V with the same edge.
+* enn_slow down, to -0.12 V with a 0.3 um driver. Six times the driver and a capacitor hold
+* it within about 20 mV of 0 V, and its edges stay near 1 ns.
 xens_p1 enn_slow en vref vref sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 xens_n1 enn_slow en vssa vssa sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
-xens_hold enn_slow vssa cap_cmim w=13u l=13u ; about 270 fF, five times the 4.8 um2 of enable gates
+xens_hold enn_slow vssa cap_cmim w=13u l=13u ; about 270 fF against the 4.8 um2 of enable gates
 xens_p2 en_slow enn vref vref sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xens_n2 en_slow enn vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

@@ -78,10 +78,19 @@ intn, outx and outy, outp and outn, inp and inn, set and rst, q and qb, the
 select, stack and top-plate nets of each bit, and the regulator's two branches)
 get mirrored trunks, and share a track where they do not overlap. Clock, foot,
 tail, rail and the supplies get tracks that are symmetric about the axis, and a
-trunk on the axis or a mirrored pair of trunks. Note that the rail capacitor's
-via stack takes the axis, so the clock has a mirrored pair. Tracks are 1.2 µm
-apart rather than at the minimum pitch, to keep the coupling between the tracks
-of the clock and of the latch nodes small.
+trunk on the axis or a mirrored pair of trunks. Tracks are 1.2 µm apart rather
+than at the minimum pitch.
+
+The latch clock is kept away from the latch's outputs and integration nodes,
+which float at vdda for a nanosecond or two after each rising clock. In the four
+channels of the latch rows the tracks are stacked in groups, outwards from the
+row: outputs, integration nodes and latch inputs, then the logic, then clkc, clk
+and clkb, with a vssa shield track over the whole channel between two groups. The
+axis column is left empty, because in the PMOS row it runs between the outputs'
+drains, and the clk trunks are placed last, at least three pitches from every
+trunk and pin of those nets. A 12 µm clkb finger beside each output trunk cancels
+the clock coupling that is left (design note Latch outputs kicked by the clock
+wiring).
 
 The trim top plates are kept short, because their wiring adds to the weight of
 a 2.1 fF unit. Each switch and park device sits right under its group, the park

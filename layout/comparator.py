@@ -31,6 +31,8 @@ SLOW_LOAD_W, SLOW_LOAD_L = 1.0, 2.0
 SLOW_CAP_SIDE = 16.0
 INJECT_W, INJECT_L, INJECT_NG = 8.0, 1.0, 2
 LMIN = 0.13
+# Space before the clock buffer's second NMOS, so that the clkc and clkb gate stubs do not run
+# side by side up the channel
 CLOCK_SPACE = 1.5
 LATCH_IN_W, LATCH_IN_L = 1.5, 0.75
 FOOT_W = 4.0
@@ -244,6 +246,7 @@ def latch_rows():
         pmos("xmq3", 2.0, LMIN, "qmid", "rst", "vdda", mirror=True),
         pmos("xmq4", 2.0, LMIN, "q", "qb", "qmid", mirror=True),
         pmos("xmdump", 2.0, LMIN, "qdum", "q", "vdda", mirror=True),
+        # Put the first stage outermost, so that its clkc gate stays clear of the clkb trunk
         pmos("xmck2p", 3.0, LMIN, "clk", "clkb", "vdda"),
         pmos("xmck1p", 1.0, LMIN, "clkb", "clkc", "vdda"),
     ]
@@ -621,8 +624,9 @@ SHIELD = "vssa"
 LATE_TRUNKS = ["clk"]
 CLOCK_CLEARANCE = 3 * TRUNK_PITCH
 
-# What clock coupling is left on the outputs is cancelled by a clkb finger beside each
-# output trunk, where clkb falls while clk rises. The length is matched to the extraction.
+# The clock coupling left on the outputs (about 0.6 fF each) is cancelled by a clkb finger
+# beside each output trunk. A 12 um finger adds 1.15 fF, twice the clk coupling, because
+# clkb falls a little ahead of clk while the reset switches still conduct.
 CANCEL = {"outx": "clkb", "outy": "clkb"}
 CANCEL_LENGTH = 12.0
 
