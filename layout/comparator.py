@@ -621,8 +621,6 @@ SYMMETRIC = {"clk", "clkb", "clkc", "foot", "tail", "rail", "vdda", "vssa"}
 LATCH_CLOCKS = ["clkc", "clk", "clkb"]
 QUIET = {"outx", "outy", "intp", "intn", "outp", "outn"}
 SHIELD = "vssa"
-LATE_TRUNKS = ["clk"]
-CLOCK_CLEARANCE = 3 * TRUNK_PITCH
 
 # The clock coupling left on the outputs (about 0.6 fF each) is cancelled by a clkb finger
 # beside each output trunk. A 12 um finger adds 1.15 fF, twice the clk coupling, because
@@ -693,15 +691,9 @@ def choose_trunks(pins, reserved):
         return (TRUNK_PRIORITY.index(key) if key in TRUNK_PRIORITY else len(TRUNK_PRIORITY),
                 -counts[net], net)
 
-    # Keep the axis empty, because in the latch it runs between the outputs' drains, and give
-    # the latch clock its trunks last, where no trunk or pin of a quiet net lies near
-    late = [net for net in LATE_TRUNKS if counts.get(net, 0) > 1]
-    if late:
-        taken.append(0.0)
-
     trunk_x = {}
     for net in sorted((n for n in counts if counts[n] > 1), key=rank):
-        if net in trunk_x or net in late:
+        if net in trunk_x:
             continue
         other = partner(net)
         if net in SYMMETRIC and free(0.0):
@@ -727,17 +719,6 @@ def choose_trunks(pins, reserved):
             trunk_x[net] = [x, -x]
         else:
             trunk_x[net], trunk_x[other] = [x], [-x]
-        taken += [x, -x]
-
-    for net in late:
-        rows = {pin["row"] for pin in pins if pin["net"] == net}
-        quiet = [pin["x"] for pin in pins if pin["net"] in QUIET and pin["row"] in rows]
-        quiet += [x for other, xs in trunk_x.items() if other in QUIET or other in LATCH_CLOCKS for x in xs]
-        for step in range(1, 200):
-            x = snap(TRUNK_PITCH * step)
-            if free(x) and free(-x) and all(abs(abs(x) - abs(q)) > CLOCK_CLEARANCE - 0.01 for q in quiet):
-                break
-        trunk_x[net] = [x, -x]
         taken += [x, -x]
     return trunk_x
 
