@@ -86,11 +86,9 @@ which float at vdda for a nanosecond or two after each rising clock. In the four
 channels of the latch rows the tracks are stacked in groups, outwards from the
 row: outputs, integration nodes and latch inputs, then the logic, then clkc, clk
 and clkb, with a vssa shield track over the whole channel between two groups. The
-axis column is left empty, because in the PMOS row it runs between the outputs'
-drains, and the clk trunks are placed last, at least three pitches from every
-trunk and pin of those nets. A 12 µm clkb finger beside each output trunk cancels
-the clock coupling that is left (design note Latch outputs kicked by the clock
-wiring).
+clock buffer's two stages are spaced apart, and a 12 µm clkb finger beside each
+output trunk cancels the clock coupling that is left (design note Latch outputs
+kicked by the clock wiring).
 
 The trim top plates are kept short, because their wiring adds to the weight of
 a 2.1 fF unit. Each switch and park device sits right under its group, the park

@@ -77,7 +77,7 @@ Latch clock, enable copy and clock buffer (draft)
 This section records the cures of design review cases X1 and X2 that are built in the
 comparator and the CDAC. Every figure is from the stress bench (``signoff sim
 signoff/sar10.toml stress --corner CORNER``) with the comparator core extracted, on commit
-27f592b before the change and 83ab130 after it. The sampler's devices are left out here,
+27f592b before the change and 4b129fd after it. The sampler's devices are left out here,
 because its top-plate switch and boosted gate are cured separately.
 
 The causes measured on 27f592b are these:
@@ -92,12 +92,11 @@ The causes measured on 27f592b are these:
   sits at vddd on the gate of its driver, so every millivolt below 0 V counts.
 
 The cures are described in the design note Latch outputs kicked by the clock wiring and
-in circuits/cdac.spice. The latch clock runs behind grounded shield tracks, its trunk
-sits away from the quiet nets, and a clkb finger cancels what is left on the outputs.
-The clock buffer's stages are spaced apart, and clkc and clkb lie in separate, shielded
-groups. enn_slow has a driver six times as strong and a 270 fF capacitor. Its edges at tt
-slow from 0.27 ns to 1.01 ns (rising) and from 0.20 ns to 0.39 ns (falling), which these
-slow enable copies allow.
+in circuits/cdac.spice. The latch clock runs behind grounded shield tracks, and a clkb
+finger cancels what is left on the outputs. The clock buffer's stages are spaced apart,
+and clkc and clkb lie in separate, shielded groups. enn_slow has a driver six times as
+strong and a 270 fF capacitor. Its edges at tt slow from 0.27 ns to 1.01 ns (rising) and
+from 0.20 ns to 0.39 ns (falling), which these slow enable copies allow.
 
 ===================================== ======== ======== ======== ======== ======== ========
 Device group (node pair)              tt       tt       ss_cold  ss_cold  ff_cold  ff_cold
@@ -106,8 +105,8 @@ Device group (node pair)              tt       tt       ss_cold  ss_cold  ff_col
 enable copy (en, enn_slow)            1.100    1.022    1.084    1.044    1.107    1.019
 set and reset inverters (outx, set)   1.040    1.005    1.041    1.019    1.040    1.005
 set and reset inverters (outy, rst)   1.030    1.015    1.032    1.020    1.031    1.015
-clkb above vdda (clkb, 0)             1.056    1.022    1.077    1.030    1.051    1.020
-clkb against clk (clkb, clk)          1.054    1.021    1.076    1.029    1.049    1.019
+clkb above vdda (clkb, 0)             1.056    1.022    1.077    1.031    1.051    1.020
+clkb against clk (clkb, clk)          1.054    1.021    1.076    1.030    1.049    1.019
 clkb below 0 V (clkb, vdda)           1.049    1.019    1.073    1.029    1.043    1.017
 ===================================== ======== ======== ======== ======== ======== ========
 
@@ -118,29 +117,30 @@ overshoots vddd to 1.227 V at tt.
 What is left after the cures
 ----------------------------
 
-On 83ab130 the bench lists 331 devices above 1.0 at tt and ff_cold and 333 at ss_cold,
+On 4b129fd the bench lists 331 devices above 1.0 at tt and ff_cold and 333 at ss_cold,
 of which 190 (192 at ss_cold) are outside the sampler. They fall into these groups, each
 with its largest ratio:
 
 ================================= ======== ======= ========= ======= ==========================================
 Group                             Devices  tt      ss_cold   ff_cold Cause
 ================================= ======== ======= ========= ======= ==========================================
-SR latch (q, qb, qmid, qbmid)     9 to 10  1.048   1.073     1.048   set and rst edges into the NOR gates
+SR latch (q, qb, qmid, qbmid)     9 to 10  1.048   1.072     1.048   set and rst edges into the NOR gates
 enable on the CDAC's gates (en)   30       1.023   1.044     1.019   en from the control overshoots vddd
 SAR clock gate (xclock)           7        1.028   1.034     1.025   not examined
-clock buffer (clkb)               4        1.022   1.030     1.020   1.85 fF from clkc left, and the first
+clock buffer (clkb)               4        1.022   1.031     1.020   1.85 fF from clkc left, and the first
                                                                      inverter's own gate-drain capacitance
 latch outputs, set and reset      10 to 11 1.015   1.020     1.015   the low output, rising through its reset
 inverters (outx, outy)                                               switch, lifts the high one through the
                                                                      cross-coupled pair
-clk against the outputs and       6        1.014   1.019     1.013   clk dips below 0 V while they sit at vdda
+clk against the outputs and       6        1.014   1.019     1.014   clk dips below 0 V while they sit at vdda
 integration nodes
-CDAC predrivers (data, term)      63 to 65 1.014   1.013     1.014   data and term at vddd against predriver
+CDAC predrivers (data, term)      63 to 65 1.013   1.013     1.014   data and term at vddd against predriver
                                                                      nodes that dip below 0 V
 trim NAND gates and switches      60       1.009   1.009     1.010   not examined
 ================================= ======== ======= ========= ======= ==========================================
 
 The SR latch became worse at ss_cold (1.066 before): its nodes lost clock wiring, so the
-same Miller charge from the set and reset edges moves them further. Reversing the NOR
+same charge from the set and reset edges moves them further. Capacitors on its stack nodes
+and outputs are the likely cure and are not built. Reversing the NOR
 stacks, so that the device on the output takes the other input, made q reach 1.087 at
 ss_cold and was dropped. The row stays in signoff/pending.
