@@ -23,6 +23,7 @@ STIMULUS = {"vdiff": 1.0, "vstep": 2.0, "tstep": 1.0 * TCLK + 80e-9}
 # 0.1 ns in, a start-up of the testbench rather than of the macro. The
 # judgement starts when reset is released.
 START = 20e-9
+LISTING = "stress_devices.txt"
 
 
 def peaks(devices, vectors, supply):
@@ -158,6 +159,15 @@ def check_control(vectors, vdd, vddd):
                            converter.CONVERSION_STOP, vddd)
 
 
+def write_listing(path, rows):
+    """Every device above the limit, one tab-separated line each, largest ratio first."""
+    with open(path, "w") as listing:
+        listing.write("ratio\tdevice\tpair\tnodes\tblock\tpeak_ns\tabove_ns\tlongest_ns\n")
+        for ratio, path_, pair, nodes, block, moment, total, stretch in rows:
+            listing.write(f"{ratio:.4f}\t{path_}\t{pair}\t{nodes}\t{block}\t{moment * 1e9:.2f}\t"
+                          f"{total * 1e9:.2f}\t{stretch * 1e9:.2f}\n")
+
+
 def simulate(setup, nets, step):
     """Run the stress transient at one maximum step; the vectors from the start of the judgement."""
     control = [f"alterparam {name}={value:.6g}" for name, value in STIMULUS.items()]
@@ -201,13 +211,16 @@ def measure(converter_run, setup, args):
     excursion = plate_excursion(vectors, vectors["vref"])
     lowest, highest = top_range(vectors)
     converter.progress(f"stress: largest ratio at {where}")
-    rows, number = above(devices, vectors, vectors[SUPPLY], vectors["time"])
+    every, number = above(devices, vectors, vectors[SUPPLY], vectors["time"], count=None)
+    write_listing(setup.folder / LISTING, every)
+    rows = every[:20]
     converter.progress(f"stress: {number} devices pass 1.0 x vdda across gate-source, gate-drain or "
                        f"drain-source; the worst {len(rows)}, each at its worst pair:")
     converter.progress("stress:   ratio  device  pair  nodes  block  peak at (ns)  above 1.0 in all (ns)  longest (ns)")
     for ratio_, path, pair, nodes, block, moment, total, stretch in rows:
         converter.progress(f"stress:   {ratio_:.4f}  {path}  {pair}  {nodes}  {block}  {moment * 1e9:.2f}  "
                            f"{total * 1e9:.2f}  {stretch * 1e9:.2f}")
+    converter.progress(f"stress: all {number} listed in {setup.folder / LISTING}")
     print(f"peak_ratio = {ratio:.5f}")
     print(f"gate_bulk_ratio = {gate_bulk:.5f}")
     print(f"plate_excursion_mv = {excursion * 1e3:.3f}")
