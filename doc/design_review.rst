@@ -78,8 +78,9 @@ in signoff/pending with its figure.
        and the tracking row probed only the bottom plate.
      - minor
      - Every plate group is judged against its own top plate at the sampling instant.
-       The top-plate switch is a 24 um PMOS, which recovers from the kick at the start
-       of tracking in saturation and settles to 0.4 kohm at ss, 1.08 V, -40 C.
+       The top-plate switch was a 24 um PMOS, which recovers from the kick at the start
+       of tracking in saturation and settles to 0.4 kohm at ss, 1.08 V, -40 C. It is
+       60 um since case X8.
      - track_settling row at every corner
    * - R9
      - A bit drawn as one larger plate cannot match the unit in both area and
@@ -161,8 +162,9 @@ in the tree, and the last column names the row, bench, test or fault that covers
        and 1008 convert 4 and 5 LSB wrong.
      - serious
      - A 0.80 pF attenuation capacitor on each top plate (the array holds about 0.8 of
-       the top-plate capacitance), vcm at 0.65 V, and an off gate kicked about 0.2 vdda
-       above vdda through a cascoded pull-down. Every driver is enabled together with
+       the top-plate capacitance), vcm at 0.65 V, and an off gate kicked above vdda
+       through a cascoded pull-down, sized against the lowest first-trial plate since
+       case X2. Every driver is enabled together with
        ramps that grab a plate held at 0 V first, so no plate floats at the first trial.
      - row dc_ff_hot_low_supply (the eight conversions at ff_hot with vdda and vddd at
        1.08 V); the stress bench prints the top plates' range
@@ -308,15 +310,19 @@ built yet.
        wiring couples 5.6 fF of the clock into each of their 22 fF, so the set and reset
        inverters see 1.19 vdda at ss_cold.
      - serious
-     - The latch clock is routed away from the outputs and integration nodes or
-       shielded, under 1 fF, with what is left cancelled from the opposite phase.
-     - not built: overstress stays in signoff/pending with its figure
+     - The latch clock runs behind grounded shield tracks (0.61 and 0.70 fF from clk to
+       the outputs in the extraction), and a clkb finger beside each output trunk
+       cancels what is left. The set and reset inverters fell to 1.005 to 1.020.
+     - overstress row; the stress bench lists every device above 1.0; the row stays in
+       signoff/pending for what is left (voltage stress note)
    * - X2
      - The boosted off gate of the top-plate switch, enn_slow and clkb pass their rails.
      - serious
-     - The boost is sized against the lowest first-trial plate, enn_slow gets a holding
-       capacitor and a stronger driver, and the clock buffers' wiring is separated.
-     - not built: overstress in signoff/pending
+     - The boost is sized against the lowest first-trial plate (gate minus lowest plate
+       0.92 to 0.97 vdda), enn_slow gets a 270 fF capacitor and a driver six times as
+       strong (within 21 mV of its rail), and clkc and clkb run in separate shielded
+       groups (clkb 1.02 to 1.03 vdda).
+     - overstress row, in signoff/pending for what is left
    * - X3
      - The regulator has 0.7 to 3.8 dB of loop gain at ss_hot and the crossings, and the
        step row read only the first 3 ns after the supply step.
@@ -329,9 +335,11 @@ built yet.
    * - X4
      - trim_span is 20.975 mV at ss_cold against 20 mV, less margin than one first step.
      - serious
-     - At least 24 mV at the worst corner on the extracted core, with no jump larger
-       than the first step. Not built yet.
-     - trim_span row; the margin stands in signoff/pending as trim_span_margin
+     - A 2.7 µm trim unit with 640 fF integration capacitors, so the group wiring is
+       about 0.23 of a unit: at least 24 mV at the worst corner on the extracted core,
+       with no jump larger than the first step.
+     - trim_span row of the core's own configuration; the offset bench prints each
+       seed's span estimate
    * - X5
      - The model's bit weights were exact binary multiples of the unit.
      - serious
@@ -358,9 +366,9 @@ built yet.
      - The tracking row stepped the input only at the start of tracking, while the
        top-plate switch recovers slowly at ss_cold.
      - serious
-     - The tracking bench adds a full-scale step late in the window. The switch is not
-       resized yet.
-     - track_settling row
+     - The tracking bench adds a full-scale step late in the window, and the top-plate
+       switches are 60 µm with a stronger gate driver.
+     - track_settling row; the planted fault narrow_top_switch
    * - X9
      - The ripple's threshold shift was measured on the first decision only, while a
        mid-scale code converted 1 LSB off under the ripple at ss_hot.
@@ -389,9 +397,11 @@ built yet.
    * - X12
      - The datasheet cannot yet be integrated from.
      - minor
-     - Input capacitance, kickback, reference and vcm currents, timing and the
-       fifteen-seed record in the datasheet. Not built yet.
-     - listed in signoff/pending as datasheet_integration
+     - Input capacitance, charge per conversion, reference and vcm currents, timing,
+       the trim set-up and vddd tied to vdda in the datasheet, each from a named run;
+       the README lists the whole set-up.
+     - the power testbench's figures; the fifteen-seed record stands in
+       signoff/pending as datasheet_integration until it is run
    * - Y1
      - 20 dB of loop gain from the pass device alone needs a rail near 0.9 V, which costs
        the pair's headroom, the latch overdrive and the trim span.
@@ -405,8 +415,10 @@ built yet.
        code 16, a residual of 3.7 mV.
      - serious
      - No two adjacent codes differ by more than the first step, and a trim test has an
-       offset inside the largest jump. Not built yet.
-     - trim_span_margin in signoff/pending
+       offset inside the largest jump. The span comes from a larger unit, not from a
+       larger top group.
+     - trim_span row; tests of the trim procedure with a stub whose shifts follow the
+       array
    * - Y3
      - The listed means without the integration change leave 260 to 340 CPU-minutes, and
        the change was to be accepted on thresholds alone.
