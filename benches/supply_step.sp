@@ -59,6 +59,7 @@ xrfsense xdut.xregulator.shsense xdut.rail vdda 0 nreplica w=4u l=0.5u ng=2
 .save @n.xrspare.xm.nsg13_lv_pmos[ids] @n.xrcross.xm.nsg13_lv_pmos[ids] @n.xrdiode.xm.nsg13_lv_pmos[ids]
 .save @n.xrsdiode.xm.nsg13_lv_pmos[ids] @n.xrsload.xm.nsg13_lv_pmos[ids] @n.xrinject.xm.nsg13_lv_pmos[ids]
 .save @n.xrfref.xm.nsg13_lv_nmos[ids] @n.xrfsense.xm.nsg13_lv_nmos[ids]
+.save vrefs#branch
 
 .control
 tran 0.05n 300n
@@ -75,7 +76,12 @@ let pbranch = @n.xrspare.xm.nsg13_lv_pmos[ids] + @n.xrcross.xm.nsg13_lv_pmos[ids
 let branch = pbranch + @n.xrfref.xm.nsg13_lv_nmos[ids] + @n.xrfsense.xm.nsg13_lv_nmos[ids]
 meas tran branch_avg avg branch from=150n to=200n
 
+* Static current of the core from vref, before the step
+meas tran iref_avg avg vrefs#branch from=150n to=200n
+
 * Report
+let vref_static_ua = 1e6 * abs(iref_avg)
+print vref_static_ua
 let rail_v = rail_before
 let dropout_mv = 1000 * (v(vdda)[0] - rail_before)
 let regulator_step_mv = 1000 * move_max
