@@ -136,10 +136,9 @@ own sign, so the residual keeps that sign.
 Electrical characteristics
 --------------------------
 
-Every figure comes from the sign-off run inside the CI run on commit 6d74bd1 of
-2026-12-24 (``signoff run signoff/sar10.toml`` on a clean clone), unless its row names
-another run. The CI run on commit 3cd2912, with the same circuits and benches, gave the
-same figures. The Source column says what was simulated:
+Every figure comes from the sign-off run inside the CI run on commit 4938c86 of
+2026-12-25 (``signoff run signoff/sar10.toml`` on a clean clone), unless its row names
+another run. The Source column says what was simulated:
 
 - *converter*: the whole converter on transistors in ngspice, with the comparator core
   extracted from its layout, the sampler and the arrays as schematics with estimated wire
@@ -179,26 +178,26 @@ Parameter                       Limit            Figure                 Where   
 =============================== ================ ====================== ==================== ==========
 DC error of eight conversions   at most 1.5 LSB  0 LSB                  tt                   converter
 over full scale, after trim
-The same at every corner        at most 3 LSB    0 LSB                  all five corners,    converter
-                                                                        and ff_hot at 1.08 V
-Code shift under 100 mV p-p,    at most 1 LSB    0 LSB                  all five corners     converter
+The same at every corner        at most 3 LSB    1 LSB                  ff_hot, and ff_hot   converter
+                                                                        at 1.08 V
+Code shift under 100 mV p-p,    at most 1 LSB    1 LSB                  all five corners     converter
 3 MHz supply ripple
-First-decision threshold shift  at most 0.5 LSB  0.44 LSB               ss_hot               converter
-under the ripple (stretch)
-Sampling error after a          at most 0.5 LSB  0.016 LSB              ff_hot               converter
+Threshold shift under the       at most 0.5 LSB  1.19 LSB, not met      ff_hot (0.57 to      converter
+ripple at trim ±31 (stretch)                                            0.95 LSB elsewhere)
+Sampling error after a          at most 0.5 LSB  0.017 LSB              ff_hot, late step    converter
 full-scale step
-Largest device voltage over     at most 1.0      1.190, not met         ss_cold              converter
+Largest device voltage over     at most 1.0      1.092, not met         ss_cold              converter
 vdda
-Power, vdda plus vref           at most 200 µW   85.2 µW                tt                   converter
-SNDR near Nyquist, −0.5 dBFS    at least 59 dB   59.53 dB               ss_hot (60.08 to     model
-(stretch)                                                               60.54 dB elsewhere)
-ENOB                                             9.60 bit               ss_hot               model
-INL, worst of five capacitor                     0.28 LSB               ss_hot               model
+Power, vdda plus vref           at most 200 µW   122.9 µW               tt                   converter
+SNDR near Nyquist, −0.5 dBFS    at least 59 dB   59.36 dB               ss_hot (59.88 to     model
+(stretch)                                                               60.36 dB elsewhere)
+ENOB                                             9.57 bit               ss_hot               model
+INL, worst of five capacitor                     0.32 LSB               tt and ss_hot        model
 mismatch seeds
-DNL, worst of five capacitor    at most 0.5 LSB  0.30 LSB               ss_hot               model
-mismatch seeds
-Model against transistors,      at most 1 LSB    0 LSB                  all five corners     model and
-eight conversions                                                                            converter
+DNL, worst of five capacitor    at most 0.5 LSB  0.30 LSB               tt (0.27 LSB at      model
+mismatch seeds                                                          ss_hot)
+Model against transistors,      at most 1 LSB    1 LSB                  ff_hot (0 LSB        model and
+eight conversions                                                       elsewhere)           converter
 =============================== ================ ====================== ==================== ==========
 
 Comparator
@@ -207,30 +206,59 @@ Comparator
 =============================== ================ ====================== ==================== ==========
 Parameter                       Limit            Figure                 Where                Source
 =============================== ================ ====================== ==================== ==========
-Offset after trim, held at      at most 3 mV     1.094 mV               tt, 5 seeds          converter
+Offset after trim, held at      at most 3 mV     1.459 mV               tt, 5 seeds          converter
 1.08 and 1.32 V, −40 and 85 °C
-Untrimmed offset sigma          under 5 mV       4.05 mV                tt, 5 seeds          converter
+Untrimmed offset sigma          under 5 mV       1.19 mV                tt, 5 seeds          converter
 (stretch)
-Trim span, each sign            at least 20 mV   20.98 mV               ss_cold (22.40 mV    core
+Trim span, each sign            at least 20 mV   24.61 mV               ss_cold (28.30 mV    core
                                                                         at tt)
-First trim step at 27 °C,       0.75 to 1.1 mV   1.32 mV, not met       tt (1.28 mV at ss,   core
-1.2 V (design target)                            (design note Trim step 1.40 mV at ff)
+First trim step at 27 °C,       0.75 to 1.1 mV   1.24 mV, not met       tt (1.20 mV at ss,   core
+1.2 V (design target)                            (design note Trim step 1.32 mV at ff)
                                                  widened by the group
                                                  wiring)
+Trim weight drift from 27 °C,   at most 12 %     −10.7 %                ss_cold (−6.7 to     core
+1.2 V (design target)                                                   +7.0 % elsewhere)
 Preamplifier noise, 1 Hz to     at most 0.4 mV   0.269 mV, an estimate  tt                   core
-1 GHz, input-referred                            from .noise
-Headroom above saturation       at least 0 mV    49.4 mV                ss_cold              core
+1 GHz, at the comparator input                   from .noise
+Headroom above saturation       at least 0 mV    53.0 mV                ss_cold              core
 through the latch integration
-Bias start-up, tail current     0.95 to 1.05     1.000                  all five corners     core
+Bias start-up, tail current     0.95 to 1.05     0.9995                 ss_hot               core
 over its operating value
-Regulator phase margin          at least 60°     65.0°                  ff_cold              blocks
-Regulator rail move after a     at most 12 mV    6.49 mV                ss_hot               core
+Regulator phase margin          at least 60°     69.8°                  ff_cold              blocks
+Regulator loop gain at 1 kHz    at least 20 dB   33.3 dB                ss_hot               blocks
+Regulator rail move after a     at most 12 mV    3.56 mV                ss_hot               core
 50 mV, 1 ns vdda step
 =============================== ================ ====================== ==================== ==========
 
 The offset figures are at the converter input. The trim span and the first step were
 measured on the core through stand-ins of the arrays and the attenuation capacitor, so
-they are at the converter input too.
+they are at the converter input too. The noise is referred to the preamplifier's input,
+the top plates. At the converter input it is larger by the inverse of the top plates'
+attenuation (about 0.79), about 0.34 mV.
+
+Integration
+~~~~~~~~~~~
+
+These figures come from the power testbench at tt in the same CI run, one conversion of a
+0.1 V differential input at 1 MS/s, with vref, vcm and each input fed through 100 Ω, and
+from the supply step testbench.
+
+=================================== ====================== ===================================
+Parameter                           Figure                 Note
+=================================== ====================== ===================================
+Sampling capacitance per input      4.65 pF                the difference of the two inputs'
+                                                           charges over their difference
+Charge into each input per          −1.02 pC (vinp, 0.55   negative: the plates, preset to
+conversion                          V), −1.49 pC (vinn,    vref, return charge to the source
+                                    0.45 V)
+vref current, average               12.2 µA                the arrays' switching charge
+vref current, peak                  0.93 mA                through the 100 Ω source
+vref static current of the          4.3 pA                 the regulator senses vref at a gate
+comparator core                                            (ff_hot, supply step testbench,
+                                                           commit d3d9ba6)
+vcm current, average                0.015 µA
+vcm current, peak                   0.85 mA                through the 100 Ω source
+=================================== ====================== ===================================
 
 SAR control
 ~~~~~~~~~~~
@@ -250,12 +278,9 @@ Typical curves
 --------------
 
 The plots are made by sar10/plots.py (``make plots RUN=build/signoff``) from the logs of
-the CI run on commit 6d74bd1 (2026-12-24). The model's plots rerun the model in Icarus
+the CI run on commit 4938c86 (2026-12-25). The model's plots rerun the model in Icarus
 with the parameters that the run's model bench printed at ss_hot, the worst corner, and
-stop if the rerun does not give the run's own SNDR, INL and DNL. On this run the rerun
-gave the run's 59.534 dB, 9.597 bit, 0.2068 LSB and 0.2186 LSB. (On the run on commit
-3cd2912 it did not, because the model bench then printed its parameters to six
-significant digits; it now prints each in its shortest exact form.)
+stop if the rerun does not give the run's own SNDR, INL and DNL.
 
 .. figure:: datasheet-transfer.png
 
@@ -264,9 +289,7 @@ significant digits; it now prints each in its shortest exact form.)
 .. figure:: datasheet-linearity.png
 
    DNL and INL of the model at ss_hot from a ramp of 64 conversions an LSB with noise on,
-   with the bit weights of capacitor mismatch seed 4, the seed of the largest DNL. Unlike
-   the other model plots it comes from ``signoff sim signoff/sar10.toml model --corner
-   ss_hot`` on commit 79a994e, whose log sar10/plots.py read to run that seed again.
+   with the bit weights of the capacitor mismatch seed of the largest DNL at that corner.
 
 .. figure:: datasheet-spectrum.png
 
@@ -286,8 +309,8 @@ significant digits; it now prints each in its shortest exact form.)
 
 .. figure:: comparator-layout.png
 
-   Layout of the comparator core, 109.63 µm × 297.17 µm (layout/plot.py from ``make
-   layout``).
+   Layout of the comparator core, 123.44 µm × 380.26 µm (``make layout-plot``), with its
+   blocks and ports named.
 
 Not yet met
 -----------
@@ -295,12 +318,16 @@ Not yet met
 These figures miss their limit or target. Each stands in signoff/pending with its
 attempts, so the macro is not signed off (the sign-off run ends ``SIGNOFF OPEN``).
 
-- Largest device voltage, 1.190 of vdda at ss_cold against 1.0. The Miller overshoot of
-  every CMOS gate on vdda puts exactly 1.0 out of reach; four attempts are in the design
+- Largest device voltage, 1.092 of vdda at ss_cold against 1.0. The sampler's phase
+  gates after the fast edge on track and the comparator's SR latch are what is left; every
+  device above 1.0 is named in doc/stress-devices.txt and the attempts are in the design
   note Voltage stress.
-- First trim step, 1.28 to 1.40 mV against the 0.75 to 1.1 mV target (design note Trim
-  step widened by the group wiring). The trimmed offset still stays at or under 1.09 mV
-  against 3 mV.
+- First trim step, 1.20 to 1.32 mV against the 0.75 to 1.1 mV target (design notes Trim
+  step widened by the group wiring and Trim span lost to the group wiring). The trimmed
+  offset still stays at or under 1.46 mV against 3 mV.
+- Threshold shift under the supply ripple at trim ±31, 1.19 LSB at ff_hot against the
+  stretch target of 0.5 LSB (design note Supply ripple moves the trim weight). The code
+  shift under the ripple holds at its 1 LSB limit.
 
 Running the checks
 ------------------

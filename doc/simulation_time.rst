@@ -138,9 +138,86 @@ guess costs decisions, never a wrong figure.
 CI runs
 -------
 
-CIRUNS
+Two CI runs of a clean clone with ../shared beside it were timed with ``/usr/bin/time
+-v bash .ci/run`` under an empty HOME, each confined with ``taskset``, which also sets
+the sign-off's number of parallel runs. CPU-minutes are user plus system time of the whole
+CI (apt, pip, tests, layout, both sign-off configurations and their planted faults).
+Run-minutes are the spec check's benches, from ``python3 -m sar10.runtime
+build/signoff/sar10``.
+
+=============== ============ ============ ============ ============= ======================
+Commit          Cores        Wall         CPU-minutes  Spec check    Verdict
+                                                       run-minutes
+=============== ============ ============ ============ ============= ======================
+0c3c6e3         0 and 1      2 h 47 min   311.6        267.7         SIGNOFF FAIL (faults),
+                                                                     stopped before
+                                                                     signoff/comparator.toml
+4938c86         2 to 7       CI6_WALL     CI6_CPU      409.8         CI6_VERDICT
+=============== ============ ============ ============ ============= ======================
+
+The two-core run shared the machine with other simulations on the six other cores for
+its whole length, and the six-core run with the crossings configuration on cores 0 and 1
+from its 63rd minute. Its spec check alone took 8235 s (137 minutes) on two cores. It
+failed on the planted fault narrow_top_switch, because track_settling was then pending
+at ss_cold, so the fault could catch nothing; the top-plate switch of commit 4938c86
+meets the row, and the fault is caught again. The six-core run's spec check took 4414 s.
+
+Run-minutes of each bench of the two spec checks:
+
+============ ============ ============
+Bench        0c3c6e3      4938c86
+============ ============ ============
+ripple       89.4         166.3
+conversions  57.1         77.1
+offset       49.9         63.9
+model        31.6         35.3
+trim         18.7         39.9
+stress       7.6          9.8
+tracking     4.7          6.8
+flow         3.5          3.1
+power        2.5          3.2
+other        2.8          4.1
+all          267.7        409.8
+============ ============ ============
+
+The ripple bench of commit 4938c86 made 57 first decisions at each corner against 37:
+its threshold shifts grew from 0.45 to about 1.1 LSB with the larger trim array, so the
+searches around the trim words' thresholds needed wider brackets. Each converter run
+also took longer on the fully loaded machine (14.2 minutes for the longest conversion
+set against 11.0).
+
 
 Budget
 ------
 
-BUDGET
+The target is the whole CI within 180 CPU-minutes and 40 minutes of wall time on eight
+cores, and 110 minutes of wall time on two. It is missed. The CI of commit 4938c86 took
+CI6_CPU CPU-minutes, CI6_FACTOR times the target, and on two cores it would take about
+CI6_TWO hours. The three converter benches (ripple, conversions, offset) take 75 % of
+the spec check's run-minutes and bound the budget, followed by the planted faults, which
+rerun the model at five corners, a conversion set at tt and the tracking testbench at
+five corners.
+
+The table gives the whole CI with and without the integration change. Without it, the
+three converter benches are taken as their run-minutes over 0.69, the ratio measured on
+the five offset seeds (section Integration settings); the other benches keep gear in
+both columns.
+
+=============== ======================= ======================= ==================
+Commit          With trap, reltol 1e-3  Gear, reltol 3e-4       Target
+                (measured)              (estimated)
+=============== ======================= ======================= ==================
+0c3c6e3         311.6 CPU-minutes,      about 400               180 CPU-minutes;
+                2 h 47 min on two cores                         110 min on two
+                without the core's                              cores
+                configuration
+4938c86         CI6_CPU CPU-minutes     about CI6_GEAR          180 CPU-minutes;
+                                                                40 min on eight
+                                                                cores
+=============== ======================= ======================= ==================
+
+Nothing was bought by a row, corner, seed, point, input, resolution or fault less. What
+is left to try is the fallback of the plan: the searches inside one transient, with a
+source stepping the input from one decision to the next, so that no decision pays its own
+parse and operating point.
+

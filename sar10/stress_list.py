@@ -61,6 +61,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sar10.stress_list", description=__doc__)
     parser.add_argument("run", type=Path, help="sign-off folder whose spec/stress/CORNER holds the listings")
     parser.add_argument("--out", type=Path, help="file to write (default: standard output)")
+    parser.add_argument("--source", help="how the header names the run (default: the folder's path)")
     args = parser.parse_args(argv)
     folder = args.run / "spec" / "stress"
     try:
@@ -68,7 +69,7 @@ def main(argv=None):
         if not paths:
             raise LogError(f"{folder}: no {LISTING} under any corner")
         listings = {path.parent.name: read_listing(path) for path in paths}
-        text = render(merge(listings), list(listings), args.run)
+        text = render(merge(listings), list(listings), args.source or args.run)
     except (LogError, OSError) as error:
         print(f"stress_list: stopped: {error}", file=sys.stderr)
         return 1

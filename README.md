@@ -25,53 +25,51 @@ yet met.
 
 ## Results
 
-The table below comes from the sign-off run inside the CI run on commit 6d74bd1
-(2026-12-24, a clean clone with ../shared beside it; the CI run on commit 3cd2912 gave
-the same figures): `signoff run signoff/sar10.toml`,
-with the comparator core drawn and extracted and the sampler and arrays as schematics.
-The regulator's stability testbench opens the loop inside the core, so it simulates the
-core's block schematics. The drawn core's own rows are judged extracted in
-signoff/comparator.toml, in the same CI run (doc/layout.rst gives its figures).
+The table below comes from the sign-off run inside the CI run on commit 4938c86
+(2026-12-25, a clean clone with ../shared beside it, six cores): `signoff run
+signoff/sar10.toml`, with the comparator core drawn and extracted and the sampler and
+arrays as schematics. The regulator's stability testbench opens the loop inside the core,
+so it simulates the core's block schematics. The drawn core's own rows are judged
+extracted in signoff/comparator.toml, in the same CI run (doc/layout.rst gives its
+figures).
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
 | dc_typical | at most 1.5 LSB | 0 LSB | tt | conversions | met |
-| dc_corners | at most 3 LSB | 0 LSB | all five corners | conversions | met |
-| dc_ff_hot_low_supply | at most 3 LSB | 0 LSB | ff_hot at 1.08 V | conversions | met |
-| offset_trimmed | at most 3 mV | 1.094 mV | tt, 5 mismatch seeds, trim point and 4 supply-temperature points each | offset | met |
-| offset_sigma_untrimmed (stretch) | under 5 mV | 4.052 mV | tt, 5 seeds | offset | met |
-| trim_span | at least 20 mV | 20.975 mV | ss_cold | trim | met |
-| supply_ripple | at most 1 LSB | 0 LSB | all five corners | ripple | met |
-| ripple_threshold_shift (stretch) | at most 0.5 LSB | 0.4375 LSB | ss_hot | ripple | met |
-| track_settling | at most 0.5 LSB | 0.016 LSB | ff_hot (0.00007 LSB at ff_cold) | tracking | met |
-| overstress | at most 1.0 | 1.190 | ss_cold | stress | not met, pending |
-| bias_startup | 0.95 to 1.05 | 1.000 | all five corners | startup | met |
-| headroom | at least 0 mV | 49.4 mV | ss_cold | headroom | met |
-| regulator_phase_margin | at least 60° | 65.0°, block schematics | ff_cold | stability | met |
-| regulator_step | at most 12 mV | 6.49 mV | ss_hot | supply_step | met |
+| dc_corners | at most 3 LSB | 1 LSB | ff_hot (0 LSB at the other corners) | conversions | met |
+| dc_ff_hot_low_supply | at most 3 LSB | 1 LSB | ff_hot at 1.08 V | conversions | met |
+| offset_trimmed | at most 3 mV | 1.459 mV | tt, 5 mismatch seeds, trim point and 4 supply-temperature points each | offset | met |
+| offset_sigma_untrimmed (stretch) | under 5 mV | 1.191 mV | tt, 5 seeds | offset | met |
+| trim_span | at least 20 mV | 24.605 mV | ss_cold (28.295 mV at tt) | trim | met |
+| supply_ripple | at most 1 LSB | 1 LSB | all five corners | ripple | met |
+| ripple_threshold_shift (stretch) | at most 0.5 LSB | 1.192 LSB | ff_hot (0.569 to 0.947 LSB elsewhere) | ripple | not met, pending |
+| track_settling | at most 0.5 LSB | 0.017 LSB | ff_hot (0.009 LSB at ss_cold) | tracking | met |
+| overstress | at most 1.0 | 1.092 | ss_cold (1.046 to 1.066 elsewhere) | stress | not met, pending |
+| bias_startup | 0.95 to 1.05 | 0.9995 | ss_hot | startup | met |
+| headroom | at least 0 mV | 53.0 mV | ss_cold | headroom | met |
+| regulator_phase_margin | at least 60° | 69.8°, block schematics | ff_cold | stability | met |
+| regulator_loop_gain (project's gate) | at least 20 dB | 33.3 dB, block schematics | ss_hot | stability | met |
+| regulator_step | at most 12 mV | 3.56 mV | ss_hot | supply_step | met |
 | preamp_noise | at most 0.4 mV | 0.269 mV, an estimate from .noise | tt | noise | met |
-| power | at most 200 uW | 85.2 uW | tt | power | met |
-| model_agreement | at most 1 LSB | 0 LSB | all five corners | conversions | met |
-| model_sndr (stretch) | at least 59 dB | 59.53 dB, model | ss_hot (60.08 to 60.54 dB elsewhere) | model | met |
-| model_dnl (project's gate) | at most 0.5 LSB | 0.219 LSB, model | ss_hot | model | met |
-| logic_bench | 0 failures | 0 of 2140 checks | Icarus | logic | met |
+| power | at most 200 uW | 122.9 uW | tt | power | met |
+| model_agreement | at most 1 LSB | 1 LSB | ff_hot (0 LSB elsewhere) | conversions | met |
+| model_sndr (stretch) | at least 59 dB | 59.36 dB, model | ss_hot (59.88 to 60.36 dB elsewhere) | model | met |
+| model_dnl (project's gate) | at most 0.5 LSB | 0.297 LSB, model | tt | model | met |
+| logic_bench | 0 failures | 0 | Icarus | logic | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | logic | met |
 | flow_violations | 0 | 0 | OpenROAD flow | flow | met |
 | flow_setup_slack | at least 0 ns | 1.371 ns | slow corner, 5 % derate | flow | met |
 | flow_hold_slack | at least 0 ns | 0.098 ns | fast corner, 5 % derate | flow | met |
 
 The last line of that run is `SIGNOFF OPEN`: every failing item is on the pending list,
-so the macro is not signed off. The run on commit 78ab247 ended `SIGNOFF
-FAIL` because the tracking testbench found no operating point at ff_cold; the testbench
-now finds it by a transient from zero (design note Operating point of the converter
-testbench). The overstress row and its four recorded attempts
-are described in the design note Voltage stress in doc/. The pending list also holds the
-first trim step, which is above its target window (design note Trim step widened by the
-group wiring). The wider preamplifier pair of commit 78ab247 brought the model's SNDR at
-ss_hot over 59 dB and the ripple's threshold shift under 0.5 LSB at every corner (design
-notes Real-number model and Supply ripple moves the trim weight).
-Below 0 °C the converter runs find their operating point by a transient from zero
-(design note Operating point of the converter testbench).
+so the macro is not signed off. The overstress row, with every device above 1.0 named
+and its recorded attempts, is described in the design note Voltage stress in doc/. The
+pending list also holds the first trim step, which is above its target window (design
+notes Trim step widened by the group wiring and Trim span lost to the group wiring), and
+the ripple's threshold shift at trim ±31, a stretch row that the larger trim array of
+this tree took from 0.45 LSB to 1.19 LSB (design note Supply ripple moves the trim
+weight). Below 0 °C the converter runs find their operating point by a transient from
+zero (design note Operating point of the converter testbench).
 
 ## Getting started
 
