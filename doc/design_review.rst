@@ -383,7 +383,8 @@ built yet.
      - The crossings were run on a tree before the preamplifier pair was doubled.
      - minor
      - Run them again on the current tree.
-     - not run on this tree; the design note Crossings names the tree it ran on
+     - the crossings configuration on the tree of commit d3d9ba6 (design note
+       Crossings)
    * - X11
      - Claims not true of the tree: the voltage stress law, the simulation-time note's
        reasons, one session per seed, decisions at 0.5 ns in the trim bench, a 1 mV step

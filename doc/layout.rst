@@ -160,17 +160,25 @@ Planted fault (crossed pair)      caught by LVS               ``signoff run sign
 ================================= =========================== ==========================================================
 
 Wiring capacitance of the nodes that matter most, from ``python3 layout/wiring.py``
-on the netlist of ``signoff extract signoff/comparator.toml comparator``:
+on the netlist of ``signoff extract signoff/comparator.toml comparator`` (tree of commit
+cf14bd3, the drawing of the CI run on commit 4938c86):
 
 ================ ========= ========= =================
 Net              p side    n side    Unit
 ================ ========= ========= =================
-intp, intn       25.69     25.80     fF
-outx, outy       21.57     21.89     fF
-outp, outn       42.57     42.86     fF
-top plate, bit 0 2.99      3.05      fF
-top plate, bit 4 7.02      7.02      fF
+intp, intn       32.11     32.32     fF
+outx, outy       16.53     17.52     fF
+outp, outn       27.36     32.00     fF
+top plate, bit 0 3.18      3.17      fF
+top plate, bit 4 11.16     11.16     fF
+latch clk, clkb  35.87     33.26     fF
 ================ ========= ========= =================
+
+The preamplifier outputs differ by 4.6 fF since the latch's channels were restacked
+behind their shields, beside the 29 fF capacitor on each. The trim testbench shows a
+systematic threshold of about +1.1 mV at code 0, which was already 1.06 mV before the
+restack, so the share of this difference was not separated. Balancing the two tracks is
+not done yet.
 
 Trim testbench on the extracted netlist (``signoff run signoff/comparator.toml``, one
 run a corner, CI runs on commits 3cd2912 and 6d74bd1, the same figures in both):
