@@ -143,19 +143,19 @@ comparator gets no label. To draw only some blocks while you work, set BLOCKS
 Results
 -------
 
-All figures below come from the drawn layout and its extracted netlist, in the CI runs on
-commits 3cd2912 and 6d74bd1 (2026-12-24), which gave the same figures and whose
-signoff/comparator.toml runs ended ``SIGNOFF PASS``, except the wiring of single nets,
-which is of the tree of commit 0f1c6e2 before the preamplifier pair was widened.
+All figures below come from the drawn layout and its extracted netlist, in the CI run on
+commit 4938c86 (2026-12-25), whose signoff/comparator.toml run ended ``SIGNOFF PASS``.
 
 ================================= =========================== ==========================================================
 Figure                            Value                       Command
 ================================= =========================== ==========================================================
-Size                              109.63 µm × 297.17 µm       ``make layout``
-Area (comparator.area_um2)        32,579 µm²                  ``signoff run signoff/comparator.toml --only drc,lvs``
+Size                              123.44 µm × 380.26 µm       ``make layout``
+Area (comparator.area_um2)        46,939 µm²                  ``signoff run signoff/comparator.toml --only drc,lvs``
 DRC                               0 errors                    ``signoff run signoff/comparator.toml --only drc``
-LVS                               match, 201 devices           ``signoff run signoff/comparator.toml --only lvs``
-Wiring (comparator.wiring_fF)     824 fF                      ``signoff run signoff/comparator.toml --only pex``
+LVS                               match, 153 devices in       ``signoff run signoff/comparator.toml --only lvs``
+                                  netgen's count
+Wiring (comparator.wiring_fF)     1247 fF                     ``signoff run signoff/comparator.toml --only pex``
+trim_span                         24.605 mV at ss_cold        ``signoff run signoff/comparator.toml --only spec``
 Planted fault (crossed pair)      caught by LVS               ``signoff run signoff/comparator.toml --only faults``
 ================================= =========================== ==========================================================
 

@@ -152,12 +152,16 @@ Commit          Cores        Wall         CPU-minutes  Spec check    Verdict
 0c3c6e3         0 and 1      2 h 47 min   311.6        267.7         SIGNOFF FAIL (faults),
                                                                      stopped before
                                                                      signoff/comparator.toml
-4938c86         2 to 7       CI6_WALL     CI6_CPU      409.8         CI6_VERDICT
+4938c86         2 to 7       1 h 59 min   495.3        409.8         SIGNOFF OPEN (sar10),
+                                                                     SIGNOFF PASS
+                                                                     (comparator), exit 0
 =============== ============ ============ ============ ============= ======================
 
 The two-core run shared the machine with other simulations on the six other cores for
-its whole length, and the six-core run with the crossings configuration on cores 0 and 1
-from its 63rd minute. Its spec check alone took 8235 s (137 minutes) on two cores. It
+its whole length. The six-core run shared it with the crossings configuration on cores 0
+and 1 from its 63rd minute, and in its last 30 minutes, while its planted faults ran one
+at a time, with the fifteen-seed offset run on four of its own cores and two ripple runs
+on cores 0 and 1, so its wall time is longer than on an idle machine. Its spec check alone took 8235 s (137 minutes) on two cores. It
 failed on the planted fault narrow_top_switch, because track_settling was then pending
 at ss_cold, so the fault could catch nothing; the top-plate switch of commit 4938c86
 meets the row, and the fault is caught again. The six-core run's spec check took 4414 s.
@@ -192,11 +196,12 @@ Budget
 
 The target is the whole CI within 180 CPU-minutes and 40 minutes of wall time on eight
 cores, and 110 minutes of wall time on two. It is missed. The CI of commit 4938c86 took
-CI6_CPU CPU-minutes, CI6_FACTOR times the target, and on two cores it would take about
-CI6_TWO hours. The three converter benches (ripple, conversions, offset) take 75 % of
-the spec check's run-minutes and bound the budget, followed by the planted faults, which
-rerun the model at five corners, a conversion set at tt and the tracking testbench at
-five corners.
+495.3 CPU-minutes, 2.75 times the target. On eight idle cores it could not end before
+62 minutes, and on two it would take about four hours. Its planted faults alone took
+2064 s of wall time, because they run one after another. The three converter benches
+(ripple, conversions, offset) take 75 % of the spec check's run-minutes and bound the
+budget, followed by the planted faults, which rerun the model at five corners, a
+conversion set at tt and the tracking testbench at five corners.
 
 The table gives the whole CI with and without the integration change. Without it, the
 three converter benches are taken as their run-minutes over 0.69, the ratio measured on
@@ -211,8 +216,8 @@ Commit          With trap, reltol 1e-3  Gear, reltol 3e-4       Target
                 2 h 47 min on two cores                         110 min on two
                 without the core's                              cores
                 configuration
-4938c86         CI6_CPU CPU-minutes     about CI6_GEAR          180 CPU-minutes;
-                                                                40 min on eight
+4938c86         495.3 CPU-minutes,      about 630               180 CPU-minutes;
+                1 h 59 min on six cores                         40 min on eight
                                                                 cores
 =============== ======================= ======================= ==================
 

@@ -189,10 +189,14 @@ its runs at a corner and seed, resetting between runs. The conversions, offset a
 benches integrate with the trapezoidal method at reltol 1e-3, which reproduced the
 reference settings (gear, reltol 3e-4) on every figure of those benches at two corners
 and on the offset bench's five seeds. The design note Simulation time in doc/ gives the
-comparison, the cost of one run and the CI runs on eight and two cores with their
+comparison, the cost of one run and the CI runs on six and two cores with their
 CPU-minutes.
 
-CI_TIMES
+The CI of a clean clone on commit 4938c86 took 1 h 59 min of wall time and 495.3
+CPU-minutes on six cores (`taskset -c 2-7`), and the one on commit 0c3c6e3 2 h 47 min
+and 311.6 CPU-minutes on two cores, where it stopped on a planted fault before the
+core's own configuration. Both miss the budget of 180 CPU-minutes (signoff/pending,
+simulation_budget).
 
 ## Files
 
