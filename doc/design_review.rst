@@ -361,7 +361,8 @@ built yet.
        converter benches after a comparison with the reference settings, a 300 ns cold
        operating-point transient, and searches that start in the trim's brackets.
      - the design note Simulation time, with the CPU-minutes and wall time of the CI
-       runs on eight and on two cores
+       runs on six and on two cores; the budget is missed and stands in signoff/pending
+       as simulation_budget
    * - X8
      - The tracking row stepped the input only at the start of tracking, while the
        top-plate switch recovers slowly at ss_cold.
