@@ -243,3 +243,26 @@ ff_hot   0.0625     both      0
 
 ripple_threshold_shift is met with 0.0625 LSB to spare at ss_hot, and supply_ripple has
 its 0 LSB margin at every corner. The 2 µm reset switches were not carried over.
+
+Again with the larger trim array
+--------------------------------
+
+The trim array on the 2.7 µm unit, with 640 fF integration capacitors in place of
+180 fF (design note Trim span lost to the group wiring), brought the shift back. The
+ripple bench at tt (``signoff sim signoff/sar10.toml ripple --corner tt``, core
+extracted) gave these figures on three trees of the same day:
+
+=============================================== ============= ============= ==========
+Tree                                            Threshold     Code shift    Commit
+                                                shift (LSB)   (LSB)
+=============================================== ============= ============= ==========
+new regulator and top-plate switch              0.067         0             f3e4312
+the same with the larger trim array             1.067         1             212d07b
+the same with the latch clock's shields         0.943         1             4938c86 (CI)
+=============================================== ============= ============= ==========
+
+The two-path regulator alone took the shift at tt from about 0.45 LSB to 0.07 LSB, and
+the trim array took it to about 1 LSB. The shift again takes the sign of the trim word.
+Why the larger unit and integration capacitors make the trim's weight follow a vdda step
+was not measured. The stretch row ripple_threshold_shift (1.19 LSB at ff_hot in the CI
+run) stands in signoff/pending as ripple_threshold_stretch until it is.
