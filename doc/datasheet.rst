@@ -236,6 +236,41 @@ they are at the converter input too. The noise is referred to the preamplifier's
 the top plates. At the converter input it is larger by the inverse of the top plates'
 attenuation (about 0.79), about 0.34 mV.
 
+Offset over fifteen seeds
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make offset-seeds CORES=4`` ran the offset bench at tt on fifteen mismatch seeds, outside
+CI, on the tree of commit d3d9ba6 (the circuits of the CI run on commit 4938c86). Seeds 1
+to 5 are those of the CI run. Every trimmed threshold is at the converter input, with the
+trim word found at 27 °C and 1.2 V and then held. The span is the offset bench's estimate
+from the kept trim magnitude (no estimate where the magnitude is 0 or 1).
+
+====== ========== ========== ========== ========== ========== ========== ========== ========
+Seed   Untrimmed  Trimmed,   1.2 V,     1.08 V,    1.08 V,    1.32 V,    1.32 V,    Span
+       (mV)       largest    27 °C      −40 °C     85 °C      −40 °C     85 °C      (mV)
+====== ========== ========== ========== ========== ========== ========== ========== ========
+1      −0.934     1.459      −0.934     −0.884     −1.459     −0.584     −0.984
+2      −2.397     0.553      −0.203     −0.553     −0.053     −0.378     −0.253     26.13
+3      +0.691     0.841      +0.691     +0.766     +0.841     +0.641     +0.716
+4      −1.909     0.759      −0.609     −0.759     −0.484     −0.759     −0.659     28.95
+5      −1.503     0.616      −0.366     −0.491     −0.616     −0.241     −0.316     25.33
+6      −5.566     1.559      −0.934     −1.559     −1.184     −0.759     −0.984     28.86
+7      −0.447     0.572      −0.447     −0.572     −0.572     −0.397     −0.397
+8      −0.609     0.759      −0.609     −0.659     −0.484     −0.759     −0.559
+9      −0.284     0.334      −0.284     −0.234     −0.334     −0.234     −0.334
+10     −2.397     1.347      −1.097     −1.247     −1.347     −0.872     −1.172     28.95
+11     −4.591     1.184      −0.934     −1.184     −1.184     −0.759     −0.984     22.79
+12     +2.641     0.472      +0.122     +0.472     +0.472     −0.103     +0.172     30.00
+13     −0.609     0.759      −0.609     −0.559     −0.759     −0.434     −0.659
+14     −5.484     1.578      −0.853     −1.578     −0.603     −1.128     −0.803     28.86
+15     +1.584     0.622      +0.447     +0.622     +0.572     +0.322     +0.397     25.33
+====== ========== ========== ========== ========== ========== ========== ========== ========
+
+The largest trimmed offset is 1.578 mV (seed 14) against 3 mV, and the untrimmed sigma
+over the fifteen seeds is 2.39 mV against the 5 mV stretch target. The untrimmed offsets
+lean negative (twelve of fifteen, mean −1.45 mV). The cause of that systematic part was
+not separated.
+
 Integration
 ~~~~~~~~~~~
 

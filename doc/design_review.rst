@@ -402,8 +402,8 @@ built yet.
      - Input capacitance, charge per conversion, reference and vcm currents, timing,
        the trim set-up and vddd tied to vdda in the datasheet, each from a named run;
        the README lists the whole set-up.
-     - the power testbench's figures; the fifteen-seed record stands in
-       signoff/pending as datasheet_integration until it is run
+     - the power and supply step testbenches' figures and the fifteen-seed offset run
+       (datasheet, Offset over fifteen seeds)
    * - Y1
      - 20 dB of loop gain from the pass device alone needs a rail near 0.9 V, which costs
        the pair's headroom, the latch overdrive and the trim span.
