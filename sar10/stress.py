@@ -24,6 +24,7 @@ STIMULUS = {"vdiff": 1.0, "vstep": 2.0, "tstep": 1.0 * TCLK + 80e-9}
 # judgement starts when reset is released.
 START = 20e-9
 LISTING = "stress_devices.txt"
+WORST = 20
 
 
 def peaks(devices, vectors, supply):
@@ -50,7 +51,7 @@ def peaks(devices, vectors, supply):
     return worst, where, gate_bulk
 
 
-def above(devices, vectors, supply, time, limit=1.0, count=20):
+def above(devices, vectors, supply, time, limit=1.0, count=WORST):
     """The worst devices whose gate-source, gate-drain or drain-source voltage passes limit x supply.
 
     One row a device, at its worst pair: (ratio, device, pair, node pair, block, time of the
@@ -213,7 +214,7 @@ def measure(converter_run, setup, args):
     converter.progress(f"stress: largest ratio at {where}")
     every, number = above(devices, vectors, vectors[SUPPLY], vectors["time"], count=None)
     write_listing(setup.folder / LISTING, every)
-    rows = every[:20]
+    rows = every[:WORST]
     converter.progress(f"stress: {number} devices pass 1.0 x vdda across gate-source, gate-drain or "
                        f"drain-source; the worst {len(rows)}, each at its worst pair:")
     converter.progress("stress:   ratio  device  pair  nodes  block  peak at (ns)  above 1.0 in all (ns)  longest (ns)")

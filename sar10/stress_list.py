@@ -69,13 +69,14 @@ def main(argv=None):
         if not paths:
             raise LogError(f"{folder}: no {LISTING} under any corner")
         listings = {path.parent.name: read_listing(path) for path in paths}
-        text = render(merge(listings), list(listings), args.source or args.run)
+        devices = merge(listings)
+        text = render(devices, list(listings), args.source or args.run)
     except (LogError, OSError) as error:
         print(f"stress_list: stopped: {error}", file=sys.stderr)
         return 1
     if args.out:
         args.out.write_text(text)
-        print(f"stress_list: {len(text.splitlines()) - 6} devices from {len(listings)} corners -> {args.out}")
+        print(f"stress_list: {len(devices)} devices from {len(listings)} corners -> {args.out}")
     else:
         sys.stdout.write(text)
     return 0
