@@ -47,9 +47,10 @@ vddd, vssd  supply    tied to vdda and vssa            SAR control
 =========== ========= ================================ ==============================================
 
 The ideal transfer is code = floor((vinp − vinn) / 1.953 mV) + 512, clipped to 0 and 1023.
-vref carries only the DAC's switching charge and leakage, under 5 µA. You must feed vref,
-vcm and the inputs through at most 100 Ω each; every figure below was simulated with
-exactly that source impedance and 1 ns edges.
+vref carries the DAC's switching charge, 12.2 µA on average at 1 MS/s (see Integration),
+and a static current under 5 µA. You must feed vref, vcm and the inputs through at most
+100 Ω each; every figure below was simulated with exactly that source impedance and 1 ns
+edges.
 
 Timing
 ------
@@ -176,10 +177,13 @@ Converter
 =============================== ================ ====================== ==================== ==========
 Parameter                       Limit            Figure                 Where                Source
 =============================== ================ ====================== ==================== ==========
-DC error of eight conversions   at most 1.5 LSB  0 LSB                  tt                   converter
-over full scale, after trim
+DC error of eight conversions   at most 1.5 LSB  0 LSB                  tt, centres of codes converter
+over full scale, after trim                                             16, 150, 300, 453,
+                                                                        601, 754, 899 and
+                                                                        1007
 The same at every corner        at most 3 LSB    1 LSB                  ff_hot, and ff_hot   converter
-                                                                        at 1.08 V
+                                                                        at 1.08 V, the same
+                                                                        eight codes
 Code shift under 100 mV p-p,    at most 1 LSB    1 LSB                  all five corners     converter
 3 MHz supply ripple
 Threshold shift under the       at most 0.5 LSB  1.19 LSB, not met      ff_hot (0.57 to      converter
@@ -199,6 +203,9 @@ mismatch seeds                                                          ss_hot)
 Model against transistors,      at most 1 LSB    1 LSB                  ff_hot (0 LSB        model and
 eight conversions                                                       elsewhere)           converter
 =============================== ================ ====================== ==================== ==========
+
+The residual offset after trim can leave a code centre close to a transition, so a code
+centre can read one code off at any corner.
 
 Comparator
 ~~~~~~~~~~

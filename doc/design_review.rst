@@ -440,3 +440,9 @@ built yet.
      - serious
      - Power-down holds the start-up's sense node, and release begins with a preset.
      - not built: power-down is a later mode
+   * - D4
+     - 0 LSB DC error named no codes; a top-level testbench elsewhere read code 16 as 17
+       at tt. vref current bounded at 5 µA.
+     - minor
+     - Codes named; a centre can read one off; vref 12.2 µA average.
+     - none needed

@@ -35,8 +35,8 @@ figures).
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| dc_typical | at most 1.5 LSB | 0 LSB | tt | conversions | met |
-| dc_corners | at most 3 LSB | 1 LSB | ff_hot (0 LSB at the other corners) | conversions | met |
+| dc_typical | at most 1.5 LSB | 0 LSB | tt, centres of codes 16, 150, 300, 453, 601, 754, 899 and 1007 | conversions | met |
+| dc_corners | at most 3 LSB | 1 LSB | ff_hot (0 LSB at the other corners), the same eight codes | conversions | met |
 | dc_ff_hot_low_supply | at most 3 LSB | 1 LSB | ff_hot at 1.08 V | conversions | met |
 | offset_trimmed | at most 3 mV | 1.459 mV | tt, 5 mismatch seeds, trim point and 4 supply-temperature points each | offset | met |
 | offset_sigma_untrimmed (stretch) | under 5 mV | 1.191 mV | tt, 5 seeds | offset | met |
@@ -60,6 +60,9 @@ figures).
 | flow_violations | 0 | 0 | OpenROAD flow | flow | met |
 | flow_setup_slack | at least 0 ns | 1.371 ns | slow corner, 5 % derate | flow | met |
 | flow_hold_slack | at least 0 ns | 0.098 ns | fast corner, 5 % derate | flow | met |
+
+The residual offset after trim can leave a code centre close to a transition, so a code
+centre can read one code off at any corner.
 
 The last line of that run is `SIGNOFF OPEN`: every failing item is on the pending list,
 so the macro is not signed off. The overstress row, with every device above 1.0 named
@@ -167,7 +170,8 @@ script .ci/run installs what it needs and calls `make check`.
 | vddd, vssd | supply | 1.08 to 1.32 V | SAR control |
 
 The ideal transfer is code = floor((vinp - vinn) / 1.953 mV) + 512, clipped to 0 and 1023.
-vref carries only the DAC's switching charge. The preamplifier loads return to a rail that
+vref carries the DAC's switching charge, 12.2 uA on average at 1 MS/s (datasheet, section
+Integration), and a static current under 5 uA. The preamplifier loads return to a rail that
 the comparator's regulator draws from vdda, because a static current through the
 reference's 100 ohm would scale every DAC level (see the design note Gain error from the
 shared reference in doc/).
