@@ -368,8 +368,10 @@ attempts, so the macro is not signed off (the sign-off run ends ``SIGNOFF OPEN``
   step widened by the group wiring and Trim span lost to the group wiring). The trimmed
   offset still stays at or under 1.46 mV against 3 mV.
 - Threshold shift under the supply ripple at trim ±31, 1.19 LSB at ff_hot against the
-  stretch target of 0.5 LSB (design note Supply ripple moves the trim weight). The code
-  shift under the ripple holds at its 1 LSB limit.
+  stretch target of 0.5 LSB (design note Supply ripple moves the trim weight), and 1.25
+  LSB with the ripple bench's predicted brackets, the same within the search's 1/8 LSB
+  (design note Simulation time, section Searches). The code shift under the ripple holds
+  at its 1 LSB limit.
 
 Running the checks
 ------------------

@@ -357,9 +357,10 @@ built yet.
      - The sign-off took 365 CPU-minutes in its spec check, about four hours on two
        cores.
      - serious
-     - One ngspice process per bench, corner and seed, trapezoidal integration on the
-       converter benches after a comparison with the reference settings, a 300 ns cold
-       operating-point transient, and searches that start in the trim's brackets.
+     - One ngspice process per bench, corner and seed for runs made in turn and more for
+       independent runs made at once, trapezoidal integration on the converter benches
+       after a comparison with the reference settings, a 300 ns cold operating-point
+       transient, and searches that start in the trim's brackets or at a predicted shift.
      - the design note Simulation time, with the CPU-minutes and wall time of the CI
        runs on six and on two cores; the budget is missed and stands in signoff/pending
        as simulation_budget

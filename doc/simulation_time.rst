@@ -50,10 +50,10 @@ The converter benches take 300 ns, which leaves the rail within 1 µV (0.0005 LS
 converter input) and saves about 9 s of every cold run. The top plates at the first
 decision agreed to 0.1 µV at 300 ns and 200 ns.
 
-One process a bench
--------------------
+Processes of a bench
+--------------------
 
-Every bench keeps one ngspice process for all of its runs at one corner and seed, and
+Every bench keeps its ngspice processes for all of its runs at one corner and seed, and
 every run resets. The reset reparses the netlist (about 1.5 s), which a run must do for
 two reasons. It restores the SAR control's XSPICE gates to their initial state: a run
 that only altered the input sources and ran the transient again decided 0 where a fresh
@@ -62,6 +62,52 @@ the end of the run before. It also applies a new supply or temperature. With the
 the same process gives the same values to the last printed digit as a fresh one (top
 plates at 2.9 clock periods, three first decisions at tt, gear and trap). A fresh process
 for every run, as before, also loaded the deck and cost 3 to 4.5 s a run.
+
+Runs that do not depend on each other run at once, each in a process of its own, one
+thread each (sar10/parallel.py and the session pool in sar10/session.py). A bench runs at
+most five at a time, never more than the cores that it may use, and no more than the
+cores that other processes leave idle when the runs start (read from the count of
+running tasks in /proc/loadavg), so that under the sign-off, which already runs a bench
+on every core, they run in turn and slow no other bench, while in the planted faults,
+each of which reruns its row one run at a time, they go side by side once the other faults
+have ended. Each task's lines are
+printed together, in the order of a run one at a time, after all of them have ended.
+These run at once where cores are idle:
+
+- conversions: the eight DC conversions after the trim;
+- offset: the untrimmed threshold beside the trimmed one at the trim point, then the four
+  crossings;
+- ripple: the positive trim word's quiet conversion beside the negative word's search and
+  quiet conversion, then the eight rippled conversions beside the two searches that the
+  others are predicted from (section Searches), then the other six searches;
+- model: the blocks testbench beside the comparator testbench, whose eleven trim words
+  are always shared among three copies of its staircase (words 0, 33, 34, 36; 40, 48, 1,
+  2; 4, 8, 16), each from its own clock 0, so that its decisions do not depend on the
+  load; the five mismatch seeds' capacitance runs; and the five seeds' Icarus runs.
+
+Because every run resets, a run gives the same values in any process. The model and
+conversions runs below, and the ripple runs of section Searches, were made before the
+limit by idle cores was added, so each bench ran five at a time whatever the load. The
+model bench was run with ``signoff sim signoff/sar10.toml model --corner tt`` and
+``--corner ff_cold`` on this tree (2026-12-26, schematic sampler and arrays, comparator core extracted) and its
+output compared line by line with the same bench in the CI run on commit 92541c8, leaving
+out only the lines that name the work folder, the grouping of the words, the count of
+transients and the CPU-minutes: every parameter, every seed's weights and figures and
+the printed figures were equal at both corners, the three reruns at a 0.25 ns step at
+ff_cold included. The bench took 3.3 run-minutes at tt against 8.5, with one other
+bench beside it on the eight cores, and 5.2 at ff_cold against 9.2, with three others
+(``python3 -m sar10.runtime``). Its ngspice took 5.7 CPU-minutes at tt against 5.1 and
+7.9 at ff_cold against 5.9, because each copy of the staircase settles its own first
+clock and parses its own netlist, and the machine was more loaded.
+
+The conversions bench at tt (``signoff sim signoff/sar10.toml conversions --corner tt``)
+printed the same lines as in that CI run, the trim's decisions, the eight codes, the
+model's parameters and codes and model_error_lsb, in 10.0 run-minutes against 14.7, five
+runs at once beside three other benches. With the limit by idle cores, the offset bench's
+seeds 1 and 2 (``signoff sim signoff/sar10.toml offset --corner tt --samples 2``, the two
+seeds side by side on the otherwise idle machine) printed the same lines as the same
+seeds in that CI run, every decision and threshold, in 7.7 and 9.8 run-minutes against
+15.5 and 18.3.
 
 Integration settings
 --------------------
@@ -122,6 +168,14 @@ than once along a rising staircase is no threshold, so the trim testbench keeps 
 Whether the trapezoidal method at the 2 ns step or the looser reltol made it was not
 separated.
 
+The trim testbench was also run at gear with reltol 3e-4 in place of its own 1e-4
+(``signoff sim signoff/sar10.toml trim`` at all five corners on a copy of the tree of
+commit 92541c8 that differs only in that option, 2026-12-26, compared with the CI run on
+92541c8). Every figure was equal at every corner but step_code1_mv at ff_hot, 1.36 against
+1.32 mV, one step of the fine pass. At tt, the two decks run side by side under
+``/usr/bin/time`` on a loaded machine took 1068 and 1207 CPU-seconds, 11.5 % less, which
+is about 10 CPU-minutes over both configurations, so the testbench keeps reltol 1e-4.
+
 Searches
 --------
 
@@ -135,12 +189,48 @@ bracket of 9 to 19 LSB and the negative word's within 1 LSB of its mirror, with 
 conversion to bracket it. A bracket whose ends decide alike doubles outward, so a wrong
 guess costs decisions, never a wrong figure.
 
+Under the ripple, the bench searches eight thresholds: two trim words, two clock edges
+(the decision and the sampling instant) and a ripple edge 3 ns ahead of each, with vdda
+falling or rising. At each clock edge it searches the positive trim word's threshold
+under the first such phase from half a LSB either side of the quiet threshold, as all
+eight were searched before. The shift follows the sign of the trim word and the
+direction of the ripple edge, because the trim weight moves with vdda (design note Supply
+ripple moves the trim weight), so the other three searches at that clock edge start a
+quarter LSB either side of the shift that this predicts (sar10/ripple.py,
+predicted_shift). In the CI run on commit 92541c8 the big shifts, about 1 LSB, lay
+outside the half-LSB bracket, which then doubled outward, and such a search took eight
+decisions.
+
+The bench was run whole at every corner with ``signoff sim signoff/sar10.toml ripple
+--corner CORNER`` on this tree (2026-12-26, comparator core extracted, sampler and arrays
+as schematics) and its log compared with the same corner's log in the CI run on commit
+92541c8. At every corner both quiet thresholds and all ten codes were equal, and each of
+the eight threshold shifts moved by at most 0.0625 LSB, half the search's resolution of
+1/8 LSB, because a bracket that starts elsewhere ends on other points:
+
+========== ============== ===================== ===================== ==================
+Corner     Runs, before   threshold_shift_lsb,  threshold_shift_lsb,  Largest change of
+           and now        before                now                   a shift
+========== ============== ===================== ===================== ==================
+tt         67, 48         0.9426                0.8801                0.0625 LSB
+ss_cold    61, 44         0.5690                0.6315                0.0625 LSB
+ss_hot     67, 48         0.9474                0.8876                0.0625 LSB
+ff_cold    67, 46         0.8208                0.7583                0.0625 LSB
+ff_hot     67, 47         1.1917                1.2542                0.0625 LSB
+========== ============== ===================== ===================== ==================
+
+The row figure adds the end decisions' input shift to the largest shift at the word, so
+it moves by the same 0.0625 LSB. The stretch row ripple_threshold_shift is missed either
+way. These runs made five runs at once whatever the load, with up to five other benches
+beside them, so their minutes say little; at ff_hot the bench took 17.3 run-minutes
+against 37.5 in the CI run.
+
 CI runs
 -------
 
-Two CI runs of a clean clone with ../shared beside it were timed with ``/usr/bin/time
--v bash .ci/run`` under an empty HOME, each confined with ``taskset``, which also sets
-the sign-off's number of parallel runs. CPU-minutes are user plus system time of the whole
+Three CI runs of a clean clone with ../shared beside it were timed with ``/usr/bin/time
+-v bash .ci/run`` under an empty HOME, the first two confined with ``taskset``, which
+also sets the sign-off's number of parallel runs, the third on all eight cores. CPU-minutes are user plus system time of the whole
 CI (apt, pip, tests, layout, both sign-off configurations and their planted faults).
 Run-minutes are the spec check's benches, from ``python3 -m sar10.runtime
 build/signoff/sar10``.
@@ -155,34 +245,45 @@ Commit          Cores        Wall         CPU-minutes  Spec check    Verdict
 4938c86         2 to 7       1 h 59 min   495.3        409.8         SIGNOFF OPEN (sar10),
                                                                      SIGNOFF PASS
                                                                      (comparator), exit 0
+92541c8         0 to 7       2 h 2 min    607.7        487.3         SIGNOFF OPEN (sar10),
+                                                                     SIGNOFF PASS
+                                                                     (comparator), exit 0
 =============== ============ ============ ============ ============= ======================
 
 The two-core run shared the machine with other simulations on the six other cores for
 its whole length. The six-core run shared it with the crossings configuration on cores 0
-and 1 from its 63rd minute, and in its last 30 minutes, while its planted faults ran one
-at a time, with the fifteen-seed offset run on four of its own cores and two ripple runs
+and 1 from its 63rd minute, and in its last 30 minutes, while its planted faults ran, with the fifteen-seed offset run on four of its own cores and two ripple runs
 on cores 0 and 1, so its wall time is longer than on an idle machine. Its spec check alone took 8235 s (137 minutes) on two cores. It
 failed on the planted fault narrow_top_switch, because track_settling was then pending
 at ss_cold, so the fault could catch nothing; the top-plate switch of commit 4938c86
 meets the row, and the fault is caught again. The six-core run's spec check took 4414 s.
 
-Run-minutes of each bench of the two spec checks:
+The eight-core run of commit 92541c8 had the machine to itself. Its spec check took
+4058 s and its planted faults 2622 s, then the core's configuration about ten minutes.
+The sign-off starts all eight faults at once, and each reruns its row one run at a time
+(``-j 1``): the fault on the array's least significant bit reran the model bench at its
+five corners in turn, 43.7 minutes, while the others had ended within 16.6 minutes (the
+conversions at tt) and left seven cores idle. On the machine that runs CI for the
+project, the spec check of the same tree took 4815 s, and CI was stopped at its limit
+of two hours while the planted faults ran.
 
-============ ============ ============
-Bench        0c3c6e3      4938c86
-============ ============ ============
-ripple       89.4         166.3
-conversions  57.1         77.1
-offset       49.9         63.9
-model        31.6         35.3
-trim         18.7         39.9
-stress       7.6          9.8
-tracking     4.7          6.8
-flow         3.5          3.1
-power        2.5          3.2
-other        2.8          4.1
-all          267.7        409.8
-============ ============ ============
+Run-minutes of each bench of the three spec checks:
+
+============ ============ ============ ============
+Bench        0c3c6e3      4938c86      92541c8
+============ ============ ============ ============
+ripple       89.4         166.3        203.2
+conversions  57.1         77.1         88.8
+offset       49.9         63.9         75.2
+model        31.6         35.3         42.5
+trim         18.7         39.9         44.2
+stress       7.6          9.8          12.6
+tracking     4.7          6.8          8.7
+flow         3.5          3.1          3.3
+power        2.5          3.2          4.0
+other        2.8          4.1          4.8
+all          267.7        409.8        487.3
+============ ============ ============ ============
 
 The ripple bench of commit 4938c86 made 57 first decisions at each corner against 37:
 its threshold shifts grew from 0.45 to about 1.1 LSB with the larger trim array, so the
@@ -198,7 +299,7 @@ The target is the whole CI within 180 CPU-minutes and 40 minutes of wall time on
 cores, and 110 minutes of wall time on two. It is missed. The CI of commit 4938c86 took
 495.3 CPU-minutes, 2.75 times the target. On eight idle cores it could not end before
 62 minutes, and on two it would take about four hours. Its planted faults alone took
-2064 s of wall time, because they run one after another. The three converter benches
+2064 s of wall time, because each reruns its row one run at a time. The three converter benches
 (ripple, conversions, offset) take 75 % of the spec check's run-minutes and bound the
 budget, followed by the planted faults, which rerun the model at five corners, a
 conversion set at tt and the tracking testbench at five corners.
@@ -219,10 +320,18 @@ Commit          With trap, reltol 1e-3  Gear, reltol 3e-4       Target
 4938c86         495.3 CPU-minutes,      about 630               180 CPU-minutes;
                 1 h 59 min on six cores                         40 min on eight
                                                                 cores
+92541c8         607.7 CPU-minutes,      about 770               180 CPU-minutes;
+                2 h 2 min on eight                              40 min on eight
+                cores                                           cores
 =============== ======================= ======================= ==================
 
-Nothing was bought by a row, corner, seed, point, input, resolution or fault less. What
-is left to try is the fallback of the plan: the searches inside one transient, with a
-source stepping the input from one decision to the next, so that no decision pays its own
-parse and operating point.
+Nothing was bought by a row, corner, seed, point, input, resolution or fault less. The
+runs at once (section Processes of a bench) shorten the wall time where cores are idle,
+mainly in the planted faults, and cost no fewer CPU-minutes; only the ripple bench's
+predicted brackets (section Searches) save decisions. The fallback of the plan, the
+searches inside one transient with a source stepping the input from one decision to the
+next, was not built: in one transient the control runs whole conversions, so each
+decision of a search would cost a conversion, 12 clock periods against the 3.45 of a
+first decision from reset, which is more than the parse and the operating point that it
+saves (about 3.8 s of the 16.3 s of a first decision at tt).
 

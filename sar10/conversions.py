@@ -5,6 +5,7 @@ import sys
 
 from .converter import LSB, ROOT, command
 from .model import model_conversions
+from .parallel import run_tasks
 
 CODES = ROOT / "tests" / "cases" / "dc_codes.txt"
 
@@ -62,14 +63,20 @@ def measure(converter, setup, args):
     if result.out_of_range:
         report("trim code out of range")
 
-    # Convert at the corner's own supply and temperature
+    # Convert at the corner's own supply and temperature, the conversions at once where
+    # the converter has more than one process
     report(f"conversions at {setup.point}")
-    found = []
-    for code in codes:
-        vdiff = input_for_code(code)
-        found.append(converter.convert(result.word, vdiff, setup.point))
-        error = found[-1] - ideal_code(vdiff)
-        report(f"input {vdiff * 1e3:+9.3f} mV expects code {code:4d} and gives {found[-1]:4d}, error {error:+d} LSB")
+
+    def conversion(code):
+        def run(say):
+            vdiff = input_for_code(code)
+            got = converter.convert(result.word, vdiff, setup.point)
+            say(f"input {vdiff * 1e3:+9.3f} mV expects code {code:4d} and gives {got:4d}, "
+                f"error {got - ideal_code(vdiff):+d} LSB")
+            return got
+        return run
+
+    found = run_tasks([conversion(code) for code in codes], getattr(converter, "workers", 1), report)
 
     # Keep the codes beside the log
     write_codes(setup.folder / "dc_codes.csv", codes, found)

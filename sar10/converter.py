@@ -1,16 +1,19 @@
-# Converter runs in one ngspice session
+# Converter runs in a few ngspice sessions
 
 import argparse
 import os
 import re
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
-from .session import Session, SimulationError
+from .parallel import MOST_WORKERS, available_cores, say, worker_count
+from .session import SessionPool, SimulationError
 from .trim import trim
 
 ROOT = Path(__file__).resolve().parent.parent
+LINKING = threading.Lock()
 FIXTURE = ROOT / "benches" / "fixture.spice"
 
 TCLK = 83.333e-9
@@ -46,11 +49,13 @@ def operating_point(temp):
     """The commands that choose how ngspice finds the operating point at temp."""
     return COLD_OPERATING_POINT if temp < COLD_BELOW else ()
 
-# Keep one ngspice process for the whole bench. Every run resets, which reparses the
+# Keep a few ngspice processes for the whole bench, one for runs made one at a time and
+# more for independent runs made at once. Every run resets, which reparses the
 # netlist and starts the control's gates from their initial state, and the same
-# netlist and seed give the same mismatch draws, so a run gives the same values as in
-# a fresh process (to the last printed digit at tt, design note Simulation time). A
-# run without the reset keeps the gates' state from the run before and decides wrong.
+# netlist and seed give the same mismatch draws, so a run gives the same values in
+# any process as in a fresh one (to the last printed digit at tt, design note
+# Simulation time). A run without the reset keeps the gates' state from the run before
+# and decides wrong.
 FRESH_PROCESS_PER_RUN = False
 
 # Integration of the whole-converter runs, set after every reset because the reset
@@ -192,11 +197,13 @@ def write_deck(setup, fixture, name, saves=SAVED, control=()):
             raise SetupError(f"missing {path}")
     setup.folder.mkdir(parents=True, exist_ok=True)
 
-    # Link the project root into the run folder
+    # Link the project root into the run folder, once for decks written at once
     link = setup.folder / "root"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(ROOT)
+    with LINKING:
+        if not (link.is_symlink() and Path(os.readlink(link)) == ROOT):
+            if link.is_symlink() or link.exists():
+                link.unlink()
+            link.symlink_to(ROOT)
 
     body = inline(Path(fixture).read_text(), "root")
     lines = [f"* sar10 {name} session", f'.include "{setup.header}"', f'.include "{setup.netlist}"', body]
@@ -232,11 +239,20 @@ def with_step_fallback(run, report):
 
 
 class Converter:
-    """First decisions and conversions of one sample at any supply and temperature."""
+    """First decisions and conversions of one sample at any supply and temperature.
+
+    session is one Session or a SessionPool; with a pool, runs made from several threads
+    at once (sar10/parallel.py) go to its processes, up to workers at a time.
+    """
 
     def __init__(self, session, report=print):
         self.session = session
         self.report = report
+
+    @property
+    def workers(self):
+        """Runs to make at once now: the pool's size, or fewer where other processes keep the cores busy."""
+        return worker_count(getattr(self.session, "size", 1))
 
     def simulate(self, word, vdiff, point, stop, measures, extra=None):
         params = {"vdd": point.vdd, "vddd": point.vddd, "vdiff": vdiff, TRIM_PARAM: word, **(extra or {})}
@@ -275,7 +291,7 @@ class Converter:
 
 
 def progress(text):
-    print(text, flush=True)
+    say(text)
 
 
 def command(name, measure, argv=None):
@@ -289,8 +305,8 @@ def command(name, measure, argv=None):
         progress(f"{name}: corner {setup.corner}" + (f", seed {setup.seed}" if setup.seed else "")
                  + f", {setup.point}, work folder {setup.folder}")
         deck = write_deck(setup, args.fixture, name)
-        with Session(deck, cwd=setup.folder, fresh_process=FRESH_PROCESS_PER_RUN,
-                     log=setup.folder / f"{name}.log") as session:
+        with SessionPool(deck, min(MOST_WORKERS, available_cores()), cwd=setup.folder, fresh_process=FRESH_PROCESS_PER_RUN,
+                         log=setup.folder / f"{name}.log") as session:
             measure(Converter(session, report=progress), setup, args)
             if session.runs:
                 progress(f"{name}: {session.runs} runs in {session.starts} ngspice processes")

@@ -10,6 +10,7 @@ from .converter import progress, setup_from_environment
 from .model_blocks import MeasurementError, measure_parameters, measure_weights, words_for
 from .model_figures import enob, largest, linearity, ramp_inputs, sine_inputs, sndr
 from .model_icarus import ModelRun
+from .parallel import run_tasks, worker_count
 from .trim import TrimResult, trim
 
 SINE_COUNT = 4096
@@ -132,16 +133,22 @@ def main():
         weights = measure_weights(setup, report=progress)
         spice_seconds = child_cpu_seconds()
 
-        # Trim, sine and ramp in Icarus for each seed
-        by_seed = {}
-        for item in weights:
-            for line in item.lines():
-                print(line, flush=True)
-            values = parameters.values | item.values()
-            records = model_records(values, setup.point.vdd, setup.folder / "icarus" / f"seed_{item.seed}",
-                                    seed_report(item.seed, progress))
-            by_seed[item.seed] = record_figures(records)
-            progress(f"model: seed {item.seed}: {describe(by_seed[item.seed])}")
+        # Trim, sine and ramp in Icarus for each seed, the seeds at once, each seed's
+        # lines printed together in the seeds' order
+        def seed_records(item):
+            def run(say):
+                for line in item.lines():
+                    say(line)
+                values = parameters.values | item.values()
+                records = model_records(values, setup.point.vdd, setup.folder / "icarus" / f"seed_{item.seed}",
+                                        seed_report(item.seed, say))
+                figures = record_figures(records)
+                say(f"model: seed {item.seed}: {describe(figures)}")
+                return figures
+            return run
+
+        found = run_tasks([seed_records(item) for item in weights], worker_count(len(weights)), progress)
+        by_seed = {item.seed: figures for item, figures in zip(weights, found)}
 
         model_seconds = child_cpu_seconds() - spice_seconds
         progress(f"model: {spice_seconds / 60:.1f} CPU-minutes in ngspice, {model_seconds / 60:.1f} in Icarus")

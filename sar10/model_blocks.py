@@ -1,11 +1,13 @@
 # Model parameters from block simulations
 
+import contextlib
 import dataclasses
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .converter import RETRIED, ROOT, TCLK, SetupError, logic_level, operating_point, write_deck
+from .parallel import run_tasks, worker_count
 from .session import Session, SimulationError, check_temperature, parse_values
 
 BLOCKS = ROOT / "benches" / "model_blocks.sp"
@@ -33,6 +35,11 @@ TRIM_DELAY = 2e-9
 # regenerated the wrong way at inputs up to 4 mV from the threshold (schematic core,
 # ss_hot). A transient that stops on convergence is rerun at the next smaller step.
 MAX_STEPS = (0.5e-9, 0.25e-9, 0.125e-9)
+
+# The staircase's words are shared among this many copies of the testbench, which run
+# at once where cores are idle. The grouping is fixed, so that the decisions do not
+# depend on the machine's load.
+COMPARATOR_PARTS = 3
 
 # Expected trim weight per magnitude step at the testbench input, for the first brackets
 WEIGHT_GUESS = 0.9e-3
@@ -362,21 +369,28 @@ def measure_weights(setup, seeds=MISMATCH_SEEDS, report=print):
     """Bit capacitances of both arrays with the kit's capacitor mismatch, one ngspice run a seed."""
     header_text = Path(setup.header).read_text()
     commands, names = weights_commands()
-    found = []
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    decks = {}
     for seed in seeds:
         header = setup.folder / f"model_weights_header_{seed}.spice"
-        setup.folder.mkdir(parents=True, exist_ok=True)
         header.write_text(mismatch_header(header_text, seed))
-        deck = write_deck(dataclasses.replace(setup, header=header), WEIGHTS, f"model_weights_{seed}", saves=[])
-        with Session(deck, cwd=setup.folder, log=setup.folder / f"model_weights_{seed}.log") as session:
-            session.start()
-            text = session.batch([*operating_point(setup.point.temp), *commands])
-        check_temperature(text, setup.point.temp)
-        weights = weights_from_values(seed, parse_values(text, names))
-        report(f"weights: seed {seed}, MSB P {weights.bits_p[-1] * 1e15:.3f} fF, N {weights.bits_n[-1] * 1e15:.3f} fF, "
-               f"largest departure from binary P {weights.deviation('p') * 100:.3f} %, "
-               f"N {weights.deviation('n') * 100:.3f} %")
-        found.append(weights)
+        decks[seed] = write_deck(dataclasses.replace(setup, header=header), WEIGHTS, f"model_weights_{seed}", saves=[])
+
+    # The seeds' runs are independent, so they run at once
+    def seed_weights(seed):
+        def run(say):
+            with Session(decks[seed], cwd=setup.folder, log=setup.folder / f"model_weights_{seed}.log") as session:
+                session.start()
+                text = session.batch([*operating_point(setup.point.temp), *commands])
+            check_temperature(text, setup.point.temp)
+            weights = weights_from_values(seed, parse_values(text, names))
+            say(f"weights: seed {seed}, MSB P {weights.bits_p[-1] * 1e15:.3f} fF, N {weights.bits_n[-1] * 1e15:.3f} fF, "
+                f"largest departure from binary P {weights.deviation('p') * 100:.3f} %, "
+                f"N {weights.deviation('n') * 100:.3f} %")
+            return weights
+        return run
+
+    found = run_tasks([seed_weights(seed) for seed in seeds], worker_count(len(seeds)), report)
     check_mismatch(found)
     return found
 
@@ -406,18 +420,55 @@ class Comparator:
         return (self.shifted - self.untrimmed) / self.supply_step
 
 
+def split_words(words, parts):
+    """The words in at most parts consecutive groups of nearly equal length, in their order."""
+    words = list(words)
+    parts = max(1, min(parts, len(words)))
+    size, extra = divmod(len(words), parts)
+    groups, start = [], 0
+    for index in range(parts):
+        end = start + size + (index < extra)
+        groups.append(words[start:end])
+        start = end
+    return groups
+
+
 class ComparatorBench:
-    """First decisions of the core in one ngspice session, many thresholds a transient."""
+    """First decisions of the core, many thresholds a transient.
+
+    session is one ngspice session, or a list of sessions whose decks each hold the
+    staircase of one group of the words (split_words), run at once. Every segment
+    starts from the same levels as in one long staircase and takes its decisions on its
+    own clocks, so each threshold is searched alike however the words are grouped.
+    """
 
     def __init__(self, session, setup, words, report=print):
-        self.session = session
+        self.sessions = list(session) if isinstance(session, (list, tuple)) else [session]
         self.setup = setup
-        self.words = words
+        self.words = list(words)
+        self.parts = split_words(self.words, len(self.sessions))
         self.report = report
         self.transients = 0
 
     def run(self, searches, vdd):
-        """One transient through the first len(searches) segments; records each segment's decisions."""
+        """One transient a group through its first segments, the groups at once; records each segment's decisions.
+
+        searches follow the words' order, and may stop short of the last words.
+        """
+        groups, start = [], 0
+        for session, part in zip(self.sessions, self.parts):
+            group = searches[start:start + len(part)]
+            if group:
+                groups.append((session, group))
+            start += len(part)
+        if start < len(searches):
+            raise ValueError(f"{len(searches)} searches for {len(self.words)} words")
+        run_tasks([lambda say, session=session, group=group: self.run_group(session, group, vdd, say)
+                   for session, group in groups], worker_count(len(groups)), self.report)
+        self.transients += len(groups)
+
+    def run_group(self, session, searches, vdd, report):
+        """One transient through the first len(searches) segments of a session's deck."""
         levels = [search.levels() for search in searches]
         params = {"vdd": vdd, "vcm": VCM}
         params |= {level_name(segment, index): value for segment, row in enumerate(levels)
@@ -428,16 +479,15 @@ class ComparatorBench:
                 measures[f"d_{segment}_{index}"] = f"find v(cmp) at={read_time(clock):.6g}"
         for step, smaller in zip(MAX_STEPS, MAX_STEPS[1:] + (None,)):
             try:
-                values = self.session.run(params, self.setup.point.temp, f"tran {step:.6g} {stop_time(len(searches)):.6g}",
-                                          measures, before=operating_point(self.setup.point.temp))
+                values = session.run(params, self.setup.point.temp, f"tran {step:.6g} {stop_time(len(searches)):.6g}",
+                                     measures, before=operating_point(self.setup.point.temp))
                 break
             except SimulationError as error:
                 if smaller is None or not any(cause in str(error) for cause in RETRIED):
                     raise
                 # Name no ngspice message here: signoff voids a run whose output shows one
-                self.report(f"comparator: the transient did not converge at a {step * 1e9:g} ns maximum step, "
-                            f"rerun at {smaller * 1e9:g} ns")
-        self.transients += 1
+                report(f"comparator: the transient did not converge at a {step * 1e9:g} ns maximum step, "
+                       f"rerun at {smaller * 1e9:g} ns")
         for segment, search in enumerate(searches):
             decisions = [logic_level(values[f"d_{segment}_{index}"], vdd, "cmp") for index in range(len(levels[segment]))]
             search.record(levels[segment], decisions)
@@ -478,11 +528,19 @@ def measure_comparator(setup, words=None, with_supply=True, report=print):
     if not words or words[0] != 0:
         raise ValueError(f"the first segment must be untrimmed, not {words}")
     report(f"comparator: first decisions through the array stand-ins at trim words {' '.join(map(str, words))}")
-    deck = write_deck(setup, COMPARATOR, "model_comparator", saves=["cmp"])
-    text = deck.read_text().replace("\n.end\n", "\n" + "\n".join(stimulus_lines(words)) + "\n.end\n")
-    deck.write_text(text)
-    with Session(deck, cwd=setup.folder, log=setup.folder / "model_comparator.log") as session:
-        bench = ComparatorBench(session, setup, words, report)
+    parts = split_words(words, COMPARATOR_PARTS)
+    with contextlib.ExitStack() as stack:
+        sessions = []
+        for index, part in enumerate(parts):
+            name = "model_comparator" + (f"_{index + 1}" if index else "")
+            deck = write_deck(setup, COMPARATOR, name, saves=["cmp"])
+            text = deck.read_text().replace("\n.end\n", "\n" + "\n".join(stimulus_lines(part)) + "\n.end\n")
+            deck.write_text(text)
+            sessions.append(stack.enter_context(Session(deck, cwd=setup.folder, log=setup.folder / f"{name}.log")))
+        if len(parts) > 1:
+            report("comparator: words in " + ", ".join(" ".join(map(str, part)) for part in parts)
+                   + f", {len(parts)} testbenches at once")
+        bench = ComparatorBench(sessions, setup, words, report)
         result = bench.measure(with_supply)
         report(f"comparator: {bench.transients} transients")
     return result
@@ -539,9 +597,14 @@ def model_parameters(arrays, comparator, point):
 
 def measure_parameters(setup, words=None, with_noise=True, with_supply=True, report=print):
     """Every model parameter at the setup's corner, from the blocks alone."""
-    arrays = measure_arrays(setup, with_noise, report)
-    report(f"blocks: array P {arrays.array_p * 1e12:.5f} pF, N {arrays.array_n * 1e12:.5f} pF, "
-           f"top-plate load {arrays.atten * 1e15:.2f} fF, attenuation {arrays.alpha:.5f} "
-           f"(stand-ins {arrays.stand_in_alpha:.5f}), reference current {arrays.reference_current * 1e9:.3g} nA")
-    comparator = measure_comparator(setup, words, with_supply, report)
+    def blocks(say):
+        arrays = measure_arrays(setup, with_noise, say)
+        say(f"blocks: array P {arrays.array_p * 1e12:.5f} pF, N {arrays.array_n * 1e12:.5f} pF, "
+            f"top-plate load {arrays.atten * 1e15:.2f} fF, attenuation {arrays.alpha:.5f} "
+            f"(stand-ins {arrays.stand_in_alpha:.5f}), reference current {arrays.reference_current * 1e9:.3g} nA")
+        return arrays
+
+    # The two testbenches share nothing, so they run at once
+    arrays, comparator = run_tasks([blocks, lambda say: measure_comparator(setup, words, with_supply, say)],
+                                   worker_count(2), report)
     return model_parameters(arrays, comparator, setup.point)

@@ -4,6 +4,7 @@ import sys
 from dataclasses import dataclass
 
 from .converter import TRIM_POINT, Point, command
+from .parallel import run_tasks
 from .search import SearchError, locate
 from .trim import read_decision
 
@@ -101,19 +102,28 @@ def measure(converter, setup, args):
     def decisions(word, point):
         return lambda mv: converter.first_decision(word, mv * 1e-3, point)
 
-    # Measure the untrimmed threshold
-    report(f"untrimmed threshold at {TRIM_POINT}")
-    before = find_threshold(decisions(0, TRIM_POINT), *untrimmed_bracket(result), report=report)
-    report(f"untrimmed threshold {before.mv:+.3f} mV")
+    def held(point, bracket):
+        """The trimmed threshold at a point, from a bracket."""
+        def run(say):
+            say(f"trimmed threshold at {point}")
+            threshold = find_threshold(decisions(result.word, point), *bracket, report=say)
+            say(f"trimmed threshold {threshold.mv:+.3f} mV at {point}")
+            return threshold.mv
+        return run
 
-    # Hold the code at the trim point, then at the supply and temperature crossings
-    after = []
-    for point in HELD_POINTS:
-        report(f"trimmed threshold at {point}")
-        bracket = trimmed_bracket(result) if point == TRIM_POINT else held_bracket(after[0])
-        threshold = find_threshold(decisions(result.word, point), *bracket, report=report)
-        report(f"trimmed threshold {threshold.mv:+.3f} mV at {point}")
-        after.append(threshold.mv)
+    def untrimmed(say):
+        say(f"untrimmed threshold at {TRIM_POINT}")
+        threshold = find_threshold(decisions(0, TRIM_POINT), *untrimmed_bracket(result), report=say)
+        say(f"untrimmed threshold {threshold.mv:+.3f} mV")
+        return threshold
+
+    # Measure the untrimmed threshold and hold the code at the trim point, both at once
+    # where the converter has more than one process, then hold it at the supply and
+    # temperature crossings, all four at once
+    workers = getattr(converter, "workers", 1)
+    before, at_trim = run_tasks([untrimmed, held(TRIM_POINT, trimmed_bracket(result))], workers, report)
+    after = [at_trim]
+    after += run_tasks([held(point, held_bracket(at_trim)) for point in HELD_POINTS[1:]], workers, report)
 
     # Repeat one untrimmed decision to show that the draws held
     report("repeating an untrimmed decision")

@@ -5,6 +5,7 @@ import sys
 
 from . import search
 from .converter import LSB, TCLK, command
+from .parallel import run_tasks
 
 RIPPLE = 0.1
 PERIOD = 4 * TCLK
@@ -29,6 +30,16 @@ SAMPLING_EDGE = 2.5 * TCLK
 QUIET_RESOLUTION_LSB = 1 / 16
 RIPPLED_RESOLUTION_LSB = 1 / 8
 LIMIT_LSB = 48.0
+
+# At each clock edge the threshold under the first phase with a ripple edge ahead of it
+# is searched at the positive trim word, from half a LSB either side of the quiet
+# threshold. The trim weight moves with vdda, so the shift follows the sign of the trim
+# word and the direction of the ripple edge (design note Supply ripple moves the trim
+# weight): the other three searches at that clock edge start a quarter LSB either side
+# of the shift that this rule predicts. A bracket whose ends decide alike widens
+# outward, so a wrong prediction costs decisions, never a wrong figure.
+REFERENCE_HALF_WIDTH_LSB = 0.5
+PREDICTED_HALF_WIDTH_LSB = 0.25
 
 
 class RippleError(RuntimeError):
@@ -116,6 +127,12 @@ def end_shifts(code, residues, quiet_code, quiet_residues, gain):
             for bit in END_BITS]
 
 
+def predicted_shift(reference, word, direction, reference_direction):
+    """The shift at a trim word and ripple direction, from the reference search at the same clock edge."""
+    sign = 1 if word & 32 else -1
+    return reference * sign * direction * reference_direction
+
+
 def measure(converter, setup, args):
     report = converter.report
     point = setup.point
@@ -123,57 +140,94 @@ def measure(converter, setup, args):
     def decisions(word, extra):
         return lambda lsb: converter.first_decision(word, lsb * LSB, point, extra=extra)
 
-    # Find the first-decision threshold at each trim word
-    threshold, placed, quiet, placement = {}, {}, {}, 0.0
-    for word in TRIM_WORDS:
-        if threshold:
-            mirror = -next(iter(threshold.values()))
-            low, high = mirror - MIRROR_HALF_WIDTH_LSB, mirror + MIRROR_HALF_WIDTH_LSB
-        else:
-            low, high = FIRST_BRACKET_LSB if word & 32 else (-FIRST_BRACKET_LSB[1], -FIRST_BRACKET_LSB[0])
-        report(f"trim word {word}: threshold bracket {low:+.3f} to {high:+.3f} LSB")
-        low, high = locate(decisions(word, QUIET), low, high, QUIET_RESOLUTION_LSB, report=report)
-        threshold[word] = (low + high) / 2
-        error = (high - low) / 2
-        placement = max(placement, error)
-        report(f"trim word {word}: quiet threshold {threshold[word]:+.4f} LSB "
-               f"({threshold[word] * LSB * 1e3:+.3f} mV) within {error:.4f} LSB")
+    workers = getattr(converter, "workers", 1)
 
-        # Place the input at the centre of the word's code as this trim word sees it
-        placed[word] = threshold[word] + 0.5 + CODES[word] - 512
-        quiet[word] = converter.convert_with_residues(word, placed[word] * LSB, point, extra=QUIET)
-        report(f"trim word {word}: input placed at {placed[word]:+.4f} LSB, placement error at most "
-               f"{error:.4f} LSB, quiet code {quiet[word][0]}")
-        check_code(quiet[word][0], CODES[word], f"trim word {word}, quiet conversion at the placed input")
+    def find_quiet(word, low, high, say):
+        say(f"trim word {word}: threshold bracket {low:+.3f} to {high:+.3f} LSB")
+        low, high = locate(decisions(word, QUIET), low, high, QUIET_RESOLUTION_LSB, report=say)
+        found = (low + high) / 2
+        say(f"trim word {word}: quiet threshold {found:+.4f} LSB ({found * LSB * 1e3:+.3f} mV) "
+            f"within {(high - low) / 2:.4f} LSB")
+        return found, (high - low) / 2
+
+    def convert_quiet(word, found, error, say):
+        """Place the input at the centre of the word's code as this trim word sees it, and convert it."""
+        placed = found + 0.5 + CODES[word] - 512
+        result = converter.convert_with_residues(word, placed * LSB, point, extra=QUIET)
+        say(f"trim word {word}: input placed at {placed:+.4f} LSB, placement error at most "
+            f"{error:.4f} LSB, quiet code {result[0]}")
+        check_code(result[0], CODES[word], f"trim word {word}, quiet conversion at the placed input")
+        return placed, result
+
+    # Find the first-decision threshold of the positive trim word, then convert at it
+    # while the negative word's threshold is found near its mirror and converted
+    positive, negative = TRIM_WORDS
+    threshold, errors, placed, quiet = {}, {}, {}, {}
+    low, high = FIRST_BRACKET_LSB if positive & 32 else (-FIRST_BRACKET_LSB[1], -FIRST_BRACKET_LSB[0])
+    threshold[positive], errors[positive] = find_quiet(positive, low, high, report)
+
+    def quiet_positive(say):
+        return convert_quiet(positive, threshold[positive], errors[positive], say)
+
+    def quiet_negative(say):
+        mirror = -threshold[positive]
+        found, error = find_quiet(negative, mirror - MIRROR_HALF_WIDTH_LSB, mirror + MIRROR_HALF_WIDTH_LSB, say)
+        return (found, error), convert_quiet(negative, found, error, say)
+
+    (placed[positive], quiet[positive]), ((found, error), (placed[negative], quiet[negative])) = run_tasks(
+        [quiet_positive, quiet_negative], workers, report)
+    threshold[negative], errors[negative] = found, error
+    placement = max(errors.values())
 
     # Convert with the ripple at eight phases
-    rippled, ends = [], []
-    for phase in range(PHASES):
-        word = trim_word(phase)
-        delay = ripple_delay(phase)
-        code, residues = converter.convert_with_residues(word, placed[word] * LSB, point,
-                                                         extra={"ripple": RIPPLE, "ripple_delay": delay})
-        rippled.append((word, code))
-        quiet_code, quiet_residues = quiet[word]
-        moved = end_shifts(code, residues, quiet_code, quiet_residues, residue_gain(quiet_code, quiet_residues))
-        ends.append((word, moved))
-        report(f"ripple phase {phase} (delay {delay * 1e9:.2f} ns), trim word {word}: code {code}, "
-               f"shift {code - quiet_code:+d}, input shift at bits 1 and 0 " + " and ".join(f"{x:+.4f}" for x in moved) + " LSB")
+    def rippled_conversion(phase):
+        def run(say):
+            word = trim_word(phase)
+            delay = ripple_delay(phase)
+            code, residues = converter.convert_with_residues(word, placed[word] * LSB, point,
+                                                             extra={"ripple": RIPPLE, "ripple_delay": delay})
+            quiet_code, quiet_residues = quiet[word]
+            moved = end_shifts(code, residues, quiet_code, quiet_residues, residue_gain(quiet_code, quiet_residues))
+            say(f"ripple phase {phase} (delay {delay * 1e9:.2f} ns), trim word {word}: code {code}, "
+                f"shift {code - quiet_code:+d}, input shift at bits 1 and 0 " + " and ".join(f"{x:+.4f}" for x in moved)
+                + " LSB")
+            return (word, code), (word, moved)
+        return run
 
     # Shift the first-decision threshold under the ripple
+    def rippled_threshold(word, name, edge, phase, direction, guess, half_width):
+        def run(say):
+            extra = {"ripple": RIPPLE, "ripple_delay": ripple_delay(phase)}
+            say(f"trim word {word}: threshold with vdda {'rising' if direction > 0 else 'falling'} "
+                f"{LEAD * 1e9:g} ns ahead of the {name} clock edge at {edge * 1e9:.2f} ns (phase {phase})")
+            centre = threshold[word] + guess
+            low, high = locate(decisions(word, extra), centre - half_width, centre + half_width,
+                               RIPPLED_RESOLUTION_LSB, report=say)
+            moved = (low + high) / 2 - threshold[word]
+            say(f"trim word {word}, phase {phase}: threshold shift {moved:+.4f} LSB "
+                f"within {(high - low) / 2 + QUIET_RESOLUTION_LSB / 2:.4f} LSB")
+            return word, moved
+        return run
+
+    edges = [(name, edge, phases_ahead_of(edge)) for name, edge in (("rising", DECISION_EDGE), ("falling", SAMPLING_EDGE))]
+    references = [rippled_threshold(positive, name, edge, *found[0], 0.0, REFERENCE_HALF_WIDTH_LSB)
+                  for name, edge, found in edges]
+    done = run_tasks([rippled_conversion(phase) for phase in range(PHASES)] + references, workers, report)
+    rippled, ends = [item[0] for item in done[:PHASES]], [item[1] for item in done[:PHASES]]
+    reference_shifts = [moved for _, moved in done[PHASES:]]
+
+    predicted = []
+    for (name, edge, found), reference in zip(edges, reference_shifts):
+        reference_direction = found[0][1]
+        for word in TRIM_WORDS:
+            for index, (phase, direction) in enumerate(found):
+                if word == positive and index == 0:
+                    continue
+                guess = predicted_shift(reference, word, direction, reference_direction)
+                predicted.append(rippled_threshold(word, name, edge, phase, direction, guess, PREDICTED_HALF_WIDTH_LSB))
     shifts = {word: [] for word in TRIM_WORDS}
-    for word in TRIM_WORDS:
-        for name, edge in (("rising", DECISION_EDGE), ("falling", SAMPLING_EDGE)):
-            for phase, direction in phases_ahead_of(edge):
-                extra = {"ripple": RIPPLE, "ripple_delay": ripple_delay(phase)}
-                report(f"trim word {word}: threshold with vdda {'rising' if direction > 0 else 'falling'} "
-                       f"{LEAD * 1e9:g} ns ahead of the {name} clock edge at {edge * 1e9:.2f} ns (phase {phase})")
-                low, high = locate(decisions(word, extra), threshold[word] - 0.5, threshold[word] + 0.5,
-                                   RIPPLED_RESOLUTION_LSB, report=report)
-                moved = (low + high) / 2 - threshold[word]
-                shifts[word].append(moved)
-                report(f"trim word {word}, phase {phase}: threshold shift {moved:+.4f} LSB "
-                       f"within {(high - low) / 2 + QUIET_RESOLUTION_LSB / 2:.4f} LSB")
+    for word, moved in [(positive, moved) for moved in reference_shifts] + run_tasks(predicted, workers, report):
+        shifts[word].append(moved)
 
     # Add the comparator's own largest shift at the word to the end decisions' input shift
     first = max(abs(moved) for moved in sum(shifts.values(), []))

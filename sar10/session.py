@@ -2,10 +2,12 @@
 
 import math
 import os
+import queue
 import re
 import select
 import signal
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -212,3 +214,67 @@ class Session:
         text = self.batch(commands)
         check_temperature(text, temp)
         return parse_values(text, [name.lower() for name in measures])
+
+
+class SessionPool:
+    """Up to size ngspice processes on one deck, each run taking a free one.
+
+    Every run resets and sets all of its parameters and its temperature, so a run gives
+    the same values in any process of the pool. Processes start only when no started
+    one is free, so runs made one at a time keep to one process. The first process logs
+    to log, the others to log with _2, _3 and so on before its suffix.
+    """
+
+    def __init__(self, deck, size, *, log=None, **options):
+        if size < 1:
+            raise ValueError(f"a pool of {size} sessions")
+        self.deck = deck
+        self.size = size
+        self.log = None if log is None else Path(log)
+        self.options = options
+        self.sessions = []
+        self.free = queue.LifoQueue()
+        self.lock = threading.Lock()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def log_path(self, index):
+        if self.log is None or index == 0:
+            return self.log
+        return self.log.with_name(f"{self.log.stem}_{index + 1}{self.log.suffix}")
+
+    def acquire(self):
+        try:
+            return self.free.get_nowait()
+        except queue.Empty:
+            pass
+        with self.lock:
+            if len(self.sessions) < self.size:
+                session = Session(self.deck, log=self.log_path(len(self.sessions)), **self.options)
+                self.sessions.append(session)
+                return session
+        return self.free.get()
+
+    def run(self, *args, **kwargs):
+        """Session.run on a free process of the pool."""
+        session = self.acquire()
+        try:
+            return session.run(*args, **kwargs)
+        finally:
+            self.free.put(session)
+
+    @property
+    def runs(self):
+        return sum(session.runs for session in self.sessions)
+
+    @property
+    def starts(self):
+        return sum(session.starts for session in self.sessions)
+
+    def close(self):
+        for session in self.sessions:
+            session.close()

@@ -432,3 +432,20 @@ def test_a_listing_without_its_time_axis_fails():
     vectors = {"vdda": np.full(3, 1.2), "a": np.zeros(3), "g": np.zeros(3)}
     with pytest.raises(SimulationError, match="time axis"):
         stress.above([mos("x1", "a", "g", "0")], vectors, vectors["vdda"], np.zeros(2))
+
+
+@pytest.mark.parametrize("moves", [
+    # Shifts that follow the sign of the trim word and the direction of the ripple edge,
+    # as the trim weight moving with vdda gives them
+    {(63, 2): 1.06, (63, 6): -1.19, (31, 2): -1.06, (31, 6): 1.06,
+     (63, 1): 0.06, (63, 5): -0.06, (31, 1): -0.19, (31, 5): 0.06},
+    # Shifts that break that rule: all of one sign, so every prediction is wrong
+    {(63, 2): 1.06, (63, 6): 1.19, (31, 2): 1.06, (31, 6): 1.3,
+     (63, 1): 0.6, (63, 5): 0.7, (31, 1): 0.9, (31, 5): 0.8},
+])
+def test_predicted_brackets_find_every_shift(moves, capsys):
+    found, shifts = run(RippleConverter(THRESHOLDS, moves), capsys)
+    print(found, shifts)
+    for key, shift in moves.items():
+        assert shifts[key] == pytest.approx(shift, abs=3 / 32)
+    assert found["threshold_shift_lsb"] == pytest.approx(max(map(abs, moves.values())), abs=3 / 32)

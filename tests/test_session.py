@@ -184,7 +184,8 @@ def test_conversions_bench_on_the_stand_in(tmp_path):
 def test_conversions_run_at_the_supply_of_the_point(tmp_path):
     code, figures = bench(tmp_path, "conversions", "ff_hot", 1.08, 85)
     assert code == 0
-    log = (tmp_path / "conversions.log").read_text()
+    # The bench's processes log to conversions.log, conversions_2.log and so on
+    log = "".join(path.read_text() for path in sorted(tmp_path.glob("conversions*.log")))
     assert log.count(">>> alterparam vdd=1.08\n") == log.count(">>> alterparam vddd=1.08\n") == 8
     assert log.count(">>> alterparam vdd=1.2\n") == 6
     assert log.count(">>> option temp=85\n") == 8

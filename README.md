@@ -71,7 +71,10 @@ pending list also holds the first trim step, which is above its target window (d
 notes Trim step widened by the group wiring and Trim span lost to the group wiring), and
 the ripple's threshold shift at trim ±31, a stretch row that the larger trim array of
 this tree took from 0.45 LSB to 1.19 LSB (design note Supply ripple moves the trim
-weight). Below 0 °C the converter runs find their operating point by a transient from
+weight). The ripple bench now starts six of its eight searches under the ripple from a
+predicted shift, which moves each threshold shift by at most 0.0625 LSB, within the
+search's 1/8 LSB: 1.254 LSB at ff_hot and 0.632 to 0.888 LSB elsewhere in `signoff sim`
+runs at each corner on the later tree (design note Simulation time, section Searches). Below 0 °C the converter runs find their operating point by a transient from
 zero (design note Operating point of the converter testbench).
 
 ## Getting started
@@ -99,7 +102,7 @@ make convert
 
 It runs `signoff sim signoff/sar10.toml conversions --corner tt -j 2` under
 `python3 -m sar10.runs`, which shows each step as the bench logs it: the trim's decisions,
-then each input, code and error as its conversion ends. Because --corner replaces the
+then each input, code and error once the eight conversions, which run at once, have ended. Because --corner replaces the
 corners of every row of the bench, the row at 1.08 V (dc_ff_hot_low_supply) also runs at tt
 with both supplies at 1.08 V, so two runs proceed side by side and each line is headed by
 its run (tt or tt_vdd_1.08_vddd_1.08). The lines are read from each run's command.log in
@@ -110,8 +113,8 @@ built. The target fails only when a log is missing or incomplete, whatever the s
 signoff sim. With `CORES=2` on a shared eight-core machine the target took 16.3 minutes of
 wall time and 31.4 CPU-minutes (`/usr/bin/time -v make convert CORES=2`, tree of commit
 ac59958, corner tt, the comparator core extracted from its layout, the sampler and array
-as schematics). The first lines appeared within seconds and a conversion ended about every
-1.5 minutes. Every code was exact, so dc_error_lsb was 0 in both runs. The converter benches
+as schematics). The first lines appeared within seconds, and with the conversions then run one at a
+time a conversion ended about every 1.5 minutes. Every code was exact, so dc_error_lsb was 0 in both runs. The converter benches
 run only through `signoff sim` and `signoff run`, which write the corner's header and the
 simulator's start-up file.
 
@@ -188,8 +191,9 @@ temperature.
 
 ## Simulation time
 
-One thread runs each ngspice simulation, and a bench keeps one ngspice process for all of
-its runs at a corner and seed, resetting between runs. The conversions, offset and ripple
+One thread runs each ngspice simulation. A bench keeps its ngspice processes for all of
+its runs at a corner and seed, resetting between runs, and runs that do not depend on each
+other run at once, at most five and never more than the cores it may use. The conversions, offset and ripple
 benches integrate with the trapezoidal method at reltol 1e-3, which reproduced the
 reference settings (gear, reltol 3e-4) on every figure of those benches at two corners
 and on the offset bench's five seeds. The design note Simulation time in doc/ gives the
