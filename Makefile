@@ -18,17 +18,25 @@ clean:
 	rm -f build/sar_ctrl.json build/sar_ctrl_gates.log build/sar_ctrl_gates.spice
 
 # Comparator layout
+# The kit's PCell library writes each module it preprocesses into the temporary folder
+# under a fixed name, so two layout builds at once, as in two planted faults, would race
+# on that file: each build has its own folder. The GDS is removed first and must be
+# written again, so a build that stops early fails.
+LAYOUT_TMP = $(CURDIR)/build/tmp
+KLAYOUT = TMPDIR=$(LAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 .PHONY: layout
 
 layout:
-	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/comparator.py
+	mkdir -p build/gds $(LAYOUT_TMP)
+	rm -f build/gds/comparator.gds
+	$(KLAYOUT) -zz -r layout/comparator.py
+	test -s build/gds/comparator.gds
 
 # Layout picture for the docs, blocks and ports named
 .PHONY: layout-plot
 
 layout-plot: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
+	$(KLAYOUT) -zz -r layout/plot.py
 	python3 -m sar10.layout_plot
 
 # Tests and sign-off

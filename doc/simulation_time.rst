@@ -65,12 +65,12 @@ for every run, as before, also loaded the deck and cost 3 to 4.5 s a run.
 
 Runs that do not depend on each other run at once, each in a process of its own, one
 thread each (sar10/parallel.py and the session pool in sar10/session.py). A bench runs at
-most five at a time, never more than the cores that it may use, and no more than the
-cores that other processes leave idle when the runs start (read from the count of
-running tasks in /proc/loadavg), so that under the sign-off, which already runs a bench
-on every core, they run in turn and slow no other bench, while in the planted faults,
-each of which reruns its row one run at a time, they go side by side once the other faults
-have ended. Each task's lines are
+most five at a time and never more than the cores that it may use. It starts the first
+at once and one more, every two seconds or when a run ends, only while a core is idle
+(from the count of running tasks in /proc/loadavg). Under the sign-off, which already
+runs a bench on every core, the runs thus go in turn and slow no other bench; as the
+other benches end, and in the planted faults, each of which reruns its row one run at a
+time, they go side by side. Each task's lines are
 printed together, in the order of a run one at a time, after all of them have ended.
 These run at once where cores are idle:
 
@@ -87,7 +87,8 @@ These run at once where cores are idle:
 
 Because every run resets, a run gives the same values in any process. The model and
 conversions runs below, and the ripple runs of section Searches, were made before the
-limit by idle cores was added, so each bench ran five at a time whatever the load. The
+limit by idle cores was added, so each bench ran five at a time whatever the load; the
+offset runs had a limit taken once for each set of runs, when it started. The
 model bench was run with ``signoff sim signoff/sar10.toml model --corner tt`` and
 ``--corner ff_cold`` on this tree (2026-12-26, schematic sampler and arrays, comparator core extracted) and its
 output compared line by line with the same bench in the CI run on commit 92541c8, leaving
@@ -228,9 +229,9 @@ against 37.5 in the CI run.
 CI runs
 -------
 
-Three CI runs of a clean clone with ../shared beside it were timed with ``/usr/bin/time
+Four CI runs of a clean clone with ../shared beside it were timed with ``/usr/bin/time
 -v bash .ci/run`` under an empty HOME, the first two confined with ``taskset``, which
-also sets the sign-off's number of parallel runs, the third on all eight cores. CPU-minutes are user plus system time of the whole
+also sets the sign-off's number of parallel runs, the last two on all eight cores. CPU-minutes are user plus system time of the whole
 CI (apt, pip, tests, layout, both sign-off configurations and their planted faults).
 Run-minutes are the spec check's benches, from ``python3 -m sar10.runtime
 build/signoff/sar10``.
@@ -248,6 +249,9 @@ Commit          Cores        Wall         CPU-minutes  Spec check    Verdict
 92541c8         0 to 7       2 h 2 min    607.7        487.3         SIGNOFF OPEN (sar10),
                                                                      SIGNOFF PASS
                                                                      (comparator), exit 0
+e360083         0 to 7       1 h 8 min    438.7        370.3         SIGNOFF FAIL (faults),
+                                                                     stopped before
+                                                                     signoff/comparator.toml
 =============== ============ ============ ============ ============= ======================
 
 The two-core run shared the machine with other simulations on the six other cores for
@@ -267,23 +271,31 @@ conversions at tt) and left seven cores idle. On the machine that runs CI for th
 project, the spec check of the same tree took 4815 s, and CI was stopped at its limit
 of two hours while the planted faults ran.
 
-Run-minutes of each bench of the three spec checks:
+The run of commit e360083 had the machine to itself and ran each bench's independent
+runs side by side where cores were idle (section Processes of a bench), with a limit
+taken once for each set of runs. Its spec check took 3144 s and its planted faults
+878 s: the model fault 14.6 minutes, the conversions at tt 8.4. It failed on the planted
+fault regulator_sense_fixed, whose layout was never built because two layout builds
+collided in the kit's PCell library (design note Planted fault run on a layout that was
+never built), so make stopped before the core's configuration.
 
-============ ============ ============ ============
-Bench        0c3c6e3      4938c86      92541c8
-============ ============ ============ ============
-ripple       89.4         166.3        203.2
-conversions  57.1         77.1         88.8
-offset       49.9         63.9         75.2
-model        31.6         35.3         42.5
-trim         18.7         39.9         44.2
-stress       7.6          9.8          12.6
-tracking     4.7          6.8          8.7
-flow         3.5          3.1          3.3
-power        2.5          3.2          4.0
-other        2.8          4.1          4.8
-all          267.7        409.8        487.3
-============ ============ ============ ============
+Run-minutes of each bench of the four spec checks:
+
+============ ============ ============ ============ ============
+Bench        0c3c6e3      4938c86      92541c8      e360083
+============ ============ ============ ============ ============
+ripple       89.4         166.3        203.2        130.2
+conversions  57.1         77.1         88.8         75.8
+offset       49.9         63.9         75.2         63.8
+model        31.6         35.3         42.5         35.1
+trim         18.7         39.9         44.2         37.6
+stress       7.6          9.8          12.6         10.9
+tracking     4.7          6.8          8.7          7.2
+flow         3.5          3.1          3.3          2.8
+power        2.5          3.2          4.0          3.0
+other        2.8          4.1          4.8          3.8
+all          267.7        409.8        487.3        370.3
+============ ============ ============ ============ ============
 
 The ripple bench of commit 4938c86 made 57 first decisions at each corner against 37:
 its threshold shifts grew from 0.45 to about 1.1 LSB with the larger trim array, so the

@@ -1,7 +1,6 @@
 # Comparator core layout
 
 import os
-import sys
 
 import pya
 
@@ -310,6 +309,17 @@ PORTS = "vdda vssa vref inp inn clkc trim5 trim4 trim3 trim2 trim1 trim0 cmp".sp
 
 # Drawing
 
+class LayoutError(RuntimeError):
+    pass
+
+
+def fail(message):
+    """Stop the drawing with an error. KLayout ends a script that calls sys.exit with a
+    message with status 0 and prints nothing, so the script raises instead, which ends
+    KLayout with status 1 and the message."""
+    raise LayoutError(message)
+
+
 class Core:
     def __init__(self, name):
         pya.Library.library_by_name("SG13_dev", "sg13g2")
@@ -328,7 +338,7 @@ class Core:
         if key not in self.cells:
             cell = self.layout.create_cell(name, "SG13_dev", params)
             if cell is None:
-                sys.exit(f"PCell {name} of SG13_dev not found: set KLAYOUT_PATH")
+                fail(f"PCell {name} of SG13_dev not found: set KLAYOUT_PATH, and read the library's errors above")
             self.cells[key] = cell
         return self.cells[key]
 
@@ -818,9 +828,9 @@ def cancel(core, trunk_x, levels):
         for x in trunk_x[net]:
             finger = snap(x + (TRUNK_PITCH if x > 0 else -TRUNK_PITCH))
             if any(abs(finger - other) < TRUNK_PITCH - 0.01 for xs in trunk_x.values() for other in xs):
-                sys.exit(f"the {clock} finger beside {net} at x = {finger} meets a trunk")
+                fail(f"the {clock} finger beside {net} at x = {finger} meets a trunk")
             if not all(left < finger < right for y, left, right in spans if y in (low, high)):
-                sys.exit(f"the {clock} tracks do not reach the finger beside {net}")
+                fail(f"the {clock} tracks do not reach the finger beside {net}")
             core.box("Metal4", finger - WIRE / 2, bottom, finger + WIRE / 2, top)
             for y in (low, high):
                 core.via("Metal3", "Metal4", finger, y)
@@ -873,7 +883,7 @@ def build(blocks):
         core.top.shapes(core.layer["Metal3.text"]).insert(pya.DText(net, x, y))
     missing = [net for net in PORTS if net not in core.labels]
     if missing and blocks == list(BLOCKS):
-        sys.exit(f"ports without a label: {' '.join(missing)}")
+        fail(f"ports without a label: {' '.join(missing)}")
     return core
 
 

@@ -8,7 +8,7 @@ import threading
 from dataclasses import dataclass
 from pathlib import Path
 
-from .parallel import MOST_WORKERS, available_cores, say, worker_count
+from .parallel import most_workers, say
 from .session import SessionPool, SimulationError
 from .trim import trim
 
@@ -251,8 +251,8 @@ class Converter:
 
     @property
     def workers(self):
-        """Runs to make at once now: the pool's size, or fewer where other processes keep the cores busy."""
-        return worker_count(getattr(self.session, "size", 1))
+        """The most runs to make at once: the pool's size (sar10/parallel.py starts fewer while the cores are busy)."""
+        return getattr(self.session, "size", 1)
 
     def simulate(self, word, vdiff, point, stop, measures, extra=None):
         params = {"vdd": point.vdd, "vddd": point.vddd, "vdiff": vdiff, TRIM_PARAM: word, **(extra or {})}
@@ -305,7 +305,7 @@ def command(name, measure, argv=None):
         progress(f"{name}: corner {setup.corner}" + (f", seed {setup.seed}" if setup.seed else "")
                  + f", {setup.point}, work folder {setup.folder}")
         deck = write_deck(setup, args.fixture, name)
-        with SessionPool(deck, min(MOST_WORKERS, available_cores()), cwd=setup.folder, fresh_process=FRESH_PROCESS_PER_RUN,
+        with SessionPool(deck, most_workers(), cwd=setup.folder, fresh_process=FRESH_PROCESS_PER_RUN,
                          log=setup.folder / f"{name}.log") as session:
             measure(Converter(session, report=progress), setup, args)
             if session.runs:

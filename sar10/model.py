@@ -10,7 +10,7 @@ from .converter import progress, setup_from_environment
 from .model_blocks import MeasurementError, measure_parameters, measure_weights, words_for
 from .model_figures import enob, largest, linearity, ramp_inputs, sine_inputs, sndr
 from .model_icarus import ModelRun
-from .parallel import run_tasks, worker_count
+from .parallel import most_workers, run_tasks
 from .trim import TrimResult, trim
 
 SINE_COUNT = 4096
@@ -147,7 +147,7 @@ def main():
                 return figures
             return run
 
-        found = run_tasks([seed_records(item) for item in weights], worker_count(len(weights)), progress)
+        found = run_tasks([seed_records(item) for item in weights], most_workers(len(weights)), progress)
         by_seed = {item.seed: figures for item, figures in zip(weights, found)}
 
         model_seconds = child_cpu_seconds() - spice_seconds

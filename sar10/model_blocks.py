@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .converter import RETRIED, ROOT, TCLK, SetupError, logic_level, operating_point, write_deck
-from .parallel import run_tasks, worker_count
+from .parallel import most_workers, run_tasks
 from .session import Session, SimulationError, check_temperature, parse_values
 
 BLOCKS = ROOT / "benches" / "model_blocks.sp"
@@ -390,7 +390,7 @@ def measure_weights(setup, seeds=MISMATCH_SEEDS, report=print):
             return weights
         return run
 
-    found = run_tasks([seed_weights(seed) for seed in seeds], worker_count(len(seeds)), report)
+    found = run_tasks([seed_weights(seed) for seed in seeds], most_workers(len(seeds)), report)
     check_mismatch(found)
     return found
 
@@ -464,7 +464,7 @@ class ComparatorBench:
         if start < len(searches):
             raise ValueError(f"{len(searches)} searches for {len(self.words)} words")
         run_tasks([lambda say, session=session, group=group: self.run_group(session, group, vdd, say)
-                   for session, group in groups], worker_count(len(groups)), self.report)
+                   for session, group in groups], most_workers(len(groups)), self.report)
         self.transients += len(groups)
 
     def run_group(self, session, searches, vdd, report):
@@ -606,5 +606,5 @@ def measure_parameters(setup, words=None, with_noise=True, with_supply=True, rep
 
     # The two testbenches share nothing, so they run at once
     arrays, comparator = run_tasks([blocks, lambda say: measure_comparator(setup, words, with_supply, say)],
-                                   worker_count(2), report)
+                                   most_workers(2), report)
     return model_parameters(arrays, comparator, setup.point)

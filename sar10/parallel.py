@@ -3,16 +3,20 @@
 import os
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 # A bench runs at most this many simulations at once, each a single-threaded process,
-# and never more than the cores that it may use and that other processes leave idle.
-# Under the sign-off, which runs as many benches as there are cores, a bench thus runs
-# its simulations in turn and does not slow the others; once the other benches have
-# ended, its runs go at once. Which process makes a run does not change its values.
+# never more than the cores that it may use, and it starts one more only while a core is
+# left idle by every other process. Under the sign-off, which runs as many benches as
+# there are cores, a bench thus runs its simulations in turn and does not slow the
+# others; as the other benches end, its runs go side by side. Which process makes a run
+# does not change its values.
 MOST_WORKERS = 5
 LOAD = Path("/proc/loadavg")
+# Seconds between two looks at the idle cores, long enough for a run just started to be
+# counted as running
+POLL_SECONDS = 2.0
 
 _output = threading.Lock()
 
@@ -36,13 +40,14 @@ def running_elsewhere(load=None):
     return max(0, running - 1)
 
 
-def idle_cores():
-    return max(1, available_cores() - running_elsewhere())
+def spare_cores():
+    """Cores that this process may use and that no task is running on now; zero or less when all are busy."""
+    return available_cores() - running_elsewhere()
 
 
-def worker_count(most=MOST_WORKERS):
-    """Simulations to run at once now: at least one, at most most, the cores left idle."""
-    return max(1, min(most, idle_cores()))
+def most_workers(most=MOST_WORKERS):
+    """The most simulations that a bench may run at once: most, and no more than its cores."""
+    return max(1, min(most, available_cores()))
 
 
 def say(text):
@@ -52,16 +57,19 @@ def say(text):
         sys.stdout.flush()
 
 
-def run_tasks(tasks, workers, report):
+def run_tasks(tasks, most, report, spare=None):
     """The results of tasks, each a callable that takes a report function, in the tasks' order.
 
-    With one worker the tasks run in turn and report as they go. With more they run at
-    once, and each task's lines are reported as one block, in the tasks' order, after all
-    have ended. The first task in order that failed raises its error then; tasks not yet
-    started when a failure is seen do not start.
+    With most at 1 the tasks run in turn and report as they go. Otherwise the first task
+    starts at once and, every POLL_SECONDS or when a task ends, one more starts while fewer
+    than most run and spare() (spare_cores by default) finds an idle core. Each task's
+    lines are then reported as one block, in the tasks' order, after all have ended. The
+    first task in order that failed raises its error then; once a task has failed no
+    other starts.
     """
+    spare = spare_cores if spare is None else spare
     tasks = list(tasks)
-    if workers <= 1 or len(tasks) <= 1:
+    if most <= 1 or len(tasks) <= 1:
         return [task(report) for task in tasks]
 
     def buffered(task):
@@ -71,18 +79,21 @@ def run_tasks(tasks, workers, report):
         except Exception as error:
             return None, lines, error
 
-    outcomes = []
-    with ThreadPoolExecutor(max_workers=min(workers, len(tasks))) as pool:
-        futures = [pool.submit(buffered, task) for task in tasks]
-        for index, future in enumerate(futures):
-            outcome = future.result()
-            outcomes.append(outcome)
-            if outcome[2] is not None:
-                for later in futures[index + 1:]:
-                    later.cancel()
-                break
+    outcomes, waiting, running, failed = {}, list(enumerate(tasks)), {}, False
+    with ThreadPoolExecutor(max_workers=min(most, len(tasks))) as pool:
+        while running or (waiting and not failed):
+            if waiting and not failed and (not running or (len(running) < most and spare() >= 1)):
+                index, task = waiting.pop(0)
+                running[pool.submit(buffered, task)] = index
+            done, _ = wait(running, timeout=POLL_SECONDS, return_when=FIRST_COMPLETED)
+            for future in done:
+                index = running.pop(future)
+                outcomes[index] = future.result()
+                failed = failed or outcomes[index][2] is not None
+
     results = []
-    for result, lines, error in outcomes:
+    for index in sorted(outcomes):
+        result, lines, error = outcomes[index]
         for line in lines:
             report(line)
         if error is not None:

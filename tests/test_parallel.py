@@ -2,13 +2,14 @@
 
 import shutil
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from sar10.converter import ROOT
 from sar10 import parallel
-from sar10.parallel import running_elsewhere, run_tasks, worker_count
+from sar10.parallel import most_workers, running_elsewhere, run_tasks, spare_cores
 from sar10.ripple import predicted_shift
 from sar10.session import SessionPool, SimulationError
 
@@ -34,14 +35,18 @@ def failing(message):
     return run
 
 
-@pytest.mark.parametrize("workers", [1, 3])
-def test_results_and_lines_keep_the_tasks_order(workers):
+def idle(count=8):
+    return lambda: count
+
+
+@pytest.mark.parametrize("most", [1, 3])
+def test_results_and_lines_keep_the_tasks_order(most):
     lines = []
-    assert run_tasks([task(3), task(1), task(2)], workers, lines.append) == [30, 10, 20]
+    assert run_tasks([task(3), task(1), task(2)], most, lines.append, spare=idle()) == [30, 10, 20]
     assert lines == ["3: a", "3: b", "1: a", "1: b", "2: a", "2: b"]
 
 
-def test_tasks_run_at_once_with_more_workers():
+def test_tasks_run_at_once_on_idle_cores():
     # Each task waits until all three have started, so one at a time would time out
     start = threading.Barrier(3)
 
@@ -51,23 +56,84 @@ def test_tasks_run_at_once_with_more_workers():
             return value
         return run
 
-    assert run_tasks([meet(1), meet(2), meet(3)], 3, print) == [1, 2, 3]
+    assert run_tasks([meet(1), meet(2), meet(3)], 3, print, spare=idle()) == [1, 2, 3]
+
+
+def counting(count):
+    """count tasks that record the most of them that ran at once."""
+    lock, now, most = threading.Lock(), [0], [0]
+
+    def one(value):
+        def run(say):
+            with lock:
+                now[0] += 1
+                most[0] = max(most[0], now[0])
+            time.sleep(0.3)
+            with lock:
+                now[0] -= 1
+            return value
+        return run
+
+    return [one(value) for value in range(count)], most
+
+
+def test_busy_cores_run_the_tasks_in_turn(monkeypatch):
+    monkeypatch.setattr(parallel, "POLL_SECONDS", 0.05)
+    tasks, most = counting(4)
+    assert run_tasks(tasks, 4, print, spare=idle(0)) == [0, 1, 2, 3]
+    assert most[0] == 1
+
+
+def test_no_more_than_most_run_at_once(monkeypatch):
+    monkeypatch.setattr(parallel, "POLL_SECONDS", 0.05)
+    tasks, most = counting(6)
+    assert run_tasks(tasks, 2, print, spare=idle(8)) == list(range(6))
+    assert most[0] == 2
+
+
+def test_cores_that_free_up_take_more_tasks(monkeypatch):
+    # No core is idle at first, then four are
+    monkeypatch.setattr(parallel, "POLL_SECONDS", 0.05)
+    looks = []
+
+    def spare():
+        looks.append(1)
+        return 0 if len(looks) < 3 else 4
+
+    tasks, most = counting(6)
+    assert run_tasks(tasks, 5, print, spare=spare) == list(range(6))
+    assert most[0] >= 2
 
 
 def test_a_failure_raises_after_the_lines_before_it():
     lines = []
     with pytest.raises(RuntimeError, match="second"):
-        run_tasks([task(1), failing("second"), task(3)], 2, lines.append)
+        run_tasks([task(1), failing("second"), task(3)], 2, lines.append, spare=idle())
     assert lines[:3] == ["1: a", "1: b", "before second"]
     assert "3: a" not in lines
     with pytest.raises(RuntimeError, match="first"):
         run_tasks([failing("first"), failing("second")], 1, lines.append)
 
 
-def test_worker_count_is_bounded_by_the_cores():
-    assert worker_count(1) == 1
-    assert 1 <= worker_count(64) <= 64
-    assert worker_count(0) == 1
+def test_no_task_starts_after_a_failure(monkeypatch):
+    monkeypatch.setattr(parallel, "POLL_SECONDS", 0.05)
+    started = []
+
+    def mark(value):
+        def run(say):
+            started.append(value)
+            return value
+        return run
+
+    with pytest.raises(RuntimeError, match="first"):
+        run_tasks([failing("first"), mark(2), mark(3)], 3, print, spare=idle(0))
+    assert started == []
+
+
+def test_most_workers_is_bounded_by_the_cores():
+    assert most_workers(1) == 1
+    assert 1 <= most_workers(64) <= 64
+    assert most_workers(0) == 1
 
 
 def test_running_tasks_are_read_from_the_load_file(tmp_path):
@@ -78,14 +144,13 @@ def test_running_tasks_are_read_from_the_load_file(tmp_path):
     assert running_elsewhere(load) == 0
 
 
-def test_busy_cores_leave_one_worker(tmp_path, monkeypatch):
+def test_spare_cores_subtract_the_running_tasks(tmp_path, monkeypatch):
     load = tmp_path / "loadavg"
     monkeypatch.setattr(parallel, "available_cores", lambda: 8)
     monkeypatch.setattr(parallel, "LOAD", load)
-    for running, expected in ((1, 5), (4, 5), (6, 3), (8, 1), (20, 1)):
+    for running, expected in ((1, 8), (4, 5), (9, 0), (20, -11)):
         load.write_text(f"1.0 1.0 1.0 {running}/300 1\n")
-        assert worker_count() == expected
-        assert worker_count(2) == min(2, expected)
+        assert spare_cores() == expected
 
 
 def test_a_garbled_load_file_falls_back_to_the_average(tmp_path, monkeypatch):
